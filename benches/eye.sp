@@ -1,0 +1,25 @@
+whole-receiver eye, prbs-7 at 500 mb/s and 3 ua pp
+.include $ROOT/spice/borlume.spice
+.include $ROOT/benches/harness.spice
+.include $ROOT/benches/prbs7_3u.spice
+
+vdd vdd 0 {vdd}
+xh pix0 pix1 pix2 pix3 sum tin tin outp outn outp outn 0 vdd 0 harness sel=0
+
+* the operating point sees only the pattern's mean, so the offset loop starts
+* at the slicing level that the data will have
+idark pix0 0 dc {photo_mean}
+xpattern pix0 0 prbs7_pattern
+.csparam stop={pattern_stop}
+
+.control
+* restore the kit's 900 ohm um2 well-diode series resistance, which ngspice divides by the unscaled area
+foreach pixel 0 1 2 3
+  altermod xh.xdut.xtia.xpw$pixel:diodeint rs=900
+end
+save v(outp) v(outn)
+tran 10p $&stop 0 10p
+let diff = v(outp) - v(outn)
+wrdata eye.dat diff
+.endc
+.end

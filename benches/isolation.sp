@@ -1,0 +1,107 @@
+tia isolation at 500 mhz, selected pixel against the unselected ones
+.include $ROOT/spice/borlume.spice
+.include $ROOT/benches/harness.spice
+
+.param sel=0
+.csparam sel={sel}
+vdd vdd 0 {vdd}
+xh pix0 pix1 pix2 pix3 sum tin tin outp outn outp outn 0 vdd 0 harness sel={sel}
+
+* photocurrent drawn out of each pixel
+iph0 pix0 0 dc 0 ac 0
+iph1 pix1 0 dc 0 ac 0
+iph2 pix2 0 dc 0 ac 0
+iph3 pix3 0 dc 0 ac 0
+
+.save v(xh.xdut.out) v(pix0) v(pix1) v(pix2) v(pix3) v(sum)
+
+.control
+* restore the kit's 900 ohm um2 well-diode series resistance, which ngspice divides by the unscaled area
+foreach pixel 0 1 2 3
+  altermod xh.xdut.xtia.xpw$pixel:diodeint rs=900
+end
+* gain from each pixel in turn, then again with 20 ua on every unselected pixel
+let gain = vector(8)
+let drop = vector(4)
+let bright = 0
+while bright < 2
+  if bright = 1
+    if sel <> 0
+      alter @iph0[dc] = 20u
+    end
+    if sel <> 1
+      alter @iph1[dc] = 20u
+    end
+    if sel <> 2
+      alter @iph2[dc] = 20u
+    end
+    if sel <> 3
+      alter @iph3[dc] = 20u
+    end
+  end
+  let k = 0
+  while k < 4
+    alter @iph0[acmag] = 0
+    alter @iph1[acmag] = 0
+    alter @iph2[acmag] = 0
+    alter @iph3[acmag] = 0
+    if k = 0
+      alter @iph0[acmag] = 1
+    end
+    if k = 1
+      alter @iph1[acmag] = 1
+    end
+    if k = 2
+      alter @iph2[acmag] = 1
+    end
+    if k = 3
+      alter @iph3[acmag] = 1
+    end
+    ac lin 50 10meg 500meg
+    let h = mag(v(xh.xdut.out))
+    let gain[4*bright+k] = h[49]
+    if bright = 0
+      if k = 0
+        let d = mag(v(pix0)-v(sum))
+      end
+      if k = 1
+        let d = mag(v(pix1)-v(sum))
+      end
+      if k = 2
+        let d = mag(v(pix2)-v(sum))
+      end
+      if k = 3
+        let d = mag(v(pix3)-v(sum))
+      end
+      let drop[k] = d[0]
+    end
+    let k = k + 1
+  end
+  let bright = bright + 1
+end
+
+* worst unselected pixel, dark and bright
+let iso = 1000
+let isob = 1000
+let k = 0
+while k < 4
+  if k <> sel
+    let x = db(gain[sel]/gain[k])
+    let xb = db(gain[4+sel]/gain[4+k])
+    if x < iso
+      let iso = x
+    end
+    if xb < isob
+      let isob = xb
+    end
+  end
+  let k = k + 1
+end
+
+* nearly all of the 10 mhz photocurrent passes the selected switch
+let ron = drop[sel]
+echo "iso_db = $&iso"
+echo "iso_bright_db = $&isob"
+echo "ron_ohm = $&ron"
+.endc
+.end

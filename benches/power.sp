@@ -1,0 +1,34 @@
+supply power of the idle receiver
+.include $ROOT/spice/borlume.spice
+.include $ROOT/benches/harness.spice
+
+.param power_down=0
+
+vdd vdd 0 {vdd}
+xh pix0 pix1 pix2 pix3 sum tin tin outp outn outp outn 0 vdd 0 harness sel=0 pwdn={power_down}
+
+.save v(vdd) i(vdd)
+
+.control
+* restore the kit's 900 ohm um2 well-diode series resistance, which ngspice divides by the unscaled area
+foreach pixel 0 1 2 3
+  altermod xh.xdut.xtia.xpw$pixel:diodeint rs=900
+end
+tran 0.1n 200n
+let p = v(vdd) * i(vdd)
+let energy = integ(p)
+let p_mw = abs(energy[length(energy) - 1]) / 200n * 1e3
+echo "p_mw = $&p_mw"
+
+* a short run suffices for the static power-down current
+alterparam power_down=1
+reset
+foreach pixel 0 1 2 3
+  altermod xh.xdut.xtia.xpw$pixel:diodeint rs=900
+end
+tran 1n 20n
+let charge = integ(i(vdd))
+let i_pwdn_ua = abs(charge[length(charge) - 1]) / 20n * 1e6
+echo "i_pwdn_ua = $&i_pwdn_ua"
+.endc
+.end

@@ -1,0 +1,33 @@
+test-mode injected current, tdata high against tdata low
+.include $ROOT/spice/borlume.spice
+.include $ROOT/benches/harness.spice
+
+.param sel=0
+
+vdd vdd 0 {vdd}
+vtdata tdrive 0 {vdd}
+xh pix0 pix1 pix2 pix3 sum tin fb outp outn outp outn tdrive vdd 0 harness sel={sel} test_en=1
+
+* the current that the feedback network delivers to the tia input
+vfb fb tin 0
+
+.save i(vfb) v(xh.xdut.itest)
+
+.control
+* restore the kit's 900 ohm um2 well-diode series resistance, which ngspice divides by the unscaled area
+foreach pixel 0 1 2 3
+  altermod xh.xdut.xtia.xpw$pixel:diodeint rs=900
+end
+op
+set i_high = $&i(vfb)
+set itail_high = $&v(xh.xdut.itest)
+alter vtdata dc = 0
+op
+let i_test_ua = abs($i_high - i(vfb)) * 1e6
+let itail_step_mv = abs($itail_high - v(xh.xdut.itest)) * 1e3
+let itail_min_v = min($itail_high, v(xh.xdut.itest))
+echo "i_test_ua = $&i_test_ua"
+echo "itail_step_mv = $&itail_step_mv"
+echo "itail_min_v = $&itail_min_v"
+.endc
+.end

@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who read only the specification and the plan and worked concrete cases through it. A second reading of the plan against the specification added R13 to R15. Each finding below held for the plan. The fix is now part of the design, and the last column names the bench figure or test that covers it. Figures are from the schematic unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 32 28 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - With a 100 nH inductor and a core gain of 27, the inductor resonates with the core's input capacitance near 1.7 GHz while the loop gain there is 2.5 to 4 with its phase past -180 degrees. The first 0 dB crossing still shows 50 to 90 degrees, so a bench that reads only that crossing passes an unstable loop.
+     - The inductor, CF and the core gain (R1 of the budget) are chosen together. The core gain is 9 to 14 and its stage poles are at least 1.5 GHz at ss_cold.
+     - ``tia_loop.pm_deg``, the worst margin over every 0 dB crossing, with ``tia_loop.n_cross`` beside it, for each pixel at every corner (row tia_phase_margin).
+   * - R2
+     - serious
+     - A tailed NMOS pair at the TIA output level has 0 to 50 mV across its tail at ss_cold, where that level is about 0.63 V.
+     - Limiter stage 1 is an LVT PMOS pair with loads to VSS. Stage 2 is an NMOS pair.
+     - ``chain_ac.vtail1_mv`` at every corner, and the chain_ac and eye rows at ss_cold.
+   * - R3
+     - serious
+     - Two low-pass capacitors to ground behind 1 Mohm charge their common mode with a time constant of 15 to 27 us at start-up, against the 2 us limit.
+     - One floating MIM between the two filtered nodes, so that their common mode follows the limiter outputs.
+     - ``startup.t_settle_us`` at every corner, with the release of PWDN in the same bench.
+   * - R4
+     - serious
+     - With the transconductor at 1.5 times the gm of stage 1 the offset loop gain is 15. With a small VREF replica the open-loop offset is already 36 mV at 3 sigma.
+     - Loop gain of at least 20 at every corner, the transconductor's standing current returned by its own sources, the VREF replica sized like the TIA's first stage.
+     - ``offset.vos_mv`` over 50 samples (row offset), ``offset_loop.pm_deg`` and the printed ``offset_loop.loop_gain``.
+   * - R5
+     - serious
+     - The eye transient's operating point takes the photocurrent's first bit, so the offset loop nulls the output at that level and stays off centre for the whole 508 ns run.
+     - The photocurrent is a DC source at the pattern's mean plus a zero-mean pattern that starts at zero.
+     - The eye rows, and ``tests/test_stimulus.py``, which checks the pattern's mean and its zero start.
+   * - R6
+     - serious
+     - A series switch sized at ss_cold alone reaches 0.9 to 1.1 kohm at ss_hot, and isolation falls to 38.5 dB.
+     - At most 500 ohm at every corner, and at most 2.0 fF of coupling from pixel to SUM.
+     - ``isolation.iso_db`` for each pixel at every corner, and ``isolation.ron_ohm``.
+   * - R7
+     - moderate
+     - With 100 nH the input network's damping at ff_cold is 0.49, giving 3.3 dB of peaking after R6's fix.
+     - A smaller inductor, chosen with the loop.
+     - ``chain_ac.peaking_db`` at every corner, and the eye rows.
+   * - R8
+     - moderate
+     - 73 dBohm of TIA and a 20 dB limiter give 93 dBohm at ff_cold, not 96.
+     - Limiter gain of at least 23 dB at every corner.
+     - ``chain_ac.zt_chain_dbohm`` at every corner.
+   * - R9
+     - moderate
+     - Above about 7 uA, a bright unselected pixel at ss_hot pulls its node below VSS through its bias resistor and turns its own series switch on.
+     - A shunt switch holds each unselected pixel at VPB.
+     - ``isolation.iso_bright_db``, with 20 uA of DC on every unselected pixel.
+   * - R10
+     - moderate
+     - With the injector's dump side on VDD, the pair's common node moves about 0.45 V between data states and each rising TDATA edge takes 3.6 fC from the input.
+     - The dump side sinks its current from VDUMP, a replica of the TIA input level.
+     - ``test_current.i_test_ua`` at every corner.
+   * - R11
+     - moderate
+     - A row with a lone maximum fails when its figure is negative, as supply power read from ngspice is.
+     - Such figures are printed as magnitudes.
+     - The power and test_leakage rows.
+   * - R12
+     - moderate
+     - The noise table counted 26 nA for the switch, where 1 kohm of switch gives 47 nA.
+     - R6's switch and the smaller inductor.
+     - ``noise.in_rms_na`` at ss_hot.
+   * - R13
+     - serious
+     - The plan sinks the test current from SUM, behind the series switches. A part with a series switch stuck open, or a decoder stuck on one pixel, passes the test-mode check at every SEL code.
+     - The injector decodes SEL1:0 itself and steers its data-side current onto the selected PIX node, on the pixel side of its series switch.
+     - ``test_current.i_test_ua`` at SEL = 0 to 3 (project row test_current_each_pixel).
+   * - R14
+     - serious
+     - The test-current row runs only nominal corners, where every mirror unit is alike. A 5:1 mirror of 2 um by 1 um units has a 3 sigma error of about 6.6 %, which with a 4 % systematic error puts parts outside 9.2 to 10.8 uA.
+     - The mirror units are sized for mismatch.
+     - Project row test_current_mismatch, 3 sigma over 50 fixed-seed samples.
+   * - R15
+     - moderate
+     - Each series switch's p-well to deep n-well junction loads its pixel, but the transistor model holds only its source and drain junctions, so no simulation counts it.
+     - The kit's p-well to deep n-well diode, with the drawn well's area and perimeter, is placed at every PIX node in the schematic. The extracted core must carry it once, which is checked when the core is drawn.
+     - Every bench that includes the TIA core.

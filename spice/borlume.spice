@@ -1,0 +1,31 @@
+* borlume receiver, top-level wiring
+
+.subckt borlume_loop pix0 pix1 pix2 pix3 sum tin fb outp outn osp osn tdata test_en sel1 sel0 pwdn iref vdd vss wires=1
+
+* blocks
+xdec sel1 sel0 pwdn g0 g1 g2 g3 g0b g1b g2b g3b vdd vss sel_decoder
+xtia pix0 pix1 pix2 pix3 sum tin fb out vref g0 g1 g2 g3 g0b g1b g2b g3b pwdn vdd vss tia_core
+xlim out vref s1p s1n outp outn ilim1 ilim2 vdd vss limiter
+xos osp osn s1p s1n ios vdd vss offset_loop
+xbias iref pwdn test_en ilim1 ilim2 ios itest vdd vss bias
+xinj tdata test_en sel1 sel0 pix0 pix1 pix2 pix3 itest vdd vss test_injector
+
+* estimated wire loads, set wires=0 once the core is drawn
+cw_out out vss {wires*15f}
+cw_vref vref vss {wires*15f}
+cw_s1p s1p vss {wires*8f}
+cw_s1n s1n vss {wires*8f}
+cw_outp outp vss {wires*10f}
+cw_outn outn vss {wires*10f}
+cw_pix0 pix0 vss {wires*5f}
+cw_pix1 pix1 vss {wires*5f}
+cw_pix2 pix2 vss {wires*5f}
+cw_pix3 pix3 vss {wires*5f}
+cw_sum sum vss {wires*10f}
+cw_tin tin vss {wires*10f}
+.ends borlume_loop
+
+* feedback closed, fb to tin and the offset loop's sense inputs to the outputs
+.subckt borlume pix0 pix1 pix2 pix3 sum tin outp outn tdata test_en sel1 sel0 pwdn iref vdd vss
+xrx pix0 pix1 pix2 pix3 sum tin tin outp outn outp outn tdata test_en sel1 sel0 pwdn iref vdd vss borlume_loop
+.ends borlume

@@ -1,0 +1,74 @@
+* tia core: pixel switches, inverter amplifier, feedback and replicas
+
+.subckt tia_core pix0 pix1 pix2 pix3 sum tin fb out vref g0 g1 g2 g3 g0b g1b g2b g3b pwdn vdd vss wires=1
+
+* series switches
+* each sits in its own p-well in a deep n-well, body tied to its pixel, and the two
+* fingers share the sum diffusion, so an off switch couples pixel to sum through one junction
+xs0 sum g0 pix0 pix0 sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 ; 491 ohm at ss_hot, 3.0 ff off coupling at ss_hot
+xs1 sum g1 pix1 pix1 sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 ; 491 ohm at ss_hot, 3.0 ff off coupling at ss_hot
+xs2 sum g2 pix2 pix2 sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 ; 491 ohm at ss_hot, 3.0 ff off coupling at ss_hot
+xs3 sum g3 pix3 pix3 sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 ; 491 ohm at ss_hot, 3.0 ff off coupling at ss_hot
+
+* shunt switches, in the same p-well as the series switch
+xsh0 pix0 g0b vpb pix0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; below cpd impedance at 500 mhz, sets isolation
+xsh1 pix1 g1b vpb pix1 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; below cpd impedance at 500 mhz, sets isolation
+xsh2 pix2 g2b vpb pix2 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; below cpd impedance at 500 mhz, sets isolation
+xsh3 pix3 g3b vpb pix3 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; below cpd impedance at 500 mhz, sets isolation
+
+* p-well to deep n-well junction of each switch well, 8 um x 4.5 um with its tap ring
+* ngspice divides this diode's series resistance by the unscaled area, so every deck that holds
+* the core sets rs=900 on it with altermod to get the kit's 900 ohm um2 back
+xpw0 pix0 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=36 perim=25 ; drawn 8 um by 4.5 um well, 17 ff at tt
+xpw1 pix1 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=36 perim=25 ; drawn 8 um by 4.5 um well, 17 ff at tt
+xpw2 pix2 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=36 perim=25 ; drawn 8 um by 4.5 um well, 17 ff at tt
+xpw3 pix3 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=36 perim=25 ; drawn 8 um by 4.5 um well, 17 ff at tt
+
+* pixel bias
+xrb0 pix0 vpb vss sky130_fd_pr__res_high_po w=0.35 l=125 ; 125 kohm, 107 kohm at ff_cold
+xrb1 pix1 vpb vss sky130_fd_pr__res_high_po w=0.35 l=125 ; 125 kohm, 107 kohm at ff_cold
+xrb2 pix2 vpb vss sky130_fd_pr__res_high_po w=0.35 l=125 ; 125 kohm, 107 kohm at ff_cold
+xrb3 pix3 vpb vss sky130_fd_pr__res_high_po w=0.35 l=125 ; 125 kohm, 107 kohm at ff_cold
+
+* amplifier
+* every device is a 1.5 um nmos or 0.75 um pmos finger, so each gain inverter, its load
+* and both replicas share one trip point; stage gain is the finger ratio
+xng1 n1 tin vcore vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=16 ad=3.48 as=3.915 pd=28.64 ps=32.22 ; gm against input noise and cin
+xpg1 n1 tin vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=16 ad=1.74 as=1.957 pd=16.64 ps=18.72 ; half the nmos width, trip point near 0.75 v
+xnl1 n1 n1 vcore vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 nf=5 ad=1.305 as=1.305 pd=10.74 ps=10.74 ; 16:5 fingers, gain near 2.5
+xpl1 n1 n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.35 nf=5 ad=0.6525 as=0.6525 pd=6.24 ps=6.24 ; load ratio as the gain inverter
+xng2 n2 n1 vcore vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=16 ad=3.48 as=3.915 pd=28.64 ps=32.22 ; as stage 1
+xpg2 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=16 ad=1.74 as=1.957 pd=16.64 ps=18.72 ; as stage 1
+xnl2 n2 n2 vcore vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 nf=5 ad=1.305 as=1.305 pd=10.74 ps=10.74 ; 16:5 fingers
+xpl2 n2 n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.35 nf=5 ad=0.6525 as=0.6525 pd=6.24 ps=6.24 ; 16:5 fingers
+xng3 out n2 vcore vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=20 ad=4.35 as=4.785 pd=35.8 ps=39.38 ; drives rf, the limiter and the out wire
+xpg3 out n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 nf=20 ad=2.175 as=2.392 pd=20.8 ps=22.88 ; drives rf, the limiter and the out wire
+xnl3 out out vcore vss sky130_fd_pr__nfet_01v8_lvt w=10.5 l=0.15 nf=7 ad=1.74 as=1.74 pd=14.32 ps=14.32 ; 20:7 fingers, keeps the output pole up
+xpl3 out out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 nf=7 ad=0.87 as=0.87 pd=8.32 ps=8.32 ; 20:7 fingers
+
+* feedback
+xrf out fb vss sky130_fd_pr__res_high_po w=1 l=17.9 ; 6.2 kohm, 74.5 dbohm at tt
+xcf fb out sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; 8 ff
+* cf is kept small because it sets a feedback pole at 1/(2 pi rf cf) and raises the loop
+* gain where the input inductor resonates with the amplifier input capacitance
+
+* replicas
+xnref vref vref vcore vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=16 ad=3.48 as=3.915 pd=28.64 ps=32.22 ; copy of xng1 for matching
+xpref vref vref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=16 ad=1.74 as=1.957 pd=16.64 ps=18.72 ; copy of xpg1 for matching
+xnpb vpb vpb vcore vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 nf=3 ad=0.87 as=0.87 pd=7.16 ps=7.16 ; carries only the unselected photocurrent
+xppb vpb vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.25 l=0.35 nf=3 ad=0.435 as=0.435 pd=4.16 ps=4.16 ; same finger ratio
+xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pf, holds vref against limiter kickback
+xcpb vpb vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 2 pf, low impedance under the shunt switches at 500 mhz
+
+* power down
+xpdn pwdnb pwdn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; static inverter
+xpdp pwdnb pwdn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; static inverter
+xfoot vcore pwdnb vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2 ; 30 mv drop at ff_hot, standard vt for low off leakage
+xcfoot vcore vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pf, keeps stage currents off the shared footer
+
+* wires
+cw_n1 n1 vss {wires*3f}
+cw_n2 n2 vss {wires*3f}
+cw_fb fb vss {wires*5f}
+cw_vpb vpb vss {wires*15f}
+.ends tia_core
