@@ -18,6 +18,10 @@ cinjn testn osn 1
 .save v(outp) v(outn) v(osp) v(osn)
 
 .control
+* restore the kit's 900 ohm um2 well-diode series resistance, which ngspice divides by the unscaled area
+foreach pixel 0 1 2 3
+  altermod xh.xdut.xtia.xpw$pixel:diodeint rs=900
+end
 ac dec 50 1 1g
 let t = -(v(outp) - v(outn))/(v(osp) - v(osn))
 
