@@ -8,11 +8,8 @@ iph pix0 0 dc 0 ac 1
 
 .save v(outp) v(outn) v(xh.xdut.out) v(xh.xdut.vref) v(xh.xdut.xlim.tail1) v(vdd)
 
+.include $ROOT/benches/well_diodes.control
 .control
-* restore the kit's 900 ohm um2 well-diode series resistance, which ngspice divides by the unscaled area
-foreach pixel 0 1 2 3
-  altermod xh.xdut.xtia.xpw$pixel:diodeint rs=900
-end
 op
 let vtail1_mv = 1000*(v(vdd) - v(xh.xdut.xlim.tail1))
 echo "vtail1_mv = $&vtail1_mv"

@@ -12,11 +12,8 @@ idark pix0 0 dc {photo_mean}
 xpattern pix0 0 prbs7_pattern
 .csparam stop={pattern_stop}
 
+.include $ROOT/benches/well_diodes.control
 .control
-* restore the kit's 900 ohm um2 well-diode series resistance, which ngspice divides by the unscaled area
-foreach pixel 0 1 2 3
-  altermod xh.xdut.xtia.xpw$pixel:diodeint rs=900
-end
 save v(outp) v(outn)
 tran 10p $&stop 0 10p
 let diff = v(outp) - v(outn)

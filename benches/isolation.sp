@@ -15,11 +15,8 @@ iph3 pix3 0 dc 0 ac 0
 
 .save v(xh.xdut.out) v(pix0) v(pix1) v(pix2) v(pix3) v(sum)
 
+.include $ROOT/benches/well_diodes.control
 .control
-* restore the kit's 900 ohm um2 well-diode series resistance, which ngspice divides by the unscaled area
-foreach pixel 0 1 2 3
-  altermod xh.xdut.xtia.xpw$pixel:diodeint rs=900
-end
 * gain from each pixel in turn, then again with 20 ua on every unselected pixel
 let gain = vector(8)
 let drop = vector(4)

@@ -6,11 +6,8 @@ vdd vdd 0 {vdd}
 xh pix0 pix1 pix2 pix3 sum tin tin outp outn outp outn 0 vdd 0 harness sel=0
 iph pix0 0 dc 0 ac 1
 
+.include $ROOT/benches/well_diodes.control
 .control
-* restore the kit's 900 ohm um2 well-diode series resistance, which ngspice divides by the unscaled area
-foreach pixel 0 1 2 3
-  altermod xh.xdut.xtia.xpw$pixel:diodeint rs=900
-end
 noise v(outp,outn) iph dec 50 1meg 500meg
 setplot noise2
 let total = inoise_total*1e9

@@ -7,11 +7,8 @@ xh pix0 pix1 pix2 pix3 sum tin tin outp outn outp outn 0 vdd 0 harness sel=0
 
 .save v(outp) v(outn) v(xh.xdut.out) v(xh.xdut.vref)
 
+.include $ROOT/benches/well_diodes.control
 .control
-* restore the kit's 900 ohm um2 well-diode series resistance, which ngspice divides by the unscaled area
-foreach pixel 0 1 2 3
-  altermod xh.xdut.xtia.xpw$pixel:diodeint rs=900
-end
 op
 let vos_mv = 1000*(v(outp) - v(outn))
 let vin_mv = 1000*(v(xh.xdut.out) - v(xh.xdut.vref))

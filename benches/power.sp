@@ -9,11 +9,8 @@ xh pix0 pix1 pix2 pix3 sum tin tin outp outn outp outn 0 vdd 0 harness sel=0 pwd
 
 .save v(vdd) i(vdd)
 
+.include $ROOT/benches/well_diodes.control
 .control
-* restore the kit's 900 ohm um2 well-diode series resistance, which ngspice divides by the unscaled area
-foreach pixel 0 1 2 3
-  altermod xh.xdut.xtia.xpw$pixel:diodeint rs=900
-end
 tran 0.1n 200n
 let p = v(vdd) * i(vdd)
 let energy = integ(p)
@@ -23,9 +20,9 @@ echo "p_mw = $&p_mw"
 * a short run suffices for the static power-down current
 alterparam power_down=1
 reset
-foreach pixel 0 1 2 3
-  altermod xh.xdut.xtia.xpw$pixel:diodeint rs=900
-end
+.endc
+.include $ROOT/benches/well_diodes.control
+.control
 tran 1n 20n
 let charge = integ(i(vdd))
 let i_pwdn_ua = abs(charge[length(charge) - 1]) / 20n * 1e6

@@ -11,16 +11,12 @@ xh pix0 pix1 pix2 pix3 sum tin tin outp outn outp outn 0 vdd 0 harness pwdn={pwd
 
 .save xh.xdut.ilim1 xh.xdut.ilim2 xh.xdut.ios xh.xdut.out xh.xdut.vref xh.xdut.xtia.vpb outp outn xh.xdut.xos.fp xh.xdut.xos.fn
 
+.include $ROOT/benches/well_diodes.control
 .control
+* a node is settled within 5% of its value at the end of the run
 set watched = ( xh.xdut.ilim1 xh.xdut.ilim2 xh.xdut.ios xh.xdut.out xh.xdut.vref xh.xdut.xtia.vpb outp outn xh.xdut.xos.fp xh.xdut.xos.fn )
 
-* a node is settled within 5% of its value at the end of the run
-
 * first event, supply ramp with pwdn low
-* restore the kit's 900 ohm um2 well-diode series resistance, which ngspice divides by the unscaled area
-foreach pixel 0 1 2 3
-  altermod xh.xdut.xtia.xpw$pixel:diodeint rs=900
-end
 tran 2n 6u 0 2n
 let t_ramp = 0
 foreach node $watched
@@ -36,9 +32,9 @@ set t_ramp_value = $&t_ramp
 * second event, pwdn held high through the ramp and released
 alterparam pwdn_at_ramp=1
 reset
-foreach pixel 0 1 2 3
-  altermod xh.xdut.xtia.xpw$pixel:diodeint rs=900
-end
+.endc
+.include $ROOT/benches/well_diodes.control
+.control
 tran 2n 6u 0 2n
 let t_release_late = 0
 foreach node $watched

@@ -13,11 +13,8 @@ vfb fb tin 0
 
 .save i(vfb) v(xh.xdut.itest)
 
+.include $ROOT/benches/well_diodes.control
 .control
-* restore the kit's 900 ohm um2 well-diode series resistance, which ngspice divides by the unscaled area
-foreach pixel 0 1 2 3
-  altermod xh.xdut.xtia.xpw$pixel:diodeint rs=900
-end
 op
 set i_high = $&i(vfb)
 set itail_high = $&v(xh.xdut.itest)

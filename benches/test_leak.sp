@@ -36,11 +36,8 @@ eos hos 0 xh.xdut.ios 0 1
 
 .save i(vm0) i(vm1) i(vm2) i(vm3) pix0 pix1 pix2 pix3 xinj.data
 
+.include $ROOT/benches/well_diodes.control
 .control
-* restore the kit's 900 ohm um2 well-diode series resistance, which ngspice divides by the unscaled area
-foreach pixel 0 1 2 3
-  altermod xh.xdut.xtia.xpw$pixel:diodeint rs=900
-end
 op
 let leak = abs(i(vm0)) + abs(i(vm1)) + abs(i(vm2)) + abs(i(vm3))
 set leak_high = $&leak

@@ -10,11 +10,8 @@ xh pix0 pix1 pix2 pix3 sum tin tin outp outn outp outn tdrive vdd 0 harness sel=
 * 25 mhz square wave, first half low, above the offset loop's corner as a tester runs it
 vtdata tdrive 0 pulse(0 {vdd} 20n 100p 100p 19.9n 40n)
 
+.include $ROOT/benches/well_diodes.control
 .control
-* restore the kit's 900 ohm um2 well-diode series resistance, which ngspice divides by the unscaled area
-foreach pixel 0 1 2 3
-  altermod xh.xdut.xtia.xpw$pixel:diodeint rs=900
-end
 save v(outp) v(outn)
 tran 20p 100n 0 20p
 let diff = v(outp) - v(outn)

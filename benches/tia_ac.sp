@@ -8,11 +8,8 @@ iph pix0 0 dc 0 ac 1
 
 .save v(xh.xdut.out)
 
+.include $ROOT/benches/well_diodes.control
 .control
-* restore the kit's 900 ohm um2 well-diode series resistance, which ngspice divides by the unscaled area
-foreach pixel 0 1 2 3
-  altermod xh.xdut.xtia.xpw$pixel:diodeint rs=900
-end
 ac dec 20 1meg 10g
 let zt = db(v(xh.xdut.out))
 meas ac zt_dbohm find zt at=10meg

@@ -1,9 +1,55 @@
 Design notes
 ============
 
-Failures met while the receiver was designed, each with its cause and the fix that is now in the design or its testbenches.
+Failures met while the receiver was designed, each with its cause and the fix that is now in the design or its testbenches. Figures are from the schematic.
 
-Slow transients with the well diodes
-------------------------------------
+TIA core
+--------
 
-The first whole-receiver eye transient at tt took 20 Newton iterations a time step, and 20 ns of it took 42 s. Removing the four p-well to deep n-well diodes of the pixel switches brought it to two iterations a step. ngspice divides the kit's series resistance of that level-3 diode (900 ohm um2) by the unscaled area, so each diode got picoohms in place of 25 ohm, and its inner node was nearly shorted to the pixel. Every deck that runs the core now sets ``rs=900`` on the four well diodes with ``altermod`` before its analyses, which restores the kit's value. The full eye run then took 80 s.
+Trip point above the plan's value
+   The plan took the inverter trip point at 0.63 V at ss_cold. With pfet_01v8_lvt at twice the NMOS width it came out at 0.82 to 0.91 V, and a 3.6 um series switch, whose source sits at that level, measured 2.5 to 4.7 kohm. Every inverter now has its PMOS at half the NMOS width, which puts the trip point at 0.72 to 0.77 V at every corner. The series switch is 7 um in two fingers (491 ohm at ss_hot), and the shunt switch is 6 um.
+
+Second loop crossing with 30 nH
+   A first cut with CF of 25 fF, 30 nH and a 5 um switch had 363 MHz of TIA bandwidth at ss_hot, 736 ohm of switch and 41 degrees of margin at a second 0 dB crossing near 6 GHz. With CF cut to 8 fF and the larger switch, 30 nH still left 36.9 degrees at tt over three crossings. The inductor is now 10 nH, which gives a worst margin of 65 degrees at ff_cold and changes bandwidth and noise by less than 5 %.
+
+Trip points of unequal fingers
+   Gain and load inverters drawn with different finger widths had different trip points, so OUT stood up to 9 mV away from VREF. Every amplifier and replica device is now a 1.5 um NMOS or 0.75 um PMOS finger, and OUT is within 0.1 mV of VREF at every corner.
+
+Well-diode series resistance
+   The first whole-receiver eye transient at tt took 20 Newton iterations a time step, and 20 ns of it took 42 s. The operating point also showed a few uA of KCL error at the pixel and a false 12.5 mV between OUT and VREF. ngspice divides the kit's series resistance of the level-3 p-well to deep n-well diode (900 ohm um2) by the unscaled area, so each well diode got picoohms in place of 25 ohm and its inner node was nearly shorted to the pixel. Every deck that holds the core now sets ``rs=900`` on the four well diodes with ``altermod`` before each analysis, which restores the kit's value. The eye run then takes 80 s, and the artefacts are gone.
+
+Limiter and offset loop
+-----------------------
+
+Stage-1 common mode
+   With plain resistor loads to VSS, the stage-1 output common mode moved with the resistor corner. Stage 2's tail was starved at ss_cold (the limiter lost 47 dB with a 0.85 V input), and the stage-1 pair left saturation at the hot corners. The loads now return through an NMOS and a PMOS diode in parallel, whose voltage falls with temperature, and the pair's n-well is tied to VDD.
+
+Miller capacitance of stage 2
+   About 13 fF of gate-drain overlap, multiplied by stage 2's gain, held the stage-1 pole near 1 GHz. Two 8 fF MIM capacitors cross-coupled from each stage-2 gate to the opposite drain cancel most of it, which took the limiter alone from 0.86 to 1.34 GHz.
+
+Transconductor headroom
+   A standard-threshold transconductor pair with its gates at the output common mode starved its tail at ss_hot, and the return sources then pushed their excess into the stage-1 loads. Stage-1 outputs rose to 1.27 V and the limiter lost 9 dB. At the ff corners the pair's drains went into triode. The pair is now LVT, a 4 Mohm leg to VSS puts its gates at 0.8 of the output common mode, and its tail is wider. A folded transconductor was tried and dropped, because its PMOS mirror's mismatch referred to about 8 mV at 3 sigma and it had no headroom at ss_cold.
+
+End-lumped resistor capacitance
+   The kit's res_high_po model puts half of its substrate capacitance at each end, which with one 1 Mohm strip put about 20 fF on each limiter output. Each sense resistor is now eight 125 kohm segments.
+
+Offset with a poorly matched core
+   With an earlier TIA cut (OUT less VREF at 11.4 mV sigma) the offset row read 19.75 mV at 3 sigma. The matched-finger core (3.7 mV sigma) brought it to 9.7 mV.
+
+Device limits
+   nfet_01v8_lvt wider than 100 um in one instance has no model bin ("could not find a valid modelname"), so wide devices are split. A subcircuit parameter named ``ln`` clashes with ngspice's logarithm.
+
+Bias and test injector
+----------------------
+
+Common node of the injector pair
+   The data side had two switches in series (steering and pair) and the dump side one, so the pair's common node moved 30 mV between data states at the slow corners. The dump side now has a copy of the steering switch, and VDUMP is built from two of the core's own fingers with the core's footer ratio. The step is at most 6.4 mV.
+
+Mirror mismatch
+   With 4 um by 2 um mirror units, sigma of the test current was 2 % at ss_cold, and the 3 sigma low end was near 9.25 uA. The units are now 8 um by 4 um, for about 1 % sigma.
+
+Logic leakage at ff_hot
+   LVT PMOS in the decoder leaked 3 to 5 uA at ff_hot. All static logic now uses standard devices, whose levels were checked at every corner. The TDATA path stays LVT for its edges.
+
+Testbench pitfalls
+   A second ``op`` drops the first run's vectors, so a deck carries values across analyses in ``set`` variables. A ``meas`` of a negative average power is printed as a figure and judged, so the power bench takes its mean from ``integ()`` and prints only the magnitude. In ngspice, ``ac lin 2`` returns a single point, so the isolation bench uses ``ac lin 50``.
