@@ -1,7 +1,6 @@
 """The phase-margin scan that the loop benches include, against loops of known form."""
 
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -12,8 +11,6 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "loop_margin.control"
 CASE = ROOT / "tests" / "cases" / "loop_known.sp"
 DEFAULTS = dict(gain=10, f_dominant=10e6, f_second=300e6, bump=2, f_bump=500e6, q_bump=2, f_lag=600e6, sign=1)
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 def loop(frequency, gain, f_dominant, f_second, bump, f_bump, q_bump, f_lag, sign):
