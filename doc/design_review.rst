@@ -15,7 +15,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who read only t
    * - R1
      - serious
      - With a 100 nH inductor and a core gain of 27, the inductor resonates with the core's input capacitance near 1.7 GHz while the loop gain there is 2.5 to 4 with its phase past -180 degrees. The first 0 dB crossing still shows 50 to 90 degrees, so a bench that reads only that crossing passes an unstable loop.
-     - The inductor, CF and the core gain (R1 of the budget) are chosen together. The core gain is 9 to 14 and its stage poles are at least 1.5 GHz at ss_cold.
+     - The inductor, CF and the core gain are chosen together. The inductor is 10 nH, because 30 nH left 36.9 degrees at tt over three crossings. CF is 8 fF, below the plan's 20 to 40 fF, because a larger CF raises the loop gain where the inductor resonates with the core's input capacitance. The core's DC gain came out at 10 to 16.
      - ``tia_loop.pm_deg``, the worst margin over every 0 dB crossing, with ``tia_loop.n_cross`` beside it, for each pixel at every corner (row tia_phase_margin).
    * - R2
      - serious
@@ -40,12 +40,12 @@ The plan was reviewed before any circuit was drawn, by reviewers who read only t
    * - R6
      - serious
      - A series switch sized at ss_cold alone reaches 0.9 to 1.1 kohm at ss_hot, and isolation falls to 38.5 dB.
-     - At most 500 ohm at every corner, and at most 2.0 fF of coupling from pixel to SUM.
+     - A 7 um switch in two fingers, 491 ohm at ss_hot. Its off coupling is 2.0 to 3.0 fF, above the plan's 2.0 fF, but the shunt switch on the unselected pixel holds isolation above 46 dB at every corner.
      - ``isolation.iso_db`` for each pixel at every corner, and ``isolation.ron_ohm``.
    * - R7
      - moderate
      - With 100 nH the input network's damping at ff_cold is 0.49, giving 3.3 dB of peaking after R6's fix.
-     - A smaller inductor, chosen with the loop.
+     - A 10 nH inductor, chosen with the loop. No corner shows peaking above the 10 MHz level.
      - ``chain_ac.peaking_db`` at every corner, and the eye rows.
    * - R8
      - moderate
