@@ -1,0 +1,73 @@
+"""The start-up bench's settling arithmetic, run on a stand-in of known time constants."""
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "startup.sp"
+STANDIN = ROOT / "tests" / "cases" / "startup_standin.spice"
+RAMP = 1e-6
+RELEASE = 2e-6
+
+
+def run(tmp_path, drop="", **taus):
+    values = dict(TAU_VPB=1e-9, TAU_FP=1e-9, TAU_FN=1e-9, TAU_OUT=1e-9)
+    values.update(taus)
+    standin = STANDIN.read_text().replace(drop, "")
+    for name, value in values.items():
+        standin = standin.replace(name, f"{value:g}")
+    (tmp_path / "standin.spice").write_text(standin)
+    (tmp_path / "empty.spice").write_text("* nothing\n")
+    deck = BENCH.read_text()
+    deck = deck.replace("$ROOT/spice/borlume.spice", "empty.spice")
+    deck = deck.replace("$ROOT/benches/harness.spice", "standin.spice")
+    deck = deck.replace(".include $ROOT/benches/well_diodes.control\n", "")
+    deck = deck.replace("{vdd}", "1.8")
+    (tmp_path / "startup.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "startup.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    output = result.stdout + result.stderr
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}, output
+
+
+def after_ramp(tau):
+    """Time after a ramp of length RAMP until an rc follower is within 5% of its final value."""
+    lag = tau * (1 - math.exp(-RAMP / tau))
+    return max(0.0, tau * math.log(lag / (0.05 * RAMP)))
+
+
+def after_release(tau):
+    """Time after the pwdn release until an rc follower of a 10 ns step is within 5%."""
+    # the step itself is a 10 ns ramp, so the same lag formula holds over its length
+    lag = tau * (1 - math.exp(-10e-9 / tau))
+    return 10e-9 + tau * math.log(lag / (0.05 * 10e-9))
+
+
+@pytest.mark.parametrize("node", ["TAU_FP", "TAU_OUT"])
+def test_slowest_node_sets_both_events(tmp_path, node):
+    printed, output = run(tmp_path, **{node: 200e-9})
+    assert "Error" not in output, output
+    assert printed["t_ramp_us"] == pytest.approx(after_ramp(200e-9) * 1e6, abs=0.01)
+    assert printed["t_release_us"] == pytest.approx(after_release(200e-9) * 1e6, abs=0.01)
+    assert printed["t_settle_us"] == pytest.approx(max(after_ramp(200e-9), after_release(200e-9)) * 1e6, abs=0.01)
+
+
+def test_two_slow_nodes_give_the_slower(tmp_path):
+    first, _ = run(tmp_path, TAU_VPB=100e-9, TAU_FN=300e-9)
+    second, _ = run(tmp_path, TAU_VPB=300e-9, TAU_FN=100e-9)
+    assert first["t_settle_us"] == pytest.approx(after_release(300e-9) * 1e6, abs=0.01)
+    assert second["t_settle_us"] == pytest.approx(first["t_settle_us"], abs=0.005)
+
+
+def test_doubling_the_time_constant_is_seen(tmp_path):
+    short, _ = run(tmp_path, TAU_OUT=150e-9)
+    long, _ = run(tmp_path, TAU_OUT=300e-9)
+    assert long["t_settle_us"] > 1.8 * short["t_settle_us"]
+
+
+def test_a_missing_watched_node_is_an_error(tmp_path):
+    printed, output = run(tmp_path, drop="xvref target vref follower tau=1n\n", TAU_OUT=200e-9)
+    assert "Error" in output
