@@ -24,6 +24,7 @@ let bw = 0
 let zmax = 0
 let lim_gain_db = 0
 let lim_bw = 0
+let lim_max = 0
 
 meas ac zt_chain_dbohm find zt at=10meg
 let zrel = zt - zt_chain_dbohm
@@ -32,6 +33,7 @@ meas ac zmax max zrel from=10meg to=20g
 meas ac lim_gain_db find lim at=10meg
 let lrel = lim - lim_gain_db
 meas ac lim_bw when lrel=-3 fall=1 from=10meg
+meas ac lim_max max lrel from=10meg to=20g
 
 if bw > 0
   let bw_mhz = bw/1e6
@@ -44,6 +46,8 @@ if zt_chain_dbohm > 0
 end
 if lim_gain_db > 0
   echo "lim_gain_db = $&lim_gain_db"
+  let lim_peaking_db = max(lim_max, 0)
+  echo "lim_peaking_db = $&lim_peaking_db"
 end
 if lim_bw > 0
   let lim_bw_mhz = lim_bw/1e6
