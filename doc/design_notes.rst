@@ -39,6 +39,21 @@ Offset with a poorly matched core
 Device limits
    nfet_01v8_lvt wider than 100 um in one instance has no model bin ("could not find a valid modelname"), so wide devices are split. A subcircuit parameter named ``ln`` clashes with ngspice's logarithm.
 
+Gain lost at the fast corners
+   The first limiter lost gain at the fast corners (16.8 dB at ff_hot against the plan's 23 dB), because its resistor loads follow the resistor corner while its tails are fixed mirror currents. Stage 2 now takes, beside its 50 uA reference, a current set by VDD across a 4.3 kohm res_high_po, which rises with the supply and as the resistors fall. The current passes an LVT PMOS in triode whose gate is the stage-1 mirror line, so it stops at power-down. A resistor from VDD into the stage-2 tail node was tried first and lowered the pair current instead, because current added at the tail only feeds the mirror.
+
+Offset tail starved at ss_hot
+   With a lower output common mode, the standard-threshold offset tail sat at 85 to 90 mV, in triode. The return sources then pushed about 70 uA a side into the stage-1 loads and the stage-1 pair left saturation (17.6 dB at ss_hot). The offset loop's mirrors are now LVT with L = 1 um for both the tail units and the return sources, which brought the mismatch between return and tail currents from 40 to 77 uA down to -10 to +25 uA a side.
+
+Over-neutralization
+   24 fF neutralization capacitors peaked the limiter by 1.7 to 2.1 dB at tt and ss_hot. They are 22 fF, which leaves 0.7 dB at ss_cold.
+
+High-pass corner at ff_cold
+   Once the offset loop's gain rose, its corner at ff_cold read 273 kHz against the plan's 250 kHz. The floating capacitor is now 18.6 pF, which gives 233 kHz.
+
+Power-down leakage into the bias
+   Level-shift legs tied to the offset loop's bias diode, tried to raise the transconductor's gates at ss_hot, fed about 0.4 uA into that diode at power-down, and the tail mirror multiplied it to 7.8 uA at tt. The legs return to VSS.
+
 Bias and test injector
 ----------------------
 

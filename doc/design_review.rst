@@ -30,7 +30,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who read only t
    * - R4
      - serious
      - With the transconductor at 1.5 times the gm of stage 1 the offset loop gain is 15. With a small VREF replica the open-loop offset is already 36 mV at 3 sigma.
-     - Loop gain of at least 20 at every corner, the transconductor's standing current returned by its own sources, the VREF replica sized like the TIA's first stage.
+     - Loop gain of at least 20 at every corner (20.4 at ff_hot, the lowest), the transconductor's standing current returned by its own sources, the VREF replica built from the TIA's own first-stage fingers.
      - ``offset.vos_mv`` over 50 samples (row offset), ``offset_loop.pm_deg`` and the printed ``offset_loop.loop_gain``.
    * - R5
      - serious
@@ -50,7 +50,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who read only t
    * - R8
      - moderate
      - 73 dBohm of TIA and a 20 dB limiter give 93 dBohm at ff_cold, not 96.
-     - Limiter gain of at least 23 dB at every corner.
+     - Limiter gain of at least 23 dB at every corner. Not met yet: the limiter gives 21.6 dB at ss_hot and 20.6 dB at ff_hot, and the chain 94.8 dBohm at ff_hot. The eye at ff_hot is 164 mV against 50 mV, and the stage-2 bias now rises with the supply to hold gain at the fast corners.
      - ``chain_ac.zt_chain_dbohm`` at every corner.
    * - R9
      - moderate
