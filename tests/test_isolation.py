@@ -2,10 +2,10 @@
 
 import math
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+from decks import run_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "isolation.sp"
@@ -16,18 +16,10 @@ def run(tmp_path, sel, couplings):
     standin = STANDIN.read_text()
     for index, value in enumerate(couplings):
         standin = standin.replace(f"COUPLE{index}", f"{value:g}")
-    (tmp_path / "standin.spice").write_text(standin)
-    (tmp_path / "empty.spice").write_text("* nothing\n")
-    deck = BENCH.read_text()
-    deck = deck.replace("$ROOT/spice/borlume.spice", "empty.spice")
-    deck = deck.replace("$ROOT/benches/harness.spice", "standin.spice")
-    deck = deck.replace(".include $ROOT/benches/well_diodes.control\n", "")
-    deck = re.sub(r"^\.param sel=0$", f".param sel={sel}", deck, flags=re.M)
-    deck = deck.replace("{vdd}", "1.8")
-    (tmp_path / "isolation.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "isolation.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    assert "Error" not in result.stdout + result.stderr, result.stdout + result.stderr
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
+    printed, output = run_bench(tmp_path, BENCH, standin,
+                               lambda deck: re.sub(r"^\.param sel=0$", f".param sel={sel}", deck, flags=re.M))
+    assert "Error" not in output, output
+    return printed
 
 
 @pytest.mark.parametrize("sel, couplings, worst", [

@@ -1,11 +1,11 @@
 """The phase-margin scan that the loop benches include, against loops of known form."""
 
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
+from decks import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "loop_margin.control"
@@ -38,11 +38,8 @@ def scan(tmp_path, script=SCRIPT, **changes):
     deck = CASE.read_text().replace("LOOP_MARGIN", str(script))
     line = ".param " + " ".join(f"{name}={value:g}" for name, value in values.items())
     deck = re.sub(r"^\.param gain=.*$", line, deck, count=1, flags=re.M)
-    path = tmp_path / "loop.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    printed = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
-    return {name: float(value) for name, value in printed.items()}, result.stdout + result.stderr
+    (tmp_path / "loop.sp").write_text(deck)
+    return run_deck(tmp_path, "loop.sp", timeout=120)
 
 
 def test_single_crossing_of_a_two_pole_loop(tmp_path):

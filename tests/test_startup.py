@@ -1,11 +1,10 @@
 """The start-up bench's settling arithmetic, run on a stand-in of known time constants."""
 
 import math
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+from decks import run_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "startup.sp"
@@ -20,17 +19,7 @@ def run(tmp_path, drop="", **taus):
     standin = STANDIN.read_text().replace(drop, "")
     for name, value in values.items():
         standin = standin.replace(name, f"{value:g}")
-    (tmp_path / "standin.spice").write_text(standin)
-    (tmp_path / "empty.spice").write_text("* nothing\n")
-    deck = BENCH.read_text()
-    deck = deck.replace("$ROOT/spice/borlume.spice", "empty.spice")
-    deck = deck.replace("$ROOT/benches/harness.spice", "standin.spice")
-    deck = deck.replace(".include $ROOT/benches/well_diodes.control\n", "")
-    deck = deck.replace("{vdd}", "1.8")
-    (tmp_path / "startup.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "startup.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    output = result.stdout + result.stderr
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}, output
+    return run_bench(tmp_path, BENCH, standin)
 
 
 def after_ramp(tau):

@@ -41,7 +41,51 @@ Every block is a hand-written SPICE subcircuit under `spice/`, and `spice/borlum
 
 ## Results
 
-RESULTS
+Every figure below was made by `make check` (`signoff run signoff/borlume.toml`) in a clean clone at commit 044ee62, on the schematic netlists with estimated wire loads. Nothing is drawn or extracted yet, and the model bench is not built, so the rows that the specification takes from the extracted core (zt, bw, noise) are met on the schematic only, and the two model rows are not measured. The value is the worst over the corners, pixels or samples that the row covers, and the corner column says where it fell.
+
+| row | limit | value | unit | where | netlist | made by |
+|---|---|---|---|---|---|---|
+| zt | at least 72 | 73.481 | dBohm | ff_cold | schematic | `make check` |
+| bw | at least 350 | 584.41 | MHz | ss_hot | schematic | `make check` |
+| noise | at most 170 | 90.352 | nA rms | ss_hot | schematic | `make check` |
+| offset | at least -20, at most 20 | -8.8757 | mV | tt, 3sigma of 50 samples | schematic | `make check` |
+| test_current | at least 9.2, at most 10.8 | 9.8723 | uA | ss_cold | schematic | `make check` |
+| power | at most 15 | 10.258 | mW | tt | schematic | `make check` |
+| sensitivity | at most 3 | - | uA pp | - | not measured, model bench not built | - |
+| isolation | at least 40 | 46.41 | dB | ss_hot sel=0 | schematic | `make check` |
+| test_leakage | at most 10 | 0.05666 | nA | ff_hot | schematic | `make check` |
+| tia_phase_margin | at least 45 | 76.213 | deg | ss_cold sel=0 | schematic | `make check` |
+| offset_loop_phase_margin | at least 45 | 90.705 | deg | ss_cold | schematic | `make check` |
+| startup | at most 2 | 0.96485 | us | ss_hot | schematic | `make check` |
+| eye_height_typical | at least 100 | 300.24 | mV | tt | schematic | `make check` |
+| eye_width_typical | at least 0.7 | 0.9912 | UI | tt | schematic | `make check` |
+| eye_height | at least 50 | 163.91 | mV | ff_hot | schematic | `make check` |
+| eye_width | at least 0.6 | 0.9855 | UI | ss_hot | schematic | `make check` |
+| eye_height_mismatch | at least 50 | 282.03 | mV | tt sample 2 | schematic | `make check` |
+| model_bandwidth | at most 10 | - | % | - | not measured, model bench not built | - |
+| bw_stretch (stretch) | at least 450 | 772.88 | MHz | tt | schematic | `make check` |
+| sensitivity_stretch (stretch) | at most 2 | - | uA pp | - | not measured, model bench not built | - |
+| test_current_each_pixel | at least 9.2, at most 10.8 | 9.8723 | uA | ss_cold sel=0 | schematic | `make check` |
+| test_current_mismatch | at least 9.2, at most 10.8 | 9.7202 | uA | tt, 3sigma of 50 samples | schematic | `make check` |
+| test_mode_toggle | at least 100 | 556.5 | mV | ff_hot sel=0 | schematic | `make check` |
+
+The plan's budgets, printed beside the rows by the same run and judged by none, are below. The limiter's gain at ss_hot and ff_hot, its bandwidth at ss_hot and the chain transimpedance at ff_hot miss the plan and stand in `signoff/pending`.
+
+| figure (bench) | tt | ss_hot | ss_cold | ff_cold | ff_hot | plan |
+|---|---|---|---|---|---|---|
+| chain transimpedance, dBohm (chain_ac) | 100.2 | 98.3 | 102.4 | 99.5 | 94.8 | at least 96 |
+| limiter gain, dB (chain_ac) | 25.1 | 21.6 | 26.4 | 26.0 | 20.6 | at least 23 |
+| limiter bandwidth, MHz (chain_ac) | 1295 | 1074 | 1250 | 1560 | 1370 | at least 1200 |
+| stage-1 tail headroom, mV (chain_ac) | 479 | 384 | 180 | 621 | 821 | at least 150 at ss_cold |
+| chain peaking above 10 MHz, dB (chain_ac) | 0 | 0 | 0 | 0 | 0 | |
+| switch on-resistance, ohm (isolation) | 214 | 491 | 423 | 114 | 183 | at most 500 |
+| isolation with 20 uA on unselected pixels, dB (isolation) | 49.9 | 48.0 | 49.4 | 51.4 | 51.7 | at least 40 |
+| offset-loop DC gain (offset_loop) | 35.2 | 23.5 | 47.0 | 38.0 | 20.4 | at least 20 |
+| offset-loop high-pass corner, kHz (offset_loop) | 165 | 84 | 184 | 233 | 115 | 50 to 250 |
+| TIA loop 0 dB crossings (tia_loop, every pixel) | 1 | 1 | 1 | 3 | 1 | |
+| injector common-node step, mV (test_current) | 4.0 | 5.3 | 5.4 | 4.1 | 6.4 | |
+
+Supply current with PWDN high is 0.38 uA at tt (power bench). The eye at tt is shown in `doc/eye_tt.png`, made by `make eye` from the schematic.
 
 ## Commands
 
