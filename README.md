@@ -85,7 +85,7 @@ The plan's budgets, printed beside the rows by the same run and judged by none, 
 | TIA loop 0 dB crossings (tia_loop, every pixel) | 1 | 1 | 1 | 3 | 1 | |
 | injector common-node step, mV (test_current) | 4.0 | 5.3 | 5.4 | 4.1 | 6.4 | |
 
-Supply current with PWDN high is 0.38 uA at tt (power bench). The eye at tt is shown in `doc/eye_tt.png`, made by `make eye` from the schematic.
+Supply current with PWDN high is 0.38 uA at tt (power bench). At ff_hot, `signoff sim signoff/borlume.toml power --corner ff_hot` reads 17.7 mW and 22 uA with PWDN high, most of the latter through the limiter's 240 um LVT bias switch. The specification bounds power at tt only, and the plan's 10 uA of power-down current is also a tt figure. The eye at tt is shown in `doc/eye_tt.png`, made by `make eye` from the schematic.
 
 ## Commands
 
