@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "startup.sp"
 STANDIN = ROOT / "tests" / "cases" / "startup_standin.spice"
 RAMP = 1e-6
-RELEASE = 2e-6
+RELEASE_EDGE = 10e-9
 
 
 def run(tmp_path, drop="", **taus):
@@ -22,17 +22,19 @@ def run(tmp_path, drop="", **taus):
     return run_bench(tmp_path, BENCH, standin)
 
 
+def settling(tau, ramp):
+    """Time after a supply ramp of the given length ends until an rc follower is within 5%."""
+    lag = tau * (1 - math.exp(-ramp / tau))
+    return max(0.0, tau * math.log(lag / (0.05 * ramp)))
+
+
 def after_ramp(tau):
-    """Time after a ramp of length RAMP until an rc follower is within 5% of its final value."""
-    lag = tau * (1 - math.exp(-RAMP / tau))
-    return max(0.0, tau * math.log(lag / (0.05 * RAMP)))
+    return settling(tau, RAMP)
 
 
 def after_release(tau):
-    """Time after the pwdn release until an rc follower of a 10 ns step is within 5%."""
-    # the step itself is a 10 ns ramp, so the same lag formula holds over its length
-    lag = tau * (1 - math.exp(-10e-9 / tau))
-    return 10e-9 + tau * math.log(lag / (0.05 * 10e-9))
+    # measured from the start of the release, whose own edge takes 10 ns
+    return RELEASE_EDGE + settling(tau, RELEASE_EDGE)
 
 
 @pytest.mark.parametrize("node", ["TAU_FP", "TAU_OUT"])
