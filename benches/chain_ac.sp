@@ -2,8 +2,10 @@ chain transimpedance, photocurrent to outp - outn
 .include $ROOT/spice/borlume.spice
 .include $ROOT/benches/harness.spice
 
+.param lval=10n
+
 vdd vdd 0 {vdd}
-xh pix0 pix1 pix2 pix3 sum tin tin outp outn outp outn 0 vdd 0 harness sel=0
+xh pix0 pix1 pix2 pix3 sum tin tin outp outn outp outn 0 vdd 0 harness sel=0 lval={lval}
 iph pix0 0 dc 0 ac 1
 
 .save v(outp) v(outn) v(xh.xdut.out) v(xh.xdut.vref) v(xh.xdut.xlim.tail1) v(vdd)
@@ -52,6 +54,24 @@ end
 if lim_bw > 0
   let lim_bw_mhz = lim_bw/1e6
   echo "lim_bw_mhz = $&lim_bw_mhz"
+end
+
+* the same chain with the inductor shorted
+alterparam lval=1f
+reset
+.endc
+.include $ROOT/benches/well_diodes.control
+.control
+ac dec 50 1meg 20g
+let zt_short = db(v(outp) - v(outn))
+let zt_short_ref = 0
+let bw_short = 0
+meas ac zt_short_ref find zt_short at=10meg
+let zrel_short = zt_short - zt_short_ref
+meas ac bw_short when zrel_short=-3 fall=1 from=10meg
+if bw_short > 0
+  let bw_no_inductor_mhz = bw_short/1e6
+  echo "bw_no_inductor_mhz = $&bw_no_inductor_mhz"
 end
 .endc
 .end

@@ -29,6 +29,12 @@ let t_ramp_us = t_ramp * 1e6
 echo "t_ramp_us = $&t_ramp_us"
 set t_ramp_value = $&t_ramp
 
+* ready once outp - outn stays within 5 mV of its final value
+let diff = v(outp) - v(outn)
+let off_final = abs(diff - diff[length(diff) - 1]) gt 5m
+let t_ready_ramp = vecmax(time * off_final) - 1u
+set t_ready_ramp_value = $&t_ready_ramp
+
 * second event, pwdn held high through the ramp and released
 alterparam pwdn_at_ramp=1
 reset
@@ -47,5 +53,11 @@ let t_release_us = t_release_late * 1e6
 let t_settle_us = max($t_ramp_value, t_release_late) * 1e6
 echo "t_release_us = $&t_release_us"
 echo "t_settle_us = $&t_settle_us"
+
+let diff = v(outp) - v(outn)
+let off_final = abs(diff - diff[length(diff) - 1]) gt 5m
+let t_ready_release = vecmax(time * off_final) - t_release_cs
+let t_ready_us = max(0, max($t_ready_ramp_value, t_ready_release)) * 1e6
+echo "t_ready_us = $&t_ready_us"
 .endc
 .end

@@ -3,8 +3,10 @@ tia loop gain, broken between fb and tin
 .include $ROOT/benches/harness.spice
 
 .param sel=0
+.param lval=10n
+.csparam lval_used={lval}
 vdd vdd 0 {vdd}
-xh pix0 pix1 pix2 pix3 sum tin fb outp outn outp outn 0 vdd 0 harness sel={sel}
+xh pix0 pix1 pix2 pix3 sum tin fb outp outn outp outn 0 vdd 0 harness sel={sel} lval={lval}
 
 * double injection at the break, the dc path stays closed
 vprobe tin fb dc 0 ac 1
@@ -27,6 +29,8 @@ let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 .include $ROOT/benches/loop_margin.control
 .control
 let t0_db = loop_gain_db[0]
+let lval_nh = lval_used*1e9
+echo "lval_nh = $&lval_nh"
 echo "n_cross = $&n_cross"
 echo "t0_db = $&t0_db"
 if n_cross > 0 & loop_dc_gain > 0

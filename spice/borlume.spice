@@ -10,18 +10,21 @@ xos osp osn s1p s1n ios vdd vss offset_loop
 xbias iref pwdn test_en ilim1 ilim2 ios itest vdd vss bias
 xinj tdata test_en sel1 sel0 pix0 pix1 pix2 pix3 itest vdd vss test_injector
 
-* estimated wire loads, set wires=0 once the core is drawn
+* switch well diodes
+* magic extracts no p-well to deep n-well junction, so each drawn switch well gets its diode
+* here, once, in schematic and extracted runs alike
+xpw0 pix0 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=36 perim=25
+xpw1 pix1 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=36 perim=25
+xpw2 pix2 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=36 perim=25
+xpw3 pix3 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=36 perim=25
+
+* estimated loads of the routes between blocks and to the pins
 cw_out out vss {wires*15f}
 cw_vref vref vss {wires*15f}
 cw_s1p s1p vss {wires*8f}
 cw_s1n s1n vss {wires*8f}
 cw_outp outp vss {wires*10f}
 cw_outn outn vss {wires*10f}
-cw_pix0 pix0 vss {wires*5f}
-cw_pix1 pix1 vss {wires*5f}
-cw_pix2 pix2 vss {wires*5f}
-cw_pix3 pix3 vss {wires*5f}
-cw_sum sum vss {wires*10f}
 cw_tin tin vss {wires*10f}
 .ends borlume_loop
 

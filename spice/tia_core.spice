@@ -1,6 +1,6 @@
 * tia core: pixel switches, inverter amplifier, feedback and replicas
 
-.subckt tia_core pix0 pix1 pix2 pix3 sum tin fb out vref g0 g1 g2 g3 g0b g1b g2b g3b pwdn vdd vss wires=1
+.subckt tia_core pix0 pix1 pix2 pix3 sum tin fb out vref g0 g1 g2 g3 g0b g1b g2b g3b pwdn vdd vss
 
 * series switches
 * each sits in its own p-well in a deep n-well, body tied to its pixel, and the two
@@ -16,19 +16,28 @@ xsh1 pix1 g1b vpb pix1 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd
 xsh2 pix2 g2b vpb pix2 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; below cpd impedance at 500 mhz, sets isolation
 xsh3 pix3 g3b vpb pix3 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; below cpd impedance at 500 mhz, sets isolation
 
-* p-well to deep n-well junction of each switch well, 8 um x 4.5 um with its tap ring
-* ngspice divides this diode's series resistance by the unscaled area, so every deck that holds
-* the core sets rs=900 on it with altermod to get the kit's 900 ohm um2 back
-xpw0 pix0 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=36 perim=25 ; drawn 8 um by 4.5 um well, 17 ff at tt
-xpw1 pix1 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=36 perim=25 ; drawn 8 um by 4.5 um well, 17 ff at tt
-xpw2 pix2 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=36 perim=25 ; drawn 8 um by 4.5 um well, 17 ff at tt
-xpw3 pix3 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=36 perim=25 ; drawn 8 um by 4.5 um well, 17 ff at tt
-
 * pixel bias
-xrb0 pix0 vpb vss sky130_fd_pr__res_high_po w=0.35 l=125 ; 125 kohm, 107 kohm at ff_cold
-xrb1 pix1 vpb vss sky130_fd_pr__res_high_po w=0.35 l=125 ; 125 kohm, 107 kohm at ff_cold
-xrb2 pix2 vpb vss sky130_fd_pr__res_high_po w=0.35 l=125 ; 125 kohm, 107 kohm at ff_cold
-xrb3 pix3 vpb vss sky130_fd_pr__res_high_po w=0.35 l=125 ; 125 kohm, 107 kohm at ff_cold
+* each resistor is five straight 25 um strips joined in metal, 129 kohm with their heads
+xrb0a pix0 rb0a vss sky130_fd_pr__res_high_po w=0.35 l=25 ; 0.35 um, the narrowest characterised width
+xrb0b rb0a rb0b vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrb0c rb0b rb0c vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrb0d rb0c rb0d vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrb0e rb0d vpb vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrb1a pix1 rb1a vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrb1b rb1a rb1b vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrb1c rb1b rb1c vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrb1d rb1c rb1d vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrb1e rb1d vpb vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrb2a pix2 rb2a vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrb2b rb2a rb2b vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrb2c rb2b rb2c vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrb2d rb2c rb2d vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrb2e rb2d vpb vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrb3a pix3 rb3a vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrb3b rb3a rb3b vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrb3c rb3b rb3c vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrb3d rb3c rb3d vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrb3e rb3d vpb vss sky130_fd_pr__res_high_po w=0.35 l=25
 
 * amplifier
 * every device is a 1.5 um nmos or 0.75 um pmos finger, so each gain inverter, its load
@@ -47,8 +56,8 @@ xnl3 out out vcore vss sky130_fd_pr__nfet_01v8_lvt w=10.5 l=0.15 nf=7 ad=1.74 as
 xpl3 out out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 nf=7 ad=0.87 as=0.87 pd=8.32 ps=8.32 ; 20:7 fingers
 
 * feedback
-xrf out fb vss sky130_fd_pr__res_high_po w=1 l=17.9 ; 6.2 kohm, 74.5 dbohm at tt
-xcf fb out sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; 8 ff
+xrf out fb vss sky130_fd_pr__res_high_po w=1.41 l=39 ; 9.3 kohm, 76.9 dbohm at ff_cold, 3 db over the limit
+xcf fb out sky130_fd_pr__cap_mim_m3_1 w=1 l=1 ; 2 ff, the smallest mim, for loop margin at ss_cold
 * cf is kept small because it sets a feedback pole at 1/(2 pi rf cf) and raises the loop
 * gain where the input inductor resonates with the amplifier input capacitance
 
@@ -66,9 +75,4 @@ xpdp pwdnb pwdn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xfoot vcore pwdnb vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2 ; 30 mv drop at ff_hot, standard vt for low off leakage
 xcfoot vcore vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pf, keeps stage currents off the shared footer
 
-* wires
-cw_n1 n1 vss {wires*3f}
-cw_n2 n2 vss {wires*3f}
-cw_fb fb vss {wires*5f}
-cw_vpb vpb vss {wires*15f}
 .ends tia_core

@@ -14,7 +14,7 @@ RELEASE_EDGE = 10e-9
 
 
 def run(tmp_path, drop="", **taus):
-    values = dict(TAU_VPB=1e-9, TAU_FP=1e-9, TAU_FN=1e-9, TAU_OUT=1e-9)
+    values = dict(TAU_VPB=1e-9, TAU_FP=1e-9, TAU_FN=1e-9, TAU_OUT=1e-9, TAU_RAMP=1e-9, TAU_RELEASE=1e-9)
     values.update(taus)
     standin = STANDIN.read_text().replace(drop, "")
     for name, value in values.items():
@@ -62,3 +62,22 @@ def test_doubling_the_time_constant_is_seen(tmp_path):
 def test_a_missing_watched_node_is_an_error(tmp_path):
     printed, output = run(tmp_path, drop="xvref target vref follower tau=1n\n", TAU_OUT=200e-9)
     assert "Error" in output
+
+
+def ready(tau):
+    """Time for a 100 mV differential offset decaying with tau to stay within 5 mV."""
+    return tau * math.log(0.1 / 0.005)
+
+
+@pytest.mark.parametrize("ramp, release", [(100e-9, 250e-9), (250e-9, 100e-9)])
+def test_ready_time_is_the_later_event(tmp_path, ramp, release):
+    printed, output = run(tmp_path, TAU_RAMP=ramp, TAU_RELEASE=release)
+    assert "Error" not in output, output
+    assert printed["t_ready_us"] == pytest.approx(ready(250e-9) * 1e6, abs=0.01)
+
+
+def test_doubling_the_offset_decay_is_seen(tmp_path):
+    short, _ = run(tmp_path, TAU_RELEASE=150e-9)
+    long, _ = run(tmp_path, TAU_RELEASE=300e-9)
+    assert short["t_ready_us"] == pytest.approx(ready(150e-9) * 1e6, abs=0.01)
+    assert long["t_ready_us"] == pytest.approx(ready(300e-9) * 1e6, abs=0.01)
