@@ -3,18 +3,21 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STIMULUS := benches/prbs7_3u.spice
 EYE_RUN := build/signoff/borlume.sim.eye/spec/eye/tt
 
-.PHONY: check test signoff stimulus eye clean
+.PHONY: check layout test signoff stimulus eye clean
 
-check: test signoff
+check: layout test signoff
 
-test:
+layout:
+	$(PYTHON) layout/tia_core.py build/gds/tia_core.gds
+
+test: layout
 	$(PYTHON) -m pytest -q
 
 stimulus:
 	$(PYTHON) -m borlume.stimulus $(STIMULUS)
 
 # every configuration runs whole, and the pending list is printed even when one fails
-signoff: stimulus
+signoff: layout stimulus
 	@status=0; \
 	for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \

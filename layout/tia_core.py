@@ -1,0 +1,840 @@
+import os
+import sys
+
+import klayout.db as db
+
+LAYERS = {
+    "dnwell": (64, 18),
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "polyres": (66, 13),
+    "licon": (66, 44),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "rpm": (86, 20),
+    "capm": (89, 44),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "npc": (95, 20),
+    "lvtn": (125, 44),
+    "li_label": (67, 5),
+    "met1_label": (68, 5),
+    "met2_label": (69, 5),
+    "met3_label": (70, 5),
+}
+
+
+def nm(value):
+    return int(round(value * 200.0)) * 5
+
+
+def snap(value):
+    return nm(value) / 1000
+
+
+def layer(cell, name):
+    return cell.layout().layer(*LAYERS[name])
+
+
+def rect(cell, name, x1, y1, x2, y2):
+    box = db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))
+    cell.shapes(layer(cell, name)).insert(box)
+    return box.to_dtype(0.001)
+
+
+def label(cell, name, text, x, y):
+    cell.shapes(layer(cell, name)).insert(db.Text(text, db.Trans(nm(x), nm(y))))
+
+
+def spread(low, high, size, space):
+    count = cut_count(high - low, size, space)
+    span = count * size + (count - 1) * space
+    start = low + int((high - low - span) / 2 / 0.005 + 1e-6) * 0.005
+    return [start + i * (size + space) for i in range(count)]
+
+
+def cut_count(span, size, space):
+    return max(1, int((span + space + 1e-6) // (size + space)))
+
+
+def cut_array(cell, name, x1, y1, x2, y2, size, space):
+    # contacts or vias centred in a box
+    for x in spread(x1, x2, size, space):
+        for y in spread(y1, y2, size, space):
+            rect(cell, name, x, y, x + size, y + size)
+
+
+# pixel geometry in um, relative to the lower left corner of an isolated p-well
+WELL_WIDTH = 2.85
+WELL_HEIGHT = 6.84
+STRIP = 0.84
+PITCH = WELL_WIDTH + STRIP
+RING_INSIDE = 1.03
+RING_OUTSIDE = 0.4
+MARGIN = 2.115
+
+
+def via1(cell, x, y, rows=2):
+    span = rows * 0.15 + (rows - 1) * 0.17
+    for i in range(rows):
+        bottom = y - span / 2 + i * 0.32
+        rect(cell, "via", x - 0.075, bottom, x + 0.075, bottom + 0.15)
+    for metal in ("met1", "met2"):
+        rect(cell, metal, x - 0.16, y - span / 2 - 0.055, x + 0.16, y + span / 2 + 0.055)
+
+
+def contact_column(cell, x, y1, y2):
+    # diffusion strip of 0.29 um from x, contacted up to met1
+    licons = spread(y1 + 0.06, y2 - 0.06, 0.17, 0.17)
+    for y in licons:
+        rect(cell, "licon", x + 0.06, y, x + 0.23, y + 0.17)
+    li_low, li_high = licons[0] - 0.08, licons[-1] + 0.25
+    rect(cell, "li", x + 0.06, li_low, x + 0.23, li_high)
+    mcons = spread(li_low, li_high, 0.17, 0.19)
+    for y in mcons:
+        rect(cell, "mcon", x + 0.06, y, x + 0.23, y + 0.17)
+    rect(cell, "met1", x + 0.03, mcons[0] - 0.06, x + 0.26, mcons[-1] + 0.23)
+    return mcons[0] - 0.06, mcons[-1] + 0.23
+
+
+def poly_contact(cell, x, y):
+    rect(cell, "poly", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+    rect(cell, "npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    rect(cell, "licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    rect(cell, "li", x - 0.165, y - 0.125, x + 0.165, y + 0.125)
+    rect(cell, "mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    rect(cell, "met1", x - 0.115, y - 0.145, x + 0.115, y + 0.145)
+
+
+def nmos(cell, x, y, width, fingers, length=0.15):
+    # vertical gates and 0.29 um strips, implants drawn by the caller
+    strips = [x + i * (0.29 + length) for i in range(fingers + 1)]
+    rect(cell, "diff", x, y, strips[-1] + 0.29, y + width)
+    for left in strips[:-1]:
+        rect(cell, "poly", left + 0.29, y - 0.13, left + 0.29 + length, y + width + 0.13)
+    return [contact_column(cell, left, y, y + width) for left in strips]
+
+
+def well_tap(cell, x1, y1, x2, y2, implant):
+    rect(cell, "tap", x1, y1, x2, y2)
+    rect(cell, implant, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    cut_array(cell, "licon", x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12, 0.17, 0.17)
+    rect(cell, "li", x1, y1, x2, y2)
+
+
+def tap_ring(cell, x1, y1, x2, y2, width, implant):
+    well_tap(cell, x1, y1, x2, y1 + width, implant)
+    well_tap(cell, x1, y2 - width, x2, y2, implant)
+    # side contacts stop short of the corners to keep licon spacing
+    for left in (x1, x2 - width):
+        rect(cell, "tap", left, y1, left + width, y2)
+        rect(cell, implant, left - 0.125, y1 - 0.125, left + width + 0.125, y2 + 0.125)
+        rect(cell, "li", left, y1, left + width, y2)
+        cut_array(cell, "licon", left + 0.12, y1 + width + 0.17, left + width - 0.12, y2 - width - 0.17, 0.17, 0.17)
+
+
+def draw_pixel(cell, x, y):
+    # shunt switch at left, series switch at right, top edges level
+    shunt = nmos(cell, x + 0.34, y + 0.5, 6.0, 1)
+    series = nmos(cell, x + 1.34, y + 3.0, 3.5, 2)
+
+    # implants overlap into one shape, because separate ones would sit 0.02 um apart
+    rect(cell, "nsdm", x + 0.215, y + 0.375, x + 1.195, y + 6.625)
+    rect(cell, "nsdm", x + 1.1, y + 2.875, x + 2.635, y + 6.625)
+    rect(cell, "lvtn", x + 0.16, y + 0.32, x + 1.25, y + 6.68)
+    rect(cell, "lvtn", x + 1.16, y + 2.82, x + 2.69, y + 6.68)
+
+    # gates
+    poly_contact(cell, x + 0.705, y + 0.215)
+    rect(cell, "poly", x + 0.63, y + 0.215, x + 0.78, y + 0.5)
+    rect(cell, "poly", x + 1.63, y + 2.56, x + 2.93, y + 2.89)
+    poly_contact(cell, x + 2.765, y + 2.615)
+
+    # body tap
+    well_tap(cell, x + 1.73, y + 0.6, x + 2.14, y + 1.6, "psdm")
+    cut_array(cell, "mcon", x + 1.85, y + 0.6, x + 2.02, y + 1.6, 0.17, 0.19)
+
+    # pixel node: shunt drain, outer series strips and tap
+    rect(cell, "met1", x + 0.81, y + 2.05, x + 2.48, y + 2.4)
+    rect(cell, "met1", x + 1.37, y + 2.05, x + 1.6, series[0][1])
+    rect(cell, "met1", x + 2.25, y + 2.05, x + 2.48, series[2][1])
+    rect(cell, "met1", x + 1.82, y - 1.74, x + 2.05, y + 2.4)
+
+    # gate runs to the pin row
+    rect(cell, "met1", x + 0.59, y - 1.74, x + 0.82, y + 0.36)
+    rect(cell, "met1", x + 2.65, y - 1.74, x + 2.88, y + 2.76)
+
+    # sum and vpb stubs up to the buses
+    rect(cell, "met1", x + 1.81, series[1][0], x + 2.04, y + 7.25)
+    via1(cell, x + 1.925, y + 7.25)
+    rect(cell, "met1", x + 0.37, shunt[0][0], x + 0.6, y + 8.15)
+    via1(cell, x + 0.485, y + 8.15)
+
+    pins = {}
+    for name, center, left, right in (("gb", 0.705, 0.205, 1.205), ("pix", 1.935, 1.435, 2.435),
+                                      ("g", 2.765, 2.6, 3.6)):
+        via1(cell, x + center, y - 1.45)
+        pins[name] = db.DBox(x + left, y - 1.95, x + right, y - 0.95)
+        rect(cell, "met2", pins[name].left, pins[name].bottom, pins[name].right, pins[name].top)
+    return pins
+
+
+def draw_switches(layout):
+    cell = layout.create_cell("switches")
+    x0 = y0 = MARGIN
+    right = x0 + 3 * PITCH + WELL_WIDTH
+    top = y0 + WELL_HEIGHT
+
+    # wells
+    rect(cell, "dnwell", x0 - RING_INSIDE, y0 - RING_INSIDE, right + RING_INSIDE, top + RING_INSIDE)
+    edge = RING_INSIDE + RING_OUTSIDE
+    rect(cell, "nwell", x0 - edge, y0 - edge, right + edge, y0)
+    rect(cell, "nwell", x0 - edge, top, right + edge, top + edge)
+    rect(cell, "nwell", x0 - edge, y0, x0, top)
+    rect(cell, "nwell", right, y0, right + edge, top)
+    for k in range(3):
+        left = x0 + k * PITCH + WELL_WIDTH
+        rect(cell, "nwell", left, y0, left + STRIP, top)
+
+    # vdd ring on the n-well, vss guard ring outside it
+    tap_ring(cell, x0 - 0.84, y0 - 0.84, right + 0.84, top + 0.84, 0.41, "nsdm")
+    tap_ring(cell, x0 - 1.99, y0 - 1.99, right + 1.99, top + 1.99, 0.41, "psdm")
+
+    pins = {}
+    for k in range(4):
+        found = draw_pixel(cell, x0 + k * PITCH, y0)
+        pins["g%db" % k] = [found["gb"]]
+        pins["pix%d" % k] = [found["pix"]]
+        pins["g%d" % k] = [found["g"]]
+
+    # sum and vpb buses
+    sum_pad = db.DBox(right + 0.6, top - 0.29, right + 1.6, top + 0.71)
+    # the sum bus starts left of the first pixel so that every pixel sees the same wiring
+    rect(cell, "met2", x0 - 0.4, top + 0.11, sum_pad.right, top + 0.71)
+    vpb_pad = db.DBox(x0 - 1.6, top + 1.01, x0 - 0.6, top + 2.01)
+    rect(cell, "met2", vpb_pad.left, top + 1.01, x0 + 3 * PITCH + 0.645, top + 1.61)
+    for pad in (sum_pad, vpb_pad):
+        rect(cell, "met2", pad.left, pad.bottom, pad.right, pad.top)
+    pins["sum"] = [sum_pad]
+    pins["vpb"] = [vpb_pad]
+
+    # supply pins at both ends
+    pins["vdd"], pins["vss"] = [], []
+    for side in (-1, 1):
+        ring = x0 - 0.635 if side < 0 else right + 0.635
+        guard = x0 - 1.785 if side < 0 else right + 1.785
+        cut_array(cell, "mcon", ring - 0.085, y0 + 3.0, ring + 0.085, y0 + 4.0, 0.17, 0.19)
+        cut_array(cell, "mcon", guard - 0.085, y0 + 1.5, guard + 0.085, y0 + 2.5, 0.17, 0.19)
+        vdd_pin = db.DBox(min(ring + side * 0.865, ring - side * 0.135), y0 + 3.0,
+                          max(ring + side * 0.865, ring - side * 0.135), y0 + 4.0)
+        vss_pin = db.DBox(min(guard + side * 0.165, guard - side * 0.835), y0 + 1.5,
+                          max(guard + side * 0.165, guard - side * 0.835), y0 + 2.5)
+        rect(cell, "met1", min(vdd_pin.left, ring - 0.235), vdd_pin.bottom,
+             max(vdd_pin.right, ring + 0.235), vdd_pin.top)
+        rect(cell, "met1", vss_pin.left, vss_pin.bottom, vss_pin.right, vss_pin.top)
+        for pin in (vdd_pin, vss_pin):
+            rect(cell, "met2", pin.left, pin.bottom, pin.right, pin.top)
+            via1(cell, pin.center().x, pin.center().y)
+        pins["vdd"].append(vdd_pin)
+        pins["vss"].append(vss_pin)
+
+    for net, boxes in pins.items():
+        for box in boxes:
+            label(cell, "met2_label", net, box.center().x, box.center().y)
+    return cell, pins
+
+
+
+SD = 0.29
+CUTS = {"licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via": (0.15, 0.17)}
+
+
+def via1_fill(cell, x1, y1, x2, y2):
+    # met1 to met2, box given on met1 with room for the enclosures
+    cut_array(cell, "via", x1 + 0.06, y1 + 0.09, x2 - 0.06, y2 - 0.09, *CUTS["via"])
+
+
+def strip_tap(cell, kind, x1, y1, x2, y2, inset=0.2):
+    # ptap or ntap strip, contacted along its length
+    rect(cell, "tap", x1, y1, x2, y2)
+    rect(cell, "psdm" if kind == "p" else "nsdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    rect(cell, "li", x1, y1, x2, y2)
+    if x2 - x1 > y2 - y1:
+        cut_array(cell, "licon", x1 + inset, y1 + 0.12, x2 - inset, y2 - 0.12, *CUTS["licon"])
+        cut_array(cell, "mcon", x1 + inset, y1 + 0.12, x2 - inset, y2 - 0.12, *CUTS["mcon"])
+    else:
+        cut_array(cell, "licon", x1 + 0.12, y1 + inset, x2 - 0.12, y2 - inset, *CUTS["licon"])
+        cut_array(cell, "mcon", x1 + 0.12, y1 + inset, x2 - 0.12, y2 - inset, *CUTS["mcon"])
+
+
+def mos(cell, x0, y0, kind="n", lvt=False, w=1.5, l=0.15, nf=1, gate="top", gate_metal=True):
+    # fingers left to right, diffusion strips alternate source and drain from the left
+    pitch = l + SD
+    length = nf * pitch + SD
+    rect(cell, "diff", x0, y0, x0 + length, y0 + w)
+    implant = "nsdm" if kind == "n" else "psdm"
+    rect(cell, implant, x0 - 0.125, y0 - 0.125, x0 + length + 0.125, y0 + w + 0.125)
+    if lvt:
+        rect(cell, "lvtn", x0 - 0.3, y0 - 0.3, x0 + length + 0.3, y0 + w + 0.3)
+
+    # diffusion contacts
+    ncont = cut_count(w - 0.12, *CUTS["licon"])
+    span = ncont * 0.17 + (ncont - 1) * 0.17
+    mid = y0 + w / 2
+    li_half = max(span / 2 + 0.08, 0.18)
+    nmcon = cut_count(2 * li_half, *CUTS["mcon"])
+    mspan = nmcon * 0.17 + (nmcon - 1) * 0.19
+    strips = []
+    for i in range(nf + 1):
+        cx = x0 + i * pitch + SD / 2
+        cut_array(cell, "licon", cx - 0.085, mid - span / 2, cx + 0.085, mid + span / 2, *CUTS["licon"])
+        rect(cell, "li", cx - 0.085, mid - li_half, cx + 0.085, mid + li_half)
+        cut_array(cell, "mcon", cx - 0.085, mid - mspan / 2, cx + 0.085, mid + mspan / 2, *CUTS["mcon"])
+        box = (cx - 0.13, mid - mspan / 2 - 0.06, cx + 0.13, mid + mspan / 2 + 0.06)
+        rect(cell, "met1", *box)
+        strips.append(box)
+
+    # gate fingers and bar
+    centers = [x0 + SD + i * pitch + l / 2 for i in range(nf)]
+    low, high = y0 - 0.13, y0 + w + 0.13
+    bar = None
+    if gate == "top":
+        high = y0 + w + 0.2
+        bar = (y0 + w + 0.2, y0 + w + 0.57)
+    elif gate == "bottom":
+        low = y0 - 0.2
+        bar = (y0 - 0.57, y0 - 0.2)
+    for cx in centers:
+        rect(cell, "poly", cx - l / 2, low, cx + l / 2, high)
+    result = {"strips": strips, "diff": (x0, y0, x0 + length, y0 + w), "gates": centers}
+    if bar:
+        bx1, bx2 = centers[0] - 0.185, centers[-1] + 0.185
+        rect(cell, "poly", bx1, bar[0], bx2, bar[1])
+        rect(cell, "npc", bx1, bar[0], bx2, bar[1])
+        cy = (bar[0] + bar[1]) / 2
+        for cx in centers:
+            rect(cell, "licon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
+        rect(cell, "li", centers[0] - 0.165, cy - 0.085, centers[-1] + 0.165, cy + 0.085)
+        strap = (strips[0][0], cy - 0.145, strips[-1][2], cy + 0.145)
+        if gate_metal:
+            for cx in centers:
+                rect(cell, "mcon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
+            rect(cell, "met1", *strap)
+        result["strap"] = strap
+    return result
+
+
+def sources(device):
+    return device["strips"][0::2]
+
+
+def drains(device):
+    return device["strips"][1::2]
+
+
+AMP_ORDER = ["pb", "ref", "g1", "l1", "g2", "l2", "g3", "l3"]
+AMP_FINGERS = {"pb": 3, "ref": 16, "g1": 16, "l1": 5, "g2": 16, "l2": 5, "g3": 20, "l3": 7}
+AMP_DRAIN = {"pb": "vpb", "ref": "vref", "g1": "n1", "l1": "n1", "g2": "n2", "l2": "n2",
+             "g3": "out", "l3": "out"}
+AMP_GATE = {"pb": "vpb", "ref": "vref", "g1": "tin", "l1": "n1", "g2": "n1", "l2": "n2",
+            "g3": "n2", "l3": "out"}
+
+
+def draw_amplifier(layout):
+    cell = layout.create_cell("amplifier")
+    ports = {}
+
+    def port(net, x1, y1, x2, y2):
+        rect(cell, "met2", x1, y1, x2, y2)
+        ports.setdefault(net, []).append(db.DBox(x1, y1, x2, y2))
+        label(cell, "met2_label", net, (x1 + x2) / 2, (y1 + y2) / 2)
+
+    # rows, bottom to top
+    y_foot = 2.3
+    vcore_bus = (7.8, 10.3)
+    y_n = 10.8
+    y_p = 16.0
+    vdd_bus = (17.3, 18.5)
+    x_pd = 2.0
+    x_amp = 4.0
+    gap = 1.0
+    n_pitch, p_pitch = 0.15 + SD, 0.35 + SD
+
+    # amplifier columns
+    columns = {}
+    x = x_amp
+    for name in AMP_ORDER:
+        nf = AMP_FINGERS[name]
+        width = nf * p_pitch + SD
+        columns[name] = (x, x + width)
+        x += width + gap
+    x_end = x - gap
+    right = x_end + 1.3
+
+    nmos, pmos = {}, {}
+    for name in AMP_ORDER:
+        nf = AMP_FINGERS[name]
+        cx1, cx2 = columns[name]
+        n_width = nf * n_pitch + SD
+        xn = nm((cx1 + cx2 - n_width) / 2) / 1000
+        nmos[name] = mos(cell, xn, y_n, "n", True, 1.5, 0.15, nf, "top")
+        pmos[name] = mos(cell, cx1, y_p, "p", True, 0.75, 0.35, nf, "bottom")
+
+    # sources to vcore and vdd
+    for name in AMP_ORDER:
+        for x1, y1, x2, y2 in sources(nmos[name]):
+            rect(cell, "met1", x1, vcore_bus[1] - 0.1, x2, y2)
+        for x1, y1, x2, y2 in sources(pmos[name]):
+            rect(cell, "met1", x1, y1, x2, vdd_bus[0] + 0.1)
+
+    # drain buses on met2
+    n_bus = (y_n + 0.25, y_n + 1.25)
+    p_bus = (y_p - 0.125, y_p + 0.875)
+    groups = [["pb"], ["ref"], ["g1", "l1"], ["g2", "l2"], ["g3", "l3"]]
+    for group in groups:
+        for devices, bus in ((nmos, n_bus), (pmos, p_bus)):
+            x1 = devices[group[0]]["diff"][0]
+            x2 = devices[group[-1]]["diff"][2]
+            if group[-1] == "l3" and devices is nmos:
+                x2 = right
+            rect(cell, "met2", x1, bus[0], x2, bus[1])
+            for name in group:
+                for sx1, sy1, sx2, sy2 in drains(devices[name]):
+                    cut_array(cell, "via", sx1 + 0.055, max(sy1, bus[0]) + 0.085,
+                              sx2 - 0.055, min(sy2, bus[1]) - 0.085, *CUTS["via"])
+
+    # diode connections and gate links
+    link_low = (nmos["pb"]["strap"][1] + nmos["pb"]["strap"][3]) / 2
+    link_high = (pmos["pb"]["strap"][1] + pmos["pb"]["strap"][3]) / 2
+    links = {}
+    for name in AMP_ORDER:
+        if AMP_GATE[name] == AMP_DRAIN[name]:
+            strap = nmos[name]["strap"]
+            for x1, y1, x2, y2 in drains(nmos[name]):
+                rect(cell, "met1", x1, y1, x2, strap[1] + 0.1)
+            strap = pmos[name]["strap"]
+            for x1, y1, x2, y2 in drains(pmos[name]):
+                rect(cell, "met1", x1, strap[3] - 0.1, x2, y2)
+        cx1, cx2 = columns[name]
+        mid = nm((cx1 + cx2) / 2) / 1000
+        links[name] = (mid - 0.25, link_low, mid + 0.25, link_high)
+        rect(cell, "met1", *links[name])
+
+    # gate straps shared by a load and the next stage
+    for load, stage in (("l1", "g2"), ("l2", "g3")):
+        for devices in (nmos, pmos):
+            a, b = devices[load]["strap"], devices[stage]["strap"]
+            rect(cell, "met1", a[0], a[1], b[2], a[3])
+    label(cell, "met1_label", "n1", (links["l1"][0] + links["l1"][2]) / 2, 14.0)
+    label(cell, "met1_label", "n2", (links["l2"][0] + links["l2"][2]) / 2, 14.0)
+
+    # input line along the channel
+    # kept narrow because every fF on tin adds to the input capacitance
+    rect(cell, "met2", 0.5, 13.5, links["g1"][2], 13.9)
+    via1_fill(cell, links["g1"][0], 13.5, links["g1"][2], 13.9)
+    port("tin", 0.5, 13.2, 1.5, 14.2)
+
+    # output and replica ports on the nmos drain buses
+    port("out", right - 1.0, n_bus[0], right, n_bus[1])
+    for name, net in (("ref", "vref"), ("pb", "vpb")):
+        x1, y1, x2, y2 = nmos[name]["diff"]
+        mid = (x1 + x2) / 2
+        port(net, mid - 0.5, n_bus[0], mid + 0.5, n_bus[1])
+
+    # power-down inverter
+    pdn = mos(cell, x_pd, y_n, "n", False, 0.5, 0.15, 1, None)
+    pdp = mos(cell, x_pd, y_p, "p", False, 1.0, 0.15, 1, None)
+    gx = pdn["gates"][0]
+    rect(cell, "poly", gx - 0.075, y_n + 0.5, gx + 0.075, y_p)
+    pad_y = 14.9
+    sx = (pdn["strips"][0][0] + pdn["strips"][0][2]) / 2
+    rect(cell, "poly", sx - 0.165, pad_y - 0.165, gx + 0.075, pad_y + 0.165)
+    rect(cell, "npc", sx - 0.185, pad_y - 0.185, sx + 0.185, pad_y + 0.185)
+    rect(cell, "licon", sx - 0.085, pad_y - 0.085, sx + 0.085, pad_y + 0.085)
+    rect(cell, "li", sx - 0.085, pad_y - 0.165, sx + 0.085, pad_y + 0.165)
+    rect(cell, "mcon", sx - 0.085, pad_y - 0.085, sx + 0.085, pad_y + 0.085)
+    rect(cell, "met1", sx - 0.165, pad_y - 0.25, sx + 0.165, pad_y + 0.25)
+    via1_fill(cell, sx - 0.165, pad_y - 0.25, sx + 0.165, pad_y + 0.25)
+    port("pwdn", sx - 0.5, pad_y - 0.5, sx + 0.5, pad_y + 0.5)
+
+    # pwdnb from the inverter drains down to the footer gate
+    drain_x1, _, drain_x2, _ = pdn["strips"][1]
+    rect(cell, "met1", drain_x1, y_foot - 0.53, drain_x2, pdp["strips"][1][3])
+    label(cell, "met1_label", "pwdnb", (drain_x1 + drain_x2) / 2, 12.0)
+    x1, y1, x2, y2 = pdn["strips"][0]
+    rect(cell, "met1", 0.5, y1, x2, y2)
+    x1, y1, x2, y2 = pdp["strips"][0]
+    rect(cell, "met1", x1, y1, x2, vdd_bus[0] + 0.1)
+
+    # footer
+    # the footer sits under the middle of the rows to even out the vcore drop
+    foot_width = 40 * n_pitch + SD
+    x_foot = nm((x_amp + x_end - foot_width) / 2) / 1000
+    foot = mos(cell, x_foot, y_foot, "n", False, 5.0, 0.15, 40, "bottom", gate_metal=False)
+    strap_y = (foot["strap"][1] + foot["strap"][3]) / 2
+    gate_x = foot["gates"][0] - 0.8
+    rect(cell, "li", gate_x - 0.085, strap_y - 0.085, foot["gates"][0], strap_y + 0.085)
+    rect(cell, "mcon", gate_x - 0.085, strap_y - 0.085, gate_x + 0.085, strap_y + 0.085)
+    rect(cell, "met1", drain_x1, strap_y - 0.145, gate_x + 0.145, strap_y + 0.145)
+    for x1, y1, x2, y2 in sources(foot):
+        rect(cell, "met1", x1, 1.4, x2, y2)
+    for x1, y1, x2, y2 in drains(foot):
+        rect(cell, "met1", x1, y1, x2, vcore_bus[0] + 0.1)
+
+    # vcore bus, met1 and met2 in parallel
+    rect(cell, "met1", 3.2, vcore_bus[0], x_end, vcore_bus[1])
+    rect(cell, "met2", 3.2, vcore_bus[0], x_end, vcore_bus[1])
+    via1_fill(cell, 3.2, vcore_bus[0], x_end, vcore_bus[1])
+    port("vcore", x_end - 2.0, vcore_bus[0] + 0.25, x_end - 1.0, vcore_bus[1] - 0.25)
+
+    # wells and implants
+    rect(cell, "nwell", 1.3, 15.2, right - 0.4, 18.4)
+    strip_tap(cell, "n", 1.5, 17.7, right - 0.6, 18.11)
+    rect(cell, "met1", 1.5, vdd_bus[0], right - 0.6, vdd_bus[1])
+    top = 19.11
+
+    # guard ring
+    strip_tap(cell, "p", 0.5, 0.5, right + 0.41, 0.91)
+    strip_tap(cell, "p", 0.5, top - 0.41, right + 0.41, top)
+    strip_tap(cell, "p", 0.5, 0.5, 0.91, top, inset=0.8)
+    strip_tap(cell, "p", right, 0.5, right + 0.41, top, inset=0.8)
+    rect(cell, "met1", 0.5, 0.5, right + 0.41, 1.5)
+    rect(cell, "met1", 0.5, top - 0.41, right + 0.41, top)
+    rect(cell, "met1", 0.5, 0.5, 1.1, top)
+    rect(cell, "met1", right - 0.19, 0.5, right + 0.41, top)
+
+    # power ports
+    for x1 in (2.0, (right - 2.0) / 2, right - 4.0):
+        via1_fill(cell, x1, vdd_bus[0], x1 + 2.0, vdd_bus[1])
+        port("vdd", x1, vdd_bus[0] + 0.1, x1 + 2.0, vdd_bus[1] - 0.1)
+        via1_fill(cell, x1, 0.5, x1 + 2.0, 1.5)
+        port("vss", x1, 0.5, x1 + 2.0, 1.5)
+    return cell, ports
+
+
+
+RF_WIDTH = 1.41
+RF_LENGTH = 39.0
+CF_SIZE = 1.0
+
+BIAS_WIDTH = 0.35
+BIAS_LENGTH = 25.0
+BIAS_STRIPS = 5
+BIAS_CHAINS = 4
+
+# res_high_po head: poly beyond the body marker, and the 0.19 x 2.0 contact slot
+HEAD = 2.08
+SLOT = 2.0
+RING_GAP = 0.6
+MIM_GAP = 2.0
+
+
+def via_stack(cell, box, low, high):
+    # cuts centred in one box from metal low up to metal high
+    metals = ["met1", "met2", "met3", "met4"]
+    cuts = {"met1": ("via", 0.15, 0.17), "met2": ("via2", 0.2, 0.2), "met3": ("via3", 0.2, 0.2)}
+    for lower in metals[metals.index(low):metals.index(high)]:
+        upper = metals[metals.index(lower) + 1]
+        cut, size, space = cuts[lower]
+        rect(cell, lower, box.left, box.bottom, box.right, box.top)
+        rect(cell, upper, box.left, box.bottom, box.right, box.top)
+        cut_array(cell, cut, box.left + 0.1, box.bottom + 0.1, box.right - 0.1, box.top - 0.1, size, space)
+
+
+def res_high_po(cell, x, y, width, length):
+    # x is the strip centre and y the bottom of the body marker, which is the drawn l.
+    # Magic trims 0.08 um off each end of the marker and adds 0.16 um back on extraction.
+    left, right = x - width / 2, x + width / 2
+    rect(cell, "poly", left, y - HEAD, right, y + length + HEAD)
+    rect(cell, "polyres", left, y, right, y + length)
+    slots = max(1, int((width - 0.16 + 0.52) / 0.71))
+    span = slots * 0.19 + (slots - 1) * 0.52
+    heads = []
+    for bottom in (y - SLOT, y + length):
+        for k in range(slots):
+            sx = snap(x - span / 2) + k * 0.71
+            rect(cell, "licon", sx, bottom, sx + 0.19, bottom + SLOT)
+        heads.append(rect(cell, "li", left, bottom - 0.08, right, bottom + SLOT + 0.08))
+    return heads
+
+
+def head_contact(cell, head):
+    # mcon rows on an li head, met1 over them, via columns up to met2
+    columns = max(1, int((head.width() - 0.1 + 0.19) / 0.36))
+    span = columns * 0.17 + (columns - 1) * 0.19
+    x0 = snap(head.center().x - span / 2)
+    y0 = head.bottom + 0.09
+    for i in range(columns):
+        for j in range(6):
+            rect(cell, "mcon", x0 + i * 0.36, y0 + j * 0.36, x0 + i * 0.36 + 0.17, y0 + j * 0.36 + 0.17)
+    half = max(span / 2 + 0.04, 0.145)
+    met1 = rect(cell, "met1", head.center().x - half, head.bottom + 0.025,
+                head.center().x + half, head.top - 0.03)
+    cut_array(cell, "via", met1.left + 0.055, met1.bottom + 0.085, met1.right - 0.055,
+          met1.top - 0.085, 0.15, 0.17)
+    half = max(met1.width() / 2 + 0.055, 0.5)
+    return rect(cell, "met2", head.center().x - half, head.bottom, head.center().x + half, head.top)
+
+
+def ptap_ring(cell, x1, y1, x2, y2):
+    # 0.17 um tap and li ring with a licon row, as the kit's own resistor guard
+    width = 0.17
+    sides = [(x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
+             (x1, y1, x1 + width, y2), (x2 - width, y1, x2, y2)]
+    for sx1, sy1, sx2, sy2 in sides:
+        rect(cell, "tap", sx1, sy1, sx2, sy2)
+        rect(cell, "li", sx1, sy1, sx2, sy2)
+    for sx1, sy1, sx2, sy2 in sides:
+        if sx2 - sx1 > sy2 - sy1:
+            cut_array(cell, "licon", sx1 + 0.3, sy1, sx2 - 0.3, sy2, 0.17, 0.17)
+        else:
+            cut_array(cell, "licon", sx1, sy1 + 0.3, sx2, sy2 - 0.3, 0.17, 0.17)
+    rect(cell, "psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+
+
+def cap_mim(cell, x, y, width, length):
+    # capm over a met3 bottom plate, met4 top plate through via3 on capm
+    capm = rect(cell, "capm", x, y, x + width, y + length)
+    rect(cell, "met3", x - 0.14, y - 0.14, x + width + 0.14, y + length + 0.14)
+    rect(cell, "met4", x, y, x + width, y + length)
+    cut_array(cell, "via3", x + 0.3, y + 0.3, x + width - 0.3, y + length - 0.3, 0.2, 0.4)
+    return capm
+
+
+def draw_resistors(cell, x, y):
+    pitch = BIAS_WIDTH + 0.5
+    pads = {}
+
+    # strip origins
+    first = x + 0.17 + RING_GAP + BIAS_WIDTH / 2
+    body = y + 0.17 + RING_GAP + HEAD
+    centres = [first + k * pitch for k in range(BIAS_CHAINS * BIAS_STRIPS)]
+    rf_centre = centres[-1] + BIAS_WIDTH / 2 + 1.5 + RF_WIDTH / 2
+
+    # bias chains
+    vpb_heads = []
+    for chain in range(BIAS_CHAINS):
+        heads = [res_high_po(cell, centres[chain * BIAS_STRIPS + k], body, BIAS_WIDTH, BIAS_LENGTH)
+                 for k in range(BIAS_STRIPS)]
+        for k in range(BIAS_STRIPS - 1):
+            a, b = heads[k][k % 2], heads[k + 1][k % 2]
+            rect(cell, "li", a.left, a.bottom, b.right, b.top)
+        pads["pix%d" % chain] = [head_contact(cell, heads[0][1])]
+        vpb_heads.append(head_contact(cell, heads[-1][0]))
+    pads["vpb"] = [rect(cell, "met2", vpb_heads[0].left, vpb_heads[0].bottom,
+                        vpb_heads[-1].right, vpb_heads[-1].top)]
+
+    # feedback resistor
+    rf_bottom, rf_top = res_high_po(cell, rf_centre, body, RF_WIDTH, RF_LENGTH)
+    pads["fb"] = [head_contact(cell, rf_bottom)]
+    pads["out"] = [head_contact(cell, rf_top)]
+
+    # implants over both groups
+    tall = max(BIAS_LENGTH, RF_LENGTH)
+    left, right = centres[0] - BIAS_WIDTH / 2, centres[-1] + BIAS_WIDTH / 2
+    rect(cell, "npc", left - 0.095, body - HEAD - 0.095, right + 0.095, body + BIAS_LENGTH + HEAD + 0.095)
+    rect(cell, "rpm", left - 0.2, body - HEAD - 0.2, right + 0.2, body + BIAS_LENGTH + HEAD + 0.2)
+    left, right = rf_centre - RF_WIDTH / 2, rf_centre + RF_WIDTH / 2
+    rect(cell, "npc", left - 0.095, body - HEAD - 0.095, right + 0.095, body + RF_LENGTH + HEAD + 0.095)
+    side = max(RF_WIDTH / 2 + 0.2, 0.635)
+    rect(cell, "rpm", rf_centre - side, body - HEAD - 0.2, rf_centre + side, body + RF_LENGTH + HEAD + 0.2)
+
+    # guard ring, vss on met1 along its bottom side
+    ring_right = right + RING_GAP + 0.17
+    ring_top = body + tall + HEAD + RING_GAP + 0.17
+    ptap_ring(cell, x, y, ring_right, ring_top)
+    cut_array(cell, "mcon", x + 0.3, y, ring_right - 0.3, y + 0.17, 0.17, 0.19)
+    rect(cell, "met1", x + 0.2, y - 0.06, ring_right - 0.2, y + 0.23)
+    pads["vss"] = [rect(cell, "met2", x + 0.2, y - 0.1, x + 2.2, y + 0.9)]
+    cut_array(cell, "via", x + 0.3, y + 0.01, x + 2.1, y + 0.16, 0.15, 0.17)
+
+    # feedback capacitor beside the ring, bottom plate out and top plate fb
+    cx, cy = ring_right + 2.0, body + 1.7
+    cap_mim(cell, cx, cy, CF_SIZE, CF_SIZE)
+    tab = rect(cell, "met3", cx - 0.14, cy + CF_SIZE, cx + CF_SIZE + 0.14, cy + CF_SIZE + 1.6)
+    landing = db.DBox(tab.left, tab.top - 1.2, tab.right, tab.top)
+    via_stack(cell, landing, "met2", "met3")
+    out = pads["out"][0]
+    rect(cell, "met2", landing.left, landing.bottom, landing.right, out.top)
+    rect(cell, "met2", out.left, out.bottom, landing.right, out.top)
+    island = db.DBox(cx - 0.14, cy - 1.5 - 1.2, cx + CF_SIZE + 0.14, cy - 1.5)
+    rect(cell, "met4", cx + CF_SIZE / 2 - 0.4, island.bottom, cx + CF_SIZE / 2 + 0.4, cy)
+    rect(cell, "met3", island.left, island.bottom, island.right, island.top)
+    mid = island.center().x
+    via_stack(cell, db.DBox(mid + 0.05, island.bottom, island.right, island.top), "met3", "met4")
+    via_stack(cell, db.DBox(island.left, island.bottom, mid - 0.05, island.top), "met2", "met3")
+    fb = pads["fb"][0]
+    rect(cell, "met2", fb.left, island.bottom, mid - 0.05, island.top)
+    return pads
+
+
+def draw_mims(cell, x, y):
+    # one met3 sheet at vss under the three plates, top plates brought down to met2 above the row
+    caps = [("vpb", 32.0), ("vref", 22.0), ("vcore", 30.0)]
+    height = max(size for _, size in caps)
+    pads = {"vss": []}
+    left = x
+    for net, size in caps:
+        cap_mim(cell, left, y, size, size)
+        centre = left + size / 2
+        island = db.DBox(centre - 1.0, y + height + 1.6, centre + 1.0, y + height + 3.4)
+        rect(cell, "met4", centre - 1.0, y + size - 0.1, centre + 1.0, island.top)
+        rect(cell, "met3", island.left, island.bottom, island.right, island.top)
+        via_stack(cell, db.DBox(island.left, island.center().y + 0.05, island.right, island.top), "met3", "met4")
+        via_stack(cell, db.DBox(island.left, island.bottom, island.right, island.center().y - 0.05), "met2", "met3")
+        pads[net] = [rect(cell, "met2", island.left, island.bottom, island.right, island.top)]
+        tab = db.DBox(centre - 1.0, y - 2.0, centre + 1.0, y - 0.14)
+        rect(cell, "met3", tab.left, tab.bottom, tab.right, tab.top)
+        via_stack(cell, db.DBox(tab.left, tab.bottom, tab.right, tab.bottom + 1.2), "met2", "met3")
+        pads["vss"].append(db.DBox(tab.left, tab.bottom, tab.right, tab.bottom + 1.2))
+        left += size + MIM_GAP
+    rect(cell, "met3", x - 0.14, y - 0.14, left - MIM_GAP + 0.14, y + height + 0.14)
+
+    # side tab for vss
+    tab = db.DBox(x - 2.0, y + height - 3.0, x - 0.14, y + height - 1.0)
+    rect(cell, "met3", tab.left, tab.bottom, tab.right, tab.top)
+    via_stack(cell, db.DBox(tab.left, tab.bottom, tab.left + 1.2, tab.top), "met2", "met3")
+    pads["vss"].append(db.DBox(tab.left, tab.bottom, tab.left + 1.2, tab.top))
+    return pads
+
+
+
+
+def via_up(cell, box, high):
+    # met2 landing lifted to met3 or met4
+    via_stack(cell, box, "met2", high)
+
+
+def wire(cell, name, points, width=0.6):
+    # straight runs through the given points, each run widened by half the width
+    half = width / 2
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        rect(cell, name, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
+def placed(box, trans):
+    return box.transformed(trans)
+
+
+def draw_tia_core(layout):
+    top = layout.create_cell("tia_core")
+
+    # parts
+    amplifier, amp_pins = draw_amplifier(layout)
+    switches, switch_pins = draw_switches(layout)
+    resistors = layout.create_cell("bias_resistors")
+    resistor_pins = draw_resistors(resistors, 0.0, 0.0)
+    mims = layout.create_cell("decoupling")
+    mim_pins = draw_mims(mims, 0.0, 0.0)
+
+    # floorplan: switches under the amplifier, resistors to its right, capacitors above
+    # the capacitor row is mirrored so that its top plates face the amplifier
+    places = {
+        "amplifier": db.DCplxTrans(1, 0, False, 0.0, 0.0),
+        "switches": db.DCplxTrans(1, 0, False, 4.1, -14.0),
+        "resistors": db.DCplxTrans(1, 0, False, 73.5, -24.0),
+        "mims": db.DCplxTrans(1, 0, True, 0.0, 58.0),
+    }
+    pins = {}
+    for part, cell, part_pins in (("amplifier", amplifier, amp_pins), ("switches", switches, switch_pins),
+                                  ("resistors", resistors, resistor_pins), ("mims", mims, mim_pins)):
+        trans = places[part]
+        top.insert(db.DCellInstArray(cell.cell_index(), trans))
+        pins[part] = {net: [box.transformed(trans) for box in boxes] for net, boxes in part_pins.items()}
+    amp, sw, res, cap = pins["amplifier"], pins["switches"], pins["resistors"], pins["mims"]
+
+    def centre(box):
+        return box.center().x, box.center().y
+
+    def land(box, high="met3"):
+        via_up(top, box, high)
+        return centre(box)
+
+    def corner(x, y):
+        via_up(top, db.DBox(x - 0.3, y - 0.3, x + 0.3, y + 0.3), "met3")
+
+    # pixels: down from each switch pin, along a met2 track under the array, up to its bias chain
+    # vss lines between the tracks keep an unselected pixel off the selected one
+    ends = []
+    for k in range(4):
+        x1, y1 = land(sw["pix%d" % k][0])
+        x2, y2 = land(res["pix%d" % k][0])
+        track = -15.0 - 1.6 * k
+        wire(top, "met3", [(x1, y1), (x1, track)])
+        wire(top, "met2", [(x1, track), (x2, track)])
+        wire(top, "met3", [(x2, track), (x2, y2)])
+        corner(x1, track)
+        corner(x2, track)
+        ends.append(x2)
+    for k in range(3):
+        shield = -15.8 - 1.6 * k
+        wire(top, "met2", [(6.7, shield), (max(ends[k], ends[k + 1]), shield)], width=0.4)
+        via_up(top, db.DBox(6.4, shield - 0.3, 7.0, shield + 0.3), "met4")
+    wire(top, "met4", [(6.7, -15.8 - 1.6 * 2), (6.7, 1.0), (3.0, 1.0)], width=1.0)
+
+    # vpb: switch bus, replica, bias chains and its capacitor
+    xs, ys = land(sw["vpb"][0])
+    xa, ya = land(amp["vpb"][0])
+    xr, yr = land(db.DBox(78.0, res["vpb"][0].bottom, 80.0, res["vpb"][0].top))
+    xc, yc = centre(cap["vpb"][0])
+    wire(top, "met3", [(xr, -21.6), (xs, -21.6), (xs, ys), (xa, ya), (xa, 21.6), (xc, 21.6), (xc, yc)])
+
+    # vref and vcore to their capacitors
+    x1, y1 = land(amp["vref"][0])
+    x2, y2 = centre(cap["vref"][0])
+    wire(top, "met3", [(x1, y1), (x1, 19.8), (x2, 19.8), (x2, y2)])
+    x1, y1 = land(amp["vcore"][0])
+    x2, y2 = centre(cap["vcore"][0])
+    wire(top, "met3", [(x1, y1), (x1, 21.6), (x2, 21.6), (x2, y2)], width=1.0)
+
+    # out to the feedback resistor
+    x1, y1 = land(amp["out"][0])
+    x2, y2 = land(res["out"][0])
+    wire(top, "met3", [(x1, y1), (x1, 19.85), (x2, 19.85), (x2, y2)])
+
+    # vdd: switch well ring to the amplifier's supply bus
+    x1, y1 = land(sw["vdd"][1])
+    x2, y2 = land(amp["vdd"][1])
+    wire(top, "met3", [(x1, y1), (x1, y2), (x2, y2)], width=1.0)
+
+    # vss on met4, every part to the amplifier's guard ring
+    a_left, a_mid, a_right = (land(box, "met4") for box in amp["vss"])
+    x, y = land(sw["vss"][1], "met4")
+    wire(top, "met4", [(x, y), (x, a_mid[1]), a_mid], width=1.0)
+    x, y = land(res["vss"][0], "met4")
+    wire(top, "met4", [(x, y), (x, a_right[1]), a_right], width=1.0)
+    side = cap["vss"][-1]
+    x, y = land(side, "met4")
+    wire(top, "met4", [(x, y), (x, a_left[1]), a_left], width=1.0)
+
+    # ports and probed inner nets, labelled in the top cell
+    for part, cell in (("amplifier", amplifier), ("switches", switches)):
+        for shape in cell.shapes(layer(cell, "met2_label")).each():
+            text = shape.dtext.transformed(places[part])
+            top.shapes(layer(top, "met2_label")).insert(text)
+        for shape in cell.shapes(layer(cell, "met1_label")).each():
+            text = shape.dtext.transformed(places[part])
+            top.shapes(layer(top, "met1_label")).insert(text)
+    for net in ("fb",):
+        x, y = centre(res[net][0])
+        label(top, "met2_label", net, x, y)
+    label(top, "met3_label", "vcore", *centre(cap["vcore"][0]))
+    return top
+
+
+if __name__ == "__main__":
+    layout = db.Layout()
+    layout.dbu = 0.001
+    draw_tia_core(layout)
+    target = sys.argv[1] if len(sys.argv) > 1 else "build/gds/tia_core.gds"
+    os.makedirs(os.path.dirname(target), exist_ok=True)
+    layout.write(target)
