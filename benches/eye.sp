@@ -15,7 +15,7 @@ xpattern pix0 0 prbs7_pattern
 .include $ROOT/benches/well_diodes.control
 .control
 save v(outp) v(outn)
-tran 10p $&stop 0 10p
+tran 10p $&stop 0 20p
 let diff = v(outp) - v(outn)
 wrdata eye.dat diff
 .endc
