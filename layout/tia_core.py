@@ -83,13 +83,14 @@ RING_OUTSIDE = 0.4
 MARGIN = 2.115
 
 
-def via1(cell, x, y, rows=2):
+def via1(cell, x, y, rows=2, narrow=False):
     span = rows * 0.15 + (rows - 1) * 0.17
+    side, end = (0.055, 0.085) if narrow else (0.085, 0.055)
     for i in range(rows):
         bottom = y - span / 2 + i * 0.32
         rect(cell, "via", x - 0.075, bottom, x + 0.075, bottom + 0.15)
     for metal in ("met1", "met2"):
-        rect(cell, metal, x - 0.16, y - span / 2 - 0.055, x + 0.16, y + span / 2 + 0.055)
+        rect(cell, metal, x - 0.075 - side, y - span / 2 - end, x + 0.075 + side, y + span / 2 + end)
 
 
 def contact_column(cell, x, y1, y2):
@@ -145,7 +146,16 @@ def tap_ring(cell, x1, y1, x2, y2, width, implant):
 def draw_pixel(cell, x, y):
     # shunt switch at left, series switch at right, top edges level
     shunt = nmos(cell, x + 0.34, y + 0.5, 6.0, 1)
-    series = nmos(cell, x + 1.34, y + 3.0, 3.5, 2)
+
+    # The series switch takes the shunt drain as its left pixel strip, and its
+    # right strip is widened, so that vss li and met1 fit on both sides of the
+    # sum strap. Each pixel strip gains 0.24 um of diffusion before its contacts.
+    gate = x + 1.31
+    rect(cell, "diff", x + 0.78, y + 3.0, x + 2.43, y + 6.5)
+    for left in (gate, gate + 0.44):
+        rect(cell, "poly", left, y + 2.87, left + 0.15, y + 6.63)
+    sum_strap = contact_column(cell, gate + 0.15, y + 3.0, y + 6.5)
+    pix_strap = contact_column(cell, x + 2.14, y + 3.0, y + 6.5)
 
     # implants overlap into one shape, because separate ones would sit 0.02 um apart
     rect(cell, "nsdm", x + 0.215, y + 0.375, x + 1.195, y + 6.625)
@@ -156,28 +166,38 @@ def draw_pixel(cell, x, y):
     # gates
     poly_contact(cell, x + 0.705, y + 0.215)
     rect(cell, "poly", x + 0.63, y + 0.215, x + 0.78, y + 0.5)
-    rect(cell, "poly", x + 1.63, y + 2.56, x + 2.93, y + 2.89)
+    rect(cell, "poly", gate, y + 2.56, x + 2.93, y + 2.89)
     poly_contact(cell, x + 2.765, y + 2.615)
 
     # body tap
     well_tap(cell, x + 1.73, y + 0.6, x + 2.14, y + 1.6, "psdm")
     cut_array(cell, "mcon", x + 1.85, y + 0.6, x + 2.02, y + 1.6, 0.17, 0.19)
 
-    # pixel node: shunt drain, outer series strips and tap
-    rect(cell, "met1", x + 0.81, y + 2.05, x + 2.48, y + 2.4)
-    rect(cell, "met1", x + 1.37, y + 2.05, x + 1.6, series[0][1])
-    rect(cell, "met1", x + 2.25, y + 2.05, x + 2.48, series[2][1])
+    # pixel node: shunt drain, right series strip and tap
+    rect(cell, "met1", x + 0.81, y + 2.05, x + 2.4, y + 2.4)
+    rect(cell, "met1", x + 2.17, y + 2.05, x + 2.4, pix_strap[1])
     rect(cell, "met1", x + 1.82, y - 1.74, x + 2.05, y + 2.4)
+
+    # sum shield
+    for left in (1.18, 1.86):
+        rect(cell, "li", x + left, y + 2.9, x + left + 0.17, y + 6.79)
+    rect(cell, "li", x + 0.94, y + 6.62, x + 2.27, y + 6.79)
+    for left in (0.99, 2.07):
+        rect(cell, "mcon", x + left, y + 6.62, x + left + 0.17, y + 6.79)
+    rect(cell, "met1", x + 0.93, y + 6.59, x + 1.335, y + 6.82)
+    rect(cell, "met1", x + 1.875, y + 6.59, x + 2.3, y + 6.82)
+    for left in (1.195, 1.875):
+        rect(cell, "met1", x + left, y + 2.9, x + left + 0.14, y + WELL_HEIGHT + 1.99)
 
     # gate runs to the pin row
     rect(cell, "met1", x + 0.59, y - 1.74, x + 0.82, y + 0.36)
     rect(cell, "met1", x + 2.65, y - 1.74, x + 2.88, y + 2.76)
 
-    # sum and vpb stubs up to the buses
-    rect(cell, "met1", x + 1.81, series[1][0], x + 2.04, y + 7.25)
-    via1(cell, x + 1.925, y + 7.25)
-    rect(cell, "met1", x + 0.37, shunt[0][0], x + 0.6, y + 8.15)
-    via1(cell, x + 0.485, y + 8.15)
+    # sum stub up to its bus, vpb stub down to its bus
+    rect(cell, "met1", gate + 0.18, sum_strap[0], gate + 0.41, y + 7.25)
+    via1(cell, gate + 0.295, y + 7.25, narrow=True)
+    rect(cell, "met1", x + 0.18, y - 0.63, x + 0.45, shunt[0][0] + 0.35)
+    via1(cell, x + 0.315, y - 0.47, rows=1, narrow=True)
 
     pins = {}
     for name, center, left, right in (("gb", 0.705, 0.205, 1.205), ("pix", 1.935, 1.435, 2.435),
@@ -209,6 +229,10 @@ def draw_switches(layout):
     tap_ring(cell, x0 - 0.84, y0 - 0.84, right + 0.84, top + 0.84, 0.41, "nsdm")
     tap_ring(cell, x0 - 1.99, y0 - 1.99, right + 1.99, top + 1.99, 0.41, "psdm")
 
+    # vss strap on the top of the guard ring, which grounds the sum shields
+    rect(cell, "met1", x0 - 1.99, top + 1.58, right + 1.99, top + 1.99)
+    cut_array(cell, "mcon", x0 - 1.89, top + 1.70, right + 1.89, top + 1.87, 0.17, 0.19)
+
     pins = {}
     for k in range(4):
         found = draw_pixel(cell, x0 + k * PITCH, y0)
@@ -216,12 +240,21 @@ def draw_switches(layout):
         pins["pix%d" % k] = [found["pix"]]
         pins["g%d" % k] = [found["g"]]
 
-    # sum and vpb buses
+    # sum bus above the wells, vpb bus below them
     sum_pad = db.DBox(right + 0.6, top - 0.29, right + 1.6, top + 0.71)
-    # the sum bus starts left of the first pixel so that every pixel sees the same wiring
-    rect(cell, "met2", x0 - 0.4, top + 0.11, sum_pad.right, top + 0.71)
+    rect(cell, "met2", x0 + 1.0, top + 0.11, sum_pad.right, top + 0.71)
     vpb_pad = db.DBox(x0 - 1.6, top + 1.01, x0 - 0.6, top + 2.01)
-    rect(cell, "met2", vpb_pad.left, top + 1.01, x0 + 3 * PITCH + 0.645, top + 1.61)
+    rect(cell, "met2", x0 - 0.34, y0 - 0.63, x0 + 3 * PITCH + 0.445, y0 - 0.31)
+    rect(cell, "met2", x0 - 0.34, y0 - 0.63, x0 + 0.06, top + 1.61)
+    rect(cell, "met2", vpb_pad.left, top + 1.01, x0 + 0.06, top + 1.61)
+
+    # vss line between the vpb bus and the wells, tied to the guard ring at the right
+    rect(cell, "met2", x0 + 0.2, y0 - 0.17, right + 1.92, y0 - 0.03)
+    rect(cell, "met2", right + 1.62, y0 - 0.3, right + 1.92, y0 + 0.3)
+    via1(cell, right + 1.785, y0, rows=1)
+    rect(cell, "met1", right + 1.62, y0 - 0.3, right + 1.95, y0 + 0.3)
+    cut_array(cell, "mcon", right + 1.7, y0 - 0.3, right + 1.87, y0 + 0.3, 0.17, 0.19)
+
     for pad in (sum_pad, vpb_pad):
         rect(cell, "met2", pad.left, pad.bottom, pad.right, pad.top)
     pins["sum"] = [sum_pad]
@@ -251,7 +284,6 @@ def draw_switches(layout):
         for box in boxes:
             label(cell, "met2_label", net, box.center().x, box.center().y)
     return cell, pins
-
 
 
 SD = 0.29
