@@ -18,6 +18,9 @@ Trip points of unequal fingers
 Well-diode series resistance
    The first whole-receiver eye transient at tt took 20 Newton iterations a time step, and 20 ns of it took 42 s. The operating point also showed a few uA of KCL error at the pixel and a false 12.5 mV between OUT and VREF. ngspice divides the kit's series resistance of the level-3 p-well to deep n-well diode (900 ohm um2) by the unscaled area, so each well diode got picoohms in place of 25 ohm and its inner node was nearly shorted to the pixel. Every deck that holds the core now sets ``rs=900`` on the four well diodes with ``altermod`` before each analysis, which restores the kit's value. The eye run then takes 80 s, and the artefacts are gone.
 
+Transimpedance margin
+   The first cut met the transimpedance row by 1.5 dB at ff_cold (73.5 dBohm) with 67 % to spare on bandwidth. RF is now a 1.41 um res_high_po strip 39 um long (9.3 kohm) and CF the smallest MIM (1 um square, 2 fF). On the schematic this gives 76.9 dBohm at ff_cold, 551 MHz at ss_hot, 78.5 nA of noise at ss_hot and at least 73.8 degrees of loop margin with one crossing, against 73.5 dBohm, 593 MHz, 88 nA and 76.9 degrees before. A 2 fF step in CF moves the ss_hot bandwidth by about 65 MHz, and 4 fF fell to 423 MHz.
+
 Limiter and offset loop
 -----------------------
 
@@ -54,6 +57,21 @@ High-pass corner at ff_cold
 Power-down leakage into the bias
    Level-shift legs tied to the offset loop's bias diode, tried to raise the transconductor's gates at ss_hot, fed about 0.4 uA into that diode at power-down, and the tail mirror multiplied it to 7.8 uA at tt. The legs return to VSS.
 
+Drawn core
+----------
+
+Pixel wires coupled to each other
+   The first drawn core ran the four PIX wires from the switch array to the bias resistors as parallel metal2 tracks 0.6 um apart. Extraction gave 4.3 fF between neighbours, which injects an unselected pixel's current straight into the selected one, and isolation fell to 36.9 dB at ss_hot. Grounded metal2 lines between the tracks, tied to VSS on metal4, removed that coupling, and isolation came back to 41.1 dB.
+
+Crossing pixel routes
+   All four PIX routes on metal3 shorted the pixels together in LVS, because the legs down from the switch pins and up to the resistor chains cross the other tracks whatever their order. The tracks are on metal2 and the legs on metal3.
+
+Vias stacked twice on the capacitor pads
+   The capacitor row's pads already carry their own via2 arrays. A second array placed over them by the top level merged into vias longer than 0.2 um and too close together, which the kit's KLayout deck flagged (via2.1a_b, via2.2) and Magic did not. The top level now lands metal3 on those pads without vias.
+
+Eye transient with the extracted core
+   The core grows from 27 to about 230 MOS once every finger is its own device, and the tt eye transient took 7.3 CPU minutes with a 10 ps maximum step. With a 20 ps maximum step it takes 3.7 minutes and the eye reads 446.31 mV and 0.9881 UI against 446.34 mV and 0.9882 UI.
+
 Bias and test injector
 ----------------------
 
@@ -67,4 +85,4 @@ Logic leakage at ff_hot
    LVT PMOS in the decoder leaked 3 to 5 uA at ff_hot. All static logic now uses standard devices, whose levels were checked at every corner. The TDATA path stays LVT for its edges.
 
 Testbench pitfalls
-   A second ``op`` drops the first run's vectors, so a deck carries values across analyses in ``set`` variables. A ``meas`` of a negative average power is printed as a figure and judged, so the power bench takes its mean from ``integ()`` and prints only the magnitude. In ngspice, ``ac lin 2`` returns a single point, so the isolation bench uses ``ac lin 50``.
+   A second ``op`` drops the first run's vectors, so a deck carries values across analyses in ``set`` variables. A ``meas`` of a negative average power is printed as a figure and judged, so the power bench takes its mean from ``integ()`` and prints only the magnitude. In ngspice, ``ac lin 2`` returns a single point, so the isolation bench uses ``ac lin 50``. A brace expression with a parenthesised sum inside a B-source (``{a*(1 - p) + b*p}``) did not follow its parameter in ngspice, so the start-up stand-in passes that arithmetic as instance parameters and its B-source reads plain names.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who read only the specification and the plan and worked concrete cases through it. A second reading of the plan against the specification added R13 to R15. Each finding below held for the plan. The fix is now part of the design, and the last column names the bench figure or test that covers it. Figures are from the schematic unless the row says otherwise.
+The plan was reviewed before any circuit was drawn, by reviewers who read only the specification and the plan and worked concrete cases through it. A second reading of the plan against the specification added R13 to R15, a review of the first cut added R16 to R22, and a review of the plan for the drawn core added R23 to R27. R25 and R26 concern the model and the datasheet, which are not built yet. Each finding below held for the plan. The fix is now part of the design, and the last column names the bench figure or test that covers it. Figures are from the schematic unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,53 @@ The plan was reviewed before any circuit was drawn, by reviewers who read only t
      - Each series switch's p-well to deep n-well junction loads its pixel, but the transistor model holds only its source and drain junctions, so no simulation counts it.
      - The kit's p-well to deep n-well diode, with the drawn well's area and perimeter, is placed at every PIX node in the schematic. The extracted core must carry it once, which is checked when the core is drawn.
      - Every bench that includes the TIA core.
+   * - R16
+     - serious
+     - Magic extracts no p-well to deep n-well diode, so four well diodes written inside the core fail LVS against a layout that has none, and the extracted netlist loses about 17 fF on every pixel.
+     - The four diodes sit at the wiring level in ``spice/borlume.spice`` (and in the core's own testbench), with the drawn well's area and perimeter (19.49 um2, 19.38 um), so schematic and extracted runs carry each exactly once. The ``altermod`` path follows them.
+     - LVS match of the drawn core, and ``tests/test_well_diodes.py``, which counts one diode on each PIX node in what the benches simulate, none in the core's schematic or extraction, and checks the diode's size against the wells in the built GDS.
+   * - R17
+     - moderate
+     - The series inductor barely acts, because the input network's poles are real with 200 to 500 ohm of switch. The specification describes complex poles.
+     - Not changed. The chain's bandwidth with the inductor shorted is printed beside the design value at every corner. The model's answer is not built yet and stands in ``signoff/pending``.
+     - ``chain_ac.bw_no_inductor_mhz`` at every corner.
+   * - R18
+     - moderate
+     - A start-up figure that holds each node within 5 % passes a receiver whose offset loop is still 100 mV off differentially.
+     - The time after the supply ramp and after PWDN release until OUTP - OUTN stays within 5 mV of its final value is printed as the ready time.
+     - ``startup.t_ready_us`` at every corner, and its tests in ``tests/test_startup.py``.
+   * - R19
+     - moderate
+     - The external inductor has a tolerance, but the loop was judged at 10 nH alone.
+     - The loop is judged at 7 and 13 nH as well.
+     - Project row tia_phase_margin_inductor, each pixel at every corner.
+   * - R20
+     - minor
+     - RF and the limiter's stage-2 bias resistor were res_high_po 1 um wide, a width that the kit does not characterise.
+     - RF is 1.41 um wide and the pixel bias resistors 0.35 um. The limiter's stage-2 bias resistor is 1.41 um wide with its value kept.
+     - The zt row on the extracted core.
+   * - R21
+     - moderate
+     - The transimpedance row had 1.5 dB of margin at ff_cold while bandwidth had 67 %.
+     - RF of 9.3 kohm and CF of 2 fF.
+     - zt, bw and noise rows on the extracted core.
+   * - R22
+     - minor
+     - The offset loop's transconductor puts broadband noise straight onto the stage-1 outputs.
+     - No change for the 170 nA limit. The model's noise split is not built yet and stands in ``signoff/pending``.
+     - The model bench, when built.
+   * - R23
+     - serious
+     - A layout fault in the configuration of kind models cannot be caught, because drc, lvs and pex do not run there.
+     - The layout fault (each switch well's body tap left unconnected) is listed in ``signoff/tia_core.toml`` with ``build = "make layout"`` and ``fails = "lvs"``.
+     - That fault, caught in the tia_core run.
+   * - R24
+     - serious
+     - The inductor-tolerance row would judge 10 nH under the names 7 and 13 nH, because the harness's own default wins over a top-level parameter.
+     - ``benches/tia_loop.sp`` passes ``lval={lval}`` to the harness and prints the inductance that the run used.
+     - ``tia_loop.lval_nh`` in every run of the tia_phase_margin_inductor row.
+   * - R27
+     - minor
+     - Magic counts part of the well junction as overlap capacitance from the pixel to VDD, so extracted runs carry that part twice.
+     - Kept as a conservative excess of 2.6 to 3.0 fF a pixel, against 250 fF of photodiode. The wiring-level diode is not trimmed.
+     - ``tests/test_well_diodes.py``, which bounds the extracted pixel-to-VDD capacitance between the overlap part and 2 % of the photodiode.

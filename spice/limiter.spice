@@ -25,7 +25,7 @@ xmd2 cm1 vss vss cm1 sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 m=1 ad=29 as=29 pd
 * drop across the stage 2 loads, and the gain, up at the fast corners.
 xmb2 ib2 ib2 vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ mirror unit, wide for a low saturation voltage
 xsw supply ib1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ twice the current it passes, so it stays in triode
-xrg supply ib2 vss sky130_fd_pr__res_high_po w=1 l=12 $ 4.3 kohm, about 240 ua at tt
+xrg supply ib2 vss sky130_fd_pr__res_high_po w=1.41 l=17.37 $ 4.3 kohm at a characterised width, about 240 ua at tt
 xmt2 tail2 ib2 vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 m=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ four units, 1.0 mA at tt, 0.8 to 1.3 mA over corners
 
 * stage 2 pair
