@@ -3,12 +3,15 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STIMULUS := benches/prbs7_3u.spice
 EYE_RUN := build/signoff/borlume.sim.eye/spec/eye/tt
 
-.PHONY: check layout test signoff stimulus eye clean
+.PHONY: check layout layout-picture test signoff stimulus eye clean
 
 check: layout test signoff
 
 layout:
 	$(PYTHON) layout/tia_core.py build/gds/tia_core.gds
+
+layout-picture: layout
+	$(PYTHON) -m borlume.layoutplot build/gds/tia_core.gds doc/tia_core_layout.png
 
 test: layout
 	$(PYTHON) -m pytest -q
