@@ -63,6 +63,9 @@ Drawn core
 Pixel wires coupled to each other
    The first drawn core ran the four PIX wires from the switch array to the bias resistors as parallel metal2 tracks 0.6 um apart. Extraction gave 4.3 fF between neighbours, which injects an unselected pixel's current straight into the selected one, and isolation fell to 36.9 dB at ss_hot. Grounded metal2 lines between the tracks, tied to VSS on metal4, removed that coupling, and isolation came back to 41.1 dB.
 
+Switch wiring coupled to sum
+   With the tracks shielded, isolation was still 41.1 dB at ss_hot against 46.3 dB on the schematic. The switch array's own wiring added 1.21 fF from each pixel to SUM and 1.64 fF from VPB to SUM, and an unselected pixel's current reaches SUM both ways, directly and through its shunt switch into VPB. The SUM strap now has grounded li and metal1 lines on both sides, the series switch takes the shunt drain as its left pixel strip, and the VPB bus runs below the wells behind a grounded metal2 line. Extraction gives 0.07 to 0.09 fF from pixel to SUM and 0.06 fF from VPB to SUM, and isolation is 43.7 dB at ss_hot. The pixel-side contacts moved 0.24 um away from the gates, which adds an estimated 4 ohm to the switch. Magic extracts no diffusion resistance, so no simulation carries that.
+
 Crossing pixel routes
    All four PIX routes on metal3 shorted the pixels together in LVS, because the legs down from the switch pins and up to the resistor chains cross the other tracks whatever their order. The tracks are on metal2 and the legs on metal3.
 

@@ -490,10 +490,7 @@ def draw_amplifier(layout):
     pad_y = 14.9
     sx = (pdn["strips"][0][0] + pdn["strips"][0][2]) / 2
     rect(cell, "poly", sx - 0.165, pad_y - 0.165, gx + 0.075, pad_y + 0.165)
-    rect(cell, "npc", sx - 0.185, pad_y - 0.185, sx + 0.185, pad_y + 0.185)
-    rect(cell, "licon", sx - 0.085, pad_y - 0.085, sx + 0.085, pad_y + 0.085)
-    rect(cell, "li", sx - 0.085, pad_y - 0.165, sx + 0.085, pad_y + 0.165)
-    rect(cell, "mcon", sx - 0.085, pad_y - 0.085, sx + 0.085, pad_y + 0.085)
+    poly_contact(cell, sx, pad_y)
     rect(cell, "met1", sx - 0.165, pad_y - 0.25, sx + 0.165, pad_y + 0.25)
     via1_fill(cell, sx - 0.165, pad_y - 0.25, sx + 0.165, pad_y + 0.25)
     port("pwdn", sx - 0.5, pad_y - 0.5, sx + 0.5, pad_y + 0.5)
