@@ -44,7 +44,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="plot the eye of a wrdata waveform")
     parser.add_argument("waveform")
     parser.add_argument("output")
-    parser.add_argument("--title", default="Schematic, tt, PRBS-7 at 500 Mb/s, 3 uA pp")
+    parser.add_argument("--title", default="Extracted core, other blocks schematic, tt, PRBS-7 at 500 Mb/s, 3 uA pp")
     arguments = parser.parse_args(argv)
     try:
         plot(arguments.waveform, arguments.output, arguments.title)
