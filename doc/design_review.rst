@@ -95,7 +95,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who read only t
    * - R17
      - moderate
      - The series inductor barely acts, because the input network's poles are real with 200 to 500 ohm of switch. The specification describes complex poles.
-     - Not changed. The chain's bandwidth with the inductor shorted is printed beside the design value at every corner. The model's answer is not built yet and stands in ``signoff/pending``.
+     - Not changed. The chain's bandwidth with the inductor shorted is printed beside the design value at every corner. With the extracted core it differs by 1 to 4 % (495 against 507 MHz at ff_hot). The model's answer is not built yet and stands in ``signoff/pending``.
      - ``chain_ac.bw_no_inductor_mhz`` at every corner.
    * - R18
      - moderate
@@ -115,7 +115,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who read only t
    * - R21
      - moderate
      - The transimpedance row had 1.5 dB of margin at ff_cold while bandwidth had 67 %.
-     - RF of 9.3 kohm and CF of 2 fF.
+     - RF of 9.3 kohm and CF of 2 fF. With the extracted core the receiver gives at least 76.9 dBohm, at least 507 MHz and 84 nA at ss_hot, with one loop crossing and at least 66.8 degrees.
      - zt, bw and noise rows on the extracted core.
    * - R22
      - minor

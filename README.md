@@ -14,11 +14,11 @@ Borlume is the analog front end of one channel of an imaging optical-wireless re
    ^ TDATA, TEST_EN, SEL1:0            bias <-- IREF 50 uA: limiter, offset loop, injector tail
 ```
 
-Every block is a hand-written SPICE subcircuit under `spice/`, and `spice/borlume.spice` wires them together. The testbenches are plain ngspice decks under `benches/`, built around the fixtures of `benches/harness.spice` (photodiode models, the external inductor with Q = 8 at 500 MHz, the next-stage slicer load, TDATA through 50 ohm, static pins through 1 kohm, IREF as a 50 uA source).
+Every block is a hand-written SPICE subcircuit under `spice/`, and `spice/borlume.spice` wires them together and carries the four switch-well diodes. The testbenches are plain ngspice decks under `benches/`, built around the fixtures of `benches/harness.spice` (photodiode models, the external inductor with Q = 8 at 500 MHz, the next-stage slicer load, TDATA through 50 ohm, static pins through 1 kohm, IREF as a 50 uA source).
 
 | block | file | contents |
 |---|---|---|
-| TIA core | `spice/tia_core.spice` | series and shunt pixel switches in deep n-well with their well diodes, pixel bias resistors, three-stage inverter amplifier, RF and CF, VREF and VPB replicas, power-down footer |
+| TIA core | `spice/tia_core.spice`, drawn by `layout/tia_core.py` | series and shunt pixel switches in deep n-well, pixel bias resistors, three-stage inverter amplifier, RF and CF, VREF and VPB replicas, decoupling MIMs, power-down footer |
 | select decoder | `spice/sel_decoder.spice` | static 2:4 decoder with true and complement outputs |
 | limiter | `spice/limiter.spice` | LVT PMOS first stage, NMOS second stage, resistor loads, neutralization |
 | offset loop | `spice/offset_loop.spice` | 1 Mohm sense resistors, one floating 18.6 pF MIM, NMOS transconductor into the stage-1 outputs |
@@ -39,53 +39,89 @@ Every block is a hand-written SPICE subcircuit under `spice/`, and `spice/borlum
 | IREF | input | 50 uA reference current into the pin |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
+## Layout
+
+The TIA core is drawn by `layout/tia_core.py`, one klayout.db script that draws every device with explicit shapes and places and wires them by hand. `make layout` writes `build/gds/tia_core.gds`, which is never committed. The core measures 100 um by 84 um (8378 um2 of bounding box, as signoff reports it) and is shown in `doc/tia_core_layout.png`, made by `make layout-picture` from the built GDS.
+
+| part | placement | notes |
+|---|---|---|
+| switch array | lower left, under the amplifier | one deep n-well at VDD with four identical isolated p-wells in a row (2.85 um by 6.84 um each, 19.49 um2 and 19.38 um), n-well ring to VDD, p+ guard ring to VSS. Each p-well holds its series switch (two fingers sharing the SUM diffusion), its shunt switch and a body tap to its pixel. The SUM strap is flanked by grounded li and metal1, and the VPB bus runs below the wells behind a grounded metal2 line. |
+| amplifier | middle | NMOS row under a PMOS row in one n-well. From left to right the power-down inverter, the VPB replica, the VREF replica, then gain stage and load for stages 1 to 3. The VREF replica and stage 1 are identical 16-finger columns with the same orientation. The 40-finger footer sits centred under the rows, on a metal1 and metal2 VCORE bus. |
+| resistors | right | four bias chains of five 0.35 um by 25 um res_high_po strips, joined in li, and RF as one 1.41 um by 39 um strip, in one p+ guard ring. CF (1 um MIM) sits beside the ring at RF's FB end. |
+| capacitors | top, mirrored | VPB (32 um), VREF (22 um) and VCORE (30 um) MIMs on one VSS bottom plate, top plates facing the amplifier. |
+
+Signal routes between the parts are on metal3, and VSS ties on metal4. The four PIX routes from the switch pins to their bias chains run as metal2 tracks with grounded metal2 lines between them. The inner nets that the benches probe (n1, n2, vcore, vpb) are labelled in the top cell, as is every port.
+
+The well diode of each switch is not part of the drawn core, because Magic extracts no p-well to deep n-well junction. It is written once per pixel at the wiring level, in `spice/borlume.spice`, with the drawn well's area and perimeter. Magic still counts part of that junction (2.6 to 3.0 fF a pixel) as overlap capacitance to VDD, which is kept as a small conservative excess.
+
+`signoff/tia_core.toml` (kind analog, corners tt, ss_hot and ff_cold) checks the core with Magic's full DRC rules and the kit's KLayout deck, matches it with netgen, extracts it with capacitance only, and holds the core alone to 72 dBohm at 10 MHz with the photodiodes, the inductor, static select levels and the limiter's input pair as load (`benches/core_zt.sp`). In `signoff/borlume.toml` the core has its layout key, so every receiver bench simulates the extracted core with the other five blocks as schematics.
+
 ## Results
 
-Every figure below was made by `make check` (`signoff run signoff/borlume.toml`) in a clean clone at commit 044ee62, on the schematic netlists with estimated wire loads. Nothing is drawn or extracted yet, and the model bench is not built, so the rows that the specification takes from the extracted core (zt, bw, noise) are met on the schematic only, and the two model rows are not measured. The value is the worst over the corners, pixels or samples that the row covers, and the corner column says where it fell.
+Every figure below was made by `make check` (what `.ci/run` calls) in a clean clone at commit e413869 with an empty HOME, which took 13.2 minutes on 8 cores and ended in SIGNOFF OPEN for `signoff/borlume.toml` and SIGNOFF PASS for `signoff/tia_core.toml`. Every receiver bench holds the extracted TIA core (Magic, capacitance only) with the select decoder, limiter, offset loop, bias and test injector as schematics with estimated wire loads. signoff's own table calls these rows "met on the schematic" because some block in the bench is undrawn. zt, bw and noise, which the specification takes from the extracted core, come from the extracted core. The model bench is not built, so the two model rows are not measured. The value is the worst over the corners, pixels or samples that the row covers.
 
-| row | limit | value | unit | where | netlist | made by |
+The schematic column was made by `signoff sim signoff/borlume.toml` on all thirteen benches with `--schematic` at commit 46a9dc7, whose SPICE netlists and benches equal those of e413869 (the commits between changed the layout script, the build, the eye plot title and the docs).
+
+| row | limit | extracted core | where | schematic | where | unit |
 |---|---|---|---|---|---|---|
-| zt | at least 72 | 73.481 | dBohm | ff_cold | schematic | `make check` |
-| bw | at least 350 | 584.41 | MHz | ss_hot | schematic | `make check` |
-| noise | at most 170 | 90.352 | nA rms | ss_hot | schematic | `make check` |
-| offset | at least -20, at most 20 | -8.8757 | mV | tt, 3sigma of 50 samples | schematic | `make check` |
-| test_current | at least 9.2, at most 10.8 | 9.8723 | uA | ss_cold | schematic | `make check` |
-| power | at most 15 | 10.258 | mW | tt | schematic | `make check` |
-| sensitivity | at most 3 | - | uA pp | - | not measured, model bench not built | - |
-| isolation | at least 40 | 46.41 | dB | ss_hot sel=0 | schematic | `make check` |
-| test_leakage | at most 10 | 0.05666 | nA | ff_hot | schematic | `make check` |
-| tia_phase_margin | at least 45 | 76.213 | deg | ss_cold sel=0 | schematic | `make check` |
-| offset_loop_phase_margin | at least 45 | 90.705 | deg | ss_cold | schematic | `make check` |
-| startup | at most 2 | 0.96485 | us | ss_hot | schematic | `make check` |
-| eye_height_typical | at least 100 | 300.24 | mV | tt | schematic | `make check` |
-| eye_width_typical | at least 0.7 | 0.9912 | UI | tt | schematic | `make check` |
-| eye_height | at least 50 | 163.91 | mV | ff_hot | schematic | `make check` |
-| eye_width | at least 0.6 | 0.9855 | UI | ss_hot | schematic | `make check` |
-| eye_height_mismatch | at least 50 | 282.03 | mV | tt sample 2 | schematic | `make check` |
-| model_bandwidth | at most 10 | - | % | - | not measured, model bench not built | - |
-| bw_stretch (stretch) | at least 450 | 772.88 | MHz | tt | schematic | `make check` |
-| sensitivity_stretch (stretch) | at most 2 | - | uA pp | - | not measured, model bench not built | - |
-| test_current_each_pixel | at least 9.2, at most 10.8 | 9.8723 | uA | ss_cold sel=0 | schematic | `make check` |
-| test_current_mismatch | at least 9.2, at most 10.8 | 9.7202 | uA | tt, 3sigma of 50 samples | schematic | `make check` |
-| test_mode_toggle | at least 100 | 556.5 | mV | ff_hot sel=0 | schematic | `make check` |
+| zt | at least 72 | 76.933 | ff_cold | 76.927 | ff_cold | dBohm |
+| bw | at least 350 | 507.22 | ff_hot | 546.65 | ff_hot | MHz |
+| noise | at most 170 | 84.151 | ss_hot | 77.122 | ss_hot | nA rms |
+| offset | at least -20, at most 20 | 9.698 | tt, 3sigma of 50 samples | 8.0204 | tt, 3sigma of 50 samples | mV |
+| test_current | at least 9.2, at most 10.8 | 9.8401 | ss_cold | 9.8451 | ss_cold | uA |
+| power | at most 15 | 10.258 | tt | 10.258 | tt | mW |
+| sensitivity | at most 3 | not measured | | not measured | | uA pp |
+| isolation | at least 40 | 43.678 | ss_hot sel=3 | 46.292 | ss_hot sel=0 | dB |
+| test_leakage | at most 10 | 0.056647 | ff_hot | 0.05666 | ff_hot | nA |
+| tia_phase_margin | at least 45 | 66.769 | ss_cold sel=0 | 73.048 | ss_cold sel=0 | deg |
+| offset_loop_phase_margin | at least 45 | 90.701 | ss_cold | 90.705 | ss_cold | deg |
+| startup | at most 2 | 0.96218 | ss_hot | 0.96297 | ss_hot | us |
+| eye_height_typical | at least 100 | 446.27 | tt | 446.31 | tt | mV |
+| eye_width_typical | at least 0.7 | 0.988 | tt | 0.989 | tt | UI |
+| eye_height | at least 50 | 242.06 | ff_hot | 244.64 | ff_hot | mV |
+| eye_width | at least 0.6 | 0.9804 | ss_hot | 0.9823 | ss_hot | UI |
+| eye_height_mismatch | at least 50 | 408.66 | tt sample 3 | 427.46 | tt sample 7 | mV |
+| model_bandwidth | at most 10 | not measured | | not measured | | % |
+| bw_stretch (stretch) | at least 450 | 657.32 | tt | 694.24 | tt | MHz |
+| sensitivity_stretch (stretch) | at most 2 | not measured | | not measured | | uA pp |
+| test_current_each_pixel | at least 9.2, at most 10.8 | 9.8401 | ss_cold sel=0 | 9.8451 | ss_cold sel=0 | uA |
+| test_current_mismatch | at least 9.2, at most 10.8 | 9.721 | tt, 3sigma of 50 samples | 9.7329 | tt, 3sigma of 50 samples | uA |
+| tia_phase_margin_inductor | at least 45 | 66.447 | ss_cold lval=7n sel=0 | 72.63 | ss_cold lval=7n sel=0 | deg |
+| test_mode_toggle | at least 100 | 803.68 | ff_hot sel=0 | 808.88 | ff_hot sel=0 | mV |
 
-The plan's budgets, printed beside the rows by the same run and judged by none, are below. The limiter's gain at ss_hot and ff_hot, its bandwidth at ss_hot and the chain transimpedance at ff_hot miss the plan and stand in `signoff/pending`.
+The core alone (`signoff/tia_core.toml`, row core_zt, extracted) gives 78.63 dBohm at tt, 80.23 at ss_hot and 76.93 at ff_cold.
+
+Extraction moves the figures as follows. Bandwidth falls by 5 to 7 % and the TIA loop loses up to 6 degrees at ss_cold, because the core's wiring loads TIN, n1, n2 and OUT. Noise rises by 9 % at ss_hot, because the extra capacitance at the input raises the amplifier's noise on it. Isolation falls by 2.6 dB through the pixel and VPB wiring that remains after the shields. The transimpedance at 10 MHz does not move. The offset row's sample set differs, because every finger of the extracted core draws its own mismatch, and a 3 sigma estimate from 50 samples spreads by about 10 %. The eye heights stay close, because the limiter sets the swing.
+
+The plan's budgets, printed beside the rows by the same run and judged by none, are below. The limiter's gain at ss_hot and ff_hot and its bandwidth at ss_hot miss the plan and stand in `signoff/pending`.
 
 | figure (bench) | tt | ss_hot | ss_cold | ff_cold | ff_hot | plan |
 |---|---|---|---|---|---|---|
-| chain transimpedance, dBohm (chain_ac) | 100.2 | 98.3 | 102.4 | 99.5 | 94.8 | at least 96 |
-| limiter gain, dB (chain_ac) | 25.1 | 21.6 | 26.4 | 26.0 | 20.6 | at least 23 |
-| limiter bandwidth, MHz (chain_ac) | 1295 | 1074 | 1250 | 1560 | 1370 | at least 1200 |
-| stage-1 tail headroom, mV (chain_ac) | 479 | 384 | 180 | 621 | 821 | at least 150 at ss_cold |
+| chain transimpedance, dBohm (chain_ac) | 103.7 | 101.9 | 105.8 | 103.0 | 98.2 | at least 96 |
+| chain bandwidth, MHz (chain_ac) | 657 | 548 | 764 | 623 | 507 | |
+| chain bandwidth with the inductor shorted, MHz (chain_ac) | 641 | 545 | 769 | 599 | 495 | |
+| limiter gain, dB (chain_ac) | 25.1 | 21.7 | 26.3 | 26.0 | 20.6 | at least 23 |
+| limiter bandwidth, MHz (chain_ac) | 1295 | 1069 | 1247 | 1563 | 1377 | at least 1200 |
+| stage-1 tail headroom, mV (chain_ac) | 479 | 381 | 177 | 624 | 824 | at least 150 at ss_cold |
 | chain peaking above 10 MHz, dB (chain_ac) | 0 | 0 | 0 | 0 | 0 | |
-| switch on-resistance, ohm (isolation) | 214 | 491 | 423 | 114 | 183 | at most 500 |
-| isolation with 20 uA on unselected pixels, dB (isolation) | 49.9 | 48.0 | 49.4 | 51.4 | 51.7 | at least 40 |
-| offset-loop DC gain (offset_loop) | 35.2 | 23.5 | 47.0 | 38.0 | 20.4 | at least 20 |
-| offset-loop high-pass corner, kHz (offset_loop) | 165 | 84 | 184 | 233 | 115 | 50 to 250 |
-| TIA loop 0 dB crossings (tia_loop, every pixel) | 1 | 1 | 1 | 3 | 1 | |
-| injector common-node step, mV (test_current) | 4.0 | 5.3 | 5.4 | 4.1 | 6.4 | |
+| switch on-resistance, ohm (isolation) | 214 | 501 | 440 | 113 | 181 | at most 500 |
+| isolation with 20 uA on unselected pixels, dB (isolation) | 46.9 | 45.2 | 46.7 | 48.0 | 47.9 | at least 40 |
+| offset-loop DC gain (offset_loop) | 35.2 | 23.7 | 47.1 | 38.0 | 20.3 | at least 20 |
+| offset-loop high-pass corner, kHz (offset_loop) | 165 | 85 | 185 | 233 | 114 | 50 to 250 |
+| TIA loop 0 dB crossings (tia_loop, every pixel) | 1 | 1 | 1 | 1 | 1 | |
+| injector common-node step, mV (test_current) | 1.7 | 5.7 | 5.2 | 2.5 | 0.1 | |
+| ready time, us (startup) | 0.49 | 0 | 1.14 | 0.0006 | 0 | |
 
-Supply current with PWDN high is 0.38 uA at tt (power bench). At ff_hot, `signoff sim signoff/borlume.toml power --corner ff_hot` reads 17.7 mW and 22 uA with PWDN high, most of the latter through the limiter's 240 um LVT bias switch. The specification bounds power at tt only, and the plan's 10 uA of power-down current is also a tt figure. The eye at tt is shown in `doc/eye_tt.png`, made by `make eye` from the schematic.
+The switch on-resistance reads 501 ohm at ss_hot against the plan's 500 ohm. It is measured as the drop across the selected switch at 10 MHz, so it includes the switch well's wiring. With the inductor shorted the chain's bandwidth changes by 1 to 4 %, so at 10 nH the inductor barely acts, as found in review R17. Supply current with PWDN high is 0.38 uA at tt (power bench). The specification bounds power at tt only, and the plan's 10 uA of power-down current is also a tt figure. A ready time of 0 means that OUTP - OUTN never left its 5 mV band after the ramp or the release. The eye at tt is shown in `doc/eye_tt.png`, made by `make eye` from the extracted core.
+
+## Planted faults
+
+| fault | configuration | caught by |
+|---|---|---|
+| `tests/faults/switch_tap_off_pixel.patch`: the contacts from each switch well's body tap to its pixel are left out of the layout script, and the layout is rebuilt | `signoff/tia_core.toml` | lvs |
+| `tests/faults/injector_mirror_ratio.patch`: the injector tail unit is 10 um wide in place of 8 um | `signoff/borlume.toml` | the test_current row |
+
+The third fault, a circuit slip that moves a figure of the model, comes with the model and stands in `signoff/pending`.
 
 ## Commands
 
@@ -93,9 +129,11 @@ On a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make eye` | runs the whole receiver at tt on two PRBS-7 periods at 3 uA pp and writes `doc/eye_tt.png` |
-| `make check` | what CI runs: the Python tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make layout` | builds `build/gds/tia_core.gds` from `layout/tia_core.py` |
+| `make layout-picture` | draws `doc/tia_core_layout.png` from the built GDS |
+| `make eye` | runs the whole receiver with the extracted core at tt on two PRBS-7 periods at 3 uA pp and writes `doc/eye_tt.png` |
+| `make check` | what CI runs: builds the layout, runs the Python tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 While designing, one bench runs at one corner with `signoff sim signoff/borlume.toml BENCH --corner tt`.
 
-The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45 and the SKY130 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, and the receiver is not signed off while it does. Python 3.11 with numpy, scipy, python-control, matplotlib and pytest runs the measurements and tests, and `.ci/run` installs them.
+The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45 and the SKY130 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, and the receiver is not signed off while it does. Python 3.11 with numpy, scipy, python-control, matplotlib, pytest and klayout runs the layout script, the measurements and the tests, and `.ci/run` installs them. Magic and netgen, which signoff runs for DRC, LVS and extraction, are part of this machine's tools.
