@@ -750,10 +750,6 @@ def wire(cell, name, points, width=0.6):
         rect(cell, name, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
 
-def placed(box, trans):
-    return box.transformed(trans)
-
-
 def draw_tia_core(layout):
     top = layout.create_cell("tia_core")
 
@@ -813,7 +809,7 @@ def draw_tia_core(layout):
     # vpb: switch bus, replica, bias chains and its capacitor
     xs, ys = land(sw["vpb"][0])
     xa, ya = land(amp["vpb"][0])
-    xr, yr = land(db.DBox(78.0, res["vpb"][0].bottom, 80.0, res["vpb"][0].top))
+    xr, _ = land(db.DBox(78.0, res["vpb"][0].bottom, 80.0, res["vpb"][0].top))
     xc, yc = centre(cap["vpb"][0])
     wire(top, "met3", [(xr, -21.6), (xs, -21.6), (xs, ys), (xa, ya), (xa, 21.6), (xc, 21.6), (xc, yc)])
 
@@ -847,15 +843,10 @@ def draw_tia_core(layout):
 
     # ports and probed inner nets, labelled in the top cell
     for part, cell in (("amplifier", amplifier), ("switches", switches)):
-        for shape in cell.shapes(layer(cell, "met2_label")).each():
-            text = shape.dtext.transformed(places[part])
-            top.shapes(layer(top, "met2_label")).insert(text)
-        for shape in cell.shapes(layer(cell, "met1_label")).each():
-            text = shape.dtext.transformed(places[part])
-            top.shapes(layer(top, "met1_label")).insert(text)
-    for net in ("fb",):
-        x, y = centre(res[net][0])
-        label(top, "met2_label", net, x, y)
+        for name in ("met2_label", "met1_label"):
+            for shape in cell.shapes(layer(cell, name)).each():
+                top.shapes(layer(top, name)).insert(shape.dtext.transformed(places[part]))
+    label(top, "met2_label", "fb", *centre(res["fb"][0]))
     label(top, "met3_label", "vcore", *centre(cap["vcore"][0]))
     return top
 
