@@ -72,6 +72,9 @@ Crossing pixel routes
 Vias stacked twice on the capacitor pads
    The capacitor row's pads already carry their own via2 arrays. A second array placed over them by the top level merged into vias longer than 0.2 um and too close together, which the kit's KLayout deck flagged (via2.1a_b, via2.2) and Magic did not. The top level now lands metal3 on those pads without vias.
 
+Switch resistance on the extracted core
+   The drop across the selected switch at 10 MHz reads 501 ohm at ss_hot with the extracted core, against 490 ohm on the schematic and the plan's 500 ohm. Written as two single-finger devices, as the extraction lists it, the schematic gives 493 ohm. The remaining 8 ohm was not traced, and the budget stands open.
+
 Eye transient with the extracted core
    The core grows from 27 to about 230 MOS once every finger is its own device, and the tt eye transient took 7.3 CPU minutes with a 10 ps maximum step. With a 20 ps maximum step it takes 3.7 minutes and the eye reads 446.31 mV and 0.9881 UI against 446.34 mV and 0.9882 UI.
 

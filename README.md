@@ -112,7 +112,7 @@ The plan's budgets, printed beside the rows by the same run and judged by none, 
 | injector common-node step, mV (test_current) | 1.7 | 5.7 | 5.2 | 2.5 | 0.1 | |
 | ready time, us (startup) | 0.49 | 0 | 1.14 | 0.0006 | 0 | |
 
-The switch on-resistance reads 501 ohm at ss_hot against the plan's 500 ohm. It is measured as the drop across the selected switch at 10 MHz, so it includes the switch well's wiring. With the inductor shorted the chain's bandwidth changes by 1 to 4 %, so at 10 nH the inductor barely acts, as found in review R17. Supply current with PWDN high is 0.38 uA at tt (power bench). The specification bounds power at tt only, and the plan's 10 uA of power-down current is also a tt figure. A ready time of 0 means that OUTP - OUTN never left its 5 mV band after the ramp or the release. The eye at tt is shown in `doc/eye_tt.png`, made by `make eye` from the extracted core.
+The switch on-resistance, measured as the drop across the selected switch at 10 MHz, reads 501 ohm at ss_hot on the extracted core against the plan's 500 ohm, and stands in `signoff/pending`. The schematic gives 490 ohm, and 493 ohm with the switch written as two single-finger devices as the extraction lists it. The rest of the difference was not traced. The isolation, bandwidth and noise rows that this budget serves are met. With the inductor shorted the chain's bandwidth changes by 1 to 4 %, so at 10 nH the inductor barely acts, as found in review R17. Supply current with PWDN high is 0.38 uA at tt (power bench). The specification bounds power at tt only, and the plan's 10 uA of power-down current is also a tt figure. A ready time of 0 means that OUTP - OUTN never left its 5 mV band after the ramp or the release. The eye at tt is shown in `doc/eye_tt.png`, made by `make eye` from the extracted core.
 
 ## Planted faults
 
