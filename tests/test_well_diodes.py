@@ -72,21 +72,21 @@ def test_extracted_core_has_no_diode(extracted):
 def test_diode_size_is_the_drawn_well():
     wells = drawn_wells()
     assert len(wells) == 4
-    for net, area, perimeter in diodes((ROOT / "spice" / "borlume.spice").read_text()):
-        for drawn_area, drawn_perimeter in wells:
-            assert area == pytest.approx(drawn_area, rel=0.01), net
-            assert perimeter == pytest.approx(drawn_perimeter, rel=0.01), net
+    for source in ("spice/borlume.spice", "benches/core_zt.sp"):
+        for net, area, perimeter in diodes((ROOT / source).read_text()):
+            for drawn_area, drawn_perimeter in wells:
+                assert area == pytest.approx(drawn_area, rel=0.01), (source, net)
+                assert perimeter == pytest.approx(drawn_perimeter, rel=0.01), (source, net)
 
 
 def test_overlap_part_is_a_small_excess(extracted):
     coupling = {pixel: 0.0 for pixel in PIXELS}
     for line in extracted.lower().splitlines():
         fields = line.split()
-        if len(fields) >= 4 and fields[0].startswith("c") and {fields[1], fields[2]} & set(PIXELS):
-            nets = {fields[1], fields[2]}
-            pixel = (nets & set(PIXELS)).pop()
-            if "vdd" in nets:
-                coupling[pixel] += float(fields[3]) * 1e15
+        if len(fields) >= 4 and fields[0].startswith("c") and "vdd" in fields[1:3]:
+            for net in fields[1:3]:
+                if net in coupling:
+                    coupling[net] += float(fields[3]) * 1e15
     area = drawn_wells()[0][0]
     for pixel, femtofarads in coupling.items():
         assert femtofarads >= 0.9 * OVERLAP_AF_PER_UM2 * area / 1000, pixel
