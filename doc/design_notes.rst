@@ -75,6 +75,9 @@ Vias stacked twice on the capacitor pads
 Switch resistance on the extracted core
    The drop across the selected switch at 10 MHz reads 501 ohm at ss_hot with the extracted core, against 490 ohm on the schematic and the plan's 500 ohm. Written as two single-finger devices, as the extraction lists it, the schematic gives 493 ohm. The remaining 8 ohm was not traced, and the budget stands open.
 
+Ringing during the supply ramp
+   While VDD ramps through about 0.9 to 1.45 V, OUT rings with up to 0.3 to 0.44 V peak to peak at several hundred MHz at tt, ss_hot, ss_cold and ff_cold (the start-up bench's waveforms, schematic and extracted alike), and OUTP - OUTN follows. It stops before VDD reaches 1.5 V, and every node then settles within the start-up row. The TIA loop is the likely cause, because its margin is judged only within the supply range, but it has not been analysed. The finding stands open in ``signoff/pending``.
+
 Eye transient with the extracted core
    The core grows from 27 to about 230 MOS once every finger is its own device, and the tt eye transient took 7.3 CPU minutes with a 10 ps maximum step. With a 20 ps maximum step it takes 3.7 minutes and the eye reads 446.31 mV and 0.9881 UI against 446.34 mV and 0.9882 UI.
 
