@@ -1,0 +1,566 @@
+"""Receiver model: transimpedance, noise, inter-symbol interference and BER.
+
+Every parameter comes from block simulations at the corner in hand. The
+equations take s as a numpy array of complex frequencies, or as a
+python-control transfer function when poles are wanted.
+"""
+
+import dataclasses
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+
+import control
+import numpy as np
+from scipy import optimize, special
+
+from borlume import stimulus
+from borlume.raw import RawError, read_raw
+
+BOLTZMANN = 1.380649e-23
+INDUCTANCE = 10e-9
+INDUCTOR_Q = 8.0
+INDUCTOR_Q_FREQUENCY = 500e6
+BER_TARGET = 1e-12
+OFFSET_LIMIT = 20e-3
+NOISE_BAND = (1e6, 500e6)
+OUTPUT_BAND = (1e6, 20e9)
+REFERENCE_FREQUENCY = 10e6
+SAMPLES_PER_UI = 64
+MAX_LATENCY_BITS = 4
+NANOSECOND = 1e-9
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass
+class Parameters:
+    temperature: float                  # K
+    core_gain: float                    # magnitude, the core inverts
+    core_zero_time: float               # s, right-half-plane zero as (1 - s t)
+    core_denominator: list              # s, s^2, s^3 coefficients
+    input_capacitance: float
+    input_time_constant: float
+    feedback_resistance: float
+    feedback_capacitance: float
+    switch_resistance: float
+    pixel_capacitance: float            # photodiode, well diode, switch and wiring
+    pixel_conductance: float            # pixel bias resistor
+    sum_capacitance: float
+    inductance: float
+    inductor_resistance: float
+    limiter_gain: float
+    limiter_highpass: float             # rad/s, the offset loop's corner
+    limiter_zero_time: float
+    limiter_denominator: list
+    noise_frequency: list
+    core_noise: list                    # V/rtHz at tin, tin held
+    reference_noise: list               # V/rtHz at vref
+    limiter_noise: list                 # V/rtHz at the limiter input, per block
+    offset_loop_noise: list
+    bias_noise: list
+    load_noise: list
+
+    def save(self, path):
+        with open(path, "w") as handle:
+            json.dump(dataclasses.asdict(self), handle, indent=1)
+
+    @classmethod
+    def load(cls, path):
+        with open(path) as handle:
+            return cls(**json.load(handle))
+
+    def replace(self, **changes):
+        return dataclasses.replace(self, **changes)
+
+
+def inductor_loss(inductance):
+    return 2 * math.pi * INDUCTOR_Q_FREQUENCY * inductance / INDUCTOR_Q
+
+
+# transfer functions
+
+def polynomial(s, coefficients):
+    result = 1
+    for power, coefficient in enumerate(coefficients, 1):
+        result = result + coefficient * s**power
+    return result
+
+
+def core_gain(s, p):
+    return -p.core_gain * (1 - s * p.core_zero_time) / polynomial(s, p.core_denominator)
+
+
+def limiter_gain(s, p):
+    gain = p.limiter_gain * (1 + s * p.limiter_zero_time) / polynomial(s, p.limiter_denominator)
+    if p.limiter_highpass == 0:
+        return gain
+    return gain * s / (s + p.limiter_highpass)
+
+
+def tia(s, p):
+    """Pieces of the shunt-feedback TIA with its input network, at s."""
+    A = core_gain(s, p)
+    Y_in = s * p.input_capacitance / (1 + s * p.input_time_constant)
+    Y_f = 1 / p.feedback_resistance + s * p.feedback_capacitance
+    Z_L = s * p.inductance + p.inductor_resistance
+    Y_p = s * p.pixel_capacitance + p.pixel_conductance
+    Y_s = s * p.sum_capacitance
+    R_on = p.switch_resistance
+
+    # looking back from tin, and the short-circuit current into tin per pixel current
+    Z_rest = 1 / (Y_s + 1 / Z_L)
+    Z_up = 1 / (Y_s + 1 / (R_on + 1 / Y_p))
+    Y_source = 1 / (Z_L + Z_up)
+    G = (1 / (R_on + Z_rest)) / (Y_p + 1 / (R_on + Z_rest)) * (1 / Z_L) / (Y_s + 1 / Z_L)
+
+    D = Y_source + Y_in + Y_f * (1 - A)
+    return dict(A=A, Y_in=Y_in, Y_f=Y_f, Z_L=Z_L, Y_p=Y_p, Z_up=Z_up, Y_source=Y_source, G=G, D=D,
+                # photocurrent leaves the pixel node
+                Z=-A * G / D,
+                loop=-A * Y_f / (Y_source + Y_in + Y_f))
+
+
+def chain(s, p):
+    return tia(s, p)["Z"] * limiter_gain(s, p)
+
+
+def response(p, frequency, transfer=chain):
+    return transfer(2j * np.pi * np.asarray(frequency, dtype=float), p)
+
+
+def bandwidth(p, transfer=chain):
+    """First -3 dB point of the response against its value at 10 MHz."""
+    frequency = np.logspace(np.log10(REFERENCE_FREQUENCY), np.log10(OUTPUT_BAND[1]), 4000)
+    gain = np.abs(response(p, frequency, transfer))
+    below = np.nonzero(gain < gain[0] / np.sqrt(2))[0]
+    if below.size == 0:
+        raise ModelError("the response stays within 3 dB up to 20 GHz")
+    k = below[0]
+    x = np.log10(frequency[k - 1:k + 1])
+    y = 20 * np.log10(gain[k - 1:k + 1] / gain[0])
+    return 10 ** np.interp(-10 * np.log10(2), y[::-1], x[::-1])
+
+
+def phase_margin(loop, frequency):
+    """Worst phase margin over every 0 dB crossing of the loop gain."""
+    magnitude = np.abs(loop)
+    crossings = np.nonzero(np.diff(np.sign(magnitude - 1)) != 0)[0]
+    if crossings.size == 0:
+        raise ModelError("the loop gain never crosses 0 dB")
+    margins = []
+    for k in crossings:
+        t = (1 - magnitude[k]) / (magnitude[k + 1] - magnitude[k])
+        phase = np.angle(loop[k]) + t * np.angle(loop[k + 1] / loop[k])
+        margins.append(180 + np.degrees((phase + np.pi) % (2 * np.pi) - np.pi))
+    return min(margins), len(margins)
+
+
+def tia_poles(p):
+    """Poles of the TIA transfer below 5 GHz, as python-control gives them."""
+    s = control.tf("s") / NANOSECOND
+    network = tia(s, p)
+    transfer = control.minreal(network["Z"], tol=1e-9, verbose=False)
+    poles = control.poles(transfer) / NANOSECOND
+    return poles[np.abs(poles) < 2 * np.pi * 5e9]
+
+
+# noise
+
+def source_densities(p, frequency):
+    """Input-referred noise density of each source, A^2/Hz at the pixel."""
+    network = tia(2j * np.pi * frequency, p)
+    four_kt = 4 * BOLTZMANN * p.temperature
+    G, Y_p = network["G"], network["Y_p"]
+    at_tin = 1 / np.abs(G)**2
+    after_tia = 1 / np.abs(network["Z"])**2
+
+    def density(values):
+        return np.interp(np.log(frequency), np.log(p.noise_frequency), np.square(values))
+
+    return {
+        "feedback_resistor": four_kt / p.feedback_resistance * at_tin,
+        "pixel_bias": four_kt * p.pixel_conductance * np.ones_like(frequency),
+        "switch": four_kt * p.switch_resistance * np.abs(Y_p)**2,
+        "inductor_loss": four_kt * p.inductor_resistance * at_tin / np.abs(network["Z_L"] + network["Z_up"])**2,
+        "core": density(p.core_noise) * np.abs(network["Y_source"] + network["Y_in"] + network["Y_f"])**2 * at_tin,
+        "reference": density(p.reference_noise) * after_tia,
+        "limiter": density(p.limiter_noise) * after_tia,
+        "offset_loop": density(p.offset_loop_noise) * after_tia,
+        "bias": density(p.bias_noise) * after_tia,
+        "next_stage": density(p.load_noise) * after_tia,
+    }
+
+
+def integrate(frequency, density):
+    return float(np.sum(0.5 * (density[1:] + density[:-1]) * np.diff(frequency)))
+
+
+def input_noise(p, band=NOISE_BAND, points=2000):
+    """Input-referred rms noise over the band, in total and by source."""
+    frequency = np.logspace(np.log10(band[0]), np.log10(band[1]), points)
+    powers = {name: integrate(frequency, density) for name, density in source_densities(p, frequency).items()}
+    return math.sqrt(sum(powers.values())), powers
+
+
+def output_noise(p, points=4000):
+    """rms noise at OUTP - OUTN, over the whole output band."""
+    frequency = np.logspace(np.log10(OUTPUT_BAND[0]), np.log10(OUTPUT_BAND[1]), points)
+    total = sum(source_densities(p, frequency).values())
+    return math.sqrt(integrate(frequency, total * np.abs(response(p, frequency))**2))
+
+
+# inter-symbol interference
+
+def pulse_response(p, transfer=chain, bit_count=127, unit_interval=stimulus.UNIT_INTERVAL,
+                   edge=stimulus.EDGE, samples=SAMPLES_PER_UI):
+    """Response to one bit of 1 A, periodic over the pattern's length."""
+    count = bit_count * samples
+    step = unit_interval / samples
+    time = np.arange(count) * step
+    if edge > 0:
+        pulse = np.clip(time / edge, 0, 1) - np.clip((time - unit_interval) / edge, 0, 1)
+    else:
+        pulse = (time < unit_interval).astype(float)
+    frequency = np.fft.rfftfreq(count, step)
+    return np.fft.irfft(np.fft.rfft(pulse) * response(p, frequency, transfer), count)
+
+
+def eye_opening(pulse, bits, samples=SAMPLES_PER_UI):
+    """Best vertical opening over sampling phase and latency, per 1 A of swing.
+
+    Each bit's sample is classed by the bit that was sent, so an inverting
+    chain gives a negative opening."""
+    bits = np.asarray(bits)
+    if pulse.size != bits.size * samples:
+        raise ModelError("the pulse response does not span the pattern")
+    best = -np.inf
+    for phase in range(samples * MAX_LATENCY_BITS):
+        latency, offset = divmod(phase, samples)
+        taps = pulse[offset::samples]
+        levels = np.fft.irfft(np.fft.rfft(bits) * np.fft.rfft(taps), bits.size)
+        sent = np.roll(bits, latency)
+        opening = levels[sent == 1].min() - levels[sent == 0].max()
+        best = max(best, opening)
+    return best
+
+
+def prbs7_bits():
+    return np.array(stimulus.prbs7(127))
+
+
+# bit error rate
+
+def ber(q):
+    return 0.5 * special.erfc(q / math.sqrt(2))
+
+
+def q_for_ber(target=BER_TARGET):
+    return optimize.brentq(lambda q: math.log(ber(q)) - math.log(target), 1, 20)
+
+
+def sensitivity(half_opening, noise_rms, offset, target=BER_TARGET):
+    """Smallest peak-to-peak current with a BER of at most the target.
+
+    half_opening is the eye's half opening per ampere of swing, noise_rms and
+    offset are in the same units as half_opening times amperes."""
+    if half_opening <= 0:
+        raise ModelError("the eye is closed by inter-symbol interference at every current")
+    return (q_for_ber(target) * noise_rms + offset) / half_opening
+
+
+def ber_curve(half_opening, noise_rms, offset, currents):
+    q = (half_opening * np.asarray(currents) - offset) / noise_rms
+    return ber(q)
+
+
+# figures
+
+def figures(p):
+    reference = abs(response(p, [REFERENCE_FREQUENCY])[0])
+    sigma = output_noise(p)
+    half_opening = eye_opening(pulse_response(p), prbs7_bits()) / 2
+    frequency = np.logspace(6, np.log10(OUTPUT_BAND[1]), 4000)
+    margin, crossings = phase_margin(tia(2j * np.pi * frequency, p)["loop"], frequency)
+    noise, powers = input_noise(p)
+    shorted = p.replace(inductance=1e-15, inductor_resistance=inductor_loss(1e-15))
+    return dict(
+        sens_ua_pp=1e6 * sensitivity(half_opening, sigma, OFFSET_LIMIT),
+        model_bw_mhz=bandwidth(p) / 1e6,
+        model_bw_no_inductor_mhz=bandwidth(shorted) / 1e6,
+        model_zt_dbohm=20 * math.log10(reference),
+        model_noise_na=1e9 * noise,
+        model_output_noise_mv=1e3 * sigma,
+        model_noise_ua_rms=1e6 * sigma / reference,
+        model_offset_ua=1e6 * OFFSET_LIMIT / reference,
+        model_eye_fraction=half_opening * 2 / reference,
+        model_loop_margin_deg=margin,
+        model_loop_crossings=crossings,
+        noise_powers=powers,
+    )
+
+
+# block simulations
+
+DECKS = ("model_core", "model_limiter", "model_chain")
+
+
+def run_deck(name, root, run_dir):
+    with open(os.path.join(root, "benches", name + ".sp")) as handle:
+        text = handle.read().replace("$ROOT", root)
+    deck = os.path.join(run_dir, name + ".sp")
+    log = os.path.join(run_dir, name + ".log")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", name + ".sp", "-o", name + ".log"], cwd=run_dir,
+                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    with open(log) as handle:
+        output = handle.read()
+    errors = [line for line in output.splitlines() if re.search(r"\berror\b", line, re.I)]
+    if result.returncode != 0 or errors:
+        raise ModelError(f"{name}: ngspice failed ({result.returncode}): " + "; ".join(errors[:3]))
+    return output
+
+
+def printed(output, name):
+    match = re.search(rf"^{name} = (\S+)\s*$", output, re.M)
+    if not match:
+        raise ModelError(f"no '{name} = ' line in the simulation output")
+    try:
+        return float(match.group(1))
+    except ValueError:
+        raise ModelError(f"'{name}' is not a number: {match.group(1)}") from None
+
+
+def vector(raw, name):
+    # a let vector copied from a node voltage is written as v(name)
+    for key in (name, f"v({name})", f"i({name})"):
+        if key in raw:
+            values = raw[key]
+            break
+    else:
+        raise ModelError(f"no vector {name} in the simulation output")
+    if not np.all(np.isfinite(values)):
+        raise ModelError(f"vector {name} holds a value that is not finite")
+    return values
+
+
+def at(frequency, values, target):
+    return values[np.argmin(np.abs(frequency - target))]
+
+
+def fit(frequency, measured, model, start, band):
+    """Least squares on the complex logarithm of the ratio to the measurement."""
+    keep = (frequency >= band[0]) & (frequency <= band[1])
+    s = 2j * np.pi * frequency[keep] * NANOSECOND
+
+    def residual(x):
+        error = np.log(model(s, x) / measured[keep])
+        return np.concatenate([error.real, error.imag])
+
+    result = optimize.least_squares(residual, start, method="lm", max_nfev=20000)
+    if not result.success:
+        raise ModelError(f"fit did not converge: {result.message}")
+    return result.x, float(np.sqrt(np.mean(residual(result.x)**2)))
+
+
+def core_fit(frequency, gain):
+    def model(s, x):
+        return -np.exp(x[0]) * (1 - s * x[1]) / polynomial(s, np.exp(x[2:]))
+    tau = 1 / (2 * np.pi * 3)
+    start = [np.log(abs(gain[0])), 0.0, np.log(3 * tau), np.log(3 * tau**2), np.log(tau**3)]
+    x, error = fit(frequency, gain, model, start, (1e6, 10e9))
+    return dict(core_gain=float(np.exp(x[0])), core_zero_time=float(x[1]) * NANOSECOND,
+                core_denominator=[float(c) * NANOSECOND**k for k, c in enumerate(np.exp(x[2:]), 1)]), error
+
+
+def limiter_fit(frequency, gain):
+    def model(s, x):
+        return np.exp(x[0]) * s / (s + np.exp(x[1])) * (1 + s * x[2]) / polynomial(s, np.exp(x[3:]))
+    tau = 1 / (2 * np.pi * 1.5)
+    corner = 2 * np.pi * frequency[0] * NANOSECOND * abs(np.tan(np.angle(gain[0])))
+    start = [np.log(np.abs(gain).max()), np.log(max(corner, 1e-6)), 0.0,
+             np.log(3 * tau), np.log(3 * tau**2), np.log(tau**3)]
+    x, error = fit(frequency, gain, model, start, (1e6, 10e9))
+    return dict(limiter_gain=float(np.exp(x[0])), limiter_highpass=float(np.exp(x[1])) / NANOSECOND,
+                limiter_zero_time=float(x[2]) * NANOSECOND,
+                limiter_denominator=[float(c) * NANOSECOND**k for k, c in enumerate(np.exp(x[3:]), 1)]), error
+
+
+def noise_by_block(raw, gain):
+    """Output noise density of the limiter bench's devices, summed per block
+    and referred to the limiter input."""
+    devices = {name for name in raw if name.startswith("onoise.")}
+
+    # a generator's vector is named after its device's, plus one more field
+    totals = [name for name in devices
+              if not any(name[:k] in devices for k in range(len(name)) if name[k] == ".")]
+    blocks = {"xlim": "limiter", "xos": "offset_loop", "xbias": "bias", "xload": "next_stage", "xinj": "bias"}
+    power = {block: 0 for block in set(blocks.values())}
+    for name in totals:
+        path = name.split(".")
+        if len(path) < 4 or path[2] not in blocks:
+            raise ModelError(f"noise source {name} belongs to no known block")
+        power[blocks[path[2]]] = power[blocks[path[2]]] + vector(raw, name)**2
+    if not totals:
+        raise ModelError("the limiter noise run gave no device contributions")
+    return {block: np.sqrt(value) / np.abs(gain) for block, value in power.items()}
+
+
+def measure(root, run_dir, temperature):
+    """Run the block decks and the transistor chain, return parameters and
+    the chain's own figures."""
+    core_log = run_deck("model_core", root, run_dir)
+    levels = {name: printed(core_log, name) for name in ("out_level", "ref_level")}
+    with open(os.path.join(run_dir, "levels.spice"), "w") as handle:
+        handle.write(".param " + " ".join(f"{k}={v:.6g}" for k, v in levels.items()) + "\n")
+    run_deck("model_limiter", root, run_dir)
+    chain_log = run_deck("model_chain", root, run_dir)
+
+    def load(name):
+        try:
+            return read_raw(os.path.join(run_dir, name + ".raw"))
+        except RawError as error:
+            raise ModelError(str(error)) from None
+
+    core, pixel, sum_run = load("model_core"), load("model_pixel"), load("model_sum")
+    frequency = vector(core, "frequency")
+    omega = 2 * np.pi * frequency
+
+    # core, input and feedback
+    values, core_error = core_fit(frequency, vector(core, "core_gain"))
+    Y_in = vector(core, "core_admittance")
+    (capacitance, time_constant), _ = fit(
+        frequency, Y_in, lambda s, x: s * np.exp(x[0]) / (1 + s * np.exp(x[1])),
+        [np.log(at(frequency, Y_in.imag / omega, 1e8) / NANOSECOND), np.log(0.01)], (1e7, 5e9))
+    Y_f = vector(core, "feedback_admittance")
+    values.update(input_capacitance=float(np.exp(capacitance)) * NANOSECOND,
+                  input_time_constant=float(np.exp(time_constant)) * NANOSECOND,
+                  feedback_resistance=float(1 / at(frequency, Y_f.real, REFERENCE_FREQUENCY)),
+                  feedback_capacitance=float(at(frequency, Y_f.imag / omega, 1e8)))
+
+    # switch and the nodes either side
+    # the switch's conductance is H Y_node, so these never take the difference of two
+    # nearly equal admittances
+    R_on = printed(core_log, "switch_ron_ohm")
+    Y_node = -1 / vector(pixel, "pixel_voltage")
+    H = vector(sum_run, "switch_transfer")
+    Y_p = Y_node * (1 - H)
+    Y_s = vector(sum_run, "sum_admittance") - (1 - H) * H * Y_node
+    values.update(switch_resistance=R_on,
+                  pixel_capacitance=float(at(frequency, Y_p.imag / omega, 1e8)),
+                  pixel_conductance=float(at(frequency, Y_p.real, 1e6)),
+                  sum_capacitance=float(at(frequency, Y_s.imag / omega, 1e8)),
+                  inductance=INDUCTANCE, inductor_resistance=inductor_loss(INDUCTANCE))
+
+    # limiter with its offset loop
+    limiter = load("model_limiter")
+    limiter_values, limiter_error = limiter_fit(vector(limiter, "frequency"), vector(limiter, "limiter_gain"))
+    values.update(limiter_values)
+
+    # noise densities
+    noise_frequency = vector(load("model_noise_core"), "frequency")
+    blocks = noise_by_block(load("model_noise_limiter"), vector(limiter, "limiter_gain"))
+    values.update(noise_frequency=noise_frequency.tolist(),
+                  core_noise=vector(load("model_noise_core"), "inoise_spectrum").tolist(),
+                  reference_noise=vector(load("model_noise_vref"), "onoise_spectrum").tolist(),
+                  limiter_noise=blocks["limiter"].tolist(), offset_loop_noise=blocks["offset_loop"].tolist(),
+                  bias_noise=blocks["bias"].tolist(), load_noise=blocks["next_stage"].tolist())
+    parameters = Parameters(temperature=temperature, **values)
+
+    # transistor chain
+    chain_ac = load("model_chain_ac")
+    chain_frequency = vector(chain_ac, "frequency")
+    chain_response = vector(chain_ac, "chain_transimpedance")
+    relative = np.abs(chain_response) / np.abs(at(chain_frequency, chain_response, REFERENCE_FREQUENCY))
+    below = np.nonzero((chain_frequency > REFERENCE_FREQUENCY) & (relative < 1 / np.sqrt(2)))[0]
+    if below.size == 0:
+        raise ModelError("the transistor chain stays within 3 dB up to 20 GHz")
+    k = below[0]
+    chain_bw = 10 ** np.interp(-10 * np.log10(2), 20 * np.log10(relative[k - 1:k + 1])[::-1],
+                               np.log10(chain_frequency[k - 1:k + 1])[::-1])
+    transistors = dict(chain_bw_mhz=chain_bw / 1e6,
+                       chain_zt_dbohm=20 * np.log10(abs(at(chain_frequency, chain_response, REFERENCE_FREQUENCY))),
+                       chain_noise_na=1e9 * printed(chain_log, "inoise_total"),
+                       core_fit_error_pct=100 * core_error, limiter_fit_error_pct=100 * limiter_error)
+    curves = dict(frequency=chain_frequency, chain=chain_response,
+                  noise_frequency=vector(load("model_chain_noise"), "frequency"),
+                  chain_noise=vector(load("model_chain_noise"), "inoise_spectrum"))
+    return parameters, transistors, curves
+
+
+def write_curves(path, p, curves, figures_):
+    frequency = curves["frequency"]
+    model = response(p, frequency)
+    noise_frequency = curves["noise_frequency"]
+    density = np.sqrt(sum(source_densities(p, noise_frequency).values()))
+    with open(path, "w") as handle:
+        json.dump(dict(frequency=frequency.tolist(), chain_db=(20 * np.log10(np.abs(curves["chain"]))).tolist(),
+                       model_db=(20 * np.log10(np.abs(model))).tolist(),
+                       noise_frequency=noise_frequency.tolist(), chain_noise=curves["chain_noise"].tolist(),
+                       model_noise=density.tolist(), figures={k: v for k, v in figures_.items()
+                                                              if k != "noise_powers"}), handle)
+
+
+def report(p, transistors, result):
+    lines = {
+        "sens_ua_pp": result["sens_ua_pp"],
+        "bw_err_pct": 100 * abs(result["model_bw_mhz"] - transistors["chain_bw_mhz"]) / transistors["chain_bw_mhz"],
+    }
+    lines.update({k: v for k, v in result.items() if k != "noise_powers"})
+    lines.update(transistors)
+    lines.update(
+        core_gain=p.core_gain, input_capacitance_ff=1e15 * p.input_capacitance,
+        input_time_constant_ps=1e12 * p.input_time_constant,
+        feedback_resistance_kohm=1e-3 * p.feedback_resistance, feedback_capacitance_ff=1e15 * p.feedback_capacitance,
+        switch_resistance_ohm=p.switch_resistance, pixel_capacitance_ff=1e15 * p.pixel_capacitance,
+        pixel_bias_kohm=1e-3 / p.pixel_conductance, sum_capacitance_ff=1e15 * p.sum_capacitance,
+        inductance_nh=1e9 * p.inductance, inductor_resistance_ohm=p.inductor_resistance,
+        limiter_gain_db=20 * math.log10(p.limiter_gain), limiter_highpass_khz=p.limiter_highpass / (2e3 * math.pi))
+    for block, denominator in (("core", p.core_denominator), ("limiter", p.limiter_denominator)):
+        poles = np.roots(list(reversed([1] + denominator)))
+        poles = poles[np.abs(poles) < 2 * math.pi * 1e12]
+        for index, pole in enumerate(sorted(poles, key=abs), 1):
+            lines[f"{block}_pole{index}_mhz"] = abs(pole) / (2e6 * math.pi)
+            lines[f"{block}_pole{index}_q"] = abs(pole) / (2 * abs(pole.real))
+    total = sum(result["noise_powers"].values())
+    for name, power in sorted(result["noise_powers"].items(), key=lambda item: -item[1]):
+        lines[f"noise_share_{name}_pct"] = 100 * power / total
+    for name, value in lines.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main():
+    try:
+        run_dir = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    except (KeyError, ValueError) as error:
+        print(f"model: signoff's environment is incomplete: {error}", file=sys.stderr)
+        return 1
+    root = os.getcwd()
+    for source, name in ((header, "header.spice"), (netlist, "cells.spice")):
+        target = os.path.join(run_dir, name)
+        if os.path.abspath(source) != os.path.abspath(target):
+            with open(source) as handle, open(target, "w") as copy:
+                copy.write(handle.read())
+    try:
+        parameters, transistors, curves = measure(root, run_dir, temperature)
+        parameters.save(os.path.join(run_dir, "model_parameters.json"))
+        result = figures(parameters)
+        write_curves(os.path.join(run_dir, "model_curves.json"), parameters, curves, result)
+    except (ModelError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    report(parameters, transistors, result)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
