@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STIMULUS := benches/prbs7_3u.spice
 EYE_RUN := build/signoff/borlume.sim.eye/spec/eye/tt
 
-.PHONY: check layout layout-picture test signoff stimulus eye clean
+.PHONY: check layout layout-picture test signoff stimulus eye datasheet clean
 
 check: layout test signoff
 
@@ -31,6 +31,10 @@ signoff: layout stimulus
 eye: stimulus
 	signoff sim signoff/borlume.toml eye --corner tt --samples 0
 	$(PYTHON) -m borlume.eyeplot $(EYE_RUN)/eye.dat doc/eye_tt.png
+
+# reads the values that make check leaves in build/signoff
+datasheet:
+	$(PYTHON) -m borlume.datasheet doc/datasheet_table.rst $(CONFIGS)
 
 clean:
 	rm -rf build
