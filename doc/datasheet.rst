@@ -221,10 +221,10 @@ No testbench simulates a stuck switch or a stuck decoder output. The signatures 
      - At every code other than k the injector draws from a pixel whose series switch is open, so those codes fail as above. Code k passes.
    * - Series switch stuck closed
      - Not seen. The injected current still reaches TIN through the selected switch.
-   * - SEL1 or SEL0 stuck at its pin
+   * - SEL1 or SEL0 input stuck
      - Not seen. The decoder and the injector read the same pins, so both move to the same wrong pixel.
 
 Leakage in normal operation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With TEST_EN low the injector's tail is held off, its data node is held at VDD and every steering switch is off, so the pixels see junction leakage only. The injector must then add at most 10 nA to the input at 125 C (the specification's limit, row test_leakage, judged at ss_hot and ff_hot). The pixel pins of the injector are inside the receiver, so the testbench (``benches/test_leak.sp``) measures a second, schematic copy of the injector whose pixel pins are held at the receiver's pixel voltages, and takes the sum of the four pin currents' magnitudes with TDATA high and low. In the sign-off run of ``signoff/borlume.toml`` the test_leakage row reads (figure from the sign-off run).
+With TEST_EN low the injector's tail is held off, its data node is held at VDD and every steering switch is off, so the pixels see junction leakage only. The injector must then add at most 10 nA to the input at 125 C (the specification's limit, row test_leakage, judged at ss_hot and ff_hot). The pixel pins of the injector are inside the receiver, so the testbench (``benches/test_leak.sp``) measures a second, schematic copy of the injector whose pixel pins are held at the receiver's pixel voltages, and takes the larger of the sums of the four pin currents' magnitudes with TDATA high and with TDATA low. In the sign-off run of ``signoff/borlume.toml`` the test_leakage row reads (figure from the sign-off run).
