@@ -15,10 +15,10 @@ set filetype=ascii
 ac dec 50 1meg 20g
 let chain_transimpedance = v(outp) - v(outn)
 write model_chain_ac.raw chain_transimpedance
-noise v(outp,outn) iph dec 50 1meg 500meg 1
+noise v(outp,outn) iph lin 500 1meg 500meg 1
 setplot previous
 write model_chain_noise.raw inoise_spectrum
 setplot next
-print all
+print all > model_chain_noise.txt
 .endc
 .end

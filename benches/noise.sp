@@ -8,7 +8,7 @@ iph pix0 0 dc 0 ac 1
 
 .include $ROOT/benches/well_diodes.control
 .control
-noise v(outp,outn) iph dec 50 1meg 500meg
+noise v(outp,outn) iph lin 500 1meg 500meg
 setplot noise2
 let total = inoise_total*1e9
 echo "in_rms_na = $&total"

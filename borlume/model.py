@@ -17,7 +17,7 @@ import control
 import numpy as np
 from scipy import optimize, special
 
-from borlume import stimulus
+from borlume import noise_split, stimulus
 from borlume.raw import RawError, read_raw
 
 BOLTZMANN = 1.380649e-23
@@ -161,13 +161,21 @@ def phase_margin(loop, frequency):
     return min(margins), len(margins)
 
 
-def tia_poles(p):
-    """Poles of the TIA transfer below 5 GHz, as python-control gives them."""
+def tia_poles(p, below=5e9):
+    """Poles of the TIA transfer below a frequency, as python-control gives them.
+
+    s is scaled to 1/ns, which keeps the polynomial coefficients near unity."""
     s = control.tf("s") / NANOSECOND
-    network = tia(s, p)
-    transfer = control.minreal(network["Z"], tol=1e-9, verbose=False)
+    transfer = control.minreal(tia(s, p)["Z"], tol=1e-9, verbose=False)
     poles = control.poles(transfer) / NANOSECOND
-    return poles[np.abs(poles) < 2 * np.pi * 5e9]
+    return poles[np.abs(poles) < 2 * np.pi * below]
+
+
+def check_stable(p):
+    poles = tia_poles(p, below=np.inf)
+    if np.any(poles.real >= 0):
+        worst = poles[np.argmax(poles.real)]
+        raise ModelError(f"the TIA loop is unstable, pole at {worst / (2 * np.pi * 1e6):.4g} MHz")
 
 
 # noise
@@ -282,11 +290,16 @@ def ber_curve(half_opening, noise_rms, offset, currents):
 # figures
 
 def figures(p):
+    check_stable(p)
     reference = abs(response(p, [REFERENCE_FREQUENCY])[0])
     sigma = output_noise(p)
     half_opening = eye_opening(pulse_response(p), prbs7_bits()) / 2
     frequency = np.logspace(6, np.log10(OUTPUT_BAND[1]), 4000)
-    margin, crossings = phase_margin(tia(2j * np.pi * frequency, p)["loop"], frequency)
+    try:
+        margin, crossings = phase_margin(tia(2j * np.pi * frequency, p)["loop"], frequency)
+    except ModelError:
+        # a loop gain above 0 dB out to 20 GHz, as in an ideal core
+        margin, crossings = None, 0
     noise, powers = input_noise(p)
     shorted = p.replace(inductance=1e-15, inductor_resistance=inductor_loss(1e-15))
     return dict(
@@ -307,7 +320,8 @@ def figures(p):
 
 # block simulations
 
-DECKS = ("model_core", "model_limiter", "model_chain")
+BLOCKS = {"tia_core", "sel_decoder", "limiter", "offset_loop", "bias", "test_injector"}
+CORE_LABELS = {"n1", "n2", "vcore", "vpb", "pwdnb"}
 
 
 def run_deck(name, root, run_dir):
@@ -321,7 +335,8 @@ def run_deck(name, root, run_dir):
                             stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
     with open(log) as handle:
         output = handle.read()
-    errors = [line for line in output.splitlines() if re.search(r"\berror\b", line, re.I)]
+    errors = [line for line in output.splitlines()
+              if re.search(r"\berror\b|is not available|no such vector", line, re.I)]
     if result.returncode != 0 or errors:
         raise ModelError(f"{name}: ngspice failed ({result.returncode}): " + "; ".join(errors[:3]))
     return output
@@ -420,7 +435,7 @@ def measure(root, run_dir, temperature):
     with open(os.path.join(run_dir, "levels.spice"), "w") as handle:
         handle.write(".param " + " ".join(f"{k}={v:.6g}" for k, v in levels.items()) + "\n")
     run_deck("model_limiter", root, run_dir)
-    chain_log = run_deck("model_chain", root, run_dir)
+    run_deck("model_chain", root, run_dir)
 
     def load(name):
         try:
@@ -484,14 +499,34 @@ def measure(root, run_dir, temperature):
     k = below[0]
     chain_bw = 10 ** np.interp(-10 * np.log10(2), 20 * np.log10(relative[k - 1:k + 1])[::-1],
                                np.log10(chain_frequency[k - 1:k + 1])[::-1])
+    chain_noise, groups = transistor_noise(root, run_dir)
     transistors = dict(chain_bw_mhz=chain_bw / 1e6,
                        chain_zt_dbohm=20 * np.log10(abs(at(chain_frequency, chain_response, REFERENCE_FREQUENCY))),
-                       chain_noise_na=1e9 * printed(chain_log, "inoise_total"),
+                       chain_noise_na=1e9 * chain_noise,
                        core_fit_error_pct=100 * core_error, limiter_fit_error_pct=100 * limiter_error)
     curves = dict(frequency=chain_frequency, chain=chain_response,
                   noise_frequency=vector(load("model_chain_noise"), "frequency"),
                   chain_noise=vector(load("model_chain_noise"), "inoise_spectrum"))
-    return parameters, transistors, curves
+    return parameters, transistors, curves, groups
+
+
+def transistor_noise(root, run_dir):
+    """The chain's input noise and its split by device groups, from the
+    netlist that was simulated, so the extracted core's renumbered fingers
+    are grouped by the nets that they reach."""
+    try:
+        with open(os.path.join(run_dir, "model_chain_noise.txt")) as handle:
+            total, devices = noise_split.read_noise(handle.read())
+        texts = []
+        for path in (os.path.join(run_dir, "model_chain.sp"), os.path.join(run_dir, "cells.spice"),
+                     os.path.join(root, "spice", "borlume.spice"), os.path.join(root, "benches", "harness.spice")):
+            with open(path) as handle:
+                texts.append(handle.read())
+        texts[0] = texts[0].split("\n", 1)[1]
+        groups = noise_split.split(devices, noise_split.read_netlist("\n".join(texts)), BLOCKS, CORE_LABELS)
+    except (OSError, ValueError, KeyError) as error:
+        raise ModelError(f"transistor noise split: {error}") from None
+    return total, groups
 
 
 def write_curves(path, p, curves, figures_):
@@ -504,15 +539,15 @@ def write_curves(path, p, curves, figures_):
                        model_db=(20 * np.log10(np.abs(model))).tolist(),
                        noise_frequency=noise_frequency.tolist(), chain_noise=curves["chain_noise"].tolist(),
                        model_noise=density.tolist(), figures={k: v for k, v in figures_.items()
-                                                              if k != "noise_powers"}), handle)
+                                                              if k != "noise_powers" and v is not None}), handle)
 
 
-def report(p, transistors, result):
+def report(p, transistors, result, groups, shown=12):
     lines = {
         "sens_ua_pp": result["sens_ua_pp"],
         "bw_err_pct": 100 * abs(result["model_bw_mhz"] - transistors["chain_bw_mhz"]) / transistors["chain_bw_mhz"],
     }
-    lines.update({k: v for k, v in result.items() if k != "noise_powers"})
+    lines.update({k: v for k, v in result.items() if k != "noise_powers" and v is not None})
     lines.update(transistors)
     lines.update(
         core_gain=p.core_gain, input_capacitance_ff=1e15 * p.input_capacitance,
@@ -531,6 +566,9 @@ def report(p, transistors, result):
     total = sum(result["noise_powers"].values())
     for name, power in sorted(result["noise_powers"].items(), key=lambda item: -item[1]):
         lines[f"noise_share_{name}_pct"] = 100 * power / total
+    for group in groups[:shown]:
+        name = re.sub(r"[^a-z0-9]+", "_", group.label.lower())
+        lines[f"chain_noise_{name}_pct"] = 100 * group.share
     for name, value in lines.items():
         print(f"{name} = {value:.6g}")
 
@@ -551,14 +589,14 @@ def main():
             with open(source) as handle, open(target, "w") as copy:
                 copy.write(handle.read())
     try:
-        parameters, transistors, curves = measure(root, run_dir, temperature)
+        parameters, transistors, curves, groups = measure(root, run_dir, temperature)
         parameters.save(os.path.join(run_dir, "model_parameters.json"))
         result = figures(parameters)
         write_curves(os.path.join(run_dir, "model_curves.json"), parameters, curves, result)
     except (ModelError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    report(parameters, transistors, result)
+    report(parameters, transistors, result, groups)
     return 0
 
 

@@ -15,7 +15,7 @@ from borlume.noise_split import read_netlist, read_noise, split
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 BLOCKS = {"tia_core", "sel_decoder", "limiter", "offset_loop", "bias", "test_injector"}
-NOISE = "noise v(outp,outn) iph dec 50 1meg 500meg"
+NOISE = "noise v(outp,outn) iph lin 500 1meg 500meg"
 
 
 def run_ngspice(folder, deck, env=None):

@@ -1,0 +1,227 @@
+import math
+import os
+import subprocess
+
+import numpy as np
+import pytest
+
+from borlume import model
+from borlume.raw import RawError, read_raw
+
+HERE = os.path.dirname(__file__)
+ROOT = os.path.dirname(HERE)
+KT4 = 4 * model.BOLTZMANN * 300.0
+
+
+def one_pole(rf=10e3, cf=20e-15):
+    """A TIA whose core gain is so high that only RF and CF shape it."""
+    return model.Parameters(
+        temperature=300.0, core_gain=1e6, core_zero_time=0.0, core_denominator=[],
+        input_capacitance=100e-15, input_time_constant=0.0,
+        feedback_resistance=rf, feedback_capacitance=cf,
+        switch_resistance=1e-3, pixel_capacitance=300e-15, pixel_conductance=1e-12, sum_capacitance=10e-15,
+        inductance=1e-15, inductor_resistance=model.inductor_loss(1e-15),
+        limiter_gain=1.0, limiter_highpass=0.0, limiter_zero_time=0.0, limiter_denominator=[],
+        noise_frequency=[1e5, 1e11], core_noise=[0.0, 0.0], reference_noise=[0.0, 0.0],
+        limiter_noise=[0.0, 0.0], offset_loop_noise=[0.0, 0.0], bias_noise=[0.0, 0.0], load_noise=[0.0, 0.0])
+
+
+# transfer and noise
+
+def test_one_pole_bandwidth():
+    assert model.bandwidth(one_pole()) == pytest.approx(1 / (2 * math.pi * 10e3 * 20e-15), rel=0.005)
+
+
+def test_factor_of_two_in_a_parameter_moves_the_bandwidth():
+    nominal = model.bandwidth(one_pole())
+    assert model.bandwidth(one_pole(cf=40e-15)) == pytest.approx(nominal / 2, rel=0.01)
+    assert model.bandwidth(one_pole(rf=20e3)) == pytest.approx(nominal / 2, rel=0.01)
+
+
+def test_transimpedance_sign_and_value():
+    z = model.response(one_pole(), [1e6])[0]
+    assert z.real == pytest.approx(10e3, rel=1e-3)
+
+
+def test_one_pole_noise():
+    rms, powers = model.input_noise(one_pole())
+    assert rms == pytest.approx(math.sqrt(KT4 / 10e3 * (500e6 - 1e6)), rel=0.005)
+    assert powers["feedback_resistor"] / rms**2 == pytest.approx(1, abs=1e-3)
+    assert model.input_noise(one_pole(rf=20e3))[0] == pytest.approx(rms / math.sqrt(2), rel=0.005)
+
+
+def test_one_pole_output_noise():
+    corner = 1 / (2 * math.pi * 10e3 * 20e-15)
+    band = corner * (math.atan(model.OUTPUT_BAND[1] / corner) - math.atan(model.OUTPUT_BAND[0] / corner))
+    assert model.output_noise(one_pole()) == pytest.approx(math.sqrt(KT4 * 10e3 * band), rel=0.01)
+
+
+def test_core_noise_on_the_input_capacitance():
+    p = one_pole().replace(core_noise=[1e-9, 1e-9])
+    frequency = np.array([100e6])
+    density = model.source_densities(p, frequency)["core"][0]
+    capacitance = p.input_capacitance + p.pixel_capacitance + p.sum_capacitance + p.feedback_capacitance
+    assert density == pytest.approx((1e-9 * 2 * math.pi * 100e6 * capacitance)**2, rel=0.02)
+
+
+# inter-symbol interference
+
+def test_known_pulse():
+    # one pole of a fifth of a bit: a lone one after a run of zeros reaches 1 - exp(-5),
+    # a zero after a run of ones falls to exp(-5)
+    p = one_pole(cf=model.stimulus.UNIT_INTERVAL / 5 / 10e3)
+    pulse = model.pulse_response(p, edge=0) / 10e3
+    bits = model.prbs7_bits()
+    expected = 1 - 2 * math.exp(-5)
+    assert model.eye_opening(pulse, bits) == pytest.approx(expected, abs=0.005)
+    assert model.eye_opening(pulse, bits[::-1]) == pytest.approx(expected, abs=0.005)
+
+    slower = model.pulse_response(one_pole(cf=model.stimulus.UNIT_INTERVAL / 2.5 / 10e3), edge=0) / 10e3
+    assert model.eye_opening(slower, bits) == pytest.approx(1 - 2 * math.exp(-2.5), abs=0.005)
+
+
+def test_inverted_pulse_closes_the_eye():
+    pulse = model.pulse_response(one_pole(cf=model.stimulus.UNIT_INTERVAL / 5 / 10e3), edge=0)
+    assert model.eye_opening(-pulse, model.prbs7_bits()) < 0
+
+
+def test_swapped_sign_of_a_gain_is_caught():
+    assert model.figures(one_pole())["sens_ua_pp"] > 0
+
+    # an inverting limiter closes the eye, a non-inverting core makes the loop positive
+    with pytest.raises(model.ModelError, match="closed"):
+        model.figures(one_pole().replace(limiter_gain=-1.0))
+    core = one_pole().replace(core_gain=13.0, core_denominator=[1 / (2 * math.pi * 3e9)])
+    assert model.figures(core)["model_loop_margin_deg"] > 45
+    with pytest.raises(model.ModelError, match="unstable"):
+        model.figures(core.replace(core_gain=-13.0))
+
+
+def test_pulse_length_must_match_the_pattern():
+    with pytest.raises(model.ModelError):
+        model.eye_opening(np.ones(100), model.prbs7_bits())
+
+
+# bit error rate
+
+def test_q_at_1e12():
+    assert model.q_for_ber(1e-12) == pytest.approx(7.034, abs=0.001)
+    assert model.ber(7.034) == pytest.approx(1e-12, rel=0.01)
+
+
+def test_sensitivity_arithmetic():
+    assert model.sensitivity(1e5, 1e-3, 0.02) == pytest.approx((7.0345 * 1e-3 + 0.02) / 1e5, rel=1e-3)
+    assert model.sensitivity(2e5, 1e-3, 0.02) == pytest.approx(model.sensitivity(1e5, 1e-3, 0.02) / 2)
+    currents = [model.sensitivity(1e5, 1e-3, 0.02)]
+    assert model.ber_curve(1e5, 1e-3, 0.02, currents)[0] == pytest.approx(1e-12, rel=0.02)
+
+
+# worst picks, both orders
+
+def test_phase_margin_takes_the_worst_crossing():
+    frequency = np.arange(6.0)
+    magnitude = np.array([2, 0.5, 2, 0.5, 0.5, 0.5])
+    phase = np.radians([-120, -120, -150, -150, -150, -150])
+    margin, count = model.phase_margin(magnitude * np.exp(1j * phase), frequency)
+    assert (margin, count) == (pytest.approx(30), 3)
+    margin, count = model.phase_margin(magnitude * np.exp(1j * phase[::-1]), frequency)
+    assert (margin, count) == (pytest.approx(30), 3)
+
+
+def test_phase_margin_needs_a_crossing():
+    with pytest.raises(model.ModelError):
+        model.phase_margin(np.full(4, 0.5 + 0j), np.arange(4.0))
+
+
+def test_bandwidth_needs_a_roll_off():
+    with pytest.raises(model.ModelError):
+        model.bandwidth(one_pole(), transfer=lambda s, p: np.ones_like(s))
+
+
+# simulation output
+
+def test_raw_reader_round_trip():
+    vectors = read_raw(os.path.join(HERE, "cases", "model_ascii.raw"))
+    assert list(vectors) == ["frequency", "gain"]
+    assert vectors["gain"][1] == pytest.approx(-2 + 0.5j)
+
+
+@pytest.mark.parametrize("damage", ["truncate", "garble", "count"])
+def test_raw_reader_rejects_damage(tmp_path, damage):
+    text = open(os.path.join(HERE, "cases", "model_ascii.raw")).read()
+    if damage == "truncate":
+        text = text[:text.rindex("\n", 0, len(text) - 2)]
+    elif damage == "garble":
+        text = text.replace("-2.0", "-2.x")
+    else:
+        text = text.replace("No. Points: 2", "No. Points: 3")
+    path = tmp_path / "damaged.raw"
+    path.write_text(text)
+    with pytest.raises(RawError):
+        read_raw(str(path))
+
+
+def test_raw_reader_missing_file(tmp_path):
+    with pytest.raises(RawError):
+        read_raw(str(tmp_path / "none.raw"))
+
+
+def test_missing_and_garbled_figures():
+    with pytest.raises(model.ModelError):
+        model.printed("out_level = 0.75\n", "ref_level")
+    with pytest.raises(model.ModelError):
+        model.printed("ref_level = nan?\n", "ref_level")
+    with pytest.raises(model.ModelError):
+        model.vector({"gain": np.array([1.0, np.nan])}, "gain")
+    with pytest.raises(model.ModelError):
+        model.vector({"gain": np.array([1.0])}, "loss")
+
+
+@pytest.mark.parametrize("line", ["print v(nowhere)", "write out.raw nowhere", "tran 1n"])
+def test_failing_deck_fails(tmp_path, line):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "broken.sp").write_text(
+        f"broken deck\nr1 a 0 1k\n.control\nop\n{line}\n.endc\n.end\n")
+    with pytest.raises(model.ModelError):
+        model.run_deck("broken", str(tmp_path), str(tmp_path))
+
+
+def test_incomplete_environment_fails(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    assert model.main() == 1
+
+
+# the bench on the extracted and the schematic core
+
+def run_bench(out, *options):
+    result = subprocess.run(["signoff", "sim", "signoff/borlume.toml", "model", "--corner", "tt",
+                             "--samples", "0", "--out", str(out), *options],
+                            cwd=ROOT, capture_output=True, text=True, timeout=900)
+    log = os.path.join(out, "spec", "model", "tt", "command.log")
+    assert os.path.isfile(log), result.stdout + result.stderr
+    figures = {}
+    with open(log) as handle:
+        for line in handle:
+            name, _, value = line.partition(" = ")
+            if value:
+                figures[name.strip()] = float(value)
+    return figures
+
+
+@pytest.fixture(scope="module")
+def both_cores(tmp_path_factory):
+    return (run_bench(tmp_path_factory.mktemp("extracted")),
+            run_bench(tmp_path_factory.mktemp("schematic"), "--schematic"))
+
+
+def test_model_bench_on_both_cores(both_cores):
+    for figures in both_cores:
+        assert 0 < figures["sens_ua_pp"] < 3
+        assert 0 <= figures["bw_err_pct"] < 10
+        assert figures["feedback_resistance_kohm"] == pytest.approx(9.26, rel=0.02)
+        assert figures["chain_noise_tia_core_res_fb_out_pct"] > 10
+        assert figures["chain_noise_tia_core_nfet_tin_n1_vcore_pct"] > 10
+    extracted, schematic = both_cores
+    assert extracted["pixel_capacitance_ff"] > schematic["pixel_capacitance_ff"]
+    assert extracted["model_noise_na"] > schematic["model_noise_na"]
