@@ -81,6 +81,21 @@ Ringing during the supply ramp
 Eye transient with the extracted core
    The core grows from 27 to about 230 MOS once every finger is its own device, and the tt eye transient took 7.3 CPU minutes with a 10 ps maximum step. With a 20 ps maximum step it takes 3.7 minutes and the eye reads 446.31 mV and 0.9881 UI against 446.34 mV and 0.9882 UI.
 
+Model
+-----
+
+Limiter bench without the route loads
+   The model's first limiter bench held the limiter, offset loop and bias alone, without the top level's estimated route loads on s1p, s1n, outp and outn (8 fF and 10 fF). That limiter kept about 6 % more gain at 1 GHz than the same limiter inside the chain, and the model's bandwidth came out 5 to 7 % above the transistors' at every corner. The bench now carries the same loads, and the error is 1.4 to 3.9 %.
+
+Noise band cut at 479 MHz
+   A decade sweep from 1 MHz with 50 points a decade has no point at 500 MHz, and ngspice stops at its last point below the stop frequency, 478.6 MHz. The noise row therefore integrated 1 to 478.6 MHz, and missed about 10 % of the power, because the input-referred density rises with frequency at the top of the band. The model's integral to 500 MHz read 6.7 % above the row, which showed it. The noise bench and the model's chain deck now sweep 500 linear points from 1 to 500 MHz, and the row reads 88.43 nA at ss_hot with the extracted core, against 84.15 nA before.
+
+Pixel admittance by difference
+   The pixel node's own admittance was first taken as the node's admittance with SUM held, less 1/Ron. That is the difference of two nearly equal numbers, and it read 931 kohm for the 129 kohm bias chain at tt. The bench now takes it as the node admittance times (1 - H), where H is the pixel's voltage over SUM's with SUM driven, and reads 129.9 kohm.
+
+Input current through the drive capacitor
+   With the core's loop opened by a large capacitor from the AC source to TIN, the capacitor's current is the difference of two nearly equal voltages times 1 kF, and it read almost no input capacitance. The core's input current is read through a 0 V source in series with TIN.
+
 Bias and test injector
 ----------------------
 
@@ -94,4 +109,4 @@ Logic leakage at ff_hot
    LVT PMOS in the decoder leaked 3 to 5 uA at ff_hot. All static logic now uses standard devices, whose levels were checked at every corner. The TDATA path stays LVT for its edges.
 
 Testbench pitfalls
-   A second ``op`` drops the first run's vectors, so a deck carries values across analyses in ``set`` variables. A ``meas`` of a negative average power is printed as a figure and judged, so the power bench takes its mean from ``integ()`` and prints only the magnitude. In ngspice, ``ac lin 2`` returns a single point, so the isolation bench uses ``ac lin 50``. A brace expression with a parenthesised sum inside a B-source (``{a*(1 - p) + b*p}``) did not follow its parameter in ngspice, so the start-up stand-in passes that arithmetic as instance parameters and its B-source reads plain names.
+   A second ``op`` drops the first run's vectors, so a deck carries values across analyses in ``set`` variables. A ``meas`` of a negative average power is printed as a figure and judged, so the power bench takes its mean from ``integ()`` and prints only the magnitude. In ngspice, ``ac lin 2`` returns a single point, so the isolation bench uses ``ac lin 50``. After a noise analysis the plot names are not predictable, so the model's decks reach the density plot with ``setplot previous``. A vector made by ``let`` from a node voltage is written to a raw file as ``v(name)``. A brace expression with a parenthesised sum inside a B-source (``{a*(1 - p) + b*p}``) did not follow its parameter in ngspice, so the start-up stand-in passes that arithmetic as instance parameters and its B-source reads plain names.
