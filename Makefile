@@ -2,8 +2,11 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STIMULUS := benches/prbs7_3u.spice
 EYE_RUN := build/signoff/borlume.sim.eye/spec/eye/tt
+SWEEP_RUN := build/model_sweep
+SWEEP_CORNERS := ss_hot,ss_cold,ff_cold,ff_hot,tt
+PLOT_RUN := build/plots
 
-.PHONY: check layout layout-picture test signoff stimulus eye datasheet clean
+.PHONY: check layout layout-picture test signoff stimulus eye datasheet model-sweep plots clean
 
 check: layout test signoff
 
@@ -35,6 +38,18 @@ eye: stimulus
 # reads the values that make check leaves in build/signoff
 datasheet:
 	$(PYTHON) -m borlume.datasheet doc/datasheet_table.rst $(CONFIGS)
+
+# outside ci: the text output stays in build/model_sweep.txt
+model-sweep: layout
+	signoff sim signoff/borlume.toml model --corner $(SWEEP_CORNERS) --out $(SWEEP_RUN) -j 2 > build/model_sweep.txt 2>&1 \
+		|| { cat build/model_sweep.txt; exit 1; }
+	$(PYTHON) -m borlume.model_sweep $(SWEEP_RUN) doc/model_sweep.rst >> build/model_sweep.txt 2>&1 \
+		|| { tail -n 20 build/model_sweep.txt; exit 1; }
+	tail -n 1 build/model_sweep.txt
+
+plots: layout
+	signoff sim signoff/borlume.toml model --corner ss_hot,ss_cold,ff_cold,ff_hot,tt --out $(PLOT_RUN) -j 2
+	$(PYTHON) -m borlume.modelplot $(PLOT_RUN) doc
 
 clean:
 	rm -rf build
