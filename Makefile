@@ -49,7 +49,7 @@ model-sweep: layout
 
 plots: layout
 	signoff sim signoff/borlume.toml model --corner ss_hot,ss_cold,ff_cold,ff_hot,tt --out $(PLOT_RUN) -j 2
-	$(PYTHON) -m borlume.modelplot $(PLOT_RUN) doc
+	$(PYTHON) -m borlume.modelplot $(PLOT_RUN) doc --label "make plots, run $(PLOT_RUN) at commit $$(git describe --always --dirty)"
 
 clean:
 	rm -rf build
