@@ -15,7 +15,7 @@ import sys
 
 import control
 import numpy as np
-from scipy import optimize, special
+from scipy import linalg, optimize, special
 
 from borlume import noise_split, stimulus
 from borlume.raw import RawError, read_raw
@@ -148,31 +148,72 @@ def bandwidth(p, transfer=chain):
 
 
 def phase_margin(loop, frequency):
-    """Worst phase margin over every 0 dB crossing of the loop gain."""
+    """Worst phase margin over every 0 dB crossing of the loop gain.
+
+    The phase is unwrapped from the lowest frequency, where a negative
+    feedback loop sits near 0 degrees, so a lag past 180 degrees reads as a
+    negative margin."""
     magnitude = np.abs(loop)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
     crossings = np.nonzero(np.diff(np.sign(magnitude - 1)) != 0)[0]
     if crossings.size == 0:
         raise ModelError("the loop gain never crosses 0 dB")
     margins = []
     for k in crossings:
         t = (1 - magnitude[k]) / (magnitude[k + 1] - magnitude[k])
-        phase = np.angle(loop[k]) + t * np.angle(loop[k + 1] / loop[k])
-        margins.append(180 + np.degrees((phase + np.pi) % (2 * np.pi) - np.pi))
+        margins.append(180 + phase[k] + t * (phase[k + 1] - phase[k]))
     return min(margins), len(margins)
 
 
 def tia_poles(p, below=5e9):
-    """Poles of the TIA transfer below a frequency, as python-control gives them.
+    """Natural frequencies of the TIA with its input network, below a frequency.
 
-    s is scaled to 1/ns, which keeps the polynomial coefficients near unity."""
-    s = control.tf("s") / NANOSECOND
-    transfer = control.minreal(tia(s, p)["Z"], tol=1e-9, verbose=False)
-    poles = control.poles(transfer) / NANOSECOND
+    They are the finite generalized eigenvalues of the node equations
+    (F + s E) x = 0, with the core as the state-space form that python-control
+    gives for its transfer. Time is in ns, to keep the matrices near unity."""
+    scale = 1 / NANOSECOND
+    numerator = [-p.core_gain * -p.core_zero_time * scale, -p.core_gain]
+    denominator = [c * scale**k for k, c in enumerate(p.core_denominator, 1)][::-1] + [1]
+    if p.core_zero_time and not p.core_denominator:
+        raise ModelError("a core zero without a pole has no state-space form")
+    core = control.ss(control.tf(numerator if p.core_zero_time else numerator[1:], denominator))
+    states = core.nstates
+
+    # unknowns: v_pix, v_sum, v_tin, v_out, i_L, i_in, then the core's states
+    pix, sum_, tin, out, inductor, inner = range(6)
+    size = 6 + states
+    F = np.zeros((size, size))
+    E = np.zeros((size, size))
+    g_on = 1 / p.switch_resistance
+    g_f = 1 / p.feedback_resistance
+
+    F[pix, [pix, sum_]] = [p.pixel_conductance + g_on, -g_on]
+    E[pix, pix] = p.pixel_capacitance * scale
+    F[sum_, [pix, sum_, inductor]] = [-g_on, g_on, 1]
+    E[sum_, sum_] = p.sum_capacitance * scale
+    F[inductor, [sum_, tin, inductor]] = [1, -1, -p.inductor_resistance]
+    E[inductor, inductor] = -p.inductance * scale
+    F[tin, [inductor, inner, tin, out]] = [-1, 1, g_f, -g_f]
+    E[tin, [tin, out]] = [p.feedback_capacitance * scale, -p.feedback_capacitance * scale]
+    F[inner, inner] = 1
+    E[inner, [inner, tin]] = [p.input_time_constant * scale, -p.input_capacitance * scale]
+
+    # core: s x = A x + B v_tin, v_out = C x + D v_tin
+    rows = slice(6, size)
+    F[rows, rows] = -core.A
+    E[rows, rows] = np.eye(states)
+    F[rows, tin] = -core.B[:, 0]
+    F[out, out] = 1
+    F[out, rows] = -core.C[0]
+    F[out, tin] = -core.D[0, 0]
+
+    eigenvalues = linalg.eigvals(-F, E)
+    poles = eigenvalues[np.isfinite(eigenvalues)] * scale
     return poles[np.abs(poles) < 2 * np.pi * below]
 
 
 def check_stable(p):
-    poles = tia_poles(p, below=np.inf)
+    poles = tia_poles(p, below=1e13)
     if np.any(poles.real >= 0):
         worst = poles[np.argmax(poles.real)]
         raise ModelError(f"the TIA loop is unstable, pole at {worst / (2 * np.pi * 1e6):.4g} MHz")

@@ -8,7 +8,6 @@ import subprocess
 import sys
 
 import numpy as np
-from numpy.polynomial import polynomial
 
 from borlume import model
 
@@ -62,44 +61,6 @@ def variant(p, inductance=None, resistance=None, capacitance=None):
 
 # poles
 
-def closed_loop_poles(p):
-    """Every pole of the TIA, as roots of its nodal determinant.
-
-    Rows are cleared of their denominators in s/ns. The sum row is multiplied
-    by Z_L and the tin row by Z_L (1 + s tau) times the core's denominator, so
-    Z_L is a factor of the determinant and is divided out. The core's own
-    denominator cancels exactly against the transfer's numerator, which is why
-    this is used in place of a reduced python-control transfer."""
-    scale = 1 / model.NANOSECOND
-    conductance = 1 / p.switch_resistance
-    pixel = [p.pixel_conductance, p.pixel_capacitance * scale]
-    sum_node = [0, p.sum_capacitance * scale]
-    inductor = [p.inductor_resistance, p.inductance * scale]
-    lag = [1, p.input_time_constant * scale]
-    denominator = [1] + [c * scale**n for n, c in enumerate(p.core_denominator, 1)]
-    numerator = [-p.core_gain, p.core_gain * p.core_zero_time * scale]
-    feedback = [1 / p.feedback_resistance, p.feedback_capacitance * scale]
-    inner = [0, p.input_capacitance * scale]
-
-    def mul(*terms):
-        result = [1.0]
-        for term in terms:
-            result = polynomial.polymul(result, term)
-        return result
-
-    pixel_row = polynomial.polyadd(pixel, [conductance])
-    sum_row = polynomial.polyadd(mul(polynomial.polyadd([conductance], sum_node), inductor), [1])
-    coupling = mul(lag, denominator)
-    tin_row = polynomial.polyadd(polynomial.polyadd(coupling, mul(inner, inductor, denominator)),
-                                 mul(feedback, inductor, lag, polynomial.polysub(denominator, numerator)))
-    determinant = polynomial.polysub(mul(pixel_row, polynomial.polysub(mul(sum_row, tin_row), coupling)),
-                                     mul([conductance**2], inductor, tin_row))
-    reduced, remainder = polynomial.polydiv(determinant, inductor)
-    if np.max(np.abs(remainder)) > 1e-6 * np.max(np.abs(determinant)):
-        raise SweepError("Z_L does not divide the TIA's determinant")
-    return polynomial.polyroots(reduced) * scale
-
-
 def upper(poles):
     return poles[poles.imag >= 0]
 
@@ -111,10 +72,10 @@ def quality(pole):
 def classified(p):
     """Poles in the upper half plane with the log-sensitivity of their
     frequency to the inductance."""
-    poles = upper(closed_loop_poles(p))
+    poles = upper(model.tia_poles(p, below=np.inf))
     if p.inductance <= SHORTED:
         return [(pole, 0.0) for pole in sorted(poles, key=abs)]
-    moved = upper(closed_loop_poles(variant(p, inductance=p.inductance * STEP)))
+    moved = upper(model.tia_poles(variant(p, inductance=p.inductance * STEP), below=np.inf))
     result = []
     for pole in sorted(poles, key=abs):
         partner = moved[np.argmin(np.abs(moved - pole))]
@@ -152,20 +113,8 @@ def pair_text(pair):
 # loop margin
 
 def loop_margin(p):
-    """Worst margin over every 0 dB crossing, with the phase unwrapped from
-    1 MHz, where the loop gain is positive and real."""
     frequency = np.logspace(6, np.log10(model.OUTPUT_BAND[1]), 8000)
-    loop = model.tia(2j * np.pi * frequency, p)["loop"]
-    magnitude = np.abs(loop)
-    phase = np.degrees(np.unwrap(np.angle(loop)))
-    crossings = np.nonzero(np.diff(np.sign(magnitude - 1)) != 0)[0]
-    if crossings.size == 0:
-        raise SweepError("the loop gain never crosses 0 dB")
-    margins = []
-    for k in crossings:
-        t = (1 - magnitude[k]) / (magnitude[k + 1] - magnitude[k])
-        margins.append(180 + phase[k] + t * (phase[k + 1] - phase[k]))
-    return min(margins), len(margins)
+    return model.phase_margin(model.tia(2j * np.pi * frequency, p)["loop"], frequency)
 
 
 # one point
@@ -231,15 +180,9 @@ def sweep(parameters, log):
             f"margin {margin_text(point)} (model.figures {point['model_margin']:.1f}); "
             f"bw {point['bandwidth']:.1f} MHz; noise {point['noise']:.1f} nA; sens {point['sensitivity']:.3f} uA pp")
 
-    # design point, and the model's own poles beside the nodal ones
+    # design point
     for corner, point in design.items():
         line("design", corner, point)
-        ours = closed_loop_poles(variant(parameters[corner], inductance=model.INDUCTANCE))
-        ours = ours[np.abs(ours) < 2 * math.pi * POLE_LIMIT]
-        theirs = model.tia_poles(variant(parameters[corner], inductance=model.INDUCTANCE))
-        extra = [pole for pole in theirs if np.min(np.abs(ours - pole)) > 1e-3 * abs(pole)]
-        log(f"{'tia_poles check':28s} {corner:8s} {len(theirs)} poles against {len(ours)}, "
-            f"{len(extra)} not among the nodal roots")
 
     # inductor
     inductor = {}
