@@ -5,6 +5,7 @@ EYE_RUN := build/signoff/borlume.sim.eye/spec/eye/tt
 SWEEP_RUN := build/model_sweep
 SWEEP_CORNERS := ss_hot,ss_cold,ff_cold,ff_hot,tt
 PLOT_RUN := build/plots
+ALL_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
 
 .PHONY: check layout layout-picture test signoff stimulus eye datasheet model-sweep plots clean
 
@@ -36,8 +37,12 @@ eye: stimulus
 	$(PYTHON) -m borlume.eyeplot $(EYE_RUN)/eye.dat doc/eye_tt.png
 
 # reads the values that make check leaves in build/signoff
+# power is bounded at tt only, so signoff sim flags its value at the fast corners; a run
+# that gives no value still fails in datasheet_figures
 datasheet:
+	signoff sim signoff/borlume.toml power --corner $(ALL_CORNERS) --out build/datasheet -j 2 || true
 	$(PYTHON) -m borlume.datasheet doc/datasheet_table.rst $(CONFIGS)
+	$(PYTHON) -m borlume.datasheet_figures doc/datasheet_figures.rst build/signoff/borlume/spec build/datasheet/spec
 
 # outside ci: the text output stays in build/model_sweep.txt
 model-sweep: layout
@@ -48,7 +53,7 @@ model-sweep: layout
 	tail -n 1 build/model_sweep.txt
 
 plots: layout
-	signoff sim signoff/borlume.toml model --corner ss_hot,ss_cold,ff_cold,ff_hot,tt --out $(PLOT_RUN) -j 2
+	signoff sim signoff/borlume.toml model --corner $(ALL_CORNERS) --out $(PLOT_RUN) -j 2
 	$(PYTHON) -m borlume.modelplot $(PLOT_RUN) doc --label "make plots, run $(PLOT_RUN) at commit $$(git describe --always --dirty)"
 
 clean:

@@ -135,9 +135,9 @@ def table_row(row, found, source):
     return [name, limit_text(low, high), f"{min(numbers):.5g}", typical_text, f"{max(numbers):.5g}", row.get("unit", ""), source, worst]
 
 
-def list_table(title, rows):
+def list_table(title, rows, header=COLUMNS):
     lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
-    for cells in [COLUMNS] + rows:
+    for cells in [header] + rows:
         # a cell of punctuation alone (a unit of %) would read as a section line
         cells = ["\\" + cell if re.fullmatch(r"[^\w\s]+", cell) else cell for cell in cells]
         lines += [f"   * - {cells[0]}"] + [f"     - {cell}" for cell in cells[1:]]

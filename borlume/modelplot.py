@@ -84,8 +84,15 @@ def render(figure):
     return buffer.getvalue()
 
 
-def footer(figure, label):
+def finish(figure, axes, xlabel, ylabel, legend, title, label):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(True, which="both", lw=0.3)
+    axes.legend(loc=legend, fontsize=8)
+    axes.set_title(title, fontsize=10)
     figure.text(0.99, 0.01, label, ha="right", va="bottom", fontsize=7, color="gray")
+    figure.tight_layout()
+    return render(figure)
 
 
 def chain_plot(data, label):
@@ -94,16 +101,10 @@ def chain_plot(data, label):
         colour = COLOURS.get(corner)
         axes.semilogx(values["frequency"], values["chain_db"], color=colour, lw=1.2, label=corner)
         axes.semilogx(values["frequency"], values["model_db"], color=colour, lw=1.0, ls="--")
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("transimpedance (dBohm)")
     top = max(values["chain_db"].max() for values in data.values())
     axes.set_ylim(top - 50, top + 5)
-    axes.grid(True, which="both", lw=0.3)
-    axes.legend(loc="lower left", fontsize=8)
-    axes.set_title(f"Chain transimpedance, pixel to OUTP - OUTN\n{SOURCE}; model dashed", fontsize=10)
-    footer(figure, label)
-    figure.tight_layout()
-    return render(figure)
+    return finish(figure, axes, "frequency (Hz)", "transimpedance (dBohm)", "lower left",
+                  f"Chain transimpedance, pixel to OUTP - OUTN\n{SOURCE}; model dashed", label)
 
 
 def noise_plot(values, label):
@@ -121,15 +122,9 @@ def noise_plot(values, label):
     axes.loglog(frequency, values["model_noise"] * 1e12, color="black", lw=1.2, ls="--", label="model, total")
     for name in largest:
         axes.loglog(frequency, np.sqrt(sources[name]) * 1e12, lw=0.7, label=f"model, {name.replace('_', ' ')}")
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("input-referred noise (pA/rtHz)")
-    axes.grid(True, which="both", lw=0.3)
-    axes.legend(loc="upper left", fontsize=8)
-    axes.set_title(f"Input-referred noise density at {NOISE_CORNER}\n{SOURCE}; model dashed, "
-                   f"its {len(largest)} largest sources thin", fontsize=10)
-    footer(figure, label)
-    figure.tight_layout()
-    return render(figure)
+    return finish(figure, axes, "frequency (Hz)", "input-referred noise (pA/rtHz)", "upper left",
+                  f"Input-referred noise density at {NOISE_CORNER}\n{SOURCE}; model dashed, "
+                  f"its {len(largest)} largest sources thin", label)
 
 
 def ber_plot(data, label):
@@ -151,15 +146,9 @@ def ber_plot(data, label):
     axes.text(currents[0] * 1e6, model.BER_TARGET * 3, "1e-12", fontsize=8, color="gray")
     axes.set_ylim(1e-20, 1)
     axes.set_xlim(0, currents[-1] * 1e6)
-    axes.set_xlabel("photocurrent (uA pp)")
-    axes.set_ylabel("bit error rate")
-    axes.grid(True, which="both", lw=0.3)
-    axes.legend(loc="lower left", fontsize=8)
-    axes.set_title(f"Model BER at 500 Mb/s with the 20 mV offset limit, worst corner and tt\n"
-                   f"parameters from the {SOURCE}", fontsize=10)
-    footer(figure, label)
-    figure.tight_layout()
-    return render(figure)
+    return finish(figure, axes, "photocurrent (uA pp)", "bit error rate", "lower left",
+                  f"Model BER at 500 Mb/s with the 20 mV offset limit, worst corner and tt\n"
+                  f"parameters from the {SOURCE}", label)
 
 
 def main(argv=None):

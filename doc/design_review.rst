@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who read only the specification and the plan and worked concrete cases through it. A second reading of the plan against the specification added R13 to R15, a review of the first cut added R16 to R22, and a review of the plan for the drawn core added R23 to R27. R25 and R26 concern the model and the datasheet, which are not built yet. Each finding below held for the plan. The fix is now part of the design, and the last column names the bench figure or test that covers it. Figures are from the schematic unless the row says otherwise.
+The plan was reviewed before any circuit was drawn, by reviewers who read only the specification and the plan and worked concrete cases through it. A second reading of the plan against the specification added R13 to R15, a review of the first cut added R16 to R22, and a review of the plan for the drawn core added R23 to R27. Each finding below held for the plan. The fix is now part of the design, and the last column names the bench figure or test that covers it. Figures are from the schematic unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -95,8 +95,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who read only t
    * - R17
      - moderate
      - The series inductor barely acts, because the input network's poles are real with 200 to 500 ohm of switch. The specification describes complex poles.
-     - Not changed. The chain's bandwidth with the inductor shorted is printed beside the design value at every corner. With the extracted core it differs by 1 to 4 % (495 against 507 MHz at ff_hot). The model's answer is not built yet and stands in ``signoff/pending``.
-     - ``chain_ac.bw_no_inductor_mhz`` at every corner.
+     - Not changed. The chain's bandwidth with the inductor shorted is printed beside the design value at every corner. With the extracted core 10 nH moves it by -0.7 to +3.9 % (495 against 507 MHz at ff_hot). The model finds the inductor's own pole pair complex but at 6 to 10 GHz, where it resonates with about 120 fF at TIN and SUM, while the photodiode sits behind the switch. Over the model sweep, complex input poles below 5 GHz with at least 45 degrees at every corner need 30 nH or more at 9.3 kohm and 2 fF, and then sit at 3.6 to 4.1 GHz and change the sensitivity by under 3 %. The datasheet states that the inductor barely acts in this design.
+     - ``chain_ac.bw_no_inductor_mhz`` and ``model.model_bw_no_inductor_mhz`` at every corner, and ``make model-sweep`` (``doc/model_sweep.rst``).
    * - R18
      - moderate
      - A start-up figure that holds each node within 5 % passes a receiver whose offset loop is still 100 mV off differentially.
@@ -120,8 +120,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who read only t
    * - R22
      - minor
      - The offset loop's transconductor puts broadband noise straight onto the stage-1 outputs.
-     - No change for the 170 nA limit. The model's noise split is not built yet and stands in ``signoff/pending``.
-     - The model bench, when built.
+     - No change for the 170 nA limit. With the extracted core at ss_hot the transistor split reads stage-1 NMOS 31.8 %, selected switch 18.8 %, RF 13.5 %, stage-1 NMOS load 9.9 %, the offset loop's pair 6.1 % and stage-2 NMOS 5.7 %. The model's own sources give the core 56.7 %, the switch 20.6 %, RF 13.0 % and the offset loop 6.4 %.
+     - ``model.chain_noise_*_pct`` (ngspice's per-device totals grouped by the nets that each device reaches, fingers summed) and ``model.noise_share_*_pct``, printed beside the sensitivity at every corner.
    * - R23
      - serious
      - A layout fault in the configuration of kind models cannot be caught, because drc, lvs and pex do not run there.
@@ -132,6 +132,16 @@ The plan was reviewed before any circuit was drawn, by reviewers who read only t
      - The inductor-tolerance row would judge 10 nH under the names 7 and 13 nH, because the harness's own default wins over a top-level parameter.
      - ``benches/tia_loop.sp`` passes ``lval={lval}`` to the harness and prints the inductance that the run used.
      - ``tia_loop.lval_nh`` in every run of the tia_phase_margin_inductor row.
+   * - R25
+     - serious
+     - The extracted core is flat, its devices are renumbered, and every finger is its own device (about 230 MOS against 27). A model bench that asks a device parameter by its schematic name, or keys the noise split to schematic instances, fails on the extraction at every corner.
+     - The model takes every parameter from port and net quantities: the core's gain, input admittance and feedback admittance with TIN driven and FB held, the switch from a 1 uA current between PIX0 and SUM, the pixel and SUM nodes from their driven admittances, the limiter from its own AC. The noise split groups the per-device noise totals by block, device type and the nets that each device's terminals reach, with resistor chains followed through their unlabelled joints, so fingers add up.
+     - ``tests/test_model.py``, which runs the model bench on the extracted and on the schematic core, and ``tests/test_noise_split.py``, which checks the same groups and finger counts on both netlists.
+   * - R26
+     - serious
+     - signoff's values file marks a row "schematic" whenever its testbench holds an undrawn block, so a datasheet copied from it would call zt, bw and noise schematic figures.
+     - The datasheet generator takes each row's source from the configuration. A row whose testbench holds the drawn core is "extracted core" with the schematic blocks named, a ``model.*`` row is "model", and the rest are "schematic".
+     - ``tests/test_datasheet.py``, which checks that zt, bw and noise come out as extracted core and the sensitivity rows as model.
    * - R27
      - minor
      - Magic counts part of the well junction as overlap capacitance from the pixel to VDD, so extracted runs carry that part twice.

@@ -56,21 +56,33 @@ The well diode of each switch is not part of the drawn core, because Magic extra
 
 `signoff/tia_core.toml` (kind analog, corners tt, ss_hot and ff_cold) checks the core with Magic's full DRC rules and the kit's KLayout deck, matches it with netgen, extracts it with capacitance only, and holds the core alone to 72 dBohm at 10 MHz with the photodiodes, the inductor, static select levels and the limiter's input pair as load (`benches/core_zt.sp`). In `signoff/borlume.toml` the core has its layout key, so every receiver bench simulates the extracted core with the other five blocks as schematics.
 
+## Model
+
+`borlume/model.py` is the receiver's model, on numpy, scipy and python-control. It writes the TIA as node equations: the pixel node (photodiode, well diode, switch and wiring capacitance, pixel bias), the series switch, SUM, the inductor with its Q = 8 loss, the core's gain with its poles and its input admittance, and RF with CF. The limiter with its offset loop follows as a fitted transfer with its high-pass corner. Each noise source is referred to the input, and the core's input noise acts on the whole admittance at TIN. The eye's half opening comes from the model's own pulse response over the PRBS-7 pattern, and the sensitivity is the smallest photocurrent whose Q, with the offset at its 20 mV limit, gives a BER of 1e-12.
+
+The `model` testbench in `signoff/borlume.toml` is a command. At each corner it runs three decks on the netlist that signoff hands it, with the core extracted: `benches/model_core.sp` (the receiver with the TIA loop opened at TIN, a 1 uA current between PIX0 and SUM, the pixel and SUM nodes driven, and the core's input noise), `benches/model_limiter.sp` (limiter, offset loop and bias alone, with the top level's route loads) and `benches/model_chain.sp` (the transistor chain's AC and `.noise` with per-device totals). The model reads port and net quantities only, because the extracted core is flat and renumbered. It prints `sens_ua_pp` and `bw_err_pct`, every parameter it took, its bandwidth with the inductor shorted, its noise against the chain's, its own noise split, and the chain's noise split by device groups (`borlume/noise_split.py`, which groups ngspice's per-device totals by block, device type and the nets that each device reaches, with fingers summed). Nothing is shared with other testbenches or cached.
+
+`make model-sweep` runs the model over the inductor, RF and CF at every corner and writes `doc/model_sweep.rst`. `make plots` draws `doc/chain_ac.png`, `doc/input_noise.png` and `doc/ber.png` from a model run at every corner.
+
+## Datasheet
+
+`doc/datasheet.rst` is the receiver's reference manual: description, pins, operating conditions, the electrical table, figures at each corner, sensitivity and noise by source, the inductor's role and range, and the test-mode procedure with its limits. `make datasheet` generates its two tables (`doc/datasheet_table.rst` by `borlume/datasheet.py` from the sign-off runs' `spec/values.csv`, and `doc/datasheet_figures.rst` by `borlume/datasheet_figures.py` from the run folders). The generator takes each row's source from the configuration: rows whose testbench holds the drawn core are "extracted core" with the undrawn blocks named, `model.*` rows are "model".
+
 ## Results
 
-Every figure below was made by `make check` (what `.ci/run` calls) in a clean clone at commit e413869 with an empty HOME, which took 13.2 minutes on 8 cores and ended in SIGNOFF OPEN for `signoff/borlume.toml` and SIGNOFF PASS for `signoff/tia_core.toml`. Every receiver bench holds the extracted TIA core (Magic, capacitance only) with the select decoder, limiter, offset loop, bias and test injector as schematics with estimated wire loads. signoff's own table calls these rows "met on the schematic" because some block in the bench is undrawn. zt, bw and noise, which the specification takes from the extracted core, come from the extracted core. The model bench is not built, so the two model rows are not measured. The value is the worst over the corners, pixels or samples that the row covers.
+Every figure below was made by `make check` (what `.ci/run` calls) at commit 843a2b5, which took 13.3 minutes on 8 cores and ended in SIGNOFF PASS for both `signoff/borlume.toml` and `signoff/tia_core.toml`. Every receiver bench holds the extracted TIA core (Magic, capacitance only) with the select decoder, limiter, offset loop, bias and test injector as schematics with estimated wire loads. signoff's own table calls these rows "met on the schematic" because some block in the bench is undrawn. zt, bw and noise, which the specification takes from the extracted core, come from the extracted core, and sensitivity and model_bandwidth come from the model fed by those same netlists. The value is the worst over the corners, pixels or samples that the row covers.
 
-The schematic column was made by `signoff sim signoff/borlume.toml` on all thirteen benches with `--schematic` at commit 46a9dc7, whose SPICE netlists and benches equal those of e413869 (the commits between changed the layout script, the build, the eye plot title and the docs).
+The schematic column was made by `signoff sim signoff/borlume.toml` on every bench with `--schematic`: at commit 46a9dc7 for the benches whose netlists have not changed since, and at 843a2b5 for noise and model.
 
 | row | limit | extracted core | where | schematic | where | unit |
 |---|---|---|---|---|---|---|
 | zt | at least 72 | 76.933 | ff_cold | 76.927 | ff_cold | dBohm |
 | bw | at least 350 | 507.22 | ff_hot | 546.65 | ff_hot | MHz |
-| noise | at most 170 | 84.151 | ss_hot | 77.122 | ss_hot | nA rms |
+| noise | at most 170 | 88.43 | ss_hot | 80.925 | ss_hot | nA rms |
 | offset | at least -20, at most 20 | 9.698 | tt, 3sigma of 50 samples | 8.0204 | tt, 3sigma of 50 samples | mV |
 | test_current | at least 9.2, at most 10.8 | 9.8401 | ss_cold | 9.8451 | ss_cold | uA |
 | power | at most 15 | 10.258 | tt | 10.258 | tt | mW |
-| sensitivity | at most 3 | not measured | | not measured | | uA pp |
+| sensitivity | at most 3 | 2.4213 | ss_hot | 2.391 | ss_hot | uA pp |
 | isolation | at least 40 | 43.678 | ss_hot sel=3 | 46.292 | ss_hot sel=0 | dB |
 | test_leakage | at most 10 | 0.056647 | ff_hot | 0.05666 | ff_hot | nA |
 | tia_phase_margin | at least 45 | 66.769 | ss_cold sel=0 | 73.048 | ss_cold sel=0 | deg |
@@ -81,9 +93,9 @@ The schematic column was made by `signoff sim signoff/borlume.toml` on all thirt
 | eye_height | at least 50 | 242.06 | ff_hot | 244.64 | ff_hot | mV |
 | eye_width | at least 0.6 | 0.9804 | ss_hot | 0.9823 | ss_hot | UI |
 | eye_height_mismatch | at least 50 | 408.66 | tt sample 3 | 427.46 | tt sample 7 | mV |
-| model_bandwidth | at most 10 | not measured | | not measured | | % |
+| model_bandwidth | at most 10 | 3.8834 | ff_hot | 3.7151 | ss_hot | % |
 | bw_stretch (stretch) | at least 450 | 657.32 | tt | 694.24 | tt | MHz |
-| sensitivity_stretch (stretch) | at most 2 | not measured | | not measured | | uA pp |
+| sensitivity_stretch (stretch) | at most 2 | 2.4213, missed | ss_hot | 2.391, missed | ss_hot | uA pp |
 | test_current_each_pixel | at least 9.2, at most 10.8 | 9.8401 | ss_cold sel=0 | 9.8451 | ss_cold sel=0 | uA |
 | test_current_mismatch | at least 9.2, at most 10.8 | 9.721 | tt, 3sigma of 50 samples | 9.7329 | tt, 3sigma of 50 samples | uA |
 | tia_phase_margin_inductor | at least 45 | 66.447 | ss_cold lval=7n sel=0 | 72.63 | ss_cold lval=7n sel=0 | deg |
@@ -91,7 +103,19 @@ The schematic column was made by `signoff sim signoff/borlume.toml` on all thirt
 
 The core alone (`signoff/tia_core.toml`, row core_zt, extracted) gives 78.63 dBohm at tt, 80.23 at ss_hot and 76.93 at ff_cold.
 
-Extraction moves the figures as follows. Bandwidth falls by 5 to 7 % and the TIA loop loses up to 6 degrees at ss_cold, because the core's wiring loads TIN, n1, n2 and OUT. Noise rises by 9 % at ss_hot, because the extra capacitance at the input raises the amplifier's noise on it. Isolation falls by 2.6 dB through the pixel and VPB wiring that remains after the shields. The transimpedance at 10 MHz does not move. The offset row's sample set differs, because every finger of the extracted core draws its own mismatch, and a 3 sigma estimate from 50 samples spreads by about 10 %. The eye heights stay close, because the limiter sets the swing.
+The model, from the same run, at each corner:
+
+| corner | sensitivity, uA pp | model bandwidth, MHz | transistor bandwidth, MHz | error, % | model noise, nA | transistor noise, nA |
+|---|---|---|---|---|---|---|
+| tt | 2.064 | 682.8 | 658.4 | 3.70 | 61.2 | 60.5 |
+| ss_hot | 2.421 | 570.3 | 549.2 | 3.84 | 89.8 | 88.4 |
+| ss_cold | 2.233 | 775.5 | 764.9 | 1.39 | 66.0 | 64.8 |
+| ff_cold | 1.755 | 646.8 | 623.7 | 3.70 | 47.7 | 47.4 |
+| ff_hot | 2.364 | 527.9 | 508.2 | 3.88 | 71.2 | 70.9 |
+
+The stretch sensitivity of 2 uA pp is met only at ff_cold. At ss_hot the input noise splits, in the transistor chain's own `.noise`, into stage-1 NMOS 31.8 %, selected series switch 18.8 %, RF 13.5 %, stage-1 NMOS load 9.9 %, the offset loop's pair 6.1 % and stage-2 NMOS 5.7 %. The model's bandwidth with the inductor shorted (667, 568, 781, 622, 515 MHz at tt, ss_hot, ss_cold, ff_cold, ff_hot) moves against 10 nH as the chain's does.
+
+Extraction moves the figures as follows. Bandwidth falls by 5 to 7 % and the TIA loop loses up to 6 degrees at ss_cold, because the core's wiring loads TIN, n1, n2 and OUT. Noise rises by 9 % at ss_hot, because the extra capacitance at the input raises the amplifier's noise on it. The noise bench integrates from 1 to 500 MHz over 500 linear points; its earlier decade sweep stopped at 478.6 MHz and read 84.15 nA. Isolation falls by 2.6 dB through the pixel and VPB wiring that remains after the shields. The transimpedance at 10 MHz does not move. The offset row's sample set differs, because every finger of the extracted core draws its own mismatch, and a 3 sigma estimate from 50 samples spreads by about 10 %. The eye heights stay close, because the limiter sets the swing.
 
 The plan's budgets, printed beside the rows by the same run and judged by none, are below. The limiter's gain at ss_hot and ff_hot and its bandwidth at ss_hot miss the plan and stand in `signoff/pending`.
 
@@ -112,7 +136,7 @@ The plan's budgets, printed beside the rows by the same run and judged by none, 
 | injector common-node step, mV (test_current) | 1.7 | 5.7 | 5.2 | 2.5 | 0.1 | |
 | ready time, us (startup) | 0.49 | 0 | 1.14 | 0.0006 | 0 | |
 
-The switch on-resistance, measured as the drop across the selected switch at 10 MHz, reads 501 ohm at ss_hot on the extracted core against the plan's 500 ohm, and stands in `signoff/pending`. The schematic gives 490 ohm, and 493 ohm with the switch written as two single-finger devices as the extraction lists it. The rest of the difference was not traced. The isolation, bandwidth and noise rows that this budget serves are met. With the inductor shorted the chain's bandwidth changes by 1 to 4 %, so at 10 nH the inductor barely acts, as found in review R17. Supply current with PWDN high is 0.38 uA at tt (power bench). The specification bounds power at tt only, and the plan's 10 uA of power-down current is also a tt figure. A ready time of 0 means that OUTP - OUTN never left its 5 mV band after the ramp or the release. The eye at tt is shown in `doc/eye_tt.png`, made by `make eye` from the extracted core.
+The switch on-resistance, measured as the drop across the selected switch at 10 MHz, reads 501 ohm at ss_hot on the extracted core against the plan's 500 ohm, and stands in `signoff/pending`. The schematic gives 490 ohm, and 493 ohm with the switch written as two single-finger devices as the extraction lists it. The rest of the difference was not traced. The isolation, bandwidth and noise rows that this budget serves are met. With the inductor shorted the chain's bandwidth changes by -0.7 to +3.9 %, so at 10 nH the inductor barely acts, as found in review R17 and explained in the datasheet. Supply current with PWDN high is 0.38 uA at tt (power bench). The specification bounds power at tt only, and the plan's 10 uA of power-down current is also a tt figure. A ready time of 0 means that OUTP - OUTN never left its 5 mV band after the ramp or the release. The eye at tt is shown in `doc/eye_tt.png`, made by `make eye` from the extracted core.
 
 ## Planted faults
 
@@ -120,8 +144,7 @@ The switch on-resistance, measured as the drop across the selected switch at 10 
 |---|---|---|
 | `tests/faults/switch_tap_off_pixel.patch`: the contacts from each switch well's body tap to its pixel are left out of the layout script, and the layout is rebuilt | `signoff/tia_core.toml` | lvs |
 | `tests/faults/injector_mirror_ratio.patch`: the injector tail unit is 10 um wide in place of 8 um | `signoff/borlume.toml` | the test_current row |
-
-The third fault, a circuit slip that moves a figure of the model, comes with the model and stands in `signoff/pending`.
+| `tests/faults/offset_cap_area.patch`: the offset loop's MIM is written with 9.65 um sides in place of 96.5 um, so the loop's high-pass corner rises from about 0.16 MHz to 4 to 12 MHz and the pattern's long runs droop | `signoff/borlume.toml` | the sensitivity row (the model reads 3.34 to 3.92 uA pp over the corners) |
 
 ## Commands
 
@@ -132,6 +155,9 @@ On a fresh machine:
 | `make layout` | builds `build/gds/tia_core.gds` from `layout/tia_core.py` |
 | `make layout-picture` | draws `doc/tia_core_layout.png` from the built GDS |
 | `make eye` | runs the whole receiver with the extracted core at tt on two PRBS-7 periods at 3 uA pp and writes `doc/eye_tt.png` |
+| `make model-sweep` | runs the model at every corner and sweeps the inductor, RF and CF into `doc/model_sweep.rst` (outside CI) |
+| `make plots` | runs the model at every corner and draws the datasheet's chain, noise and BER plots |
+| `make datasheet` | after `make check`, generates the datasheet's tables from its runs and a power run at every corner |
 | `make check` | what CI runs: builds the layout, runs the Python tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 While designing, one bench runs at one corner with `signoff sim signoff/borlume.toml BENCH --corner tt`.
