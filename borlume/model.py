@@ -1,8 +1,8 @@
 """Receiver model: transimpedance, noise, inter-symbol interference and BER.
 
 Every parameter comes from block simulations at the corner in hand. The
-equations take s as a numpy array of complex frequencies, or as a
-python-control transfer function when poles are wanted.
+equations take s as a numpy array of complex frequencies, and the poles come
+from the same node equations in descriptor form.
 """
 
 import dataclasses
