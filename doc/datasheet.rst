@@ -293,7 +293,7 @@ The series inductor
 
 The inductor joins SUM to TIN outside the chip. The receiver is specified with 10 nH at a Q of 8 at 500 MHz, and its TIA loop is judged at 7 and 13 nH as well (row tia_phase_margin_inductor, at least 66.4 degrees with the extracted core). In this design the inductor barely acts. It resonates with about 120 fF at TIN and SUM near 6 to 10 GHz, far above the band, while the photodiode's 300 fF sits behind the switch. From 7 to 13 nH the model's bandwidth moves by -1 to +5 % against the inductor shorted, and the transistor chain's by -0.7 to +3.9 % at 10 nH (figures at each corner above).
 
-``make model-sweep`` ran the model over the inductor, RF and CF with each corner's parameters (``doc/model_sweep.rst``, model, commit 843a2b5). At 9.3 kohm and 2 fF, the inductor's poles fall below 5 GHz and stay complex with at least 45 degrees of loop margin at every corner only from 30 nH. At 30 nH they sit at 3.6 to 4.1 GHz with Q of 1.3 to 3.5, the bandwidth moves by -2 to +8 % against 10 nH and the sensitivity improves by 0.5 to 3 %. At 50 nH the margin at ff_cold falls to 48.7 degrees over three crossings. The inductor therefore cannot extend this receiver's bandwidth usefully within a stable range, and 7 to 13 nH is the range that the sign-off run covers.
+``make model-sweep`` ran the model over the inductor, RF and CF with each corner's parameters (``doc/model_sweep.rst``, model, commit b8afeb4). At 9.3 kohm and 2 fF, the inductor's poles fall below 5 GHz and stay complex with at least 45 degrees of loop margin at every corner only from 30 nH. At 30 nH they sit at 3.6 to 4.1 GHz with Q of 1.3 to 3.5, the bandwidth moves by -2 to +8 % against 10 nH and the sensitivity improves by 0.5 to 3 %. At 50 nH the margin at ff_cold falls to 48.7 degrees over three crossings. The inductor therefore cannot extend this receiver's bandwidth usefully within a stable range, and 7 to 13 nH is the range that the sign-off run covers.
 
 Test mode
 ---------
