@@ -169,12 +169,17 @@ def main(argv=None):
                         help="sign-off configuration and its run's values.csv (default build/signoff/NAME/spec/values.csv)")
     args = parser.parse_args(argv)
     runs = [tuple(run.split(":", 1)) if ":" in run else (run, f"build/signoff/{Path(run).stem}/spec/values.csv") for run in args.runs]
+    return write(args.output, lambda: datasheet(runs), "datasheet")
+
+
+def write(output, make_text, program):
+    """Write the generated text, or nothing when it cannot be made."""
     try:
-        text = datasheet(runs)
+        text = make_text()
     except DatasheetError as error:
-        print(f"datasheet: {error}", file=sys.stderr)
+        print(f"{program}: {error}", file=sys.stderr)
         return 1
-    Path(args.output).write_text(text)
+    Path(output).write_text(text)
     return 0
 
 

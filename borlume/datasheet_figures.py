@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from borlume.datasheet import DatasheetError, list_table
+from borlume.datasheet import DatasheetError, list_table, write
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
 EXTRACTED = "extracted core, other blocks schematic"
@@ -84,13 +84,7 @@ def main(argv=None):
     parser.add_argument("output", help="RST file to write")
     parser.add_argument("specs", nargs="+", help="spec folders of runs, searched in this order")
     args = parser.parse_args(argv)
-    try:
-        text = figures_table([Path(spec) for spec in args.specs])
-    except DatasheetError as error:
-        print(f"datasheet_figures: {error}", file=sys.stderr)
-        return 1
-    Path(args.output).write_text(text)
-    return 0
+    return write(args.output, lambda: figures_table([Path(spec) for spec in args.specs]), "datasheet_figures")
 
 
 if __name__ == "__main__":
