@@ -295,6 +295,15 @@ The inductor joins SUM to TIN outside the chip. The receiver is specified with 1
 
 ``make model-sweep`` ran the model over the inductor, RF and CF with each corner's parameters (``doc/model_sweep.rst``, model, commit b8afeb4). At 9.3 kohm and 2 fF, the inductor's poles fall below 5 GHz and stay complex with at least 45 degrees of loop margin at every corner only from 30 nH. At 30 nH they sit at 3.6 to 4.1 GHz with Q of 1.3 to 3.5, the bandwidth moves by -2 to +8 % against 10 nH and the sensitivity improves by 0.5 to 3 %. At 50 nH the margin at ff_cold falls to 48.7 degrees over three crossings. The inductor therefore cannot extend this receiver's bandwidth usefully within a stable range, and 7 to 13 nH is the range that the sign-off run covers.
 
+Layout
+------
+
+The TIA core, with its switch array in one deep n-well, the pixel bias resistors, RF, CF and the decoupling MIMs, is drawn by ``layout/tia_core.py`` and measures 100 um by 84 um (8378 um2). It passes Magic's DRC and the kit's KLayout deck with no error and matches its schematic in netgen (``signoff/tia_core.toml``). The well diode of each switch is written at the wiring level, because Magic extracts no p-well to deep n-well junction. The select decoder, limiter, offset loop, bias and test injector are not drawn.
+
+.. figure:: tia_core_layout.png
+
+   The drawn TIA core, from ``make layout-picture``.
+
 Test mode
 ---------
 

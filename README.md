@@ -70,7 +70,7 @@ The `model` testbench in `signoff/borlume.toml` is a command. At each corner it 
 
 ## Results
 
-Every figure below was made by `make check` (what `.ci/run` calls) at commit 843a2b5, which took 13.3 minutes on 8 cores and ended in SIGNOFF PASS for both `signoff/borlume.toml` and `signoff/tia_core.toml`. Every receiver bench holds the extracted TIA core (Magic, capacitance only) with the select decoder, limiter, offset loop, bias and test injector as schematics with estimated wire loads. signoff's own table calls these rows "met on the schematic" because some block in the bench is undrawn. zt, bw and noise, which the specification takes from the extracted core, come from the extracted core, and sensitivity and model_bandwidth come from the model fed by those same netlists. The value is the worst over the corners, pixels or samples that the row covers.
+Every figure below was made by `make check` (what `.ci/run` calls) at commit 843a2b5, which took 13.3 minutes on 8 cores and ended in SIGNOFF PASS for both `signoff/borlume.toml` and `signoff/tia_core.toml`. `.ci/run` in a fresh clone at commit bb853aa, with an empty HOME, took 12.2 minutes, passed its 134 tests, ended in SIGNOFF PASS on both configurations and gave the same values. Every receiver bench holds the extracted TIA core (Magic, capacitance only) with the select decoder, limiter, offset loop, bias and test injector as schematics with estimated wire loads. signoff's own table calls these rows "met on the schematic" because some block in the bench is undrawn. zt, bw and noise, which the specification takes from the extracted core, come from the extracted core, and sensitivity and model_bandwidth come from the model fed by those same netlists. The value is the worst over the corners, pixels or samples that the row covers.
 
 The schematic column was made by `signoff sim signoff/borlume.toml` on every bench with `--schematic`: at commit 46a9dc7 for the benches whose netlists have not changed since, and at 843a2b5 for noise and model.
 
@@ -137,6 +137,8 @@ The plan's budgets, printed beside the rows by the same run and judged by none, 
 | ready time, us (startup) | 0.49 | 0 | 1.14 | 0.0006 | 0 | |
 
 The switch on-resistance, measured as the drop across the selected switch at 10 MHz, reads 501 ohm at ss_hot on the extracted core against the plan's 500 ohm, and stands in `signoff/pending`. The schematic gives 490 ohm, and 493 ohm with the switch written as two single-finger devices as the extraction lists it. The rest of the difference was not traced. The isolation, bandwidth and noise rows that this budget serves are met. With the inductor shorted the chain's bandwidth changes by -0.7 to +3.9 %, so at 10 nH the inductor barely acts, as found in review R17 and explained in the datasheet. Supply current with PWDN high is 0.38 uA at tt (power bench). The specification bounds power at tt only, and the plan's 10 uA of power-down current is also a tt figure. A ready time of 0 means that OUTP - OUTN never left its 5 mV band after the ramp or the release. The eye at tt is shown in `doc/eye_tt.png`, made by `make eye` from the extracted core.
+
+The receiver has no logic, so it has no logic testbench and no OpenROAD flow, and nothing stands pending for them.
 
 ## Planted faults
 
