@@ -6,8 +6,10 @@ SWEEP_RUN := build/model_sweep
 SWEEP_CORNERS := ss_hot,ss_cold,ff_cold,ff_hot,tt
 PLOT_RUN := build/plots
 ALL_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
+CROSSED_CORNERS := ff_hot_low_supply,ss_cold_high_supply,ss_hot_fast_passives,ss_cold_fast_passives,ff_cold_slow_passives,ff_hot_slow_passives
+CROSSED_BENCHES := tia_ac chain_ac noise offset_loop startup power test_current test_leak test_toggle isolation tia_loop model eye
 
-.PHONY: check layout layout-picture test signoff stimulus eye datasheet model-sweep plots clean
+.PHONY: check layout layout-picture test signoff stimulus eye datasheet model-sweep plots crossed clean
 
 check: layout test signoff
 
@@ -55,6 +57,15 @@ model-sweep: layout
 plots: layout
 	signoff sim signoff/borlume.toml model --corner $(ALL_CORNERS) --out $(PLOT_RUN) -j 2
 	$(PYTHON) -m borlume.modelplot $(PLOT_RUN) doc --label "make plots, run $(PLOT_RUN) at commit $$(git describe --always --dirty)"
+
+# every bench once at the corners that cross the locked ones, outside CI; a missed row
+# is printed and does not stop the others
+crossed: layout stimulus
+	@for bench in $(CROSSED_BENCHES); do \
+		echo "== $$bench"; \
+		signoff sim corners/crossed.toml $$bench --corner $(CROSSED_CORNERS) --samples 0 -j 6 \
+			--out build/crossed/$$bench | grep -v "^$$bench "; \
+	done
 
 clean:
 	rm -rf build

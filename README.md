@@ -138,6 +138,30 @@ The plan's budgets, printed beside the rows by the same run and judged by none, 
 
 The switch on-resistance, measured as the drop across the selected switch at 10 MHz, reads 501 ohm at ss_hot on the extracted core against the plan's 500 ohm, and stands in `signoff/pending`. The schematic gives 490 ohm, and 493 ohm with the switch written as two single-finger devices as the extraction lists it. The rest of the difference was not traced. The isolation, bandwidth and noise rows that this budget serves are met. With the inductor shorted the chain's bandwidth changes by -0.7 to +3.9 %, so at 10 nH the inductor barely acts, as found in review R17 and explained in the datasheet. Supply current with PWDN high is 0.38 uA at tt (power bench). The specification bounds power at tt only, and the plan's 10 uA of power-down current is also a tt figure. A ready time of 0 means that OUTP - OUTN never left its 5 mV band after the ramp or the release. The eye at tt is shown in `doc/eye_tt.png`, made by `make eye` from the extracted core.
 
+### Crossed corners
+
+`make crossed` runs every receiver testbench once, outside CI, at six corners that cross the locked ones (`corners/crossed.toml`, which adds them to `signoff/borlume.toml`): fast and hot at the low supply, slow and cold at the high supply, and slow transistors with low passives or fast transistors with high passives at both temperatures. The run at commit 1072acf, with the extracted core and without mismatch samples, gave:
+
+| figure (bench) | ff, 1.62 V, 125 C, low R and C | ss, 1.98 V, -40 C, high | ss, 1.62 V, 125 C, low | ss, 1.62 V, -40 C, low | ff, 1.98 V, -40 C, high | ff, 1.98 V, 125 C, high | limit |
+|---|---|---|---|---|---|---|---|
+| zt, dBohm (tia_ac) | 77.6 | 79.5 | 77.7 | 77.0 | 79.4 | 80.1 | at least 72 |
+| bw, MHz (chain_ac) | 495 | 912 | 648 | 847 | 504 | 379 | at least 350 |
+| noise, nA rms (noise) | 80.5 | 48.6 | 93.0 | 68.6 | 43.4 | 69.9 | at most 170 |
+| TIA loop margin, deg, worst over pixels and 7 to 13 nH (tia_loop) | 85.6 | 81.1 | 65.7 | 56.8 | 92.4 | 91.9 | at least 45 |
+| offset loop margin, deg (offset_loop) | 93.5 | 90.4 | 92.8 | 91.3 | 90.8 | 93.6 | at least 45 |
+| start-up, us (startup) | 0.60 | 0.82 | 0.55 | 0.45 | 0.89 | 1.02 | at most 2 |
+| test current, uA, every pixel (test_current) | 9.88 | 9.94 | 9.86 | 9.84 | 9.93 | 9.93 | 9.2 to 10.8 |
+| test-mode output step, mV (test_toggle) | 581 | 1588 | 687 | 867 | 1445 | 795 | at least 100 |
+| injector leakage, nA (test_leak) | 0.056 | 0.003 | 0.057 | 0.003 | 0.003 | 0.057 | at most 10 |
+| isolation, dB, worst pixel (isolation) | 47.3 | 46.9 | 43.4 | 44.5 | 49.4 | 49.1 | at least 40 |
+| eye height, mV, at 3 uA pp (eye) | 175 | 780 | 229 | 315 | 635 | 199 | at least 50 |
+| eye width, UI (eye) | 0.977 | 0.990 | 0.982 | 0.985 | 0.990 | 0.975 | at least 0.6 |
+| sensitivity, uA pp (model) | 2.73 | 1.91 | 3.15 | 2.76 | 1.47 | 2.28 | at most 3 |
+| model bandwidth error, % (model) | 4.2 | 2.0 | 4.4 | 1.3 | 5.3 | 3.7 | at most 10 |
+| power, mW (power) | 9.6 | 10.9 | 6.7 | 5.3 | 16.8 | 17.6 | at most 15, at tt only |
+
+Every block works at every crossing, and every row holds but sensitivity at ss with low passives, 1.62 V and 125 C, which reads 3.15 uA pp. There RF is 8.3 kohm and the limiter gives 20.1 dB, so the chain has 97.8 dBohm and 677 MHz. The offset limit then refers to 0.26 uA at the input and the noise to 0.185 uA rms. The model recovers the limit with 3 dB more limiter gain or with 1.5 times less limiter bandwidth, but the chain's bandwidth already falls to 379 MHz at ff with high passives, so neither move is free. The case stands in `signoff/pending` (crossed_sensitivity). The limiter's gain, 16.1 dB at ff with high passives and 125 C, also falls further below the plan's budget than at the locked corners.
+
 The receiver has no logic, so it has no logic testbench and no OpenROAD flow, and nothing stands pending for them.
 
 ## Planted faults
@@ -160,6 +184,7 @@ On a fresh machine:
 | `make model-sweep` | runs the model at every corner and sweeps the inductor, RF and CF into `doc/model_sweep.rst` (outside CI) |
 | `make plots` | runs the model at every corner and draws the datasheet's chain, noise and BER plots |
 | `make datasheet` | after `make check`, generates the datasheet's tables from its runs and a power run at every corner |
+| `make crossed` | runs every testbench once at the six crossed corners of `corners/crossed.toml` (outside CI) |
 | `make check` | what CI runs: builds the layout, runs the Python tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 While designing, one bench runs at one corner with `signoff sim signoff/borlume.toml BENCH --corner tt`.
