@@ -140,7 +140,7 @@ The switch on-resistance, measured as the drop across the selected switch at 10 
 
 ### Crossed corners
 
-`make crossed` runs every receiver testbench once, outside CI, at six corners that cross the locked ones (`corners/crossed.toml`, which adds them to `signoff/borlume.toml`): fast and hot at the low supply, slow and cold at the high supply, and slow transistors with low passives or fast transistors with high passives at both temperatures. The run at commit 1072acf, with the extracted core and without mismatch samples, gave:
+`make crossed` runs every receiver testbench once, outside CI, at six corners that cross the locked ones (`corners/crossed.toml`, which adds them to `signoff/borlume.toml`): fast and hot at the low supply, slow and cold at the high supply, and slow transistors with low passives or fast transistors with high passives at both temperatures. The same commands, run at commit 1072acf before the target was written, with the extracted core and without mismatch samples, gave:
 
 | figure (bench) | ff, 1.62 V, 125 C, low R and C | ss, 1.98 V, -40 C, high | ss, 1.62 V, 125 C, low | ss, 1.62 V, -40 C, low | ff, 1.98 V, -40 C, high | ff, 1.98 V, 125 C, high | limit |
 |---|---|---|---|---|---|---|---|
