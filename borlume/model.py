@@ -134,17 +134,21 @@ def response(p, frequency, transfer=chain):
     return transfer(2j * np.pi * np.asarray(frequency, dtype=float), p)
 
 
-def bandwidth(p, transfer=chain):
-    """First -3 dB point of the response against its value at 10 MHz."""
-    frequency = np.logspace(np.log10(REFERENCE_FREQUENCY), np.log10(OUTPUT_BAND[1]), 4000)
-    gain = np.abs(response(p, frequency, transfer))
-    below = np.nonzero(gain < gain[0] / np.sqrt(2))[0]
+def three_db(frequency, gain, what):
+    """First -3 dB point above 10 MHz against the value at 10 MHz."""
+    relative = gain / at(frequency, gain, REFERENCE_FREQUENCY)
+    below = np.nonzero((frequency > REFERENCE_FREQUENCY) & (relative < 1 / np.sqrt(2)))[0]
     if below.size == 0:
-        raise ModelError("the response stays within 3 dB up to 20 GHz")
+        raise ModelError(f"{what} stays within 3 dB up to 20 GHz")
     k = below[0]
     x = np.log10(frequency[k - 1:k + 1])
-    y = 20 * np.log10(gain[k - 1:k + 1] / gain[0])
+    y = 20 * np.log10(relative[k - 1:k + 1])
     return 10 ** np.interp(-10 * np.log10(2), y[::-1], x[::-1])
+
+
+def bandwidth(p, transfer=chain):
+    frequency = np.logspace(np.log10(REFERENCE_FREQUENCY), np.log10(OUTPUT_BAND[1]), 4000)
+    return three_db(frequency, np.abs(response(p, frequency, transfer)), "the response")
 
 
 def phase_margin(loop, frequency):
@@ -520,10 +524,10 @@ def measure(root, run_dir, temperature):
     values.update(limiter_values)
 
     # noise densities
-    noise_frequency = vector(load("model_noise_core"), "frequency")
+    core_noise = load("model_noise_core")
     blocks = noise_by_block(load("model_noise_limiter"), vector(limiter, "limiter_gain"))
-    values.update(noise_frequency=noise_frequency.tolist(),
-                  core_noise=vector(load("model_noise_core"), "inoise_spectrum").tolist(),
+    values.update(noise_frequency=vector(core_noise, "frequency").tolist(),
+                  core_noise=vector(core_noise, "inoise_spectrum").tolist(),
                   reference_noise=vector(load("model_noise_vref"), "onoise_spectrum").tolist(),
                   limiter_noise=blocks["limiter"].tolist(), offset_loop_noise=blocks["offset_loop"].tolist(),
                   bias_noise=blocks["bias"].tolist(), load_noise=blocks["next_stage"].tolist())
@@ -533,21 +537,16 @@ def measure(root, run_dir, temperature):
     chain_ac = load("model_chain_ac")
     chain_frequency = vector(chain_ac, "frequency")
     chain_response = vector(chain_ac, "chain_transimpedance")
-    relative = np.abs(chain_response) / np.abs(at(chain_frequency, chain_response, REFERENCE_FREQUENCY))
-    below = np.nonzero((chain_frequency > REFERENCE_FREQUENCY) & (relative < 1 / np.sqrt(2)))[0]
-    if below.size == 0:
-        raise ModelError("the transistor chain stays within 3 dB up to 20 GHz")
-    k = below[0]
-    chain_bw = 10 ** np.interp(-10 * np.log10(2), 20 * np.log10(relative[k - 1:k + 1])[::-1],
-                               np.log10(chain_frequency[k - 1:k + 1])[::-1])
+    chain_bw = three_db(chain_frequency, np.abs(chain_response), "the transistor chain")
     chain_noise, groups = transistor_noise(root, run_dir)
     transistors = dict(chain_bw_mhz=chain_bw / 1e6,
                        chain_zt_dbohm=20 * np.log10(abs(at(chain_frequency, chain_response, REFERENCE_FREQUENCY))),
                        chain_noise_na=1e9 * chain_noise,
                        core_fit_error_pct=100 * core_error, limiter_fit_error_pct=100 * limiter_error)
+    chain_noise_run = load("model_chain_noise")
     curves = dict(frequency=chain_frequency, chain=chain_response,
-                  noise_frequency=vector(load("model_chain_noise"), "frequency"),
-                  chain_noise=vector(load("model_chain_noise"), "inoise_spectrum"))
+                  noise_frequency=vector(chain_noise_run, "frequency"),
+                  chain_noise=vector(chain_noise_run, "inoise_spectrum"))
     return parameters, transistors, curves, groups
 
 
