@@ -140,15 +140,37 @@ def test_bandwidth_needs_a_roll_off():
 
 # simulation output
 
-def test_raw_reader_round_trip():
-    vectors = read_raw(os.path.join(HERE, "cases", "model_ascii.raw"))
+# two points of one complex vector, in ngspice's ascii raw layout
+RAW = """Title: raw reader case
+Date: none
+Plotname: AC Analysis
+Flags: complex
+No. Variables: 2
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tgain\tnotype
+Values:
+ 0\t1.0e+06,0.0e+00
+\t-4.0e+00,0.0e+00
+
+ 1\t1.0e+09,0.0e+00
+\t-2.0e+00,5.0e-01
+
+"""
+
+
+def test_raw_reader_round_trip(tmp_path):
+    path = tmp_path / "case.raw"
+    path.write_text(RAW)
+    vectors = read_raw(str(path))
     assert list(vectors) == ["frequency", "gain"]
     assert vectors["gain"][1] == pytest.approx(-2 + 0.5j)
 
 
 @pytest.mark.parametrize("damage", ["truncate", "garble", "count"])
 def test_raw_reader_rejects_damage(tmp_path, damage):
-    text = open(os.path.join(HERE, "cases", "model_ascii.raw")).read()
+    text = RAW
     if damage == "truncate":
         text = text[:text.rindex("\n", 0, len(text) - 2)]
     elif damage == "garble":
