@@ -375,6 +375,8 @@ def drains(device):
 
 AMP_ORDER = ["pb", "ref", "g1", "l1", "g2", "l2", "g3", "l3"]
 AMP_FINGERS = {"pb": 3, "ref": 16, "g1": 16, "l1": 5, "g2": 16, "l2": 5, "g3": 20, "l3": 7}
+# stage 1 and the vref replica are pmos-light, so their trip point follows vdd less
+PMOS_FINGERS = dict(AMP_FINGERS, ref=11, g1=11)
 AMP_DRAIN = {"pb": "vpb", "ref": "vref", "g1": "n1", "l1": "n1", "g2": "n2", "l2": "n2",
              "g3": "out", "l3": "out"}
 AMP_GATE = {"pb": "vpb", "ref": "vref", "g1": "tin", "l1": "n1", "g2": "n1", "l2": "n2",
@@ -405,8 +407,7 @@ def draw_amplifier(layout):
     columns = {}
     x = x_amp
     for name in AMP_ORDER:
-        nf = AMP_FINGERS[name]
-        width = nf * p_pitch + SD
+        width = max(AMP_FINGERS[name] * n_pitch, PMOS_FINGERS[name] * p_pitch) + SD
         columns[name] = (x, x + width)
         x += width + gap
     x_end = x - gap
@@ -414,12 +415,13 @@ def draw_amplifier(layout):
 
     nmos, pmos = {}, {}
     for name in AMP_ORDER:
-        nf = AMP_FINGERS[name]
         cx1, cx2 = columns[name]
-        n_width = nf * n_pitch + SD
+        n_width = AMP_FINGERS[name] * n_pitch + SD
+        p_width = PMOS_FINGERS[name] * p_pitch + SD
         xn = nm((cx1 + cx2 - n_width) / 2) / 1000
-        nmos[name] = mos(cell, xn, y_n, "n", True, 1.5, 0.15, nf, "top")
-        pmos[name] = mos(cell, cx1, y_p, "p", True, 0.75, 0.35, nf, "bottom")
+        xp = nm((cx1 + cx2 - p_width) / 2) / 1000
+        nmos[name] = mos(cell, xn, y_n, "n", True, 1.5, 0.15, AMP_FINGERS[name], "top")
+        pmos[name] = mos(cell, xp, y_p, "p", True, 0.75, 0.35, PMOS_FINGERS[name], "bottom")
 
     # sources to vcore and vdd
     for name in AMP_ORDER:
@@ -554,6 +556,8 @@ def draw_amplifier(layout):
 RF_WIDTH = 1.41
 RF_LENGTH = 39.0
 CF_SIZE = 1.0
+COUPLING_WIDTH = 3.9
+COUPLING_LENGTH = 4.14
 
 BIAS_WIDTH = 0.35
 BIAS_LENGTH = 25.0
@@ -830,6 +834,15 @@ def draw_tia_core(layout):
     x1, y1 = land(sw["vdd"][1])
     x2, y2 = land(amp["vdd"][1])
     wire(top, "met3", [(x1, y1), (x1, y2), (x2, y2)], width=1.0)
+
+    # supply coupling above the input port, bottom plate on vdd and top plate on tin
+    # it fills the gap between the vss riser on met4 and the vpb riser on met3, and grows down
+    bottom = 24.5 - COUPLING_LENGTH
+    cap_mim(top, -0.46, bottom, COUPLING_WIDTH, COUPLING_LENGTH)
+    x, y = land(amp["vdd"][0])
+    wire(top, "met3", [(x, y), (x, bottom)])
+    x, y = land(amp["tin"][0], "met4")
+    wire(top, "met4", [(x, y), (x, bottom + 0.3)])
 
     # vss on met4, every part to the amplifier's guard ring
     a_left, a_mid, a_right = (land(box, "met4") for box in amp["vss"])

@@ -41,11 +41,14 @@ xrb3e rb3d vpb vss sky130_fd_pr__res_high_po w=0.35 l=25
 
 * amplifier
 * every device is a 1.5 um nmos or 0.75 um pmos finger, so each gain inverter, its load
-* and both replicas share one trip point; stage gain is the finger ratio
+* and both replicas share one trip point; stage gain is the finger ratio.
+* stage 1 and the vref replica carry 11 pmos fingers to 16 nmos, where the other inverters
+* carry one to one. Their trip point then moves less with vdd, and the spread of that slope
+* over the corners, which the supply coupling below must match, narrows with it.
 xng1 n1 tin vcore vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=16 ad=3.48 as=3.915 pd=28.64 ps=32.22 ; gm against input noise and cin
-xpg1 n1 tin vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=16 ad=1.74 as=1.957 pd=16.64 ps=18.72 ; half the nmos width, trip point near 0.75 v
+xpg1 n1 tin vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.25 l=0.35 nf=11 ad=1.305 as=1.305 pd=12.48 ps=12.48 ; 11:16 of the nmos, so the trip point follows vdd less
 xnl1 n1 n1 vcore vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 nf=5 ad=1.305 as=1.305 pd=10.74 ps=10.74 ; 16:5 fingers, gain near 2.5
-xpl1 n1 n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.35 nf=5 ad=0.6525 as=0.6525 pd=6.24 ps=6.24 ; load ratio as the gain inverter
+xpl1 n1 n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.35 nf=5 ad=0.6525 as=0.6525 pd=6.24 ps=6.24 ; load ratio as stages 2 and 3
 xng2 n2 n1 vcore vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=16 ad=3.48 as=3.915 pd=28.64 ps=32.22 ; as stage 1
 xpg2 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=16 ad=1.74 as=1.957 pd=16.64 ps=18.72 ; as stage 1
 xnl2 n2 n2 vcore vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 nf=5 ad=1.305 as=1.305 pd=10.74 ps=10.74 ; 16:5 fingers
@@ -55,6 +58,12 @@ xpg3 out n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 nf=20 ad=2.175 as=2.
 xnl3 out out vcore vss sky130_fd_pr__nfet_01v8_lvt w=10.5 l=0.15 nf=7 ad=1.74 as=1.74 pd=14.32 ps=14.32 ; 20:7 fingers, keeps the output pole up
 xpl3 out out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 nf=7 ad=0.87 as=0.87 pd=8.32 ps=8.32 ; 20:7 fingers
 
+* supply coupling
+* tin must follow the trip point when vdd moves, and the charge for the pixel and input
+* capacitance would otherwise come through rf and read as photocurrent. This mim supplies it
+* from vdd, sized on the extracted core for the least supply response over the corners.
+xcv tin vdd sky130_fd_pr__cap_mim_m3_1 w=3.9 l=4.14 ; 32 fF, with its wiring
+
 * feedback
 xrf out fb vss sky130_fd_pr__res_high_po w=1.41 l=39 ; 9.3 kohm, 76.9 dbohm at ff_cold, 3 db over the limit
 xcf fb out sky130_fd_pr__cap_mim_m3_1 w=1 l=1 ; 2 ff, the smallest mim, for loop margin at ss_cold
@@ -63,7 +72,7 @@ xcf fb out sky130_fd_pr__cap_mim_m3_1 w=1 l=1 ; 2 ff, the smallest mim, for loop
 
 * replicas
 xnref vref vref vcore vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=16 ad=3.48 as=3.915 pd=28.64 ps=32.22 ; copy of xng1 for matching
-xpref vref vref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=16 ad=1.74 as=1.957 pd=16.64 ps=18.72 ; copy of xpg1 for matching
+xpref vref vref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.25 l=0.35 nf=11 ad=1.305 as=1.305 pd=12.48 ps=12.48 ; copy of xpg1 for matching
 xnpb vpb vpb vcore vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 nf=3 ad=0.87 as=0.87 pd=7.16 ps=7.16 ; carries only the unselected photocurrent
 xppb vpb vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.25 l=0.35 nf=3 ad=0.435 as=0.435 pd=4.16 ps=4.16 ; same finger ratio
 xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pf, holds vref against limiter kickback
