@@ -103,6 +103,16 @@ The schematic column was made by `signoff sim signoff/borlume.toml` on every ben
 
 The core alone (`signoff/tia_core.toml`, row core_zt, extracted) gives 78.63 dBohm at tt, 80.23 at ss_hot and 76.93 at ff_cold.
 
+The row tia_phase_margin_low_supply, newer than that run, was run on its own with `signoff sim signoff/borlume.toml tia_loop --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2` at commit 28f2952, with the extracted core. It holds at every corner with 57.02 degrees at worst (ss_cold, PIX0 selected). Every pixel has one 0 dB crossing, and PIX0 is the worst pixel at every corner, within 0.3 degrees of the others.
+
+| corner | margin at 1.5 V, worst pixel, deg | over the four pixels, deg | crossing, MHz |
+|---|---|---|---|
+| tt | 75.38 | 75.38 to 75.62 | 496 |
+| ss_hot | 71.85 | 71.85 to 72.11 | 450 |
+| ss_cold | 57.02 | 57.02 to 57.27 | 501 |
+| ff_cold | 82.14 | 82.14 to 82.32 | 502 |
+| ff_hot | 85.07 | 85.07 to 85.24 | 415 |
+
 The model, from the same run, at each corner:
 
 | corner | sensitivity, uA pp | model bandwidth, MHz | transistor bandwidth, MHz | error, % | model noise, nA | transistor noise, nA |
