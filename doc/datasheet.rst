@@ -125,6 +125,35 @@ Every figure in this datasheet is simulated under these conditions. The supply, 
      -
      - CML slicer input pair (8 um LVT devices, 200 uA tail, 2 kohm loads) with 20 fF of wiring on each input.
 
+Power-up
+--------
+
+The output is valid from VDD = 1.62 V. Below the supply range the core's inverters slow down, and the TIA loop becomes unstable. While VDD ramps up, OUT therefore rings with up to 0.38 V peak to peak, at 130 to 800 MHz rising with the supply, and OUTP - OUTN follows. The ringing ends before VDD reaches 1.4 V at every corner, and the start-up time is counted from the end of the ramp. At 1.5 V the loop keeps at least 57 degrees (row tia_phase_margin_low_supply).
+
+.. list-table:: Ringing during a 1 us supply ramp, extracted core, commit 28f2952
+   :header-rows: 1
+
+   * - Corner
+     - Loop unstable below, V
+     - OUT rings while VDD is within, V
+   * - tt
+     - 1.19
+     - 0.79 to 1.22
+   * - ss_hot
+     - 1.16
+     - 0.71 to 1.20
+   * - ss_cold
+     - 1.37
+     - 1.05 to 1.39
+   * - ff_cold
+     - 1.15
+     - 0.86 to 1.17
+   * - ff_hot
+     - stable down to 0.8
+     - no ringing
+
+The loop figures come from the tia_loop testbench run below the supply range in 0.05 V steps (``signoff sim signoff/borlume.toml tia_loop --at vdd=...``), and the ringing from the start-up testbench's ramp with OUT saved every 10 ps. The design notes (Low supply) give the runs and the cause.
+
 Electrical characteristics
 --------------------------
 

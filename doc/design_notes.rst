@@ -75,11 +75,108 @@ Vias stacked twice on the capacitor pads
 Switch resistance on the extracted core
    The drop across the selected switch at 10 MHz reads 501 ohm at ss_hot with the extracted core, against 490 ohm on the schematic and the plan's 500 ohm. Written as two single-finger devices, as the extraction lists it, the schematic gives 493 ohm. The remaining 8 ohm was not traced, and the budget stands open.
 
-Ringing during the supply ramp
-   While VDD ramps through about 0.9 to 1.45 V, OUT rings with up to 0.3 to 0.44 V peak to peak at several hundred MHz at tt, ss_hot, ss_cold and ff_cold (the start-up bench's waveforms, schematic and extracted alike), and OUTP - OUTN follows. It stops before VDD reaches 1.5 V, and every node then settles within the start-up row. The TIA loop is the likely cause, because its margin is judged only within the supply range, but it has not been analysed. The finding stands open in ``signoff/pending``.
-
 Eye transient with the extracted core
    The core grows from 27 to about 230 MOS once every finger is its own device, and the tt eye transient took 7.3 CPU minutes with a 10 ps maximum step. With a 20 ps maximum step it takes 3.7 minutes and the eye reads 446.31 mV and 0.9881 UI against 446.34 mV and 0.9882 UI.
+
+Low supply
+----------
+
+Ringing during the supply ramp
+   While VDD ramps from 0 V to its corner's value in 1 us, OUT rings at tt, ss_hot, ss_cold and ff_cold with up to 0.38 V peak to peak, and OUTP - OUTN follows. The TIA loop is unstable over that part of the ramp. The core's gain from TIN to OUT, with the loop broken, is set by finger ratios and moves by at most 1.8 dB between 1.8 and 0.9 V at any corner, but its bandwidth falls with the inverters' overdrive. At ss_cold it is 741 MHz at 1.62 V, 488 MHz at 1.5 V, 306 MHz at 1.4 V and 164 MHz at 1.3 V. While the core is fast, the loop's 0 dB crossing is set by that gain, RF and the input capacitance, at 420 to 500 MHz. As VDD falls, the stage poles pass below the crossing and the phase there passes -180 degrees. ss_cold, whose thresholds are the highest, loses its margin at the highest supply. At ff_hot the poles stay above the crossing, the loop keeps 2.5 degrees at 0.8 V, and OUT does not ring.
+
+   The margin of the worst pixel (PIX0 at every corner and supply, within 0.3 degrees of the others) and its crossing are below.
+
+   .. list-table:: TIA loop margin in degrees, with its crossing in MHz
+      :header-rows: 1
+
+      * - Corner
+        - 1.3 V
+        - 1.35 V
+        - 1.4 V
+        - 1.45 V
+        - 1.5 V
+      * - tt
+        - 41.7 (726)
+        - 62.4 (628)
+        - 72.0 (543)
+        - 74.4 (508)
+        - 75.4 (496)
+      * - ss_hot
+        - 39.1 (595)
+        - 54.6 (551)
+        - 64.9 (500)
+        - 69.7 (466)
+        - 71.9 (450)
+      * - ss_cold
+        - -23.3 (446)
+        - -8.0 (533)
+        - 14.5 (586)
+        - 40.9 (560)
+        - 57.0 (501)
+      * - ff_cold
+        - 64.4 (781)
+        - 81.4 (585)
+        - 82.2 (521)
+        - 81.9 (506)
+        - 82.1 (502)
+      * - ff_hot
+        - 86.1 (429)
+        - 85.5 (418)
+        - 85.1 (415)
+        - 85.0 (414)
+        - 85.1 (415)
+
+   The ringing in the start-up waveform ends 0.02 to 0.04 V above the supply where the margin crosses zero. Its frequency rises with VDD as the loop's does, and lies 1 to 5 % below the frequency at which the loop's phase reaches -180 degrees at the same supply.
+
+   .. list-table:: Loop against the ramp's ringing
+      :header-rows: 1
+
+      * - Corner
+        - Loop unstable below, V
+        - Ringing, V
+        - Largest, V pp
+        - Ringing frequency, MHz
+        - Loop at -180 degrees, MHz
+        - Crossing, MHz
+      * - tt
+        - 1.19
+        - 0.79 to 1.22
+        - 0.34
+        - 571 at 1.15 V
+        - 597
+        - 655
+      * - ss_hot
+        - 1.16
+        - 0.71 to 1.20
+        - 0.38
+        - 511 at 1.15 V
+        - 535
+        - 553
+      * - ss_cold
+        - 1.37
+        - 1.05 to 1.39
+        - 0.31
+        - 483 at 1.35 V
+        - 489
+        - 533
+      * - ff_cold
+        - 1.15
+        - 0.86 to 1.17
+        - 0.25
+        - 630 at 1.1 V
+        - 664
+        - 737
+      * - ff_hot
+        - none down to 0.8
+        - none
+        -
+        -
+        -
+        -
+
+   No change is needed inside the supply range. At 1.62 V the loop keeps 66.8 degrees at ss_cold, its worst corner, and it keeps 45 degrees down to about 1.46 V. The ringing ends before VDD reaches 1.4 V at every corner, before the supply enters its range, and the start-up row, which is timed from the end of the ramp, is met. The row tia_phase_margin_low_supply holds 45 degrees at 1.5 V for every pixel and corner, so a change that moves this edge toward the supply range fails it.
+
+   Every figure is from the extracted core with the other blocks as schematics, at commit 28f2952. The margins and crossings come from ``signoff sim signoff/borlume.toml tia_loop --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2``, once with ``--at vdd=1.2,1.25,1.3,1.35,1.4,1.45,1.5 --at sel=0,1,2,3`` and once with ``--at vdd=0.8,0.85,0.9,0.95,1.0,1.05,1.1,1.15 --at sel=0``. The unstable supply is interpolated between the 0.05 V steps. The core's gain and bandwidth and the loop's -180 degree frequency come from a scratch copy of the tia_loop bench that also probes n1, n2 and OUT, and the ringing from a scratch copy of the start-up bench's first event that saves OUT and VDD every 10 ps. Neither scratch bench is committed. The ringing is taken where OUT moves by more than 30 mV peak to peak in 10 ns with at least three cycles, and its frequency from the zero crossings over 20 ns.
 
 Model
 -----
