@@ -9,11 +9,14 @@ ALL_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
 CROSSED_CORNERS := ff_hot_low_supply,ss_cold_high_supply,ss_hot_fast_passives,ss_cold_fast_passives,ff_cold_slow_passives,ff_hot_slow_passives
 CROSSED_BENCHES := tia_ac chain_ac noise offset_loop startup power test_current test_leak test_toggle isolation tia_loop model eye
 
-.PHONY: check layout layout-picture test signoff stimulus eye datasheet model-sweep plots crossed clean
+.PHONY: check setup layout layout-picture test signoff stimulus eye datasheet model-sweep plots crossed clean
 
 check: layout test signoff
 
-layout:
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+layout: setup
 	$(PYTHON) layout/tia_core.py build/gds/tia_core.gds
 
 layout-picture: layout
@@ -22,7 +25,7 @@ layout-picture: layout
 test: layout
 	$(PYTHON) -m pytest -q
 
-stimulus:
+stimulus: setup
 	$(PYTHON) -m borlume.stimulus $(STIMULUS)
 
 # every configuration runs whole, and the pending list is printed even when one fails
@@ -34,7 +37,7 @@ signoff: layout stimulus
 	echo "--- signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-eye: stimulus
+eye: layout stimulus
 	signoff sim signoff/borlume.toml eye --corner tt --samples 0
 	$(PYTHON) -m borlume.eyeplot $(EYE_RUN)/eye.dat doc/eye_tt.png
 

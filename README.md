@@ -184,10 +184,11 @@ The receiver has no logic, so it has no logic testbench and no OpenROAD flow, an
 
 ## Commands
 
-On a fresh machine:
+On a fresh machine every target first installs the Python packages and builds the layout that it needs.
 
 | command | what it does |
 |---|---|
+| `make setup` | installs the Python packages of `requirements.txt` with pip, into `python3` or the `PYTHON` given to make |
 | `make layout` | builds `build/gds/tia_core.gds` from `layout/tia_core.py` |
 | `make layout-picture` | draws `doc/tia_core_layout.png` from the built GDS |
 | `make eye` | runs the whole receiver with the extracted core at tt on two PRBS-7 periods at 3 uA pp and writes `doc/eye_tt.png` |
@@ -195,8 +196,8 @@ On a fresh machine:
 | `make plots` | runs the model at every corner and draws the datasheet's chain, noise and BER plots |
 | `make datasheet` | after `make check`, generates the datasheet's tables from its runs and a power run at every corner |
 | `make crossed` | runs every testbench once at the six crossed corners of `corners/crossed.toml` (outside CI) |
-| `make check` | what CI runs: builds the layout, runs the Python tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make check` | what CI runs: installs the Python packages, builds the layout, runs the Python tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 While designing, one bench runs at one corner with `signoff sim signoff/borlume.toml BENCH --corner tt`.
 
-The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45 and the SKY130 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, and the receiver is not signed off while it does. Python 3.11 with numpy, scipy, python-control, matplotlib, pytest and klayout runs the layout script, the measurements and the tests, and `.ci/run` installs them. Magic and netgen, which signoff runs for DRC, LVS and extraction, are part of this machine's tools.
+The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45 and the SKY130 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, and the receiver is not signed off while it does. Python 3.11 with numpy, scipy, python-control, matplotlib, pytest and klayout runs the layout script, the measurements and the tests. `requirements.txt` pins them, and `make setup` installs them. The signoff benches call `python3` from the path, so `PYTHON` must name that same interpreter. Magic and netgen, which signoff runs for DRC, LVS and extraction, are part of this machine's tools.
