@@ -5,11 +5,12 @@ EYE_RUN := build/signoff/borlume.sim.eye/spec/eye/tt
 SWEEP_RUN := build/model_sweep
 SWEEP_CORNERS := ss_hot,ss_cold,ff_cold,ff_hot,tt
 PLOT_RUN := build/plots
+PSRR_RUN := build/psrr
 ALL_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
 CROSSED_CORNERS := ff_hot_low_supply,ss_cold_high_supply,ss_hot_fast_passives,ss_cold_fast_passives,ff_cold_slow_passives,ff_hot_slow_passives
 CROSSED_BENCHES := tia_ac chain_ac noise offset_loop startup power test_current test_leak test_toggle isolation tia_loop model eye
 
-.PHONY: check setup layout layout-picture test signoff stimulus eye datasheet model-sweep plots crossed clean
+.PHONY: check setup layout layout-picture test signoff stimulus eye datasheet model-sweep plots psrr-plot crossed clean
 
 check: layout test signoff
 
@@ -60,6 +61,12 @@ model-sweep: layout
 plots: layout
 	signoff sim signoff/borlume.toml model --corner $(ALL_CORNERS) --out $(PLOT_RUN) -j 2
 	$(PYTHON) -m borlume.modelplot $(PLOT_RUN) doc --label "make plots, run $(PLOT_RUN) at commit $$(git describe --always --dirty)"
+
+# the psrr row is missed until the core's supply rejection is repaired, and a missed row
+# must not stop the plot; a run that wrote no psrr.dat still fails in psrrplot
+psrr-plot: layout
+	signoff sim signoff/borlume.toml psrr --corner $(ALL_CORNERS) --out $(PSRR_RUN) -j 2 || true
+	$(PYTHON) -m borlume.psrrplot $(PSRR_RUN) doc/psrr.png --label "make psrr-plot, run $(PSRR_RUN) at commit $$(git describe --always --dirty)"
 
 # every bench once at the corners that cross the locked ones, outside CI; a missed row
 # is printed and does not stop the others

@@ -195,6 +195,7 @@ On a fresh machine every target first installs the Python packages and builds th
 | `make model-sweep` | runs the model at every corner and sweeps the inductor, RF and CF into `doc/model_sweep.rst` (outside CI) |
 | `make plots` | runs the model at every corner and draws the datasheet's chain, noise and BER plots |
 | `make datasheet` | after `make check`, generates the datasheet's tables from its runs and a power run at every corner |
+| `make psrr-plot` | runs the psrr bench at every corner and draws `doc/psrr.png`, the photocurrent that 1 mV of VDD ripple equals from 1 MHz to 1 GHz (outside CI) |
 | `make crossed` | runs every testbench once at the six crossed corners of `corners/crossed.toml` (outside CI) |
 | `make check` | what CI runs: installs the Python packages, builds the layout, runs the Python tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
