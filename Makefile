@@ -15,7 +15,7 @@ CROSSED_BENCHES := tia_ac chain_ac noise offset_loop startup power test_current 
 check: layout test signoff
 
 setup:
-	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 layout: setup
 	$(PYTHON) layout/tia_core.py build/gds/tia_core.gds
