@@ -5,15 +5,19 @@ EYE_RUN := build/signoff/borlume.sim.eye/spec/eye/tt
 SWEEP_RUN := build/model_sweep
 SWEEP_CORNERS := ss_hot,ss_cold,ff_cold,ff_hot,tt
 PLOT_RUN := build/plots
+PSRR_RUN := build/psrr
 ALL_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
 CROSSED_CORNERS := ff_hot_low_supply,ss_cold_high_supply,ss_hot_fast_passives,ss_cold_fast_passives,ff_cold_slow_passives,ff_hot_slow_passives
 CROSSED_BENCHES := tia_ac chain_ac noise offset_loop startup power test_current test_leak test_toggle isolation tia_loop model eye
 
-.PHONY: check layout layout-picture test signoff stimulus eye datasheet model-sweep plots crossed clean
+.PHONY: check setup layout layout-picture test signoff stimulus eye datasheet model-sweep plots psrr-plot crossed clean
 
 check: layout test signoff
 
-layout:
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+
+layout: setup
 	$(PYTHON) layout/tia_core.py build/gds/tia_core.gds
 
 layout-picture: layout
@@ -22,7 +26,7 @@ layout-picture: layout
 test: layout
 	$(PYTHON) -m pytest -q
 
-stimulus:
+stimulus: setup
 	$(PYTHON) -m borlume.stimulus $(STIMULUS)
 
 # every configuration runs whole, and the pending list is printed even when one fails
@@ -34,7 +38,7 @@ signoff: layout stimulus
 	echo "--- signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-eye: stimulus
+eye: layout stimulus
 	signoff sim signoff/borlume.toml eye --corner tt --samples 0
 	$(PYTHON) -m borlume.eyeplot $(EYE_RUN)/eye.dat doc/eye_tt.png
 
@@ -57,6 +61,12 @@ model-sweep: layout
 plots: layout
 	signoff sim signoff/borlume.toml model --corner $(ALL_CORNERS) --out $(PLOT_RUN) -j 2
 	$(PYTHON) -m borlume.modelplot $(PLOT_RUN) doc --label "make plots, run $(PLOT_RUN) at commit $$(git describe --always --dirty)"
+
+# the psrr row is missed until the core's supply rejection is repaired, and a missed row
+# must not stop the plot; a run that wrote no psrr.dat still fails in psrrplot
+psrr-plot: layout
+	signoff sim signoff/borlume.toml psrr --corner $(ALL_CORNERS) --out $(PSRR_RUN) -j 2 || true
+	$(PYTHON) -m borlume.psrrplot $(PSRR_RUN) doc/psrr.png --label "make psrr-plot, run $(PSRR_RUN) at commit $$(git describe --always --dirty)"
 
 # every bench once at the corners that cross the locked ones, outside CI; a missed row
 # is printed and does not stop the others

@@ -103,6 +103,16 @@ The schematic column was made by `signoff sim signoff/borlume.toml` on every ben
 
 The core alone (`signoff/tia_core.toml`, row core_zt, extracted) gives 78.63 dBohm at tt, 80.23 at ss_hot and 76.93 at ff_cold.
 
+The row tia_phase_margin_low_supply, newer than that run, was run on its own with `signoff sim signoff/borlume.toml tia_loop --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2` at commit 28f2952, with the extracted core. It holds at every corner with 57.02 degrees at worst (ss_cold, PIX0 selected). Every pixel has one 0 dB crossing, and PIX0 is the worst pixel at every corner, within 0.3 degrees of the others.
+
+| corner | margin at 1.5 V, worst pixel, deg | over the four pixels, deg | crossing, MHz |
+|---|---|---|---|
+| tt | 75.38 | 75.38 to 75.62 | 496 |
+| ss_hot | 71.85 | 71.85 to 72.11 | 450 |
+| ss_cold | 57.02 | 57.02 to 57.27 | 501 |
+| ff_cold | 82.14 | 82.14 to 82.32 | 502 |
+| ff_hot | 85.07 | 85.07 to 85.24 | 415 |
+
 The model, from the same run, at each corner:
 
 | corner | sensitivity, uA pp | model bandwidth, MHz | transistor bandwidth, MHz | error, % | model noise, nA | transistor noise, nA |
@@ -174,19 +184,21 @@ The receiver has no logic, so it has no logic testbench and no OpenROAD flow, an
 
 ## Commands
 
-On a fresh machine:
+On a fresh machine every target first installs the Python packages and builds the layout that it needs.
 
 | command | what it does |
 |---|---|
+| `make setup` | installs the Python packages of `requirements.txt` with pip, into `python3` or the `PYTHON` given to make |
 | `make layout` | builds `build/gds/tia_core.gds` from `layout/tia_core.py` |
 | `make layout-picture` | draws `doc/tia_core_layout.png` from the built GDS |
 | `make eye` | runs the whole receiver with the extracted core at tt on two PRBS-7 periods at 3 uA pp and writes `doc/eye_tt.png` |
 | `make model-sweep` | runs the model at every corner and sweeps the inductor, RF and CF into `doc/model_sweep.rst` (outside CI) |
 | `make plots` | runs the model at every corner and draws the datasheet's chain, noise and BER plots |
 | `make datasheet` | after `make check`, generates the datasheet's tables from its runs and a power run at every corner |
+| `make psrr-plot` | runs the psrr bench at every corner and draws `doc/psrr.png`, the photocurrent that 1 mV of VDD ripple equals from 1 MHz to 1 GHz (outside CI) |
 | `make crossed` | runs every testbench once at the six crossed corners of `corners/crossed.toml` (outside CI) |
-| `make check` | what CI runs: builds the layout, runs the Python tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make check` | what CI runs: installs the Python packages, builds the layout, runs the Python tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 While designing, one bench runs at one corner with `signoff sim signoff/borlume.toml BENCH --corner tt`.
 
-The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45 and the SKY130 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, and the receiver is not signed off while it does. Python 3.11 with numpy, scipy, python-control, matplotlib, pytest and klayout runs the layout script, the measurements and the tests, and `.ci/run` installs them. Magic and netgen, which signoff runs for DRC, LVS and extraction, are part of this machine's tools.
+The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45 and the SKY130 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, and the receiver is not signed off while it does. Python 3.11 with numpy, scipy, python-control, matplotlib, pytest and klayout runs the layout script, the measurements and the tests. `requirements.txt` pins them, and `make setup` installs them. The signoff benches call `python3` from the path, so `PYTHON` must name that same interpreter. Magic and netgen, which signoff runs for DRC, LVS and extraction, are part of this machine's tools.
