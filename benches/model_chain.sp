@@ -12,7 +12,7 @@ iph pix0 0 dc 0 ac 1
 .control
 set num_threads=1
 set filetype=ascii
-ac dec 50 1meg 20g
+ac dec 50 1meg 25g
 let chain_transimpedance = v(outp) - v(outn)
 write model_chain_ac.raw chain_transimpedance
 noise v(outp,outn) iph lin 500 1meg 500meg 1
@@ -20,5 +20,10 @@ setplot previous
 write model_chain_noise.raw inoise_spectrum
 setplot next
 print all > model_chain_noise.txt
+
+* the output noise over the model's whole band, which sets the sensitivity
+noise v(outp,outn) iph dec 20 1meg 25g
+setplot previous
+write model_chain_onoise.raw onoise_spectrum
 .endc
 .end

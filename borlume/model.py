@@ -65,6 +65,8 @@ class Parameters:
     offset_loop_noise: list
     bias_noise: list
     load_noise: list
+    section_frequency: float = 0.0      # Hz, a filter after the limiter, 0 for none
+    section_q: float = None             # a second-order section, or None for a lone real pole
 
     def save(self, path):
         with open(path, "w") as handle:
@@ -103,6 +105,15 @@ def limiter_gain(s, p):
     return gain * s / (s + p.limiter_highpass)
 
 
+def section(s, p):
+    if not p.section_frequency:
+        return 1
+    w = 2 * np.pi * p.section_frequency
+    if p.section_q is None:
+        return 1 / (1 + s / w)
+    return w**2 / (s**2 + s * w / p.section_q + w**2)
+
+
 def tia(s, p):
     """Pieces of the shunt-feedback TIA with its input network, at s."""
     A = core_gain(s, p)
@@ -127,7 +138,7 @@ def tia(s, p):
 
 
 def chain(s, p):
-    return tia(s, p)["Z"] * limiter_gain(s, p)
+    return tia(s, p)["Z"] * limiter_gain(s, p) * section(s, p)
 
 
 def response(p, frequency, transfer=chain):
@@ -261,6 +272,31 @@ def input_noise(p, band=NOISE_BAND, points=2000):
     return math.sqrt(sum(powers.values())), powers
 
 
+def band_noise(frequency, density, band=OUTPUT_BAND):
+    """rms of a sampled noise density over a band that the samples must cover."""
+    frequency, density = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float)
+    if frequency.size < 2 or frequency.shape != density.shape:
+        raise ModelError("a noise spectrum needs a density at each of two or more frequencies")
+    if np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(density)):
+        raise ModelError("a noise spectrum must rise in frequency and be finite")
+    if frequency[0] > band[0] * (1 + 1e-6) or frequency[-1] < band[1] * (1 - 1e-6):
+        raise ModelError(f"the noise spectrum covers {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, "
+                         f"not {band[0]:.4g} to {band[1]:.4g} Hz")
+
+    # the band's ends fall between samples
+    power = density**2
+    inside = (frequency > band[0]) & (frequency < band[1])
+    ends = np.interp(np.log(band), np.log(frequency), power)
+    grid = np.concatenate([[band[0]], frequency[inside], [band[1]]])
+    return math.sqrt(integrate(grid, np.concatenate([[ends[0]], power[inside], [ends[1]]])))
+
+
+def noise_bandwidth(frequency, gain, band=OUTPUT_BAND):
+    """Integral of |gain|^2 over the band, against |gain| at 10 MHz squared."""
+    magnitude = np.abs(gain)
+    return band_noise(frequency, magnitude, band)**2 / abs(at(frequency, magnitude, REFERENCE_FREQUENCY))**2
+
+
 def output_noise(p, points=4000):
     """rms noise at OUTP - OUTN, over the whole output band."""
     frequency = np.logspace(np.log10(OUTPUT_BAND[0]), np.log10(OUTPUT_BAND[1]), points)
@@ -347,9 +383,11 @@ def figures(p):
         margin, crossings = None, 0
     noise, powers = input_noise(p)
     shorted = p.replace(inductance=1e-15, inductor_resistance=inductor_loss(1e-15))
+    band = np.logspace(np.log10(OUTPUT_BAND[0]), np.log10(OUTPUT_BAND[1]), 4000)
     return dict(
         sens_ua_pp=1e6 * sensitivity(half_opening, sigma, OFFSET_LIMIT),
         model_bw_mhz=bandwidth(p) / 1e6,
+        model_noise_bw_mhz=noise_bandwidth(band, response(p, band)) / 1e6,
         model_bw_no_inductor_mhz=bandwidth(shorted) / 1e6,
         model_zt_dbohm=20 * math.log10(reference),
         model_noise_na=1e9 * noise,
@@ -539,9 +577,15 @@ def measure(root, run_dir, temperature):
     chain_response = vector(chain_ac, "chain_transimpedance")
     chain_bw = three_db(chain_frequency, np.abs(chain_response), "the transistor chain")
     chain_noise, groups = transistor_noise(root, run_dir)
+    chain_reference = abs(at(chain_frequency, chain_response, REFERENCE_FREQUENCY))
+    whole_band = load("model_chain_onoise")
+    chain_output_noise = band_noise(vector(whole_band, "frequency"), vector(whole_band, "onoise_spectrum"))
     transistors = dict(chain_bw_mhz=chain_bw / 1e6,
-                       chain_zt_dbohm=20 * np.log10(abs(at(chain_frequency, chain_response, REFERENCE_FREQUENCY))),
+                       chain_noise_bw_mhz=noise_bandwidth(chain_frequency, chain_response) / 1e6,
+                       chain_zt_dbohm=20 * np.log10(chain_reference),
                        chain_noise_na=1e9 * chain_noise,
+                       chain_output_noise_mv=1e3 * chain_output_noise,
+                       chain_noise_ua_rms=1e6 * chain_output_noise / chain_reference,
                        core_fit_error_pct=100 * core_error, limiter_fit_error_pct=100 * limiter_error)
     chain_noise_run = load("model_chain_noise")
     curves = dict(frequency=chain_frequency, chain=chain_response,

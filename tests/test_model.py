@@ -56,6 +56,64 @@ def test_one_pole_output_noise():
     assert model.output_noise(one_pole()) == pytest.approx(math.sqrt(KT4 * 10e3 * band), rel=0.01)
 
 
+def test_noise_bandwidth_of_one_pole():
+    corner = 1 / (2 * math.pi * 10e3 * 20e-15)
+    expected = corner * (math.atan(model.OUTPUT_BAND[1] / corner) - math.atan(model.OUTPUT_BAND[0] / corner))
+    assert model.figures(one_pole())["model_noise_bw_mhz"] * 1e6 == pytest.approx(expected, rel=0.005)
+
+
+# a lone pole's tail above 20 GHz is cut off, the section's falls too fast to count
+@pytest.mark.parametrize("q, ratio", [(None, math.atan(40) - math.atan(1 / 500)),
+                                      (1 / math.sqrt(2), math.pi / (2 * math.sqrt(2)))])
+def test_noise_bandwidth_of_a_section(q, ratio):
+    # the tia's own pole sits far above the band, so the section alone shapes the chain
+    p = one_pole(cf=1e-19).replace(section_frequency=500e6, section_q=q)
+    result = model.figures(p)
+    assert result["model_noise_bw_mhz"] == pytest.approx(500 * ratio, rel=0.01)
+    if q is not None:
+        assert result["model_bw_mhz"] == pytest.approx(500, rel=0.005)
+
+
+def test_band_noise_of_known_spectra():
+    frequency = np.logspace(5, np.log10(3e10), 200)
+    flat = np.full_like(frequency, 1e-8)
+    assert model.band_noise(frequency, flat) == pytest.approx(1e-8 * math.sqrt(2e10 - 1e6), rel=1e-6)
+
+    # density rising with frequency, as the amplifier's noise on the input capacitance
+    fine = np.logspace(5, np.log10(3e10), 4000)
+    rising = 1e-18 * fine
+    expected = 1e-18 * math.sqrt((2e10**3 - 1e6**3) / 3)
+    assert model.band_noise(fine, rising) == pytest.approx(expected, rel=0.001)
+    assert model.band_noise(fine, rising, band=(1e6, 500e6)) == pytest.approx(
+        1e-18 * math.sqrt((500e6**3 - 1e6**3) / 3), rel=0.001)
+
+
+@pytest.mark.parametrize("damage", ["short", "late", "nan", "order", "length"])
+def test_band_noise_rejects_a_damaged_spectrum(damage):
+    frequency = np.logspace(6, np.log10(25e9), 90)
+    density = np.full_like(frequency, 1e-8)
+    if damage == "short":
+        # a sweep that stops at the grid's last decade point short of 20 GHz
+        frequency = frequency[frequency < 1.995e10]
+        density = density[:frequency.size]
+    elif damage == "late":
+        frequency, density = frequency[1:], density[1:]
+    elif damage == "nan":
+        density[40] = np.nan
+    elif damage == "order":
+        frequency[[40, 41]] = frequency[[41, 40]]
+    else:
+        density = density[:-1]
+    with pytest.raises(model.ModelError):
+        model.band_noise(frequency, density)
+
+
+def test_whole_band_noise_needs_its_own_vector():
+    with pytest.raises(model.ModelError):
+        model.vector({"frequency": np.array([1e6, 2e10]), "inoise_spectrum": np.array([1e-12, 1e-12])},
+                     "onoise_spectrum")
+
+
 def test_core_noise_on_the_input_capacitance():
     p = one_pole().replace(core_noise=[1e-9, 1e-9])
     frequency = np.array([100e6])
@@ -244,6 +302,9 @@ def test_model_bench_on_both_cores(both_cores):
         assert figures["feedback_resistance_kohm"] == pytest.approx(9.26, rel=0.02)
         assert figures["chain_noise_tia_core_res_fb_out_pct"] > 10
         assert figures["chain_noise_tia_core_nfet_tin_n1_vcore_pct"] > 10
+        assert figures["chain_noise_ua_rms"] == pytest.approx(figures["model_noise_ua_rms"], rel=0.1)
+        assert figures["chain_noise_bw_mhz"] == pytest.approx(figures["model_noise_bw_mhz"], rel=0.1)
+        assert figures["model_noise_bw_mhz"] > figures["model_bw_mhz"]
     extracted, schematic = both_cores
     assert extracted["pixel_capacitance_ff"] > schematic["pixel_capacitance_ff"]
     assert extracted["model_noise_na"] > schematic["model_noise_na"]
