@@ -47,11 +47,15 @@ datasheet:
 	$(PYTHON) -m borlume.datasheet_figures doc/datasheet_figures.rst build/signoff/borlume/spec build/datasheet/spec
 
 # outside ci: the text output stays in build/model_sweep.txt
+# a missed row is a result here, so the runs' exit codes are not kept; the sweep fails on any
+# corner whose run left no figures, and the old runs are removed so none is read twice
 model-sweep: layout
-	signoff sim signoff/borlume.toml model --corner $(SWEEP_CORNERS) --out $(SWEEP_RUN) -j 2 > build/model_sweep.txt 2>&1 \
-		|| { cat build/model_sweep.txt; exit 1; }
-	$(PYTHON) -m borlume.model_sweep $(SWEEP_RUN) doc/model_sweep.rst >> build/model_sweep.txt 2>&1 \
-		|| { tail -n 20 build/model_sweep.txt; exit 1; }
+	rm -rf $(SWEEP_RUN) $(SWEEP_RUN)_crossed
+	signoff sim signoff/borlume.toml model --corner $(SWEEP_CORNERS) --out $(SWEEP_RUN) -j 2 > build/model_sweep.txt 2>&1 || true
+	signoff sim corners/crossed.toml model --corner $(CROSSED_CORNERS) --out $(SWEEP_RUN)_crossed -j 2 \
+		>> build/model_sweep.txt 2>&1 || true
+	$(PYTHON) -m borlume.model_sweep $(SWEEP_RUN) doc/model_sweep.rst --crossed $(SWEEP_RUN)_crossed \
+		>> build/model_sweep.txt 2>&1 || { tail -n 20 build/model_sweep.txt; exit 1; }
 	tail -n 1 build/model_sweep.txt
 
 plots: layout

@@ -1,9 +1,10 @@
-"""Inductor, RF and CF sweeps of the receiver model at each corner's own parameters."""
+"""Sensitivity levers, and inductor, RF and CF sweeps, of the receiver model at each corner's own parameters."""
 
 import argparse
 import itertools
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -30,6 +31,30 @@ STEP = 1.02
 COMPLEX_Q = 0.5 + 1e-3
 
 
+# the aim at every corner
+SENSITIVITY_AIM = 2.0
+CROSSED_SENSITIVITY_AIM = 3.0
+BANDWIDTH_AIM = 350.0
+TYPICAL_BANDWIDTH_AIM = 450.0
+
+# levers
+SECTION_FREQUENCIES = (550e6, 600e6, 650e6, 700e6, 750e6, 800e6, 900e6, 1000e6)
+SECTION_QS = (0.5, 0.6, 0.71, 0.8)
+POLE_FREQUENCIES = (400e6, 550e6, 700e6, 850e6, 1000e6, 1200e6)
+LIMITER_SLOWING = (1.2, 1.4, 1.6, 1.8, 2.0, 2.2, 2.5)
+INPUT_CAPACITANCE_STEPS = (-40e-15, -20e-15, 20e-15, 40e-15)
+LIMITER_GAIN_STEPS_DB = (3.0, 6.0)
+NEW_CORE_CAPACITANCE = 40e-15
+MIM_CORNER = {"high": 1.115, "low": 0.89, "typical": 1.0}
+
+BUILT_FAMILY = "limiter"
+BUILT_REASON = (
+    "The circuit takes the limiter's bandwidth. It needs only a MIM at each of the limiter's stage-1 outputs, adds no "
+    "power, offset or noise, and its frequency falls most at the slow corners, where the noise is highest. A MOS "
+    "section after the limiter holds more margin but needs a new active stage between the limiter and the outputs, "
+    "with its own headroom at 1.62 V, offset and power.")
+
+
 class SweepError(RuntimeError):
     pass
 
@@ -43,6 +68,38 @@ def load(run, corners):
         except (OSError, ValueError, TypeError) as error:
             raise SweepError(f"{path}: {error}") from None
     return parameters
+
+
+def chain_figures(run, corners):
+    """Each corner's measured chain bandwidth and the model's, from the bench's log."""
+    figures = {}
+    for corner in corners:
+        path = os.path.join(run, "spec", "model", corner, "command.log")
+        try:
+            with open(path) as handle:
+                text = handle.read()
+        except OSError as error:
+            raise SweepError(f"{path}: {error.strerror}") from None
+        values = {}
+        for name in ("chain_bw_mhz", "model_bw_mhz", "chain_noise_ua_rms", "model_noise_ua_rms"):
+            match = re.search(rf"^{name} = (\S+)$", text, re.M)
+            if not match:
+                raise SweepError(f"{path}: no {name}")
+            values[name] = float(match.group(1))
+        figures[corner] = values
+    return figures
+
+
+def mim_corner(run, corner):
+    path = os.path.join(run, "spec", "model", corner, "header.spice")
+    try:
+        with open(path) as handle:
+            match = re.search(r"rescap/res_\w+?__cap_(high|low|typical)\.spice", handle.read())
+    except OSError as error:
+        raise SweepError(f"{path}: {error.strerror}") from None
+    if not match:
+        raise SweepError(f"{path}: no resistor and capacitor corner")
+    return MIM_CORNER[match.group(1)]
 
 
 def variant(p, inductance=None, resistance=None, capacitance=None):
@@ -221,7 +278,257 @@ def sweep(parameters, log):
     return design, inductor, resistor, capacitor, grid
 
 
-def document(run, parameters, design, inductor, resistor, capacitor, grid):
+# sensitivity levers
+
+def slowed_limiter(p, factor):
+    return p.replace(limiter_denominator=[c * factor**k for k, c in enumerate(p.limiter_denominator, 1)],
+                     limiter_zero_time=p.limiter_zero_time * factor)
+
+
+def core_speed(p):
+    return p.core_gain / p.core_denominator[0]
+
+
+def lever_rows(parameters, typical):
+    """Every lever as (family, label, function of corner and parameters).
+
+    A section's frequency follows its circuit over the corners: poly resistors and MIM capacitors follow the
+    measured RF ratio and the MIM corner, MOS devices follow the core's own gain-bandwidth product. Capacitance
+    added at the limiter's nodes is a MIM on that node's own resistance."""
+    tt = parameters[typical]
+    tracking = {
+        "ideal": lambda corner, p: 1.0,
+        "poly and MIM": lambda corner, p: 1 / (p.feedback_resistance / tt.feedback_resistance * p.mim),
+        "MOS": lambda corner, p: core_speed(p) / core_speed(tt),
+    }
+    rows = []
+    for name, follow in tracking.items():
+        for q in SECTION_QS:
+            for frequency in SECTION_FREQUENCIES:
+                rows.append(("section", f"{name}, Q {q:g}, {frequency / 1e6:.0f} MHz",
+                             lambda corner, p, f=frequency, q=q, follow=follow:
+                             p.replace(section_frequency=f * follow(corner, p), section_q=q)))
+    for name in ("ideal", "poly and MIM"):
+        for frequency in POLE_FREQUENCIES:
+            rows.append(("pole", f"{name}, {frequency / 1e6:.0f} MHz",
+                         lambda corner, p, f=frequency, follow=tracking[name]:
+                         p.replace(section_frequency=f * follow(corner, p), section_q=None)))
+    for factor in LIMITER_SLOWING:
+        rows.append(("limiter", f"bandwidth / {factor:g}",
+                     lambda corner, p, k=factor: slowed_limiter(p, 1 + (k - 1) * p.mim)))
+    for step in LIMITER_GAIN_STEPS_DB:
+        rows.append(("limiter gain", f"+{step:g} dB",
+                     lambda corner, p, g=step: p.replace(limiter_gain=p.limiter_gain * 10**(g / 20))))
+    for value in RESISTANCES:
+        rows.append(("RF", f"{value / 1e3:g} kohm", lambda corner, p, r=value: variant(p, resistance=r)))
+    for value in CAPACITANCES:
+        rows.append(("CF", f"{value * 1e15:g} fF", lambda corner, p, c=value: variant(p, capacitance=c)))
+    for step in INPUT_CAPACITANCE_STEPS:
+        rows.append(("input capacitance", f"{step * 1e15:+.0f} fF",
+                     lambda corner, p, c=step: p.replace(input_capacitance=p.input_capacitance + c)))
+    return rows
+
+
+class Corner:
+    """A corner's parameters with its MIM factor and its measured chain figures."""
+
+    def __init__(self, p, mim, measured, crossed):
+        self.p, self.mim, self.measured, self.crossed = p, mim, measured, crossed
+
+    @property
+    def bandwidth_ratio(self):
+        return self.measured["chain_bw_mhz"] / self.measured["model_bw_mhz"]
+
+
+class Tagged:
+    """Parameters with the MIM factor that the levers read."""
+
+    def __init__(self, p, mim):
+        self.__dict__.update(p.__dict__)
+        self.parameters, self.mim = p, mim
+
+    def replace(self, **changes):
+        return self.parameters.replace(**changes)
+
+
+def lever_point(corner, p, typical):
+    result = model.figures(p)
+    chain = result["model_bw_mhz"] * corner.bandwidth_ratio
+    aim = CROSSED_SENSITIVITY_AIM if corner.crossed else SENSITIVITY_AIM
+    bandwidth_aim = TYPICAL_BANDWIDTH_AIM if typical else BANDWIDTH_AIM
+    margin = min(aim / result["sens_ua_pp"], chain / bandwidth_aim) - 1
+    return dict(sensitivity=result["sens_ua_pp"], bandwidth=result["model_bw_mhz"], chain=chain,
+                noise_bandwidth=result["model_noise_bw_mhz"], noise=result["model_noise_ua_rms"],
+                meets=result["sens_ua_pp"] <= aim and chain >= bandwidth_aim,
+                margin=margin)
+
+
+def evaluate_lever(corners, build, typical, extra_input=0.0):
+    points = {}
+    for name, corner in corners.items():
+        p = corner.p.replace(input_capacitance=corner.p.input_capacitance + extra_input)
+        try:
+            points[name] = lever_point(corner, build(name, Tagged(p, corner.mim)), name == typical)
+        except model.ModelError as error:
+            points[name] = dict(error=str(error), meets=False, margin=-1.0)
+    return points
+
+
+def levers(corners, typical, log):
+    design = {name: lever_point(corner, corner.p, name == typical) for name, corner in corners.items()}
+    new_core = evaluate_lever(corners, lambda name, p: p.parameters, typical, NEW_CORE_CAPACITANCE)
+    results = []
+    for family, label, build in lever_rows({name: Tagged(c.p, c.mim) for name, c in corners.items()}, typical):
+        points = evaluate_lever(corners, build, typical)
+        with_core = evaluate_lever(corners, build, typical, NEW_CORE_CAPACITANCE)
+        results.append((family, label, points, with_core))
+        log(f"lever {family:18s} {label:34s} meets at {sum(pt['meets'] for pt in points.values())} of "
+            f"{len(points)} corners, {sum(pt['meets'] for pt in with_core.values())} with 40 fF more at tin")
+    return design, new_core, results
+
+
+def lever_summary(corners, points):
+    locked = [n for n in corners if not corners[n].crossed]
+    crossed = [n for n in corners if corners[n].crossed]
+    if any("error" in points[n] for n in corners):
+        bad = next(n for n in corners if "error" in points[n])
+        return dict(error=f"{points[bad]['error']} ({bad})")
+
+    def worst(names, key, pick):
+        name = pick(names, key=lambda n: points[n][key])
+        return points[name][key], name
+    return dict(locked=worst(locked, "sensitivity", max), crossed=worst(crossed, "sensitivity", max) if crossed else None,
+                bandwidth=worst(list(corners), "chain", min), margin=min(points[n]["margin"] for n in corners),
+                meets=all(points[n]["meets"] for n in corners))
+
+
+def chosen(corners, results):
+    """The lever that meets the aim with the largest smallest margin, first with the new core's input."""
+    passing = [r for r in results if lever_summary(corners, r[2]).get("meets")]
+    both = [r for r in passing if lever_summary(corners, r[3]).get("meets")]
+    pool = both or passing
+    if not pool:
+        return None, False
+    return max(pool, key=lambda r: lever_summary(corners, r[2])["margin"]), bool(both)
+
+
+def best_of_family(corners, results, family):
+    rows = [r for r in results if r[0] == family and "error" not in lever_summary(corners, r[2])]
+    return max(rows, key=lambda r: lever_summary(corners, r[2])["margin"]) if rows else None
+
+
+def failure_text(corners, points, typical):
+    misses = []
+    for name, corner in corners.items():
+        point = points[name]
+        if "error" in point:
+            misses.append(f"{point['error']} at {name}")
+            continue
+        aim = CROSSED_SENSITIVITY_AIM if corner.crossed else SENSITIVITY_AIM
+        if point["sensitivity"] > aim:
+            misses.append(f"{point['sensitivity']:.2f} uA pp at {name}")
+        bandwidth_aim = TYPICAL_BANDWIDTH_AIM if name == typical else BANDWIDTH_AIM
+        if point["chain"] < bandwidth_aim:
+            misses.append(f"{point['chain']:.0f} MHz at {name}")
+    return ", ".join(misses) or "nothing"
+
+
+def lever_document(run, crossed_run, corners, typical, design, new_core, results):
+    text = ["Sensitivity at every corner\n---------------------------\n\n"]
+    text.append(
+        "The aim is a sensitivity of at most 2 uA pp at every locked corner and 3 uA pp at every crossed corner, "
+        "with the chain's bandwidth at least 350 MHz at every corner and 450 MHz at tt. The locked corners come "
+        f"from the model runs in {run} and the crossed corners from those in {crossed_run}. The chain's bandwidth "
+        "with a lever is estimated as the model's bandwidth times the ratio of the transistor chain's bandwidth to "
+        "the model's at the design point of that corner ("
+        f"{min(c.bandwidth_ratio for c in corners.values()):.2f} to {max(c.bandwidth_ratio for c in corners.values()):.2f}). "
+        "Noise bandwidth is the integral of the "
+        "squared response from 1 MHz to 20 GHz against its square at 10 MHz, and output noise is referred to the "
+        "input through the transimpedance at 10 MHz.\n\n")
+    rows = []
+    for name, corner in corners.items():
+        point, measured = design[name], corner.measured
+        rows.append([name, "crossed" if corner.crossed else "locked", f"{point['sensitivity']:.2f}",
+                     f"{point['bandwidth']:.0f}", f"{measured['chain_bw_mhz']:.0f}", f"{point['noise_bandwidth']:.0f}",
+                     f"{point['noise']:.3f}", f"{measured['chain_noise_ua_rms']:.3f}",
+                     f"{new_core[name]['sensitivity']:.2f}", f"{new_core[name]['chain']:.0f}"])
+    text.append(table("Design point",
+                      ["Corner", "Set", "Sensitivity (uA pp)", "Model bandwidth (MHz)", "Chain bandwidth (MHz)",
+                       "Noise bandwidth (MHz)", "Model noise (uA rms)", "Chain noise (uA rms)",
+                       "Sensitivity, 40 fF more at TIN (uA pp)", "Chain bandwidth, 40 fF more at TIN (MHz)"], rows))
+    text.append(f"\nAt the design point the aim misses {failure_text(corners, design, typical)}.\n\n")
+
+    # levers
+    text.append(
+        "Each lever below is applied at every corner. A filter after the limiter is a flat second-order section "
+        "(f0 and Q) or a lone real pole, and its frequency follows its circuit over the corners: ideal (no "
+        "corner dependence, for reference), poly resistors with MIM capacitors (the measured RF ratio to tt times "
+        "the MIM corner, +11.5 % and -11 %), or MOS devices (the TIA core's own gain-bandwidth product against "
+        "tt). The limiter's bandwidth is divided by a factor with the added capacitance a MIM on each node's own "
+        "resistance, so the added part follows the MIM corner and the limiter's own corner dependence. RF and CF "
+        "are the drawn values, as in the sweeps further down. Input capacitance is added at TIN. The last column "
+        "repeats the test with 40 fF more at TIN, as the supply-rejection MIM in the core will add.\n\n")
+    rows = []
+    for family, label, points, with_core in results:
+        summary, core_summary = lever_summary(corners, points), lever_summary(corners, with_core)
+        if "error" in summary:
+            rows.append([family, label, summary["error"], "", "", "", "", ""])
+            continue
+        crossed = summary["crossed"]
+        rows.append([family, label, f"{summary['locked'][0]:.2f} ({summary['locked'][1]})",
+                     f"{crossed[0]:.2f} ({crossed[1]})" if crossed else "",
+                     f"{summary['bandwidth'][0]:.0f} ({summary['bandwidth'][1]})", f"{points[typical]['chain']:.0f}",
+                     "yes" if summary["meets"] else "no",
+                     "yes" if core_summary.get("meets") else "no"])
+    text.append(table("Levers against the aim",
+                      ["Lever", "Value", "Worst locked sensitivity (uA pp)", "Worst crossed sensitivity (uA pp)",
+                       "Lowest chain bandwidth (MHz)", "Chain bandwidth at tt (MHz)", "Meets the aim",
+                       "Meets with 40 fF more at TIN"], rows, [10, 22, 14, 14, 14, 8, 7, 9]))
+
+    best, holds = chosen(corners, results)
+    text.append("\n")
+    for family, words in (("section", "The best flat section"), ("pole", "The best lone real pole"),
+                          ("limiter", "The best limiter bandwidth"), ("limiter gain", "More limiter gain"),
+                          ("RF", "The best RF"), ("CF", "The best CF"),
+                          ("input capacitance", "The best input capacitance")):
+        row = best_of_family(corners, results, family)
+        if row is None:
+            continue
+        summary = lever_summary(corners, row[2])
+        if summary["meets"]:
+            text.append(f"{words} ({row[1]}) meets the aim with a smallest margin of {100 * summary['margin']:.0f} %"
+                        f", and with 40 fF more at TIN it misses {failure_text(corners, row[3], typical)}.\n\n")
+        else:
+            text.append(f"{words} ({row[1]}) misses {failure_text(corners, row[2], typical)}.\n\n")
+    if best is None:
+        text.append("No lever meets the aim at every corner. The sensitivity comes first, and the bandwidth "
+                    "stretch at tt stands as missed where the model cannot hold both.\n\n")
+        return "".join(text)
+    text.append(f"The largest smallest margin is the {best[0]} lever at {best[1]} "
+                f"({100 * lever_summary(corners, best[2])['margin']:.0f} %)"
+                + (", which also meets the aim with 40 fF more at TIN.\n\n" if holds else ".\n\n"))
+
+    built = best_of_family(corners, results, BUILT_FAMILY)
+    if built is None or not lever_summary(corners, built[2])["meets"]:
+        text.append(f"The {BUILT_FAMILY} lever does not meet the aim, so none is built.\n\n")
+        return "".join(text)
+    family, label, points, with_core = built
+    text.append(BUILT_REASON + f" Its best value is {label}, which meets the aim with a smallest margin of "
+                f"{100 * lever_summary(corners, points)['margin']:.0f} %.\n\n")
+    rows = []
+    for name in corners:
+        point, core = points[name], with_core[name]
+        rows.append([name, f"{design[name]['sensitivity']:.2f}", f"{point['sensitivity']:.2f}",
+                     f"{corners[name].measured['chain_bw_mhz']:.0f}", f"{point['chain']:.0f}",
+                     f"{point['noise_bandwidth']:.0f}", f"{core['sensitivity']:.2f}", f"{core['chain']:.0f}"])
+    text.append(table(f"Limiter bandwidth {label[len('bandwidth '):]} at every corner",
+                      ["Corner", "Sensitivity before (uA pp)", "Sensitivity (uA pp)", "Chain bandwidth before (MHz)",
+                       "Chain bandwidth (MHz)", "Noise bandwidth (MHz)", "Sensitivity, 40 fF more at TIN (uA pp)",
+                       "Chain bandwidth, 40 fF more at TIN (MHz)"], rows))
+    return "".join(text)
+
+
+def document(run, parameters, design, inductor, resistor, capacitor, grid, lever_text=""):
     corners = list(parameters)
     text = [f".. Generated by make model-sweep (python3 -m borlume.model_sweep) from the model runs in {run}\n"
             f".. at commit {commit()}. Do not edit by hand.\n\n"]
@@ -242,8 +549,10 @@ def document(run, parameters, design, inductor, resistor, capacitor, grid):
         "against 10 MHz, noise is input-referred over 1 to 500 MHz, and sensitivity is the peak-to-peak "
         "photocurrent for a BER of 1e-12 with the 20 mV offset limit.\n\n")
 
+    text.append(lever_text)
+
     # design point
-    text.append("Design point\n------------\n\n")
+    text.append("\nDesign point\n------------\n\n")
     rows = []
     for corner in corners:
         p, point = parameters[corner], design[corner]
@@ -373,15 +682,27 @@ def document(run, parameters, design, inductor, resistor, capacitor, grid):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="sweep the receiver model over L, RF and CF")
+    parser = argparse.ArgumentParser(description="sweep the receiver model over its sensitivity levers, L, RF and CF")
     parser.add_argument("run", help="signoff output folder of the model bench")
     parser.add_argument("output", help="RST file to write")
     parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--crossed", help="signoff output folder of the model bench at the crossed corners")
     arguments = parser.parse_args(argv)
     try:
-        parameters = load(arguments.run, arguments.corners.split(","))
+        locked = arguments.corners.split(",")
+        parameters = load(arguments.run, locked)
+        if "tt" not in parameters:
+            raise SweepError("the levers need tt among the corners")
+        corners = {name: Corner(parameters[name], mim_corner(arguments.run, name), measured, False)
+                   for name, measured in chain_figures(arguments.run, locked).items()}
+        if arguments.crossed:
+            names = sorted(os.listdir(os.path.join(arguments.crossed, "spec", "model")))
+            crossed = load(arguments.crossed, names)
+            corners.update({name: Corner(crossed[name], mim_corner(arguments.crossed, name), measured, True)
+                            for name, measured in chain_figures(arguments.crossed, names).items()})
+        lever_text = lever_document(arguments.run, arguments.crossed, corners, "tt", *levers(corners, "tt", print))
         results = sweep(parameters, print)
-        text = document(arguments.run, parameters, *results)
+        text = document(arguments.run, parameters, *results, lever_text=lever_text)
     except (SweepError, model.ModelError) as error:
         print(f"model_sweep: {error}", file=sys.stderr)
         return 1
