@@ -456,7 +456,8 @@ def lever_document(run, crossed_run, corners, typical, design, new_core, results
                       ["Corner", "Set", "Sensitivity (uA pp)", "Model bandwidth (MHz)", "Chain bandwidth (MHz)",
                        "Noise bandwidth (MHz)", "Model noise (uA rms)", "Chain noise (uA rms)",
                        "Sensitivity, 40 fF more at TIN (uA pp)", "Chain bandwidth, 40 fF more at TIN (MHz)"], rows))
-    text.append(f"\nAt the design point the aim misses {failure_text(corners, design, typical)}.\n\n")
+    text.append(f"\nAt the design point the aim misses {failure_text(corners, design, typical)}. With 40 fF more at TIN "
+                f"and no lever it misses {failure_text(corners, new_core, typical)}.\n\n")
 
     # levers
     text.append(
