@@ -20,7 +20,7 @@ Every block is a hand-written SPICE subcircuit under `spice/`, and `spice/borlum
 |---|---|---|
 | TIA core | `spice/tia_core.spice`, drawn by `layout/tia_core.py` | series and shunt pixel switches in deep n-well, pixel bias resistors, three-stage inverter amplifier, RF and CF, VREF and VPB replicas, decoupling MIMs, power-down footer |
 | select decoder | `spice/sel_decoder.spice` | static 2:4 decoder with true and complement outputs |
-| limiter | `spice/limiter.spice` | LVT PMOS first stage, NMOS second stage, resistor loads, neutralization |
+| limiter | `spice/limiter.spice` | LVT PMOS first stage, NMOS second stage, resistor loads, neutralization, a 150 fF MIM on each stage-1 output that limits the band |
 | offset loop | `spice/offset_loop.spice` | 1 Mohm sense resistors, one floating 18.6 pF MIM, NMOS transconductor into the stage-1 outputs |
 | bias | `spice/bias.spice` | mirrors off IREF for the limiter, the offset loop and the 10 uA injector tail |
 | test injector | `spice/test_injector.spice` | TDATA buffer, NMOS pair, VDUMP replica, its own select decode that steers the current onto the selected pixel |
@@ -62,7 +62,7 @@ The well diode of each switch is not part of the drawn core, because Magic extra
 
 The `model` testbench in `signoff/borlume.toml` is a command. At each corner it runs three decks on the netlist that signoff hands it, with the core extracted: `benches/model_core.sp` (the receiver with the TIA loop opened at TIN, a 1 uA current between PIX0 and SUM, the pixel and SUM nodes driven, and the core's input noise), `benches/model_limiter.sp` (limiter, offset loop and bias alone, with the top level's route loads) and `benches/model_chain.sp` (the transistor chain's AC, its `.noise` from 1 to 500 MHz with per-device totals, and its output noise from 1 MHz to 25 GHz). The model reads port and net quantities only, because the extracted core is flat and renumbered. It prints `sens_ua_pp` and `bw_err_pct`, every parameter it took, its bandwidth with the inductor shorted, its noise bandwidth beside its 3 dB bandwidth (`model_noise_bw_mhz`, the integral of the squared response from 1 MHz to 20 GHz against its square at 10 MHz, and `chain_noise_bw_mhz` for the chain), its noise against the chain's, the chain's output noise over the same band referred to the input through the chain's transimpedance at 10 MHz (`chain_noise_ua_rms`, beside the model's `model_noise_ua_rms`, which is the figure that sets the sensitivity), its own noise split, and the chain's noise split by device groups (`borlume/noise_split.py`, which groups ngspice's per-device totals by block, device type and the nets that each device reaches, with fingers summed). Nothing is shared with other testbenches or cached.
 
-`make model-sweep` runs the model over the inductor, RF and CF at every corner and writes `doc/model_sweep.rst`. `make plots` draws `doc/chain_ac.png`, `doc/input_noise.png` and `doc/ber.png` from a model run at every corner.
+`make model-sweep` runs the model at every locked and crossed corner, sweeps the sensitivity levers (a filter after the limiter with the corner dependence of its circuit, the limiter's bandwidth and gain, RF, CF and the input capacitance, each also with 40 fF more at TIN) and the inductor, RF and CF, and writes `doc/model_sweep.rst`. It reruns in one command on whatever core the tree holds. `make plots` draws `doc/chain_ac.png`, `doc/input_noise.png` and `doc/ber.png` from a model run at every corner.
 
 ## Datasheet
 
@@ -181,7 +181,7 @@ On a fresh machine:
 | `make layout` | builds `build/gds/tia_core.gds` from `layout/tia_core.py` |
 | `make layout-picture` | draws `doc/tia_core_layout.png` from the built GDS |
 | `make eye` | runs the whole receiver with the extracted core at tt on two PRBS-7 periods at 3 uA pp and writes `doc/eye_tt.png` |
-| `make model-sweep` | runs the model at every corner and sweeps the inductor, RF and CF into `doc/model_sweep.rst` (outside CI) |
+| `make model-sweep` | runs the model at every locked and crossed corner and sweeps the sensitivity levers, the inductor, RF and CF into `doc/model_sweep.rst` (outside CI) |
 | `make plots` | runs the model at every corner and draws the datasheet's chain, noise and BER plots |
 | `make datasheet` | after `make check`, generates the datasheet's tables from its runs and a power run at every corner |
 | `make crossed` | runs every testbench once at the six crossed corners of `corners/crossed.toml` (outside CI) |
