@@ -554,7 +554,7 @@ def draw_amplifier(layout):
 
 
 RF_WIDTH = 1.41
-RF_LENGTH = 39.0
+RF_LENGTH = 34.0
 CF_SIZE = 1.0
 COUPLING_WIDTH = 3.9
 COUPLING_LENGTH = 4.14

@@ -46,8 +46,8 @@ xcn2 s1n outn sky130_fd_pr__cap_mim_m3_1 w=5.6 l=2 $ 22 fF, matches xcn1
 * these caps bring the stage 1 pole down beside the tia's own, to cut the noise above 500 mhz that
 * sets the sensitivity. The pole follows the pair's own output resistance, so it falls most at the
 * slow corners, where that noise is highest, and least at ff with high resistors, where the tia is slowest.
-xcb1 s1p vss sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66 $ 150 fF, stage 1 pole near 0.76 GHz at tt, bottom plate on vss
-xcb2 s1n vss sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66 $ matches xcb1
+xcb1 s1p vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, stage 1 pole near 0.65 GHz at tt, bottom plate on vss
+xcb2 s1n vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matches xcb1
 
 * wires
 cw_tail1 tail1 vss {wires*5f}

@@ -65,7 +65,7 @@ xpl3 out out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 nf=7 ad=0.87 as=0
 xcv tin vdd sky130_fd_pr__cap_mim_m3_1 w=3.9 l=4.14 ; 32 fF, with its wiring
 
 * feedback
-xrf out fb vss sky130_fd_pr__res_high_po w=1.41 l=39 ; 9.3 kohm, 76.9 dbohm at ff_cold, 3 db over the limit
+xrf out fb vss sky130_fd_pr__res_high_po w=1.41 l=34 ; 8.1 kohm, bandwidth at ff with high resistors, 75.7 dbohm at ff_cold
 xcf fb out sky130_fd_pr__cap_mim_m3_1 w=1 l=1 ; 2 ff, the smallest mim, for loop margin at ss_cold
 * cf is kept small because it sets a feedback pole at 1/(2 pi rf cf) and raises the loop
 * gain where the input inductor resonates with the amplifier input capacitance
