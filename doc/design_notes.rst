@@ -186,6 +186,56 @@ Ringing during the supply ramp
 
    Every figure is from the extracted core with the other blocks as schematics, at commit 28f2952. The margins and crossings come from ``signoff sim signoff/borlume.toml tia_loop --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2``, once with ``--at vdd=1.2,1.25,1.3,1.35,1.4,1.45,1.5 --at sel=0,1,2,3`` and once with ``--at vdd=0.8,0.85,0.9,0.95,1.0,1.05,1.1,1.15 --at sel=0``. The unstable supply is interpolated between the 0.05 V steps. The core's gain and bandwidth and the loop's -180 degree frequency come from a scratch copy of the tia_loop bench that also probes n1, n2 and OUT, and the ringing from a scratch copy of the start-up bench's first event that saves OUT and VDD every 10 ps. Neither scratch bench is committed. The ringing is taken where OUT moves by more than 30 mV peak to peak in 10 ns with at least three cycles, and its frequency from the zero crossings over 20 ns.
 
+Sensitivity
+-----------
+
+Noise above the band
+   The released receiver's sensitivity was set by noise above 500 MHz. At ss_hot the chain's output noise referred to the input was 0.148 uA rms over the whole band, against 0.090 uA over the noise row's 1 to 500 MHz, because the chain reached 549 to 765 MHz and the amplifier's voltage noise on the input capacitance rises with frequency. A lone real pole cannot cut it, because its noise bandwidth is pi/2 times its 3 dB bandwidth (the model sweep's best lone pole, 1000 MHz, gave 2.04 uA pp at ss_hot and 338 MHz at ff with high passives). The model now prints its noise bandwidth and the chain's beside its 3 dB bandwidth.
+
+Band limit against the slow-passive corner
+   A MIM of 150 fF on each limiter stage-1 output brought the released core to 1.82 to 1.93 uA pp at the locked corners and 2.52 at the crossed ones, with 352 MHz at ff with high passives, 1.98 V and 125 C. That pole follows the stage-1 pair's output resistance, which is low at that corner because the pair is in triode there, so it slows least where the TIA is slowest. Caps on the stage-2 outputs as well slowed the limiter 2.2 times at that corner against 1.9 times at tt, because the stage-2 pole follows the poly loads and the MIM corner, and were dropped. On the supply-repaired core, whose input MIM and weaker first stage cost about 6 % of bandwidth and noise, the same 150 fF left 326 MHz at ff with high passives and 2.12 uA pp at ff_hot. A larger series inductor gained only 1.4 % of bandwidth per 10 nH there.
+
+   RF was then shortened, because the chain's bandwidth at that corner goes as one over RF and the transimpedance had 4.9 dB to spare at ff_cold. Model and chain_ac runs at every locked and crossed corner on the extracted core gave:
+
+   .. list-table:: Band limit and RF, worst figures
+      :header-rows: 1
+
+      * - RF strip, limiter MIM
+        - Lowest bandwidth, MHz
+        - Bandwidth at tt, MHz
+        - Worst locked sensitivity, uA pp
+        - Worst crossed sensitivity, uA pp
+      * - 39 um, 150 fF
+        - 326
+        - 444
+        - 2.12
+        - 2.69
+      * - 36 um, 150 fF
+        - 353
+        - 468
+        - 2.26
+        - 2.87
+      * - 35 um, 150 fF
+        - 363
+        - 477
+        - 2.31
+        - 2.93
+      * - 35 um, 180 fF
+        - 357
+        - 447
+        - 2.25
+        - 2.82
+      * - 34 um, 200 fF
+        - 363
+        - 437
+        - 2.26
+        - 2.83
+
+   The design takes 34 um (8.1 kohm) and 200 fF, which holds the crossed sensitivity with the most margin and keeps 363 MHz. The stretch of 2 uA pp is missed at ff_hot (2.26) and ss_hot (2.06), and the bandwidth stretch at tt (437 MHz). The model's sweep ranks a flat second-order section whose frequency follows the MOS corner above any RC pole, because it slows at the slow corners and stays fast at ff with high passives.
+
+Noise analysis that returned NaN
+   With 140 fF on the stage-1 outputs the chain's .noise at ss with low passives returned NaN from the drain-resistance noise of the bias block's power-down clamp (xn_clamp), and the model and the noise bench both lost their value there. The same operating point needed gmin stepping. At 120, 150 and 200 fF it runs clean. The cause in the kit's model was not traced.
+
 Model
 -----
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who read only the specification and the plan and worked concrete cases through it. A second reading of the plan against the specification added R13 to R15, a review of the first cut added R16 to R22, and a review of the plan for the drawn core added R23 to R27. Each finding below held for the plan. The fix is now part of the design, and the last column names the bench figure or test that covers it. Figures are from the schematic unless the row says otherwise.
+The plan was reviewed before any circuit was drawn, by reviewers who read only the specification and the plan and worked concrete cases through it. A second reading of the plan against the specification added R13 to R15, a review of the first cut added R16 to R22, a review of the plan for the drawn core added R23 to R27, and a review of the first release against cases from use added R28 to R31, with R36 from the review of the plan for the second release. Each finding below held for the plan. The fix is now part of the design, and the last column names the bench figure or test that covers it. Figures are from the schematic unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,23 @@ The plan was reviewed before any circuit was drawn, by reviewers who read only t
      - Magic counts part of the well junction as overlap capacitance from the pixel to VDD, so extracted runs carry that part twice.
      - Kept as a conservative excess of 2.6 to 3.0 fF a pixel, against 250 fF of photodiode. The wiring-level diode is not trimmed.
      - ``tests/test_well_diodes.py``, which bounds the extracted pixel-to-VDD capacitance between the overlap part and 2 % of the photodiode.
+   * - R28
+     - serious
+     - 1 mV of VDD ripple at 100 MHz equalled 16 to 23 nA of photocurrent at every corner, against no limit. The trip point moves with VDD, so TIN and the 0.4 pF behind it follow, charged through RF.
+     - Stage 1 and the VREF replica have 11 PMOS fingers to 16 NMOS fingers, which lowers the trip point's supply slope at TIN and its spread over the corners, and a 3.9 um by 4.14 um MIM from VDD to TIN supplies the remaining charge. The extracted core gives 0.25 to 3.62 nA/mV. A MIM alone could not go below 4.17 nA/mV at every corner (design notes, Supply rejection).
+     - Project row ``psrr`` (``psrr.psr_na_per_mv``, at most 4 at every corner), with 1, 10 and 300 MHz printed, and ``doc/psrr.png``.
+   * - R30
+     - serious
+     - The sensitivity was 3.15 uA pp at ss with low passives, 1.62 V and 125 C, a crossed corner, because the noise above 500 MHz set it (0.148 uA rms at ss_hot over the whole band against 0.090 uA over 1 to 500 MHz).
+     - The model prints its noise bandwidth and the chain's whole-band noise beside the noise row. A 200 fF MIM on each limiter stage-1 output limits the band, and RF is 8.1 kohm for the bandwidth at ff with high passives. The crossed corners give at most 2.83 uA pp (model, extracted core). The stretch of 2 uA pp is missed at ff_hot and ss_hot.
+     - ``model.sens_ua_pp`` at every corner, ``make crossed``, the stretch row, ``model.chain_noise_ua_rms`` beside ``model.model_noise_ua_rms``.
+   * - R31
+     - moderate
+     - The TIA loop margin at ss_cold fell from 67 degrees at 1.62 V to 57 at 1.5 V and below zero at 1.3 V, which is the ringing on OUT during the supply ramp.
+     - No change inside the supply range. The loop is unstable below 1.37 V at ss_cold and 1.15 to 1.19 V at the other corners, and the datasheet states that the output is valid from 1.62 V. The extracted core keeps 54.4 degrees at 1.5 V.
+     - Project row ``tia_phase_margin_low_supply`` (at least 45 degrees at 1.5 V, each pixel, every corner).
+   * - R36
+     - serious
+     - A noise-bandwidth window of 0.8 to 1 times the bit rate cannot hold with a lone real pole, whose noise bandwidth is pi/2 times its 3 dB bandwidth, without falling below 350 MHz.
+     - No window. The band is limited by a second pole beside the TIA's own, and the model sweep compares flat sections, lone poles and the other levers at every locked and crossed corner.
+     - ``chain_ac.bw_mhz`` at every locked and crossed corner, ``model.model_noise_bw_mhz`` beside ``model.model_bw_mhz``, ``doc/model_sweep.rst``.
