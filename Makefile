@@ -8,7 +8,7 @@ PLOT_RUN := build/plots
 PSRR_RUN := build/psrr
 ALL_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
 CROSSED_CORNERS := ff_hot_low_supply,ss_cold_high_supply,ss_hot_fast_passives,ss_cold_fast_passives,ff_cold_slow_passives,ff_hot_slow_passives
-CROSSED_BENCHES := tia_ac chain_ac noise offset_loop startup power test_current test_leak test_toggle isolation tia_loop model eye
+CROSSED_BENCHES := tia_ac chain_ac noise psrr offset_loop startup power test_current test_leak test_toggle isolation tia_loop model eye
 
 .PHONY: check setup layout layout-picture test signoff stimulus eye datasheet model-sweep plots psrr-plot crossed clean
 

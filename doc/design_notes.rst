@@ -252,7 +252,7 @@ Input current through the drive capacitor
    With the core's loop opened by a large capacitor from the AC source to TIN, the capacitor's current is the difference of two nearly equal voltages times 1 kF, and it read almost no input capacitance. The core's input current is read through a 0 V source in series with TIN.
 
 Sensitivity at a crossed corner
-   At ss with low resistors and capacitors, 1.62 V and 125 C, outside the locked corners, the model's sensitivity reads 3.15 uA pp against 3. The low resistors cut RF to 8.3 kohm and the limiter's gain to 20.1 dB, so the chain has 97.8 dBohm and 677 MHz, and both the offset limit and the noise refer to more input current. The fixes that the model shows (more limiter gain, less limiter bandwidth, a larger RF) each take bandwidth from the opposite crossing, ff with high passives, where the chain already has only 379 MHz. It is listed, not mended.
+   At ss with low resistors and capacitors, 1.62 V and 125 C, outside the locked corners, the model's sensitivity reads 3.15 uA pp against 3. The low resistors cut RF to 8.3 kohm and the limiter's gain to 20.1 dB, so the chain has 97.8 dBohm and 677 MHz, and both the offset limit and the noise refer to more input current. The fixes that the model shows (more limiter gain, less limiter bandwidth, a larger RF) each take bandwidth from the opposite crossing, ff with high passives, where the chain already has only 379 MHz. It is listed, not mended. It was mended later by the band limit and the shorter RF (section Sensitivity), and the crossed corners now give at most 2.83 uA pp.
 
 Bias and test injector
 ----------------------

@@ -18,9 +18,9 @@ Every block is a hand-written SPICE subcircuit under `spice/`, and `spice/borlum
 
 | block | file | contents |
 |---|---|---|
-| TIA core | `spice/tia_core.spice`, drawn by `layout/tia_core.py` | series and shunt pixel switches in deep n-well, pixel bias resistors, three-stage inverter amplifier, RF and CF, VREF and VPB replicas, decoupling MIMs, power-down footer |
+| TIA core | `spice/tia_core.spice`, drawn by `layout/tia_core.py` | series and shunt pixel switches in deep n-well, pixel bias resistors, three-stage inverter amplifier with a PMOS-light first stage, a MIM from VDD to TIN for supply rejection, RF and CF, VREF and VPB replicas, decoupling MIMs, power-down footer |
 | select decoder | `spice/sel_decoder.spice` | static 2:4 decoder with true and complement outputs |
-| limiter | `spice/limiter.spice` | LVT PMOS first stage, NMOS second stage, resistor loads, neutralization, a 150 fF MIM on each stage-1 output that limits the band |
+| limiter | `spice/limiter.spice` | LVT PMOS first stage, NMOS second stage, resistor loads, neutralization, a 200 fF MIM on each stage-1 output that limits the band |
 | offset loop | `spice/offset_loop.spice` | 1 Mohm sense resistors, one floating 18.6 pF MIM, NMOS transconductor into the stage-1 outputs |
 | bias | `spice/bias.spice` | mirrors off IREF for the limiter, the offset loop and the 10 uA injector tail |
 | test injector | `spice/test_injector.spice` | TDATA buffer, NMOS pair, VDUMP replica, its own select decode that steers the current onto the selected pixel |
@@ -46,15 +46,24 @@ The TIA core is drawn by `layout/tia_core.py`, one klayout.db script that draws 
 | part | placement | notes |
 |---|---|---|
 | switch array | lower left, under the amplifier | one deep n-well at VDD with four identical isolated p-wells in a row (2.85 um by 6.84 um each, 19.49 um2 and 19.38 um), n-well ring to VDD, p+ guard ring to VSS. Each p-well holds its series switch (two fingers sharing the SUM diffusion), its shunt switch and a body tap to its pixel. The SUM strap is flanked by grounded li and metal1, and the VPB bus runs below the wells behind a grounded metal2 line. |
-| amplifier | middle | NMOS row under a PMOS row in one n-well. From left to right the power-down inverter, the VPB replica, the VREF replica, then gain stage and load for stages 1 to 3. The VREF replica and stage 1 are identical 16-finger columns with the same orientation. The 40-finger footer sits centred under the rows, on a metal1 and metal2 VCORE bus. |
-| resistors | right | four bias chains of five 0.35 um by 25 um res_high_po strips, joined in li, and RF as one 1.41 um by 39 um strip, in one p+ guard ring. CF (1 um MIM) sits beside the ring at RF's FB end. |
+| amplifier | middle | NMOS row under a PMOS row in one n-well. From left to right the power-down inverter, the VPB replica, the VREF replica, then gain stage and load for stages 1 to 3. The VREF replica and stage 1 are identical columns of 16 NMOS and 11 PMOS fingers with the same orientation. The 40-finger footer sits centred under the rows, on a metal1 and metal2 VCORE bus. |
+| resistors | right | four bias chains of five 0.35 um by 25 um res_high_po strips, joined in li, and RF as one 1.41 um by 34 um strip, in one p+ guard ring. CF (1 um MIM) sits beside the ring at RF's FB end. |
 | capacitors | top, mirrored | VPB (32 um), VREF (22 um) and VCORE (30 um) MIMs on one VSS bottom plate, top plates facing the amplifier. |
+| supply coupling | top left, above the TIN port | a 3.9 um by 4.14 um MIM with its bottom plate on the amplifier's VDD bus and its top plate dropped on metal4 to the TIN port, between the VSS riser on metal4 and the VPB riser on metal3 |
 
 Signal routes between the parts are on metal3, and VSS ties on metal4. The four PIX routes from the switch pins to their bias chains run as metal2 tracks with grounded metal2 lines between them. The tracks differ in length, so each pixel's wiring capacitance in the extraction is 21.3 to 23.7 fF, beside 250 fF of photodiode. Inside the switch array every pixel's wiring is the same. The inner nets that the benches probe (n1, n2, vcore, vpb) are labelled in the top cell, as is every port.
 
 The well diode of each switch is not part of the drawn core, because Magic extracts no p-well to deep n-well junction. It is written once per pixel at the wiring level, in `spice/borlume.spice`, with the drawn well's area and perimeter. Magic still counts part of that junction (2.6 to 3.0 fF a pixel) as overlap capacitance to VDD, which is kept as a small conservative excess.
 
 `signoff/tia_core.toml` (kind analog, corners tt, ss_hot and ff_cold) checks the core with Magic's full DRC rules and the kit's KLayout deck, matches it with netgen, extracts it with capacitance only, and holds the core alone to 72 dBohm at 10 MHz with the photodiodes, the inductor, static select levels and the limiter's input pair as load (`benches/core_zt.sp`). In `signoff/borlume.toml` the core has its layout key, so every receiver bench simulates the extracted core with the other five blocks as schematics.
+
+## Supply rejection and the band limit
+
+The inverter trip point moves with VDD, so TIN and the 0.4 pF of pixel, well and wiring behind it must follow any supply ripple, and the charge that moves them would otherwise come through RF and read as photocurrent. Two measures act at the input. Stage 1 and the VREF replica carry 11 PMOS fingers against 16 NMOS fingers, where the other inverters carry one to one, which lowers the trip point's supply slope at TIN and its spread over the corners. A 3.9 um by 4.14 um MIM from VDD to TIN then supplies the charge, sized on the extracted core. The `psrr` testbench takes the response of OUTP - OUTN to VDD over its response to photocurrent, both from AC runs in one deck, and prints the photocurrent that 1 mV of ripple equals at 100 MHz (`psr_na_per_mv`, the project row `psrr` holds it to 4 nA/mV at every corner) and at 1, 10 and 300 MHz, with the response of OUT and VREF to VDD. `make psrr-plot` draws it against frequency at every corner (`doc/psrr.png`).
+
+The sensitivity is set by the output noise over the whole band, not by the 1 to 500 MHz of the noise row. A 200 fF MIM on each limiter stage-1 output puts a second pole beside the TIA's own (the limiter alone has 510 to 730 MHz), and RF is 8.1 kohm, so that the chain keeps 350 MHz at ff with high resistors and capacitors, 1.98 V and 125 C, a crossed corner where the TIA is slowest. The model prints its noise bandwidth beside its 3 dB bandwidth, and the transistor chain's whole-band noise beside its own. The design notes give the attempts and the model sweep (`doc/model_sweep.rst`) the levers.
+
+The output is valid from VDD = 1.62 V. Below about 1.37 V at ss_cold, and 1.15 to 1.19 V at the other corners, the TIA loop is unstable and OUT rings during the supply ramp. The project row `tia_phase_margin_low_supply` holds the loop margin at 1.5 V to 45 degrees for each pixel at every corner.
 
 ## Model
 
