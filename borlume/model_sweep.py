@@ -15,9 +15,9 @@ from borlume import model
 CORNERS = ("ss_hot", "ss_cold", "ff_cold", "ff_hot", "tt")
 SHORTED = 1e-15
 INDUCTANCES = (0.0, 3e-9, 7e-9, 10e-9, 13e-9, 20e-9, 30e-9, 50e-9)
-RESISTANCES = (6e3, 7e3, 8e3, 9.3e3, 11e3, 13e3, 15e3)
+RESISTANCES = (6e3, 7e3, 8.1e3, 9.3e3, 11e3, 13e3, 15e3)
 CAPACITANCES = (1e-15, 2e-15, 3e-15, 4e-15, 6e-15, 8e-15, 12e-15, 16e-15)
-DESIGN_RESISTANCE = 9.3e3
+DESIGN_RESISTANCE = 8.1e3
 DESIGN_CAPACITANCE = 2e-15
 POLE_LIMIT = 5e9
 MARGIN_LIMIT = 45.0
@@ -47,12 +47,10 @@ LIMITER_GAIN_STEPS_DB = (3.0, 6.0)
 NEW_CORE_CAPACITANCE = 40e-15
 MIM_CORNER = {"high": 1.115, "low": 0.89, "typical": 1.0}
 
-BUILT_FAMILY = "limiter"
-BUILT_REASON = (
-    "The circuit takes the limiter's bandwidth. It needs only a MIM at each of the limiter's stage-1 outputs, adds no "
-    "power, offset or noise, and its frequency falls most at the slow corners, where the noise is highest. A MOS "
-    "section after the limiter holds more margin but needs a new active stage between the limiter and the outputs, "
-    "with its own headroom at 1.62 V, offset and power.")
+BUILT_TEXT = (
+    "The design point already holds the lever that was built, a second-order section formed by the limiter's stage 2 "
+    "and its output stage, whose frequency follows the MOS corner (the design notes give its attempts). The levers "
+    "above are therefore what-ifs on top of it.\n\n")
 
 
 class SweepError(RuntimeError):
@@ -104,7 +102,7 @@ def mim_corner(run, corner):
 
 def variant(p, inductance=None, resistance=None, capacitance=None):
     """p with the drawn L, RF and CF changed; RF follows the corner's own
-    ratio to the drawn 9.3 kohm, and CF keeps its wiring and corner offset."""
+    ratio to the drawn value, and CF keeps its wiring and corner offset."""
     changes = {}
     if inductance is not None:
         value = inductance if inductance > 0 else SHORTED
@@ -468,7 +466,7 @@ def lever_document(run, crossed_run, corners, typical, design, new_core, results
         "tt). The limiter's bandwidth is divided by a factor with the added capacitance a MIM on each node's own "
         "resistance, so the added part follows the MIM corner and the limiter's own corner dependence. RF and CF "
         "are the drawn values, as in the sweeps further down. Input capacitance is added at TIN. The last column "
-        "repeats the test with 40 fF more at TIN, as the supply-rejection MIM in the core will add.\n\n")
+        "repeats the test with 40 fF more at TIN, as a margin against input capacitance.\n\n")
     rows = []
     for family, label, points, with_core in results:
         summary, core_summary = lever_summary(corners, points), lever_summary(corners, with_core)
@@ -509,23 +507,7 @@ def lever_document(run, crossed_run, corners, typical, design, new_core, results
                 f"({100 * lever_summary(corners, best[2])['margin']:.0f} %)"
                 + (", which also meets the aim with 40 fF more at TIN.\n\n" if holds else ".\n\n"))
 
-    built = best_of_family(corners, results, BUILT_FAMILY)
-    if built is None or not lever_summary(corners, built[2])["meets"]:
-        text.append(f"The {BUILT_FAMILY} lever does not meet the aim, so none is built.\n\n")
-        return "".join(text)
-    family, label, points, with_core = built
-    text.append(BUILT_REASON + f" Its best value is {label}, which meets the aim with a smallest margin of "
-                f"{100 * lever_summary(corners, points)['margin']:.0f} %.\n\n")
-    rows = []
-    for name in corners:
-        point, core = points[name], with_core[name]
-        rows.append([name, f"{design[name]['sensitivity']:.2f}", f"{point['sensitivity']:.2f}",
-                     f"{corners[name].measured['chain_bw_mhz']:.0f}", f"{point['chain']:.0f}",
-                     f"{point['noise_bandwidth']:.0f}", f"{core['sensitivity']:.2f}", f"{core['chain']:.0f}"])
-    text.append(table(f"Limiter bandwidth {label[len('bandwidth '):]} at every corner",
-                      ["Corner", "Sensitivity before (uA pp)", "Sensitivity (uA pp)", "Chain bandwidth before (MHz)",
-                       "Chain bandwidth (MHz)", "Noise bandwidth (MHz)", "Sensitivity, 40 fF more at TIN (uA pp)",
-                       "Chain bandwidth, 40 fF more at TIN (MHz)"], rows))
+    text.append(BUILT_TEXT)
     return "".join(text)
 
 
@@ -538,8 +520,8 @@ def document(run, parameters, design, inductor, resistor, capacitor, grid, lever
         "The receiver model is fed at each corner by its own block simulations, which hold the extracted TIA core "
         "with the other blocks as schematics. Every figure below is from the model. The inductor keeps Q = 8 at "
         "500 MHz. RF is given as its drawn value, and each corner scales it by its own measured ratio to the drawn "
-        f"9.3 kohm. CF is given as the drawn MIM, and the difference from the drawn 2 fF is added to the measured "
-        "feedback capacitance, which also holds about 1 fF of wiring. The design point is 10 nH, 9.3 kohm and "
+        f"{DESIGN_RESISTANCE / 1e3:g} kohm. CF is given as the drawn MIM, and the difference from the drawn 2 fF is added to the measured "
+        f"feedback capacitance, which also holds about 1 fF of wiring. The design point is 10 nH, {DESIGN_RESISTANCE / 1e3:g} kohm and "
         "2 fF.\n\n")
     text.append(
         "Poles are listed below 5 GHz as frequency in GHz with their Q, the upper one of each complex pair. A star "
@@ -561,7 +543,7 @@ def document(run, parameters, design, inductor, resistor, capacitor, grid, lever
                      f"{p.switch_resistance:.0f}", pole_text(point["poles"]), pair_text(point["pair"]),
                      margin_text(point), f"{point['bandwidth']:.0f}", f"{point['noise']:.1f}",
                      f"{point['sensitivity']:.2f}"])
-    text.append(table("Model at 10 nH, 9.3 kohm and 2 fF",
+    text.append(table(f"Model at 10 nH, {DESIGN_RESISTANCE / 1e3:g} kohm and 2 fF",
                       ["Corner", "RF (kohm)", "CF (fF)", "Switch (ohm)", "Poles below 5 GHz", "Input pair",
                        "Margin (deg)", "Bandwidth (MHz)", "Noise (nA)", "Sensitivity (uA pp)"], rows))
 
@@ -641,7 +623,7 @@ def document(run, parameters, design, inductor, resistor, capacitor, grid, lever
         rows.append([corner, str(len(passing)), ", ".join(design_rf_cf) or "none",
                      f"{nh(smallest[0])} nH, {smallest[1] / 1e3:g} kohm, {smallest[2] * 1e15:g} fF" if smallest else "none"])
     text.append("\n" + table("Passing combinations at each corner",
-                             ["Corner", "Combinations", "L (nH) at 9.3 kohm and 2 fF", "Smallest L"], rows))
+                             ["Corner", "Combinations", f"L (nH) at {DESIGN_RESISTANCE / 1e3:g} kohm and 2 fF", "Smallest L"], rows))
 
     everywhere = [key for key, points in grid.items() if all(points[c]["passes"] for c in corners)]
     within = [key for key in everywhere

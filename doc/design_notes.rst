@@ -231,7 +231,12 @@ Band limit against the slow-passive corner
         - 2.26
         - 2.83
 
-   The design takes 34 um (8.1 kohm) and 200 fF, which holds the crossed sensitivity with the most margin and keeps 363 MHz. The stretch of 2 uA pp is missed at ff_hot (2.26) and ss_hot (2.06), and the bandwidth stretch at tt (437 MHz). The model's sweep ranks a flat second-order section whose frequency follows the MOS corner above any RC pole, because it slows at the slow corners and stays fast at ff with high passives.
+   With 34 um (8.1 kohm) and 200 fF the crossed sensitivity held with the most margin, but the stretch of 2 uA pp was missed at ff_hot (2.26) and ss_hot (2.06), and the bandwidth stretch at tt (437 MHz). RF stays at 34 um.
+
+Second-order section in the limiter
+   The model sweep ranks a flat second-order section whose frequency follows the MOS corner above any RC pole, because it slows at the slow corners, where the noise is highest, and stays fast at ff with high passives, where the TIA is slowest. A first cut added two stages after the limiter, with PMOS diode loads and a feedback pair. The model, which fits the limiter with three poles and a zero, could not follow five poles (fit error 18 to 40 %, bandwidth error 25 to 49 %), and the PMOS diodes set the output level from the PMOS threshold, so it reached 1.54 V at ff_hot. That drove the offset loop's pair into triode and cut stage-1 gain from 4.3 to 1.3 dB.
+
+   The design now builds the section from stage 2 and one new output stage, with resistor loads that keep the output level where the offset loop expects it. Stage 2 runs at half its former current into twice the load, with 50 fF on its outputs for the first pole. The output stage has 370 fF on each output and a pair of narrow NMOS diodes on their own tail, which add conductance for the difference signal only. A narrow feedback pair from the outputs back onto the stage-2 outputs closes a loop whose gain sets most of f0, so f0 follows the MOS corner (656 MHz at tt, 400 MHz at ss_hot, 1051 MHz at ff_cold, 540 MHz at ff with high passives), with Q of 0.72 to 0.89. The stage-1 band-limit caps were removed, which took ff with high passives from 298 to 362 MHz. With the diodes at their 0.42 um minimum width the chain's .noise returned NaN at ff_hot, and they are 0.6 um wide. The locked corners give at most 1.97 uA pp (ff_hot), the crossed corners at most 2.55 uA pp, and the chain keeps 362 MHz at ff with high passives and 565 MHz at tt.
 
 Noise analysis that returned NaN
    With 140 fF on the stage-1 outputs the chain's .noise at ss with low passives returned NaN from the drain-resistance noise of the bias block's power-down clamp (xn_clamp), and the model and the noise bench both lost their value there. The same operating point needed gmin stepping. At 120, 150 and 200 fF it runs clean. The cause in the kit's model was not traced.
@@ -252,7 +257,7 @@ Input current through the drive capacitor
    With the core's loop opened by a large capacitor from the AC source to TIN, the capacitor's current is the difference of two nearly equal voltages times 1 kF, and it read almost no input capacitance. The core's input current is read through a 0 V source in series with TIN.
 
 Sensitivity at a crossed corner
-   At ss with low resistors and capacitors, 1.62 V and 125 C, outside the locked corners, the model's sensitivity reads 3.15 uA pp against 3. The low resistors cut RF to 8.3 kohm and the limiter's gain to 20.1 dB, so the chain has 97.8 dBohm and 677 MHz, and both the offset limit and the noise refer to more input current. The fixes that the model shows (more limiter gain, less limiter bandwidth, a larger RF) each take bandwidth from the opposite crossing, ff with high passives, where the chain already has only 379 MHz. It is listed, not mended. It was mended later by the band limit and the shorter RF (section Sensitivity), and the crossed corners now give at most 2.83 uA pp.
+   At ss with low resistors and capacitors, 1.62 V and 125 C, outside the locked corners, the model's sensitivity reads 3.15 uA pp against 3. The low resistors cut RF to 8.3 kohm and the limiter's gain to 20.1 dB, so the chain has 97.8 dBohm and 677 MHz, and both the offset limit and the noise refer to more input current. The fixes that the model shows (more limiter gain, less limiter bandwidth, a larger RF) each take bandwidth from the opposite crossing, ff with high passives, where the chain already has only 379 MHz. It is listed, not mended. It was mended later by the second-order section in the limiter and the shorter RF (section Sensitivity), and the crossed corners now give at most 2.55 uA pp.
 
 Bias and test injector
 ----------------------

@@ -155,7 +155,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who read only t
    * - R30
      - serious
      - The sensitivity was 3.15 uA pp at ss with low passives, 1.62 V and 125 C, a crossed corner, because the noise above 500 MHz set it (0.148 uA rms at ss_hot over the whole band against 0.090 uA over 1 to 500 MHz).
-     - The model prints its noise bandwidth and the chain's whole-band noise beside the noise row. A 200 fF MIM on each limiter stage-1 output limits the band, and RF is 8.1 kohm for the bandwidth at ff with high passives. The crossed corners give at most 2.83 uA pp (model, extracted core). The stretch of 2 uA pp is missed at ff_hot and ss_hot.
+     - The model prints its noise bandwidth and the chain's whole-band noise beside the noise row. Stage 2 of the limiter and a new output stage form a second-order section (Q 0.72 to 0.89) whose frequency follows the MOS corner, and RF is 8.1 kohm for the bandwidth at ff with high passives. The locked corners give at most 1.97 uA pp and the crossed corners at most 2.55 uA pp (model, extracted core).
      - ``model.sens_ua_pp`` at every corner, ``make crossed``, the stretch row, ``model.chain_noise_ua_rms`` beside ``model.model_noise_ua_rms``.
    * - R31
      - moderate
@@ -165,5 +165,5 @@ The plan was reviewed before any circuit was drawn, by reviewers who read only t
    * - R36
      - serious
      - A noise-bandwidth window of 0.8 to 1 times the bit rate cannot hold with a lone real pole, whose noise bandwidth is pi/2 times its 3 dB bandwidth, without falling below 350 MHz.
-     - No window. The band is limited by a second pole beside the TIA's own, and the model sweep compares flat sections, lone poles and the other levers at every locked and crossed corner.
+     - No window. The band is limited by a second-order section after the TIA, and the model sweep compares flat sections, lone poles and the other levers at every locked and crossed corner.
      - ``chain_ac.bw_mhz`` at every locked and crossed corner, ``model.model_noise_bw_mhz`` beside ``model.model_bw_mhz``, ``doc/model_sweep.rst``.

@@ -20,7 +20,7 @@ Every block is a hand-written SPICE subcircuit under `spice/`, and `spice/borlum
 |---|---|---|
 | TIA core | `spice/tia_core.spice`, drawn by `layout/tia_core.py` | series and shunt pixel switches in deep n-well, pixel bias resistors, three-stage inverter amplifier with a PMOS-light first stage, a MIM from VDD to TIN for supply rejection, RF and CF, VREF and VPB replicas, decoupling MIMs, power-down footer |
 | select decoder | `spice/sel_decoder.spice` | static 2:4 decoder with true and complement outputs |
-| limiter | `spice/limiter.spice` | LVT PMOS first stage, NMOS second stage, resistor loads, neutralization, a 200 fF MIM on each stage-1 output that limits the band |
+| limiter | `spice/limiter.spice` | LVT PMOS first stage, NMOS second stage, resistor loads, neutralization, an NMOS output stage that forms with stage 2 a second-order section limiting the band |
 | offset loop | `spice/offset_loop.spice` | 1 Mohm sense resistors, one floating 18.6 pF MIM, NMOS transconductor into the stage-1 outputs |
 | bias | `spice/bias.spice` | mirrors off IREF for the limiter, the offset loop and the 10 uA injector tail |
 | test injector | `spice/test_injector.spice` | TDATA buffer, NMOS pair, VDUMP replica, its own select decode that steers the current onto the selected pixel |
@@ -61,7 +61,7 @@ The well diode of each switch is not part of the drawn core, because Magic extra
 
 The inverter trip point moves with VDD, so TIN and the 0.4 pF of pixel, well and wiring behind it must follow any supply ripple, and the charge that moves them would otherwise come through RF and read as photocurrent. Two measures act at the input. Stage 1 and the VREF replica carry 11 PMOS fingers against 16 NMOS fingers, where the other inverters carry one to one, which lowers the trip point's supply slope at TIN and its spread over the corners. A 3.9 um by 4.14 um MIM from VDD to TIN then supplies the charge, sized on the extracted core. The `psrr` testbench takes the response of OUTP - OUTN to VDD over its response to photocurrent, both from AC runs in one deck, and prints the photocurrent that 1 mV of ripple equals at 100 MHz (`psr_na_per_mv`, the project row `psrr` holds it to 4 nA/mV at every corner) and at 1, 10 and 300 MHz, with the response of OUT and VREF to VDD. `make psrr-plot` draws it against frequency at every corner (`doc/psrr.png`).
 
-The sensitivity is set by the output noise over the whole band, not by the 1 to 500 MHz of the noise row. A 200 fF MIM on each limiter stage-1 output puts a second pole beside the TIA's own (the limiter alone has 510 to 730 MHz), and RF is 8.1 kohm, so that the chain keeps 350 MHz at ff with high resistors and capacitors, 1.98 V and 125 C, a crossed corner where the TIA is slowest. The model prints its noise bandwidth beside its 3 dB bandwidth, and the transistor chain's whole-band noise beside its own. The design notes give the attempts and the model sweep (`doc/model_sweep.rst`) the levers.
+The sensitivity is set by the output noise over the whole band, not by the 1 to 500 MHz of the noise row. Stage 2 of the limiter and an NMOS output stage form a second-order low-pass section with Q of 0.72 to 0.89. A feedback pair from the outputs onto the stage-2 outputs closes a loop whose gain sets most of its frequency, so the frequency follows the MOS corner (about 650 MHz at tt, 400 MHz at ss_hot, 1.05 GHz at ff_cold). The section slows where the noise is highest and stays fast at ff with high resistors and capacitors, 1.98 V and 125 C, a crossed corner where the TIA is slowest. RF is 8.1 kohm, so that the chain keeps 350 MHz there. The limiter alone has 446 to 1061 MHz. The model prints its noise bandwidth beside its 3 dB bandwidth, and the transistor chain's whole-band noise beside its own. The design notes give the attempts and the model sweep (`doc/model_sweep.rst`) the levers.
 
 The output is valid from VDD = 1.62 V. Below about 1.37 V at ss_cold, and 1.15 to 1.19 V at the other corners, the TIA loop is unstable and OUT rings during the supply ramp. The project row `tia_phase_margin_low_supply` holds the loop margin at 1.5 V to 45 degrees for each pixel at every corner.
 
