@@ -125,10 +125,55 @@ Every figure in this datasheet is simulated under these conditions. The supply, 
      -
      - CML slicer input pair (8 um LVT devices, 200 uA tail, 2 kohm loads) with 20 fF of wiring on each input.
 
+Supply rejection
+----------------
+
+Ripple on VDD moves the inverter trip point, and the TIA input must follow it. Stage 1 and its VREF replica are PMOS-light, which lowers that slope at TIN, and a 32 fF MIM from VDD to TIN supplies the charge that the input capacitance needs, so that little of it comes through RF. The figure is the photocurrent that 1 mV of ripple equals at OUTP - OUTN, taken as the response to VDD over the response to photocurrent from AC runs of the whole receiver with the selected pixel dark (psrr testbench, extracted core).
+
+.. list-table:: Photocurrent equal to 1 mV of VDD ripple, nA/mV, ``signoff sim signoff/borlume.toml psrr`` at every corner, extracted core, commit 10ea9b6
+   :header-rows: 1
+
+   * - Frequency
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - 1 MHz
+     - 0.19
+     - 0.10
+     - 0.15
+     - 0.31
+     - 0.29
+   * - 10 MHz
+     - 0.39
+     - 0.10
+     - 0.50
+     - 0.47
+     - 0.43
+   * - 100 MHz
+     - 3.34
+     - 0.28
+     - 3.23
+     - 3.35
+     - 3.63
+   * - 300 MHz
+     - 8.1
+     - 4.4
+     - 7.4
+     - 8.1
+     - 13.8
+
+The row ``psrr`` holds the 100 MHz figure to 4 nA/mV at every corner. The balance between the MIM and the trip point's slope is set at the locked corners. Where the process and the resistor and capacitor corners cross, the 100 MHz figure reaches 2.3 to 8.8 nA/mV (``make crossed``).
+
+.. figure:: psrr.png
+
+   Photocurrent equal to 1 mV of VDD ripple against its frequency at each corner, extracted core, from ``make psrr-plot``.
+
 Power-up
 --------
 
-The output is valid from VDD = 1.62 V. Below the supply range the core's inverters slow down, and the TIA loop becomes unstable. While VDD ramps up, OUT therefore rings with up to 0.38 V peak to peak, at 130 to 800 MHz rising with the supply, and OUTP - OUTN follows. The ringing ends before VDD reaches 1.4 V at every corner, and the start-up time is counted from the end of the ramp. At 1.5 V the loop keeps at least 57 degrees (row tia_phase_margin_low_supply).
+The output is valid from VDD = 1.62 V. Below the supply range the core's inverters slow down, and the TIA loop becomes unstable. While VDD ramps up, OUT therefore rings with up to 0.38 V peak to peak, at 130 to 800 MHz rising with the supply, and OUTP - OUTN follows. The ringing ends before VDD reaches 1.4 V at every corner, and the start-up time is counted from the end of the ramp. On the final core, with the PMOS-light first stage, the supply MIM and RF of 8.1 kohm, the loop margin crosses zero near 1.35 V at ss_cold, near 1.15 V at tt, ss_hot and ff_cold, and stays above 58 degrees down to 1.1 V at ff_hot, and at 1.5 V it keeps at least 54 degrees (row tia_phase_margin_low_supply, tia_loop testbench at commit 10ea9b6). The ringing figures below were taken on the core before those changes.
 
 .. list-table:: Ringing during a 1 us supply ramp, extracted core, commit 28f2952
    :header-rows: 1

@@ -150,7 +150,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who read only t
    * - R28
      - serious
      - 1 mV of VDD ripple at 100 MHz equalled 16 to 23 nA of photocurrent at every corner, against no limit. The trip point moves with VDD, so TIN and the 0.4 pF behind it follow, charged through RF.
-     - Stage 1 and the VREF replica have 11 PMOS fingers to 16 NMOS fingers, which lowers the trip point's supply slope at TIN and its spread over the corners, and a 3.9 um by 4.14 um MIM from VDD to TIN supplies the remaining charge. The extracted core gives 0.25 to 3.62 nA/mV. A MIM alone could not go below 4.17 nA/mV at every corner (design notes, Supply rejection).
+     - Stage 1 and the VREF replica have 11 PMOS fingers to 16 NMOS fingers, which lowers the trip point's supply slope at TIN and its spread over the corners, and a 3.9 um by 4.14 um MIM from VDD to TIN supplies the remaining charge. The extracted core gives 0.28 to 3.63 nA/mV. A MIM alone could not go below 4.17 nA/mV at every corner (design notes, Supply rejection).
      - Project row ``psrr`` (``psrr.psr_na_per_mv``, at most 4 at every corner), with 1, 10 and 300 MHz printed, and ``doc/psrr.png``.
    * - R30
      - serious
@@ -160,7 +160,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who read only t
    * - R31
      - moderate
      - The TIA loop margin at ss_cold fell from 67 degrees at 1.62 V to 57 at 1.5 V and below zero at 1.3 V, which is the ringing on OUT during the supply ramp.
-     - No change inside the supply range. The loop is unstable below 1.37 V at ss_cold and 1.15 to 1.19 V at the other corners, and the datasheet states that the output is valid from 1.62 V. The extracted core keeps 54.4 degrees at 1.5 V.
+     - No change inside the supply range. The loop is unstable below about 1.35 V at ss_cold and about 1.15 V at tt, ss_hot and ff_cold, and the datasheet states that the output is valid from 1.62 V. The extracted core keeps 54.2 degrees at 1.5 V.
      - Project row ``tia_phase_margin_low_supply`` (at least 45 degrees at 1.5 V, each pixel, every corner).
    * - R36
      - serious
