@@ -15,11 +15,12 @@ set filetype=ascii
 ac dec 50 1meg 25g
 let chain_transimpedance = v(outp) - v(outn)
 write model_chain_ac.raw chain_transimpedance
+* every device's spectrum, which the model integrates itself
 noise v(outp,outn) iph lin 500 1meg 500meg 1
 setplot previous
-write model_chain_noise.raw inoise_spectrum
-setplot next
-print all > model_chain_noise.txt
+set filetype=binary
+write model_chain_noise.raw
+set filetype=ascii
 
 * the output noise over the model's whole band, which sets the sensitivity
 noise v(outp,outn) iph dec 20 1meg 25g

@@ -599,8 +599,7 @@ def transistor_noise(root, run_dir):
     netlist that was simulated, so the extracted core's renumbered fingers
     are grouped by the nets that they reach."""
     try:
-        with open(os.path.join(run_dir, "model_chain_noise.txt")) as handle:
-            total, devices = noise_split.read_noise(handle.read())
+        total, devices = noise_split.read_spectra(read_raw(os.path.join(run_dir, "model_chain_noise.raw")))
         texts = []
         for path in (os.path.join(run_dir, "model_chain.sp"), os.path.join(run_dir, "cells.spice"),
                      os.path.join(root, "spice", "borlume.spice"), os.path.join(root, "benches", "harness.spice")):

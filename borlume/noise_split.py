@@ -1,9 +1,12 @@
-"""Input-referred noise of the receiver split by source, from ngspice's per-device noise totals."""
+"""Input-referred noise of the receiver split by source, from ngspice's per-device noise totals or spectra."""
 
 import argparse
+import math
 import re
 from collections import Counter, defaultdict, namedtuple
 from dataclasses import dataclass, field
+
+import numpy as np
 
 # per-generator entries of bsim4, resistors and diodes, printed beside each device's total
 GENERATORS = {"1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs", "thermal"}
@@ -44,7 +47,42 @@ def read_noise(text):
             entries[match[2]] = float(match[3])
     if total is None:
         raise ValueError("no inoise_total in the noise print")
+    return device_totals(total, entries)
 
+
+def read_spectra(vectors):
+    """Total input noise and each device's part of it, in A rms, from the spectra of plot noise1.
+
+    ngspice integrates each device's density as a power law between points, which overflows
+    into nan where a density falls steeply, as into a notch of that device's transfer. The
+    spectra are therefore integrated here, with the trapezoid rule on their own grid."""
+    try:
+        frequency, inoise, onoise = (np.real(np.asarray(vectors[name], dtype=complex))
+                                     for name in ("frequency", "inoise_spectrum", "onoise_spectrum"))
+    except KeyError as error:
+        raise ValueError(f"no {error.args[0]} in the noise spectra") from None
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise ValueError("the noise spectra have no rising frequency grid")
+    for name, values in (("inoise_spectrum", inoise), ("onoise_spectrum", onoise)):
+        if values.shape != frequency.shape or not np.all(np.isfinite(values)) or np.any(values <= 0):
+            raise ValueError(f"{name} is not a positive density on the frequency grid")
+    gain = (onoise / inoise) ** 2
+
+    entries = {}
+    for name, values in vectors.items():
+        if name in ("frequency", "inoise_spectrum", "onoise_spectrum"):
+            continue
+        match = re.fullmatch(r"onoise[._](\S+)", name)
+        values = np.real(np.asarray(values, dtype=complex))
+        if not match or values.shape != frequency.shape or not np.all(np.isfinite(values)) or np.any(values < 0):
+            raise ValueError(f"not a device noise spectrum: {name}")
+        entries[match[1]] = math.sqrt(np.trapezoid(values ** 2 / gain, frequency))
+    total = math.sqrt(np.trapezoid(inoise ** 2, frequency))
+    return device_totals(total, entries)
+
+
+def device_totals(total, entries):
+    """The devices among the entries, checked against the total."""
     # a generator entry is a device's name plus one of the known suffixes
     devices = {name: value for name, value in entries.items()
                if not any(name[:-len(suffix) - 1] in entries and name[-len(suffix) - 1:] in ("." + suffix, "_" + suffix)

@@ -244,6 +244,9 @@ Noise analysis that returned NaN
 Model
 -----
 
+Device noise totals that overflowed
+   With the offset loop's capacitor at a hundredth of its area (the planted fault), the model bench stopped at ff_hot on a noise total of nan, so the sensitivity row gave no value there and the fault went uncaught although tt, ss_cold and ff_cold read 3.13 to 4.35 uA pp. The nan came from the drain-resistance noise of the limiter's xsw, whose transfer to the output has a notch near 491 MHz in that circuit, where its density falls 18 times in one 1 MHz step. ngspice integrates each device's density as a power law between points, and for a slope steeper than about f to the -39 at that frequency the exponential overflows. The model's chain deck now writes every device's spectrum, and the noise split integrates them with the trapezoid rule on the 1 MHz grid. Its totals agree with ngspice's within 0.05 % where ngspice's are finite (68.85 against 68.87 nA at tt), and the faulted run is caught at four corners.
+
 Limiter bench without the route loads
    The model's first limiter bench held the limiter, offset loop and bias alone, without the top level's estimated route loads on s1p, s1n, outp and outn (8 fF and 10 fF). That limiter kept about 6 % more gain at 1 GHz than the same limiter inside the chain, and the model's bandwidth came out 5 to 7 % above the transistors' at every corner. The bench now carries the same loads, and the error is 1.4 to 3.9 %.
 

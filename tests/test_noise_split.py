@@ -10,7 +10,10 @@ from pathlib import Path
 
 import pytest
 
-from borlume.noise_split import read_netlist, read_noise, split
+import numpy as np
+
+from borlume.noise_split import read_netlist, read_noise, read_spectra, split
+from borlume.raw import read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -34,11 +37,16 @@ def by_nets(groups, block, kind, *nets):
 # hand-made resistor case
 
 @pytest.fixture(scope="module")
-def chain_print(tmp_path_factory):
+def chain_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("chain")
     shutil.copy(CASES / "noise_split_chain.sp", folder)
     run_ngspice(folder, "noise_split_chain.sp")
-    return (folder / "noise_print.txt").read_text()
+    return folder
+
+
+@pytest.fixture(scope="module")
+def chain_print(chain_run):
+    return (chain_run / "noise_print.txt").read_text()
 
 
 def test_resistor_noise_is_read_and_split_as_calculated(chain_print):
@@ -75,6 +83,58 @@ def test_resistor_noise_is_read_and_split_as_calculated(chain_print):
 def test_a_garbled_noise_print_fails(chain_print, edit, message):
     with pytest.raises(ValueError, match=message):
         read_noise(edit(chain_print))
+
+
+@pytest.fixture(scope="module")
+def chain_spectra(chain_run):
+    return read_raw(chain_run / "noise_spectra.raw")
+
+
+def test_resistor_spectra_are_integrated_as_calculated(chain_spectra):
+    total, devices = read_spectra(chain_spectra)
+    four_kt = 4 * 1.380649e-23 * 300.15
+    assert total == pytest.approx(math.sqrt(four_kt * (1 / 10e3 + 1 / 30e3) * (1e6 - 1e3)), rel=1e-4)
+    assert sorted(devices) == [f"r.xfront.{cell}.r{name}" for cell, names in (("xchain", "abc"), ("xpair", "de"))
+                               for name in names]
+    cells = read_netlist((CASES / "noise_split_chain.sp").read_text().split("\n", 1)[1])
+    assert [group.share for group in split(devices, cells)] == pytest.approx([0.75, 0.125, 0.125], rel=1e-4)
+
+
+def notch_spectra():
+    """Two devices on a 1 MHz grid, one with a notch 60 dB deep at 5 MHz, and a gain of 2."""
+    frequency = np.arange(1.0, 11.0) * 1e6
+    flat = np.full(10, 1e-24)
+    notched = flat.copy()
+    notched[4] = 1e-30
+    return {"frequency": frequency, "inoise_spectrum": np.sqrt(flat + notched),
+            "onoise_spectrum": 2 * np.sqrt(flat + notched),
+            "onoise.m.xa": 2 * np.sqrt(flat), "onoise.m.xa.id": 2 * np.sqrt(flat),
+            "onoise.m.xb": 2 * np.sqrt(notched), "onoise.m.xb.id": 2 * np.sqrt(notched)}
+
+
+def test_a_notch_is_integrated_where_a_power_law_overflows():
+    # between 4 and 5 MHz the density falls as f to the -62, past what exp() holds at 5 MHz
+    total, devices = read_spectra(notch_spectra())
+    assert devices == pytest.approx({"m.xa": math.sqrt(9e-18), "m.xb": math.sqrt(8.000001e-18)}, rel=1e-9)
+    assert total == pytest.approx(math.sqrt(17.000001e-18), rel=1e-9)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda vectors: vectors.pop("inoise_spectrum"), "no inoise_spectrum"),
+    (lambda vectors: vectors.pop("frequency"), "no frequency"),
+    (lambda vectors: vectors["frequency"].__setitem__(3, 2e6), "no rising frequency"),
+    (lambda vectors: vectors["onoise_spectrum"].__setitem__(2, 0.0), "onoise_spectrum is not a positive"),
+    (lambda vectors: vectors["onoise.m.xb"].__setitem__(4, np.nan), "not a device noise spectrum"),
+    (lambda vectors: vectors.__setitem__("onoise.m.xa", vectors["onoise.m.xa"][:5]), "not a device noise spectrum"),
+    (lambda vectors: vectors.__setitem__("v(out)", vectors["onoise.m.xa"]), "not a device noise spectrum"),
+    (lambda vectors: [vectors.pop(name) for name in ("onoise.m.xb", "onoise.m.xb.id")], "devices add to"),
+    (lambda vectors: vectors.__setitem__("onoise.m.xa", 2 * vectors["onoise.m.xa"]), "devices add to"),
+])
+def test_garbled_noise_spectra_fail(edit, message):
+    vectors = notch_spectra()
+    edit(vectors)
+    with pytest.raises(ValueError, match=message):
+        read_spectra(vectors)
 
 
 def test_a_missing_noise_print_fails(tmp_path):

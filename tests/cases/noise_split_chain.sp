@@ -27,6 +27,9 @@ xfront in 0 front
 
 .control
 noise v(in) iin dec 10 1k 1meg 1
+setplot previous
+set filetype=binary
+write noise_spectra.raw
 setplot noise2
 print all > noise_print.txt
 .endc

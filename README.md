@@ -69,7 +69,7 @@ The output is valid from VDD = 1.62 V. Below about 1.35 V at ss_cold, and about 
 
 `borlume/model.py` is the receiver's model, on numpy, scipy and python-control. It writes the TIA as node equations: the pixel node (photodiode, well diode, switch and wiring capacitance, pixel bias), the series switch, SUM, the inductor with its Q = 8 loss, the core's gain with its poles and its input admittance, and RF with CF. The limiter with its offset loop follows as a fitted transfer with its high-pass corner. Each noise source is referred to the input, and the core's input noise acts on the whole admittance at TIN. The eye's half opening comes from the model's own pulse response over the PRBS-7 pattern, and the sensitivity is the smallest photocurrent whose Q, with the offset at its 20 mV limit, gives a BER of 1e-12.
 
-The `model` testbench in `signoff/borlume.toml` is a command. At each corner it runs three decks on the netlist that signoff hands it, with the core extracted: `benches/model_core.sp` (the receiver with the TIA loop opened at TIN, a 1 uA current between PIX0 and SUM, the pixel and SUM nodes driven, and the core's input noise), `benches/model_limiter.sp` (limiter, offset loop and bias alone, with the top level's route loads) and `benches/model_chain.sp` (the transistor chain's AC, its `.noise` from 1 to 500 MHz with per-device totals, and its output noise from 1 MHz to 25 GHz). The model reads port and net quantities only, because the extracted core is flat and renumbered. It prints `sens_ua_pp` and `bw_err_pct`, every parameter it took, its bandwidth with the inductor shorted, its noise bandwidth beside its 3 dB bandwidth (`model_noise_bw_mhz`, the integral of the squared response from 1 MHz to 20 GHz against its square at 10 MHz, and `chain_noise_bw_mhz` for the chain), its noise against the chain's, the chain's output noise over the same band referred to the input through the chain's transimpedance at 10 MHz (`chain_noise_ua_rms`, beside the model's `model_noise_ua_rms`, which is the figure that sets the sensitivity), its own noise split, and the chain's noise split by device groups (`borlume/noise_split.py`, which groups ngspice's per-device totals by block, device type and the nets that each device reaches, with fingers summed). Nothing is shared with other testbenches or cached.
+The `model` testbench in `signoff/borlume.toml` is a command. At each corner it runs three decks on the netlist that signoff hands it, with the core extracted: `benches/model_core.sp` (the receiver with the TIA loop opened at TIN, a 1 uA current between PIX0 and SUM, the pixel and SUM nodes driven, and the core's input noise), `benches/model_limiter.sp` (limiter, offset loop and bias alone, with the top level's route loads) and `benches/model_chain.sp` (the transistor chain's AC, its `.noise` from 1 to 500 MHz with per-device totals, and its output noise from 1 MHz to 25 GHz). The model reads port and net quantities only, because the extracted core is flat and renumbered. It prints `sens_ua_pp` and `bw_err_pct`, every parameter it took, its bandwidth with the inductor shorted, its noise bandwidth beside its 3 dB bandwidth (`model_noise_bw_mhz`, the integral of the squared response from 1 MHz to 20 GHz against its square at 10 MHz, and `chain_noise_bw_mhz` for the chain), its noise against the chain's, the chain's output noise over the same band referred to the input through the chain's transimpedance at 10 MHz (`chain_noise_ua_rms`, beside the model's `model_noise_ua_rms`, which is the figure that sets the sensitivity), its own noise split, and the chain's noise split by device groups (`borlume/noise_split.py`, which integrates ngspice's per-device spectra itself and groups them by block, device type and the nets that each device reaches, with fingers summed). Nothing is shared with other testbenches or cached.
 
 `make model-sweep` runs the model at every locked and crossed corner, sweeps the sensitivity levers (a filter after the limiter with the corner dependence of its circuit, the limiter's bandwidth and gain, RF, CF and the input capacitance, each also with 40 fF more at TIN) and the inductor, RF and CF, and writes `doc/model_sweep.rst`. It reruns in one command on whatever core the tree holds. `make plots` draws `doc/chain_ac.png`, `doc/input_noise.png` and `doc/ber.png` from a model run at every corner.
 
