@@ -84,7 +84,7 @@ Supply rejection
 Supply ripple through the trip point
    The released core let 1 mV of VDD ripple at 100 MHz equal 16.1 to 23.2 nA of photocurrent (psrr bench, extracted core), against the 4 nA that the supply-rejection row allows. The inverter trip point moves with VDD by 0.17 to 0.22 V/V, so TIN and the 0.4 pF of pixel, well and wiring behind it must follow, and the charge comes through RF. A capacitor from VDD to TIN supplies that charge, but the capacitance needed is the input capacitance times k/(1 - k), where k is the trip point's supply slope, and k spreads by 12 % over the corners. With ideal capacitors on the schematic the best value per corner was 31 fF at ff_cold and tt, 42 fF at ss_hot and 46 to 47 fF at ff_hot and ss_cold. One MIM of any size left at least 4.17 nA/mV at some corner, and moving part of VREF's MIM to VDD traded tt against ff_hot without lowering the worst (4.18 nA/mV). A diode-loaded replica stage driving a coupling capacitor from an amplified copy of the trip point's ripple did not track either, because its own gain ran from 0.68 at ff_cold to 1.08 at ss_cold. A longer stage-1 PMOS lowered k but added gate capacitance to VDD with a spread of its own.
 
-   The fix weakens the PMOS of stage 1 and of the VREF replica to 11 fingers against 16 NMOS fingers. TIN's supply slope is set mostly by stage 1 (stage 2 enters with the opposite sign through stage 1's gain), so this lowers k at TIN and narrows its spread. A 3.9 um by 4.14 um MIM from VDD to TIN, sized on the extracted core, then supplies the charge. The fingers and the MIM were chosen together on the extraction: each variant's best MIM length was fitted from three layouts, and the worst over the corners was 3.96 nA/mV with 12 PMOS fingers and a 4 finger load, 3.51 with 11 fingers, and 3.42 with 10 fingers and a 6 finger load. Extraction gives 3.53 nA/mV at tt, 3.49 at ff_hot, 3.45 at ff_cold, 2.72 at ss_cold and 0.30 at ss_hot, and the schematic gives at most 3.72. The weaker first stage and the MIM raise the input noise at ss_hot from 88.4 to 100.7 nA and lower the ff_hot bandwidth from 507 to 476 MHz.
+   The fix weakens the PMOS of stage 1 and of the VREF replica to 11 fingers against 16 NMOS fingers. TIN's supply slope is set mostly by stage 1 (stage 2 enters with the opposite sign through stage 1's gain), so this lowers k at TIN and narrows its spread. A 3.9 um by 4.14 um MIM from VDD to TIN, sized on the extracted core, then supplies the charge. The fingers and the MIM were chosen together on the extraction: each variant's best MIM length was fitted from three layouts, and the worst over the corners was 3.96 nA/mV with 12 PMOS fingers and a 4 finger load, 3.51 with 11 fingers, and 3.42 with 10 fingers and a 6 finger load. Extraction gives 3.53 nA/mV at tt, 3.49 at ff_hot, 3.45 at ff_cold, 2.72 at ss_cold and 0.30 at ss_hot, and the schematic gives at most 3.72. The weaker first stage and the MIM raise the input noise at ss_hot from 88.4 to 100.7 nA and lower the ff_hot bandwidth from 507 to 476 MHz. The lower trip point also leaves VPB, whose replica kept the one-to-one ratio, 13 to 36 mV above TIN, which is listed as open.
 
 Low supply
 ----------

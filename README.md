@@ -79,107 +79,100 @@ The `model` testbench in `signoff/borlume.toml` is a command. At each corner it 
 
 ## Results
 
-Every figure below was made by `make check` (what `.ci/run` calls) at commit 843a2b5, which took 13.3 minutes on 8 cores and ended in SIGNOFF PASS for both `signoff/borlume.toml` and `signoff/tia_core.toml`. `.ci/run` in a fresh clone at commit bb853aa, with an empty HOME, took 12.2 minutes, passed its 134 tests, ended in SIGNOFF PASS on both configurations and gave the same values. Every receiver bench holds the extracted TIA core (Magic, capacitance only) with the select decoder, limiter, offset loop, bias and test injector as schematics with estimated wire loads. signoff's own table calls these rows "met on the schematic" because some block in the bench is undrawn. zt, bw and noise, which the specification takes from the extracted core, come from the extracted core, and sensitivity and model_bandwidth come from the model fed by those same netlists. The value is the worst over the corners, pixels or samples that the row covers.
+Every figure below was made by `.ci/run` in a fresh clone at commit 0e9207c, with a copy of the shared documents beside it and an empty HOME. It took 5.8 minutes on 8 cores, passed 168 Python tests with one listed miss, and ended in SIGNOFF PASS for both `signoff/borlume.toml` and `signoff/tia_core.toml`, with both planted faults of the receiver and the layout fault of the core caught. Every receiver bench holds the extracted TIA core (Magic, capacitance only) with the select decoder, limiter, offset loop, bias and test injector as schematics with estimated wire loads. signoff's own table calls these rows "met on the schematic" because some block in the bench is undrawn. The value is the worst over the corners, pixels or samples that the row covers. The released design's figures come from `make check` at commit 843a2b5, and for psrr and the low-supply margin, which had no row then, from the same benches at commit 28f2952.
 
-The schematic column was made by `signoff sim signoff/borlume.toml` on every bench with `--schematic`: at commit 46a9dc7 for the benches whose netlists have not changed since, and at 843a2b5 for noise and model.
+| row | limit | extracted core | where | schematic | where | released design, extracted | unit | source |
+|---|---|---|---|---|---|---|---|---|
+| zt | at least 72 | 75.747 | ff_cold | 75.741 | ff_cold | 76.933 | dBohm | extracted core |
+| bw | at least 350 | 389.97 | ss_hot | 385.7 | ss_hot | 507.22 | MHz | extracted core |
+| noise | at most 170 | 102.75 | ss_hot | 93.804 | ss_hot | 88.43 | nA rms | extracted core |
+| offset | at least -20, at most 20 | -9.344 | tt, 3sigma of 50 samples | -9.2871 | tt, 3sigma of 50 samples | 9.698 | mV | extracted core |
+| test_current | at least 9.2, at most 10.8 | 9.8484 | ss_cold | 9.8523 | ss_cold | 9.8401 | uA | extracted core |
+| power | at most 15 | 9.7725 | tt | 9.7725 | tt | 10.258 | mW | extracted core |
+| sensitivity | at most 3 | 1.9727 | ff_hot | 1.9234 | ff_hot | 2.4213 | uA pp | model |
+| isolation | at least 40 | 43.533 | ss_hot sel=3 | 46.181 | ss_hot sel=0 | 43.678 | dB | extracted core |
+| test_leakage | at most 10 | 0.0566 | ff_hot | 0.056614 | ff_hot | 0.056647 | nA | extracted core |
+| tia_phase_margin | at least 45 | 63.104 | ss_cold sel=0 | 68.915 | ss_cold sel=0 | 66.769 | deg | extracted core |
+| offset_loop_phase_margin | at least 45 | 90.311 | ss_cold | 90.315 | ss_cold | 90.701 | deg | extracted core |
+| startup | at most 2 | 0.8468 | ss_hot | 0.84671 | ss_hot | 0.96218 | us | extracted core |
+| eye_height_typical | at least 100 | 503.83 | tt | 503.82 | tt | 446.27 | mV | extracted core |
+| eye_width_typical | at least 0.7 | 0.9841 | tt | 0.9847 | tt | 0.988 | UI | extracted core |
+| eye_height | at least 50 | 246.12 | ff_hot | 250.82 | ff_hot | 242.06 | mV | extracted core |
+| eye_width | at least 0.6 | 0.9477 | ss_cold | 0.9479 | ss_cold | 0.9804 | UI | extracted core |
+| eye_height_mismatch | at least 50 | 488.52 | tt sample 4 | 482.34 | tt sample 4 | 408.66 | mV | extracted core |
+| model_bandwidth | at most 10 | 1.67 | ss_hot | 1.5855 | ss_cold | 3.8834 | % | model |
+| bw_stretch (stretch) | at least 450 | 565.37 | tt | 575.99 | tt | 657.32 | MHz | extracted core |
+| sensitivity_stretch (stretch) | at most 2 | 1.9727 | ff_hot | 1.9234 | ff_hot | 2.4213, missed | uA pp | model |
+| test_current_each_pixel | at least 9.2, at most 10.8 | 9.8484 | ss_cold sel=0 | 9.8523 | ss_cold sel=0 | 9.8401 | uA | extracted core |
+| test_current_mismatch | at least 9.2, at most 10.8 | 9.7292 | tt, 3sigma of 50 samples | 9.6759 | tt, 3sigma of 50 samples | 9.721 | uA | extracted core |
+| tia_phase_margin_inductor | at least 45 | 62.809 | ss_cold lval=7n sel=0 | 68.538 | ss_cold lval=7n sel=0 | 66.447 | deg | extracted core |
+| psrr | at most 4 | 3.6346 | ff_hot | 3.8631 | ff_hot | 23.20 (no row then) | nA/mV | extracted core |
+| tia_phase_margin_low_supply | at least 45 | 54.17 | ss_cold sel=0 vdd=1.5 | 60.802 | ss_cold sel=0 vdd=1.5 | 57.02 (no row then) | deg | extracted core |
+| test_mode_toggle | at least 100 | 599.67 | ss_cold sel=0 | 599.63 | ss_cold sel=0 | 803.68 | mV | extracted core |
 
-| row | limit | extracted core | where | schematic | where | unit |
-|---|---|---|---|---|---|---|
-| zt | at least 72 | 76.933 | ff_cold | 76.927 | ff_cold | dBohm |
-| bw | at least 350 | 507.22 | ff_hot | 546.65 | ff_hot | MHz |
-| noise | at most 170 | 88.43 | ss_hot | 80.925 | ss_hot | nA rms |
-| offset | at least -20, at most 20 | 9.698 | tt, 3sigma of 50 samples | 8.0204 | tt, 3sigma of 50 samples | mV |
-| test_current | at least 9.2, at most 10.8 | 9.8401 | ss_cold | 9.8451 | ss_cold | uA |
-| power | at most 15 | 10.258 | tt | 10.258 | tt | mW |
-| sensitivity | at most 3 | 2.4213 | ss_hot | 2.391 | ss_hot | uA pp |
-| isolation | at least 40 | 43.678 | ss_hot sel=3 | 46.292 | ss_hot sel=0 | dB |
-| test_leakage | at most 10 | 0.056647 | ff_hot | 0.05666 | ff_hot | nA |
-| tia_phase_margin | at least 45 | 66.769 | ss_cold sel=0 | 73.048 | ss_cold sel=0 | deg |
-| offset_loop_phase_margin | at least 45 | 90.701 | ss_cold | 90.705 | ss_cold | deg |
-| startup | at most 2 | 0.96218 | ss_hot | 0.96297 | ss_hot | us |
-| eye_height_typical | at least 100 | 446.27 | tt | 446.31 | tt | mV |
-| eye_width_typical | at least 0.7 | 0.988 | tt | 0.989 | tt | UI |
-| eye_height | at least 50 | 242.06 | ff_hot | 244.64 | ff_hot | mV |
-| eye_width | at least 0.6 | 0.9804 | ss_hot | 0.9823 | ss_hot | UI |
-| eye_height_mismatch | at least 50 | 408.66 | tt sample 3 | 427.46 | tt sample 7 | mV |
-| model_bandwidth | at most 10 | 3.8834 | ff_hot | 3.7151 | ss_hot | % |
-| bw_stretch (stretch) | at least 450 | 657.32 | tt | 694.24 | tt | MHz |
-| sensitivity_stretch (stretch) | at most 2 | 2.4213, missed | ss_hot | 2.391, missed | ss_hot | uA pp |
-| test_current_each_pixel | at least 9.2, at most 10.8 | 9.8401 | ss_cold sel=0 | 9.8451 | ss_cold sel=0 | uA |
-| test_current_mismatch | at least 9.2, at most 10.8 | 9.721 | tt, 3sigma of 50 samples | 9.7329 | tt, 3sigma of 50 samples | uA |
-| tia_phase_margin_inductor | at least 45 | 66.447 | ss_cold lval=7n sel=0 | 72.63 | ss_cold lval=7n sel=0 | deg |
-| test_mode_toggle | at least 100 | 803.68 | ff_hot sel=0 | 808.88 | ff_hot sel=0 | mV |
+The listed miss is the model's check that its noise bandwidth exceeds its 3 dB bandwidth. At tt the limiter's second-order section rolls off faster than one pole, and the noise bandwidth (571.6 MHz) falls just below the 3 dB bandwidth (573.8 MHz). The core alone (`signoff/tia_core.toml`, row core_zt, extracted) gives 77.45 dBohm at tt, 79.03 at ss_hot and 75.75 at ff_cold.
 
-The core alone (`signoff/tia_core.toml`, row core_zt, extracted) gives 78.63 dBohm at tt, 80.23 at ss_hot and 76.93 at ff_cold.
+The schematic column was made by `signoff sim signoff/borlume.toml` on every bench with `--schematic` in the same clone at the same commit. Extraction lowers the TIA loop margin by up to 6 degrees at ss_cold (62.8 against 68.5 at 7 nH) and the margin at 1.5 V by 6.6 degrees, because the core's wiring loads TIN, n1, n2 and OUT, and it raises the noise by 10 % at ss_hot, because the extra capacitance at the input raises the amplifier's noise on it. Isolation falls by 2.6 dB through the pixel and VPB wiring that remains after the shields. The supply rejection reads 3.63 nA/mV extracted and 3.86 on the schematic at ff_hot, because the MIM was sized on the extraction. The bandwidth at ss_hot is 1 % higher extracted than on the schematic, and the transimpedance at 10 MHz does not move.
 
-The row tia_phase_margin_low_supply, newer than that run, was run on its own with `signoff sim signoff/borlume.toml tia_loop --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2` at commit 28f2952, with the extracted core. It holds at every corner with 57.02 degrees at worst (ss_cold, PIX0 selected). Every pixel has one 0 dB crossing, and PIX0 is the worst pixel at every corner, within 0.3 degrees of the others.
+The model and the transistor chain, from the same run, at each corner (the noise figures are input-referred, the 1 to 500 MHz noise and the whole-band noise referred through the 10 MHz transimpedance):
 
-| corner | margin at 1.5 V, worst pixel, deg | over the four pixels, deg | crossing, MHz |
-|---|---|---|---|
-| tt | 75.38 | 75.38 to 75.62 | 496 |
-| ss_hot | 71.85 | 71.85 to 72.11 | 450 |
-| ss_cold | 57.02 | 57.02 to 57.27 | 501 |
-| ff_cold | 82.14 | 82.14 to 82.32 | 502 |
-| ff_hot | 85.07 | 85.07 to 85.24 | 415 |
+| corner | sensitivity, uA pp | model bandwidth, MHz | transistor bandwidth, MHz | error, % | model noise bandwidth, MHz | transistor noise bandwidth, MHz | model noise, 1 to 500 MHz, nA | transistor noise, nA | model whole-band noise, uA rms | transistor whole-band noise, uA rms |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.635 | 573.8 | 566.3 | 1.31 | 571.6 | 561.8 | 69.3 | 68.8 | 0.0975 | 0.0949 |
+| ss_hot | 1.630 | 397.1 | 390.6 | 1.67 | 402.3 | 394.6 | 103.5 | 102.6 | 0.0937 | 0.0913 |
+| ss_cold | 1.789 | 623.7 | 616.3 | 1.19 | 626.7 | 604.6 | 76.3 | 75.5 | 0.1115 | 0.1078 |
+| ff_cold | 1.538 | 610.3 | 603.0 | 1.22 | 662.6 | 651.7 | 52.9 | 52.7 | 0.0895 | 0.0872 |
+| ff_hot | 1.973 | 478.4 | 483.8 | 1.11 | 513.0 | 512.4 | 80.6 | 80.6 | 0.1037 | 0.1024 |
 
-The model, from the same run, at each corner:
+Against the released design the sensitivity fell from 2.06, 2.42, 2.23, 1.76 and 2.36 uA pp (tt, ss_hot, ss_cold, ff_cold, ff_hot) to the figures above, and the stretch of 2 uA pp is met at every corner, by 1.4 % at ff_hot. The supply-rejection repair raised the 1 to 500 MHz noise by about 14 % at ss_hot, and the second-order section cut the whole-band noise that sets the sensitivity from 0.148 to 0.094 uA rms there.
 
-| corner | sensitivity, uA pp | model bandwidth, MHz | transistor bandwidth, MHz | error, % | model noise, nA | transistor noise, nA |
-|---|---|---|---|---|---|---|
-| tt | 2.064 | 682.8 | 658.4 | 3.70 | 61.2 | 60.5 |
-| ss_hot | 2.421 | 570.3 | 549.2 | 3.84 | 89.8 | 88.4 |
-| ss_cold | 2.233 | 775.5 | 764.9 | 1.39 | 66.0 | 64.8 |
-| ff_cold | 1.755 | 646.8 | 623.7 | 3.70 | 47.7 | 47.4 |
-| ff_hot | 2.364 | 527.9 | 508.2 | 3.88 | 71.2 | 70.9 |
-
-The stretch sensitivity of 2 uA pp is met only at ff_cold. At ss_hot the input noise splits, in the transistor chain's own `.noise`, into stage-1 NMOS 31.8 %, selected series switch 18.8 %, RF 13.5 %, stage-1 NMOS load 9.9 %, the offset loop's pair 6.1 % and stage-2 NMOS 5.7 %. The model's bandwidth with the inductor shorted (667, 568, 781, 622, 515 MHz at tt, ss_hot, ss_cold, ff_cold, ff_hot) moves against 10 nH as the chain's does.
-
-Extraction moves the figures as follows. Bandwidth falls by 5 to 7 % and the TIA loop loses up to 6 degrees at ss_cold, because the core's wiring loads TIN, n1, n2 and OUT. Noise rises by 9 % at ss_hot, because the extra capacitance at the input raises the amplifier's noise on it. The noise bench integrates from 1 to 500 MHz over 500 linear points; its earlier decade sweep stopped at 478.6 MHz and read 84.15 nA. Isolation falls by 2.6 dB through the pixel and VPB wiring that remains after the shields. The transimpedance at 10 MHz does not move. The offset row's sample set differs, because every finger of the extracted core draws its own mismatch, and a 3 sigma estimate from 50 samples spreads by about 10 %. The eye heights stay close, because the limiter sets the swing.
-
-The plan's budgets, printed beside the rows by the same run and judged by none, are below. The limiter's gain at ss_hot and ff_hot and its bandwidth at ss_hot miss the plan and stand in `signoff/pending`.
+The plan's budgets and the other printed figures, from the same run and judged by no row, are below. The limiter's gain at ff_hot and its own bandwidth miss the plan's budgets and stand in `signoff/pending`. The limiter's bandwidth now sits below the plan's 1.2 GHz on purpose, because stage 2 and its output stage form the section that limits the band. The section's Q of up to 0.89 gives 2.1 dB of peaking at ss_cold and 1.6 dB at ff_hot, where the released chain had none, and the eye rows hold with it.
 
 | figure (bench) | tt | ss_hot | ss_cold | ff_cold | ff_hot | plan |
 |---|---|---|---|---|---|---|
-| chain transimpedance, dBohm (chain_ac) | 103.7 | 101.9 | 105.8 | 103.0 | 98.2 | at least 96 |
-| chain bandwidth, MHz (chain_ac) | 657 | 548 | 764 | 623 | 507 | |
-| chain bandwidth with the inductor shorted, MHz (chain_ac) | 641 | 545 | 769 | 599 | 495 | |
-| limiter gain, dB (chain_ac) | 25.1 | 21.7 | 26.3 | 26.0 | 20.6 | at least 23 |
-| limiter bandwidth, MHz (chain_ac) | 1295 | 1069 | 1247 | 1563 | 1377 | at least 1200 |
-| stage-1 tail headroom, mV (chain_ac) | 479 | 381 | 177 | 624 | 824 | at least 150 at ss_cold |
-| chain peaking above 10 MHz, dB (chain_ac) | 0 | 0 | 0 | 0 | 0 | |
-| switch on-resistance, ohm (isolation) | 214 | 501 | 440 | 113 | 181 | at most 500 |
-| isolation with 20 uA on unselected pixels, dB (isolation) | 46.9 | 45.2 | 46.7 | 48.0 | 47.9 | at least 40 |
-| offset-loop DC gain (offset_loop) | 35.2 | 23.7 | 47.1 | 38.0 | 20.3 | at least 20 |
-| offset-loop high-pass corner, kHz (offset_loop) | 165 | 85 | 185 | 233 | 114 | 50 to 250 |
+| chain transimpedance, dBohm (chain_ac) | 104.6 | 102.6 | 106.6 | 104.5 | 98.3 | at least 96 |
+| chain bandwidth, MHz (chain_ac) | 565 | 390 | 616 | 602 | 483 | |
+| chain bandwidth with the inductor shorted, MHz (chain_ac) | 554 | 387 | 615 | 579 | 473 | |
+| chain peaking above 10 MHz, dB (chain_ac) | 0 | 0 | 2.1 | 0 | 1.6 | |
+| limiter gain, dB (chain_ac) | 27.1 | 23.6 | 28.3 | 28.8 | 21.9 | at least 23 |
+| limiter bandwidth, MHz (chain_ac) | 734 | 446 | 689 | 1061 | 753 | at least 1200 |
+| stage-1 tail headroom, mV (chain_ac) | 497 | 400 | 187 | 646 | 851 | at least 150 at ss_cold |
+| switch on-resistance, ohm (isolation) | 204 | 461 | 404 | 110 | 173 | at most 500 |
+| isolation with 20 uA on unselected pixels, dB (isolation) | 46.8 | 45.1 | 46.6 | 47.9 | 47.5 | at least 40 |
+| offset-loop DC gain (offset_loop) | 44.6 | 29.7 | 58.5 | 51.6 | 24.3 | at least 20 |
+| offset-loop high-pass corner, kHz (offset_loop) | 209 | 107 | 229 | 317 | 137 | 50 to 250 |
 | TIA loop 0 dB crossings (tia_loop, every pixel) | 1 | 1 | 1 | 1 | 1 | |
-| injector common-node step, mV (test_current) | 1.7 | 5.7 | 5.2 | 2.5 | 0.1 | |
-| ready time, us (startup) | 0.49 | 0 | 1.14 | 0.0006 | 0 | |
+| supply rejection at 1, 10, 100 and 300 MHz, nA/mV (psrr) | 0.19, 0.39, 3.34, 8.1 | 0.10, 0.10, 0.28, 4.4 | 0.15, 0.50, 3.23, 7.4 | 0.31, 0.47, 3.35, 8.1 | 0.29, 0.43, 3.63, 13.8 | |
+| OUT and VREF against VDD at 100 MHz, V/V (psrr) | 0.168, 0.176 | 0.195, 0.193 | 0.205, 0.195 | 0.157, 0.166 | 0.190, 0.190 | |
+| ready time, us (startup) | 1.32 | 1.50 | 0.86 | 1.16 | 1.70 | |
 
-The switch on-resistance, measured as the drop across the selected switch at 10 MHz, reads 501 ohm at ss_hot on the extracted core against the plan's 500 ohm, and stands in `signoff/pending`. The schematic gives 490 ohm, and 493 ohm with the switch written as two single-finger devices as the extraction lists it. The rest of the difference was not traced. The isolation, bandwidth and noise rows that this budget serves are met. With the inductor shorted the chain's bandwidth changes by -0.7 to +3.9 %, so at 10 nH the inductor barely acts, as found in review R17 and explained in the datasheet. Supply current with PWDN high is 0.38 uA at tt (power bench). The specification bounds power at tt only, and the plan's 10 uA of power-down current is also a tt figure. A ready time of 0 means that OUTP - OUTN never left its 5 mV band after the ramp or the release. The eye at tt is shown in `doc/eye_tt.png`, made by `make eye` from the extracted core.
+The switch on-resistance now reads 461 ohm at ss_hot on the extracted core, within the plan's 500 ohm, and that budget has left `signoff/pending`. The PMOS-light first stage lowered the trip point, and with it TIN and the switch's source, by 23 mV at ss_hot (0.703 V against 0.726 V, operating point with the extracted core), which gives the switch more gate drive. The VPB replica kept its one-to-one finger ratio, so VPB now stands 13 to 36 mV above TIN (36 mV at ff_hot), and the selected pixel's bias chain carries up to about 0.3 uA into TIN at DC, which the offset loop nulls as it would steady light. Every row holds with it, and it stands in `signoff/pending`. The offset loop's high-pass corner at ff_cold (317 kHz) is above the plan's 250 kHz. It was 233 kHz before, and the section's higher limiter gain raised the loop gain. No row judges it, and the eye rows hold. The ready time, the time until OUTP - OUTN stays within 5 mV after the ramp or the release of PWDN, rose from 1.14 us to 1.70 us at worst. The limiter's gain is higher, so the same residual at its input stands larger at the outputs, but this was not traced further. No row judges it, and the start-up row, which holds every bias node within 5 %, gives 0.85 us. Supply current with PWDN high is 0.42 uA at tt (power bench).
 
 ### Crossed corners
 
-`make crossed` runs every receiver testbench once, outside CI, at six corners that cross the locked ones (`corners/crossed.toml`, which adds them to `signoff/borlume.toml`): fast and hot at the low supply, slow and cold at the high supply, and slow transistors with low passives or fast transistors with high passives at both temperatures. The same commands, run at commit 1072acf before the target was written, with the extracted core and without mismatch samples, gave:
+`make crossed` runs every receiver testbench once, outside CI, at six corners that cross the locked ones (`corners/crossed.toml`, which adds them to `signoff/borlume.toml`): fast and hot at the low supply, slow and cold at the high supply, and slow transistors with low passives or fast transistors with high passives at both temperatures. It was run on the final circuit at commit 10ea9b6, before the model's noise split changed, with the extracted core and without mismatch samples.
 
 | figure (bench) | ff, 1.62 V, 125 C, low R and C | ss, 1.98 V, -40 C, high | ss, 1.62 V, 125 C, low | ss, 1.62 V, -40 C, low | ff, 1.98 V, -40 C, high | ff, 1.98 V, 125 C, high | limit |
 |---|---|---|---|---|---|---|---|
-| zt, dBohm (tia_ac) | 77.6 | 79.5 | 77.7 | 77.0 | 79.4 | 80.1 | at least 72 |
-| bw, MHz (chain_ac) | 495 | 912 | 648 | 847 | 504 | 379 | at least 350 |
-| noise, nA rms (noise) | 80.5 | 48.6 | 93.0 | 68.6 | 43.4 | 69.9 | at most 170 |
-| TIA loop margin, deg, worst over pixels and 7 to 13 nH (tia_loop) | 85.6 | 81.1 | 65.7 | 56.8 | 92.4 | 91.9 | at least 45 |
-| offset loop margin, deg (offset_loop) | 93.5 | 90.4 | 92.8 | 91.3 | 90.8 | 93.6 | at least 45 |
-| start-up, us (startup) | 0.60 | 0.82 | 0.55 | 0.45 | 0.89 | 1.02 | at most 2 |
-| test current, uA, every pixel (test_current) | 9.88 | 9.94 | 9.86 | 9.84 | 9.93 | 9.93 | 9.2 to 10.8 |
-| test-mode output step, mV (test_toggle) | 581 | 1588 | 687 | 867 | 1445 | 795 | at least 100 |
+| zt, dBohm (tia_ac) | 76.4 | 78.4 | 76.5 | 75.8 | 78.3 | 78.9 | at least 72 |
+| bw, MHz (chain_ac) | 451 | 690 | 511 | 776 | 435 | 362 | at least 350 |
+| noise, nA rms (noise) | 92.3 | 55.6 | 106.2 | 78.6 | 48.9 | 82.9 | at most 170 |
+| supply rejection at 100 MHz, nA/mV (psrr) | 3.50 | 8.67 | 5.60 | 8.62 | 8.81 | 2.27 | at most 4 at the locked corners |
+| TIA loop margin, deg, worst over pixels and 7 to 13 nH (tia_loop) | 83.3 | 78.8 | 62.0 | 53.2 | 91.2 | 90.4 | at least 45 |
+| TIA loop margin at 1.5 V, deg (tia_loop) | 82.3 | 54.2 | 57.8 | 42.7 | 85.1 | 86.8 | at least 45 at the locked corners |
+| offset loop margin, deg (offset_loop) | 93.0 | 90.0 | 91.8 | 90.6 | 90.5 | 93.6 | at least 45 |
+| start-up, us (startup) | 0.56 | 0.78 | 0.51 | 0.41 | 0.86 | 0.97 | at most 2 |
+| test current, uA, every pixel (test_current) | 9.87 | 9.93 | 9.86 | 9.85 | 9.92 | 9.92 | 9.2 to 10.8 |
+| test-mode output step, mV (test_toggle) | 546 | 757 | 621 | 567 | 720 | 693 | at least 100 |
 | injector leakage, nA (test_leak) | 0.056 | 0.003 | 0.057 | 0.003 | 0.003 | 0.057 | at most 10 |
-| isolation, dB, worst pixel (isolation) | 47.3 | 46.9 | 43.4 | 44.5 | 49.4 | 49.1 | at least 40 |
-| eye height, mV, at 3 uA pp (eye) | 175 | 780 | 229 | 315 | 635 | 199 | at least 50 |
-| eye width, UI (eye) | 0.977 | 0.990 | 0.982 | 0.985 | 0.990 | 0.975 | at least 0.6 |
-| sensitivity, uA pp (model) | 2.73 | 1.91 | 3.15 | 2.76 | 1.47 | 2.28 | at most 3 |
-| model bandwidth error, % (model) | 4.2 | 2.0 | 4.4 | 1.3 | 5.3 | 3.7 | at most 10 |
-| power, mW (power) | 9.6 | 10.9 | 6.7 | 5.3 | 16.8 | 17.6 | at most 15, at tt only |
+| isolation, dB, worst pixel (isolation) | 47.0 | 46.8 | 43.2 | 44.4 | 49.3 | 48.9 | at least 40 |
+| eye height, mV, at 3 uA pp (eye) | 170 | 733 | 290 | 403 | 659 | 161 | at least 50 |
+| eye width, UI (eye) | 0.977 | 0.910 | 0.983 | 0.985 | 0.973 | 0.970 | at least 0.6 |
+| sensitivity, uA pp (model) | 2.26 | 1.44 | 2.35 | 2.55 | 1.13 | 1.91 | at most 3 |
+| model bandwidth error, % (model) | 1.4 | 1.9 | 2.1 | 0.7 | 1.8 | 1.3 | at most 10 |
+| power, mW (power) | 9.3 | 10.3 | 6.6 | 5.2 | 15.7 | 16.5 | at most 15, at tt only |
 
-Every block works at every crossing, and every row holds but sensitivity at ss with low passives, 1.62 V and 125 C, which reads 3.15 uA pp. There RF is 8.3 kohm and the limiter gives 20.1 dB, so the chain has 97.8 dBohm and 677 MHz. The offset limit then refers to 0.26 uA at the input and the noise to 0.185 uA rms. The model recovers the limit with 3 dB more limiter gain or with 1.5 times less limiter bandwidth, but the chain's bandwidth already falls to 379 MHz at ff with high passives, so neither move is free. The case stands in `signoff/pending` (crossed_sensitivity). The limiter's gain, 16.1 dB at ff with high passives and 125 C, also falls further below the plan's budget than at the locked corners.
+Every block works at every crossing, and the sensitivity now holds at each of them (2.55 uA pp at worst, from 3.15 before), with at least 362 MHz of bandwidth. Two figures that rows hold at the locked corners are missed here and stand in `signoff/pending` as findings. The supply rejection reaches 8.8 nA/mV where the process and the passive corners cross, because the coupling MIM follows the capacitor corner while the trip point's slope follows the MOS corner. The released design gave 14.7 to 23.1 nA/mV at the same corners (psrr bench on commit feb8554). The TIA loop keeps 42.7 degrees at 1.5 V at ss with low passives and -40 C, below the supply range, and 53.7 degrees at its own 1.62 V.
 
 The receiver has no logic, so it has no logic testbench and no OpenROAD flow, and nothing stands pending for them.
 
@@ -189,7 +182,7 @@ The receiver has no logic, so it has no logic testbench and no OpenROAD flow, an
 |---|---|---|
 | `tests/faults/switch_tap_off_pixel.patch`: the contacts from each switch well's body tap to its pixel are left out of the layout script, and the layout is rebuilt | `signoff/tia_core.toml` | lvs |
 | `tests/faults/injector_mirror_ratio.patch`: the injector tail unit is 10 um wide in place of 8 um | `signoff/borlume.toml` | the test_current row |
-| `tests/faults/offset_cap_area.patch`: the offset loop's MIM is written with 9.65 um sides in place of 96.5 um, so the loop's high-pass corner rises from about 0.16 MHz to 4 to 12 MHz and the pattern's long runs droop | `signoff/borlume.toml` | the sensitivity row (the model reads 3.34 to 3.92 uA pp over the corners) |
+| `tests/faults/offset_cap_area.patch`: the offset loop's MIM is written with 9.65 um sides in place of 96.5 um, so the loop's high-pass corner rises from about 0.16 MHz to 4 to 12 MHz and the pattern's long runs droop | `signoff/borlume.toml` | the sensitivity row (the model reads 3.13 to 4.35 uA pp at tt, ss_cold, ff_cold and ff_hot, and 2.29 at ss_hot) |
 
 ## Commands
 
