@@ -49,14 +49,17 @@ def chain_print(chain_run):
     return (chain_run / "noise_print.txt").read_text()
 
 
-def test_resistor_noise_is_read_and_split_as_calculated(chain_print):
-    total, devices = read_noise(chain_print)
+def check_resistor_case(total, devices):
     four_kt = 4 * 1.380649e-23 * 300.15
     assert total == pytest.approx(math.sqrt(four_kt * (1 / 10e3 + 1 / 30e3) * (1e6 - 1e3)), rel=1e-4)
     assert sorted(devices) == [f"r.xfront.{cell}.r{name}" for cell, names in (("xchain", "abc"), ("xpair", "de"))
                                for name in names]
+    return read_netlist((CASES / "noise_split_chain.sp").read_text().split("\n", 1)[1])
 
-    cells = read_netlist((CASES / "noise_split_chain.sp").read_text().split("\n", 1)[1])
+
+def test_resistor_noise_is_read_and_split_as_calculated(chain_print):
+    total, devices = read_noise(chain_print)
+    cells = check_resistor_case(total, devices)
     groups = split(devices, cells)
     assert [(group.label, group.fingers) for group in groups] == [
         ("chain res bottom-top", 3), ("pair res a-mid", 1), ("pair res b-mid", 1)]
@@ -92,11 +95,7 @@ def chain_spectra(chain_run):
 
 def test_resistor_spectra_are_integrated_as_calculated(chain_spectra):
     total, devices = read_spectra(chain_spectra)
-    four_kt = 4 * 1.380649e-23 * 300.15
-    assert total == pytest.approx(math.sqrt(four_kt * (1 / 10e3 + 1 / 30e3) * (1e6 - 1e3)), rel=1e-4)
-    assert sorted(devices) == [f"r.xfront.{cell}.r{name}" for cell, names in (("xchain", "abc"), ("xpair", "de"))
-                               for name in names]
-    cells = read_netlist((CASES / "noise_split_chain.sp").read_text().split("\n", 1)[1])
+    cells = check_resistor_case(total, devices)
     assert [group.share for group in split(devices, cells)] == pytest.approx([0.75, 0.125, 0.125], rel=1e-4)
 
 
