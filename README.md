@@ -146,7 +146,7 @@ The plan's budgets and the other printed figures, from the same run and judged b
 | OUT and VREF against VDD at 100 MHz, V/V (psrr) | 0.168, 0.176 | 0.195, 0.193 | 0.205, 0.195 | 0.157, 0.166 | 0.190, 0.190 | |
 | ready time, us (startup) | 1.32 | 1.50 | 0.86 | 1.16 | 1.70 | |
 
-The switch on-resistance now reads 461 ohm at ss_hot on the extracted core, within the plan's 500 ohm, and that budget has left `signoff/pending`. The PMOS-light first stage lowered the trip point, and with it TIN and the switch's source, by 23 mV at ss_hot (0.703 V against 0.726 V, operating point with the extracted core), which gives the switch more gate drive. The VPB replica kept its one-to-one finger ratio, so VPB now stands 13 to 36 mV above TIN (36 mV at ff_hot), and the selected pixel's bias chain carries up to about 0.3 uA into TIN at DC, which the offset loop nulls as it would steady light. Every row holds with it, and it stands in `signoff/pending`. The offset loop's high-pass corner at ff_cold (317 kHz) is above the plan's 250 kHz. It was 233 kHz before, and the section's higher limiter gain raised the loop gain. No row judges it, and the eye rows hold. The ready time, the time until OUTP - OUTN stays within 5 mV after the ramp or the release of PWDN, rose from 1.14 us to 1.70 us at worst. The limiter's gain is higher, so the same residual at its input stands larger at the outputs, but this was not traced further. No row judges it, and the start-up row, which holds every bias node within 5 %, gives 0.85 us. Supply current with PWDN high is 0.42 uA at tt (power bench).
+The switch on-resistance now reads 461 ohm at ss_hot on the extracted core, within the plan's 500 ohm, and that budget has left `signoff/pending`. The PMOS-light first stage lowered the trip point, and with it TIN and the switch's source, by 23 mV at ss_hot (0.703 V against 0.726 V, operating point with the extracted core), which gives the switch more gate drive. The VPB replica kept its one-to-one finger ratio, so VPB now stands 13 to 36 mV above TIN (36 mV at ff_hot), and the selected pixel's bias chain carries up to about 0.3 uA into TIN at DC, which the offset loop nulls as it would steady light. Every row holds with it, and it stands in `signoff/pending`. The offset loop's high-pass corner at ff_cold (317 kHz) is above the plan's 250 kHz. It was 233 kHz before, and the section's higher limiter gain raised the loop gain. No row judges it, and the eye rows hold. The ready time, the time until OUTP - OUTN stays within 5 mV after the ramp or the release of PWDN, rose from 1.14 us to 1.70 us at worst. The limiter's gain is higher, so the same residual at its input stands larger at the outputs, but this was not traced further. No row judges it, and the start-up row, which holds every bias node within 5 %, gives 0.85 us. Supply current with PWDN high is 0.42 uA at tt (power bench). An operating-point check on the schematic found two margins that no row judges, and both stand in `signoff/pending`. The limiter's stage-1 pair sits at the edge of saturation at ff_hot (Vds 247 mV against Vdsat 250 mV, 283 against 242 mV in the released design), because the lower trip point lowered its tail. The tails of the section's diode pair and feedback pair run in triode at the slow corners (79 against 127 mV at ss_cold), because the narrow diodes need about 0.9 V of gate drive below the output level. They carry common-mode bias only, and the section's figures above were measured with them as they are.
 
 ### Crossed corners
 
