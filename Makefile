@@ -66,8 +66,8 @@ plots: layout
 	signoff sim signoff/borlume.toml model --corner $(ALL_CORNERS) --out $(PLOT_RUN) -j 2
 	$(PYTHON) -m borlume.modelplot $(PLOT_RUN) doc --label "make plots, run $(PLOT_RUN) at commit $$(git describe --always --dirty)"
 
-# the psrr row is missed until the core's supply rejection is repaired, and a missed row
-# must not stop the plot; a run that wrote no psrr.dat still fails in psrrplot
+# a missed psrr row must not stop the plot, which shows the miss; a run that wrote no
+# psrr.dat still fails in psrrplot
 psrr-plot: layout
 	signoff sim signoff/borlume.toml psrr --corner $(ALL_CORNERS) --out $(PSRR_RUN) -j 2 || true
 	$(PYTHON) -m borlume.psrrplot $(PSRR_RUN) doc/psrr.png --label "make psrr-plot, run $(PSRR_RUN) at commit $$(git describe --always --dirty)"

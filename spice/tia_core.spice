@@ -40,11 +40,12 @@ xrb3d rb3c rb3d vss sky130_fd_pr__res_high_po w=0.35 l=25
 xrb3e rb3d vpb vss sky130_fd_pr__res_high_po w=0.35 l=25
 
 * amplifier
-* every device is a 1.5 um nmos or 0.75 um pmos finger, so each gain inverter, its load
-* and both replicas share one trip point; stage gain is the finger ratio.
+* every device is a 1.5 um nmos or 0.75 um pmos finger, so a trip point is set by the finger
+* ratio alone and stage gain is the ratio of gain to load fingers.
 * stage 1 and the vref replica carry 11 pmos fingers to 16 nmos, where the other inverters
-* carry one to one. Their trip point then moves less with vdd, and the spread of that slope
-* over the corners, which the supply coupling below must match, narrows with it.
+* carry one to one. Their trip point then sits lower and moves less with vdd, and the spread of
+* that slope over the corners, which the supply coupling below must match, narrows with it.
+* vref still matches stage 1, while vpb and stage 1's load keep the one to one trip point.
 xng1 n1 tin vcore vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=16 ad=3.48 as=3.915 pd=28.64 ps=32.22 ; gm against input noise and cin
 xpg1 n1 tin vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.25 l=0.35 nf=11 ad=1.305 as=1.305 pd=12.48 ps=12.48 ; 11:16 of the nmos, so the trip point follows vdd less
 xnl1 n1 n1 vcore vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 nf=5 ad=1.305 as=1.305 pd=10.74 ps=10.74 ; 16:5 fingers, gain near 2.5
