@@ -6,9 +6,11 @@ cpd pix vss 0.25p
 .ends photodiode
 
 * external series inductor, loss for q = 8 at 500 mhz
+* vsense reads the current that enters the tia through it
 .subckt inductor a b lval=10n
 lext a mid {lval}
-rext mid b {2*3.14159265*500e6*lval/8}
+rext mid sense {2*3.14159265*500e6*lval/8}
+vsense sense b 0
 .ends inductor
 
 * next stage: cml slicer input pair with 20 ff of wiring on each input
@@ -26,7 +28,7 @@ itail tail vss 200u
 * whole receiver with pins driven as on the board
 * fb and tin, and the offset loop's sense inputs osp and osn, come out so that a
 * bench can tie them or break a loop there
-.subckt harness pix0 pix1 pix2 pix3 sum tin fb outp outn osp osn tdrive vdd vss sel=0 test_en=0 pwdn=0 pwdn_until=1 lval=10n
+.subckt harness pix0 pix1 pix2 pix3 sum tin fb outp outn osp osn tdrive vdd vss sel=0 sel_next=-1 sel_at=1 test_en=0 pwdn=0 pwdn_until=1 lval=10n
 xpd0 pix0 vss photodiode
 xpd1 pix1 vss photodiode
 xpd2 pix2 vss photodiode
@@ -39,8 +41,10 @@ xload outp outn vss slicer_load
 rtdata tdrive tdata 50
 
 * static pins through 1 kohm, tracking the supply
-esel1 sel1_drive vss vdd vss {floor(sel/2)}
-esel0 sel0_drive vss vdd vss {sel-2*floor(sel/2)}
+* sel moves to sel_next over 10 ns at sel_at, when sel_next is set
+.param move = {(sel_next < 0 ? sel : sel_next)}
+bsel1 sel1_drive vss v = v(vdd) * ({floor(sel/2)} + {floor(move/2) - floor(sel/2)} * min(1, max(0, (time - {sel_at}) / 10n)))
+bsel0 sel0_drive vss v = v(vdd) * ({sel-2*floor(sel/2)} + {move-2*floor(move/2) - sel+2*floor(sel/2)} * min(1, max(0, (time - {sel_at}) / 10n)))
 etest test_drive vss vdd vss {test_en}
 * pwdn, when set, is released over 10 ns at pwdn_until
 bpwdn pwdn_drive vss v = v(vdd) * {pwdn} * min(1, max(0, ({pwdn_until} + 10n - time) / 10n))

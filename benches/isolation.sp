@@ -13,28 +13,36 @@ iph1 pix1 0 dc 0 ac 0
 iph2 pix2 0 dc 0 ac 0
 iph3 pix3 0 dc 0 ac 0
 
-.save v(xh.xdut.out) v(pix0) v(pix1) v(pix2) v(pix3) v(sum)
+.save v(xh.xdut.out) v(pix0) v(pix1) v(pix2) v(pix3) v(sum) v(tin)
 
 .include $ROOT/benches/well_diodes.control
 .control
-* gain from each pixel in turn, then again with 20 ua on every unselected pixel
+* gain from each pixel in turn, then again with 100 ua of steady light on every unselected pixel
 let gain = vector(8)
 let drop = vector(4)
+let level = vector(4)
 let bright = 0
 while bright < 2
   if bright = 1
     if sel <> 0
-      alter @iph0[dc] = 20u
+      alter @iph0[dc] = 100u
     end
     if sel <> 1
-      alter @iph1[dc] = 20u
+      alter @iph1[dc] = 100u
     end
     if sel <> 2
-      alter @iph2[dc] = 20u
+      alter @iph2[dc] = 100u
     end
     if sel <> 3
-      alter @iph3[dc] = 20u
+      alter @iph3[dc] = 100u
     end
+  end
+  if bright = 1
+    op
+    let level[0] = v(pix0) - v(tin)
+    let level[1] = v(pix1) - v(tin)
+    let level[2] = v(pix2) - v(tin)
+    let level[3] = v(pix3) - v(tin)
   end
   let k = 0
   while k < 4
@@ -80,9 +88,26 @@ end
 * worst unselected pixel, dark and bright
 let iso = 1000
 let isob = 1000
+let pixel_offset = 0
 let k = 0
 while k < 4
   if k <> sel
+    let offset_mv = 1000*level[k]
+    if k = 0
+      echo "pix0_tin_mv = $&offset_mv"
+    end
+    if k = 1
+      echo "pix1_tin_mv = $&offset_mv"
+    end
+    if k = 2
+      echo "pix2_tin_mv = $&offset_mv"
+    end
+    if k = 3
+      echo "pix3_tin_mv = $&offset_mv"
+    end
+    if abs(offset_mv) > pixel_offset
+      let pixel_offset = abs(offset_mv)
+    end
     let x = db(gain[sel]/gain[k])
     let xb = db(gain[4+sel]/gain[4+k])
     if x < iso
@@ -98,7 +123,8 @@ end
 * nearly all of the 10 mhz photocurrent passes the selected switch
 let ron = drop[sel]
 echo "iso_db = $&iso"
-echo "iso_bright_db = $&isob"
+echo "iso_ambient_db = $&isob"
+echo "pixel_offset_mv = $&pixel_offset"
 echo "ron_ohm = $&ron"
 .endc
 .end

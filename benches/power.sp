@@ -7,7 +7,7 @@ supply power of the idle receiver
 vdd vdd 0 {vdd}
 xh pix0 pix1 pix2 pix3 sum tin tin outp outn outp outn 0 vdd 0 harness sel=0 pwdn={power_down}
 
-.save v(vdd) i(vdd)
+.save v(vdd) i(vdd) i(v.xh.vimon)
 
 .include $ROOT/benches/well_diodes.control
 .control
@@ -26,6 +26,9 @@ reset
 tran 1n 20n
 let charge = integ(i(vdd))
 let i_pwdn_ua = abs(charge[length(charge) - 1]) / 20n * 1e6
+let imon = i(v.xh.vimon)
+let imon_pwdn_ua = abs(imon[length(imon) - 1]) * 1e6
 echo "i_pwdn_ua = $&i_pwdn_ua"
+echo "imon_pwdn_ua = $&imon_pwdn_ua"
 .endc
 .end

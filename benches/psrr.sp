@@ -4,7 +4,9 @@ supply rejection, vdd ripple against photocurrent at outp - outn
 
 vdd vdd 0 dc {vdd} ac 0
 xh pix0 pix1 pix2 pix3 sum tin tin outp outn outp outn 0 vdd 0 harness sel=0
-iph pix0 0 dc 0 ac 1
+* steady light on the selected pixel, where the steady-light source carries current
+.param steady=0
+iph pix0 0 dc {steady} ac 1
 
 .save v(outp) v(outn) v(xh.xdut.out) v(xh.xdut.vref)
 

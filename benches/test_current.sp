@@ -6,21 +6,20 @@ test-mode injected current, tdata high against tdata low
 
 vdd vdd 0 {vdd}
 vtdata tdrive 0 {vdd}
-xh pix0 pix1 pix2 pix3 sum tin fb outp outn outp outn tdrive vdd 0 harness sel={sel} test_en=1
+xh pix0 pix1 pix2 pix3 sum tin tin outp outn outp outn tdrive vdd 0 harness sel={sel} test_en=1
 
-* the current that the feedback network delivers to the tia input
-vfb fb tin 0
-
-.save i(vfb) v(xh.xdut.itest)
+* the test current is read in the inductor branch, where it enters the tia, because at dc the
+* steady-light loop supplies it and rf carries almost none
+.save i(v.xh.xl.vsense) v(xh.xdut.itest)
 
 .include $ROOT/benches/well_diodes.control
 .control
 op
-set i_high = $&i(vfb)
+set i_high = $&i(v.xh.xl.vsense)
 set itail_high = $&v(xh.xdut.itest)
 alter vtdata dc = 0
 op
-let i_test_ua = abs($i_high - i(vfb)) * 1e6
+let i_test_ua = abs($i_high - i(v.xh.xl.vsense)) * 1e6
 let itail_step_mv = abs($itail_high - v(xh.xdut.itest)) * 1e3
 let itail_min_v = min($itail_high, v(xh.xdut.itest))
 echo "i_test_ua = $&i_test_ua"

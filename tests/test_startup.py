@@ -14,7 +14,7 @@ RELEASE_EDGE = 10e-9
 
 
 def run(tmp_path, drop="", **taus):
-    values = dict(TAU_VPB=1e-9, TAU_FP=1e-9, TAU_FN=1e-9, TAU_OUT=1e-9, TAU_RAMP=1e-9, TAU_RELEASE=1e-9)
+    values = dict(TAU_VPB=1e-9, TAU_FP=1e-9, TAU_FN=1e-9, TAU_OUT=1e-9, TAU_VINT=1e-9, TAU_RAMP=1e-9, TAU_RELEASE=1e-9)
     values.update(taus)
     standin = STANDIN.read_text().replace(drop, "")
     for name, value in values.items():
@@ -37,7 +37,7 @@ def after_release(tau):
     return RELEASE_EDGE + settling(tau, RELEASE_EDGE)
 
 
-@pytest.mark.parametrize("node", ["TAU_FP", "TAU_OUT"])
+@pytest.mark.parametrize("node", ["TAU_FP", "TAU_OUT", "TAU_VINT"])
 def test_slowest_node_sets_both_events(tmp_path, node):
     printed, output = run(tmp_path, **{node: 200e-9})
     assert "Error" not in output, output
