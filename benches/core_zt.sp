@@ -22,10 +22,10 @@ xl sum tin inductor lval=10n
 xtia pix0 pix1 pix2 pix3 sum tin tin out vref g0 g1 g2 g3 g0b g1b g2b g3b pwdn vdd 0 tia_core
 
 * switch well diodes, written outside the drawn core as in the receiver
-xpw0 pix0 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=19.49 perim=19.38
-xpw1 pix1 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=19.49 perim=19.38
-xpw2 pix2 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=19.49 perim=19.38
-xpw3 pix3 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=19.49 perim=19.38
+xpw0 pix0 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=22.50 perim=20.26
+xpw1 pix1 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=22.50 perim=20.26
+xpw2 pix2 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=22.50 perim=20.26
+xpw3 pix3 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=22.50 perim=20.26
 
 * limiter input pair as the load on out and vref, with its tail and loads
 itail vdd tail 550u

@@ -74,7 +74,7 @@ def cut_array(cell, name, x1, y1, x2, y2, size, space):
 
 
 # pixel geometry in um, relative to the lower left corner of an isolated p-well
-WELL_WIDTH = 2.85
+WELL_WIDTH = 3.29
 WELL_HEIGHT = 6.84
 STRIP = 0.84
 PITCH = WELL_WIDTH + STRIP
@@ -144,64 +144,68 @@ def tap_ring(cell, x1, y1, x2, y2, width, implant):
 
 
 def draw_pixel(cell, x, y):
-    # shunt switch at left, series switch at right, top edges level
-    shunt = nmos(cell, x + 0.34, y + 0.5, 6.0, 1)
+    # shunt switch at left, two fingers on a middle vpb strip, series switch at right, top edges level
+    shunt = nmos(cell, x + 0.34, y + 0.5, 6.0, 2)
 
-    # The series switch takes the shunt drain as its left pixel strip, and its
+    # The series switch takes the shunt's right pixel strip as its own left one, and its
     # right strip is widened, so that vss li and met1 fit on both sides of the
     # sum strap. Each pixel strip gains 0.24 um of diffusion before its contacts.
-    gate = x + 1.31
-    rect(cell, "diff", x + 0.78, y + 3.0, x + 2.43, y + 6.5)
+    gate = x + 1.75
+    rect(cell, "diff", x + 1.22, y + 3.0, x + 2.87, y + 6.5)
     for left in (gate, gate + 0.44):
         rect(cell, "poly", left, y + 2.87, left + 0.15, y + 6.63)
     sum_strap = contact_column(cell, gate + 0.15, y + 3.0, y + 6.5)
-    pix_strap = contact_column(cell, x + 2.14, y + 3.0, y + 6.5)
+    pix_strap = contact_column(cell, x + 2.58, y + 3.0, y + 6.5)
 
     # implants overlap into one shape, because separate ones would sit 0.02 um apart
-    rect(cell, "nsdm", x + 0.215, y + 0.375, x + 1.195, y + 6.625)
-    rect(cell, "nsdm", x + 1.1, y + 2.875, x + 2.635, y + 6.625)
-    rect(cell, "lvtn", x + 0.16, y + 0.32, x + 1.25, y + 6.68)
-    rect(cell, "lvtn", x + 1.16, y + 2.82, x + 2.69, y + 6.68)
+    rect(cell, "nsdm", x + 0.215, y + 0.375, x + 1.635, y + 6.625)
+    rect(cell, "nsdm", x + 1.54, y + 2.875, x + 3.075, y + 6.625)
+    rect(cell, "lvtn", x + 0.16, y + 0.32, x + 1.69, y + 6.68)
+    rect(cell, "lvtn", x + 1.6, y + 2.82, x + 3.13, y + 6.68)
 
-    # gates
-    poly_contact(cell, x + 0.705, y + 0.215)
-    rect(cell, "poly", x + 0.63, y + 0.215, x + 0.78, y + 0.5)
-    rect(cell, "poly", gate, y + 2.56, x + 2.93, y + 2.89)
-    poly_contact(cell, x + 2.765, y + 2.615)
+    # gates, the shunt's contacted below its left pixel strip, clear of the vpb stub
+    poly_contact(cell, x + 0.48, y + 0.215)
+    rect(cell, "poly", x + 0.48, y + 0.05, x + 1.22, y + 0.38)
+    rect(cell, "poly", gate, y + 2.56, x + 3.37, y + 2.89)
+    poly_contact(cell, x + 3.205, y + 2.615)
 
     # body tap
-    well_tap(cell, x + 1.73, y + 0.6, x + 2.14, y + 1.6, "psdm")
-    cut_array(cell, "mcon", x + 1.85, y + 0.6, x + 2.02, y + 1.6, 0.17, 0.19)
+    well_tap(cell, x + 2.17, y + 0.6, x + 2.58, y + 1.6, "psdm")
+    cut_array(cell, "mcon", x + 2.29, y + 0.6, x + 2.46, y + 1.6, 0.17, 0.19)
 
-    # pixel node: shunt drain, right series strip and tap
-    rect(cell, "met1", x + 0.81, y + 2.05, x + 2.4, y + 2.4)
-    rect(cell, "met1", x + 2.17, y + 2.05, x + 2.4, pix_strap[1])
-    rect(cell, "met1", x + 1.82, y - 1.74, x + 2.05, y + 2.4)
+    # pixel node: shunt drains, right series strip and tap
+    # the outer shunt strip joins over the vpb strip on met2
+    rect(cell, "met1", x + 1.25, y + 2.05, x + 2.84, y + 2.4)
+    rect(cell, "met1", x + 2.61, y + 2.05, x + 2.84, pix_strap[1])
+    rect(cell, "met1", x + 2.26, y - 1.74, x + 2.49, y + 2.4)
+    via1(cell, x + 0.485, y + 1.2, rows=1, narrow=True)
+    via1(cell, x + 1.365, y + 1.2, rows=1, narrow=True)
+    rect(cell, "met2", x + 0.355, y + 1.04, x + 1.495, y + 1.36)
 
     # sum shield
-    for left in (1.18, 1.86):
+    for left in (1.62, 2.3):
         rect(cell, "li", x + left, y + 2.9, x + left + 0.17, y + 6.79)
-    rect(cell, "li", x + 0.94, y + 6.62, x + 2.27, y + 6.79)
-    for left in (0.99, 2.07):
+    rect(cell, "li", x + 1.38, y + 6.62, x + 2.71, y + 6.79)
+    for left in (1.43, 2.51):
         rect(cell, "mcon", x + left, y + 6.62, x + left + 0.17, y + 6.79)
-    rect(cell, "met1", x + 0.93, y + 6.59, x + 1.335, y + 6.82)
-    rect(cell, "met1", x + 1.875, y + 6.59, x + 2.3, y + 6.82)
-    for left in (1.195, 1.875):
+    rect(cell, "met1", x + 1.37, y + 6.59, x + 1.775, y + 6.82)
+    rect(cell, "met1", x + 2.315, y + 6.59, x + 2.74, y + 6.82)
+    for left in (1.635, 2.315):
         rect(cell, "met1", x + left, y + 2.9, x + left + 0.14, y + WELL_HEIGHT + 1.99)
 
     # gate runs to the pin row
-    rect(cell, "met1", x + 0.59, y - 1.74, x + 0.82, y + 0.36)
-    rect(cell, "met1", x + 2.65, y - 1.74, x + 2.88, y + 2.76)
+    rect(cell, "met1", x + 0.365, y - 1.74, x + 0.595, y + 0.36)
+    rect(cell, "met1", x + 3.09, y - 1.74, x + 3.32, y + 2.76)
 
     # sum stub up to its bus, vpb stub down to its bus
     rect(cell, "met1", gate + 0.18, sum_strap[0], gate + 0.41, y + 7.25)
     via1(cell, gate + 0.295, y + 7.25, narrow=True)
-    rect(cell, "met1", x + 0.18, y - 0.63, x + 0.45, shunt[0][0] + 0.35)
-    via1(cell, x + 0.315, y - 0.47, rows=1, narrow=True)
+    rect(cell, "met1", x + 0.78, y - 0.63, x + 1.05, shunt[1][0] + 0.35)
+    via1(cell, x + 0.915, y - 0.47, rows=1, narrow=True)
 
     pins = {}
-    for name, center, left, right in (("gb", 0.705, 0.205, 1.205), ("pix", 1.935, 1.435, 2.435),
-                                      ("g", 2.765, 2.6, 3.6)):
+    for name, center, left, right in (("gb", 0.48, 0.08, 1.08), ("pix", 2.375, 1.875, 2.875),
+                                      ("g", 3.205, 3.04, 4.04)):
         via1(cell, x + center, y - 1.45)
         pins[name] = db.DBox(x + left, y - 1.95, x + right, y - 0.95)
         rect(cell, "met2", pins[name].left, pins[name].bottom, pins[name].right, pins[name].top)
@@ -244,7 +248,7 @@ def draw_switches(layout):
     sum_pad = db.DBox(right + 0.6, top - 0.29, right + 1.6, top + 0.71)
     rect(cell, "met2", x0 + 1.0, top + 0.11, sum_pad.right, top + 0.71)
     vpb_pad = db.DBox(x0 - 1.6, top + 1.01, x0 - 0.6, top + 2.01)
-    rect(cell, "met2", x0 - 0.34, y0 - 0.63, x0 + 3 * PITCH + 0.445, y0 - 0.31)
+    rect(cell, "met2", x0 - 0.34, y0 - 0.63, x0 + 3 * PITCH + 1.045, y0 - 0.31)
     rect(cell, "met2", x0 - 0.34, y0 - 0.63, x0 + 0.06, top + 1.61)
     rect(cell, "met2", vpb_pad.left, top + 1.01, x0 + 0.06, top + 1.61)
 
@@ -373,14 +377,95 @@ def drains(device):
     return device["strips"][1::2]
 
 
-AMP_ORDER = ["pb", "ref", "g1", "l1", "g2", "l2", "g3", "l3"]
-AMP_FINGERS = {"pb": 3, "ref": 16, "g1": 16, "l1": 5, "g2": 16, "l2": 5, "g3": 20, "l3": 7}
+AMP_ORDER = ["ref", "g1", "l1", "g2", "l2", "g3", "l3"]
+AMP_FINGERS = {"ref": 16, "g1": 16, "l1": 5, "g2": 16, "l2": 5, "g3": 20, "l3": 7}
 # stage 1 and the vref replica are pmos-light, so their trip point follows vdd less
 PMOS_FINGERS = dict(AMP_FINGERS, ref=11, g1=11)
-AMP_DRAIN = {"pb": "vpb", "ref": "vref", "g1": "n1", "l1": "n1", "g2": "n2", "l2": "n2",
-             "g3": "out", "l3": "out"}
-AMP_GATE = {"pb": "vpb", "ref": "vref", "g1": "tin", "l1": "n1", "g2": "n1", "l2": "n2",
-            "g3": "n2", "l3": "out"}
+AMP_DRAIN = {"ref": "vref", "g1": "n1", "l1": "n1", "g2": "n2", "l2": "n2", "g3": "out", "l3": "out"}
+AMP_GATE = {"ref": "vref", "g1": "tin", "l1": "n1", "g2": "n1", "l2": "n2", "g3": "n2", "l3": "out"}
+
+
+def draw_regulator(cell, x0, y_n, y_p, n_bus, p_bus, vcore_top, vdd_bottom):
+    # vpb regulator at the left end of the rows, pair and sink below, loads and pass device above
+    # the three nets that cross between the rows do so on met1 in the gaps, under the tin line
+    fb = mos(cell, x0, y_n, "n", True, 1.5, 0.5, 4, "top")
+    rf = mos(cell, x0 + 4.45, y_n, "n", True, 1.5, 0.5, 4, "top")
+    tail = mos(cell, x0 + 8.9, y_n, "n", True, 1.5, 0.15, 1, "top")
+    sink = mos(cell, x0 + 10.63, y_n, "n", True, 1.5, 0.15, 6, "top")
+    diode = mos(cell, x0, y_p, "p", True, 0.75, 1.0, 2, "bottom")
+    mirror = mos(cell, x0 + 5.0, y_p, "p", True, 0.75, 1.0, 2, "bottom")
+    pass_device = mos(cell, x0 + 8.87, y_p, "p", True, 0.75, 0.35, 12, "bottom")
+
+    def bus_vias(device, strips, bus):
+        for sx1, sy1, sx2, sy2 in strips:
+            cut_array(cell, "via", sx1 + 0.055, max(sy1, bus[0]) + 0.085,
+                      sx2 - 0.055, min(sy2, bus[1]) - 0.085, *CUTS["via"])
+
+    # supplies
+    for device in (tail, sink):
+        for x1, y1, x2, y2 in device["strips"][1 if device is tail else 0::2]:
+            rect(cell, "met1", x1, vcore_top - 0.1, x2, y1)
+    for device in (diode, mirror, pass_device):
+        for x1, y1, x2, y2 in sources(device):
+            rect(cell, "met1", x1, y1, x2, vdd_bottom + 0.1)
+
+    # tail node below the row, clear of the vcore bus
+    tail_strips = sources(fb) + sources(rf) + [tail["strips"][0]]
+    for x1, y1, x2, y2 in tail_strips:
+        rect(cell, "met1", x1, 10.45, x2, y1)
+    rect(cell, "met1", tail_strips[0][0], 10.45, tail_strips[-1][2], 10.65)
+
+    # da: pair drain to the diode, on a met1 riser left of the pair
+    riser = x0 - 1.0
+    rect(cell, "met2", riser - 0.03, n_bus[0], drains(fb)[-1][2], n_bus[1])
+    bus_vias(fb, drains(fb), n_bus)
+    rect(cell, "met2", riser - 0.03, p_bus[0], drains(diode)[-1][2], p_bus[1])
+    bus_vias(diode, drains(diode), p_bus)
+    via1(cell, riser + 0.13, (n_bus[0] + n_bus[1]) / 2)
+    via1(cell, riser + 0.13, (p_bus[0] + p_bus[1]) / 2)
+    rect(cell, "met1", riser, (n_bus[0] + n_bus[1]) / 2, riser + 0.26, (p_bus[0] + p_bus[1]) / 2)
+    strap = diode["strap"]
+    for x1, y1, x2, y2 in drains(diode):
+        rect(cell, "met1", x1, strap[3] - 0.1, x2, y2)
+    # the mirror gate joins the diode in li, under the ga riser
+    cy = (strap[1] + strap[3]) / 2
+    rect(cell, "li", diode["gates"][-1], cy - 0.085, mirror["gates"][0], cy + 0.085)
+
+    # ga: pair drain to the mirror drain and the pass gate, riser in the gap between the pair
+    riser = x0 + 3.82
+    rect(cell, "met2", riser - 0.03, n_bus[0], drains(rf)[-1][2], n_bus[1])
+    bus_vias(rf, drains(rf), n_bus)
+    turn = x0 + 8.24
+    rect(cell, "met2", riser - 0.03, p_bus[0], turn + 0.29, p_bus[1])
+    bus_vias(mirror, drains(mirror), p_bus)
+    via1(cell, riser + 0.13, (n_bus[0] + n_bus[1]) / 2)
+    via1(cell, riser + 0.13, (p_bus[0] + p_bus[1]) / 2)
+    rect(cell, "met1", riser, (n_bus[0] + n_bus[1]) / 2, riser + 0.26, (p_bus[0] + p_bus[1]) / 2)
+    via1(cell, turn + 0.13, (p_bus[0] + p_bus[1]) / 2)
+    strap = pass_device["strap"]
+    rect(cell, "met1", turn, strap[1], turn + 0.26, (p_bus[0] + p_bus[1]) / 2)
+    rect(cell, "met1", turn, strap[1], strap[0] + 0.1, strap[3])
+
+    # vpb: sink and pass drains joined on met3, the input gate and the port on a met2 line
+    rect(cell, "met2", drains(sink)[0][0], n_bus[0], drains(sink)[-1][2], n_bus[1])
+    bus_vias(sink, drains(sink), n_bus)
+    rect(cell, "met2", drains(pass_device)[0][0], p_bus[0], drains(pass_device)[-1][2], p_bus[1])
+    bus_vias(pass_device, drains(pass_device), p_bus)
+    for bus in (n_bus, p_bus):
+        via_stack(cell, db.DBox(x0 + 11.2, bus[0], x0 + 12.8, bus[1]), "met2", "met3")
+    rect(cell, "met3", x0 + 11.2, n_bus[0], x0 + 12.8, p_bus[1])
+    line = (12.48, 12.89)
+    rect(cell, "met2", x0, line[0], drains(sink)[-1][2], line[1])
+    rect(cell, "met2", drains(sink)[0][0], n_bus[0], drains(sink)[-1][2], line[1])
+    via1(cell, x0 + 1.6, (fb["strap"][1] + fb["strap"][3]) / 2, rows=1)
+
+    # vref on the gates of the tail, the second input and the sink, joined by the strap
+    rect(cell, "met1", rf["strap"][0], rf["strap"][1], sink["strap"][2], rf["strap"][3])
+
+    right = max(sink["diff"][2], pass_device["diff"][2])
+    return {"vpb": db.DBox(x0, line[0], x0 + 1.0, line[1]),
+            "ga": db.DBox(x0 + 5.0, n_bus[0], x0 + 6.0, n_bus[1]),
+            "vref": sink["strap"], "right": right}
 
 
 def draw_amplifier(layout):
@@ -399,9 +484,14 @@ def draw_amplifier(layout):
     y_p = 16.0
     vdd_bus = (17.3, 18.5)
     x_pd = 2.0
-    x_amp = 4.0
+    x_regulator = 4.6
     gap = 1.0
     n_pitch, p_pitch = 0.15 + SD, 0.35 + SD
+    n_bus = (y_n + 0.25, y_n + 1.25)
+    p_bus = (y_p - 0.125, y_p + 0.875)
+
+    regulator = draw_regulator(cell, x_regulator, y_n, y_p, n_bus, p_bus, vcore_bus[1], vdd_bus[0])
+    x_amp = regulator["right"] + gap
 
     # amplifier columns
     columns = {}
@@ -431,9 +521,7 @@ def draw_amplifier(layout):
             rect(cell, "met1", x1, y1, x2, vdd_bus[0] + 0.1)
 
     # drain buses on met2
-    n_bus = (y_n + 0.25, y_n + 1.25)
-    p_bus = (y_p - 0.125, y_p + 0.875)
-    groups = [["pb"], ["ref"], ["g1", "l1"], ["g2", "l2"], ["g3", "l3"]]
+    groups = [["ref"], ["g1", "l1"], ["g2", "l2"], ["g3", "l3"]]
     for group in groups:
         for devices, bus in ((nmos, n_bus), (pmos, p_bus)):
             x1 = devices[group[0]]["diff"][0]
@@ -447,8 +535,8 @@ def draw_amplifier(layout):
                               sx2 - 0.055, min(sy2, bus[1]) - 0.085, *CUTS["via"])
 
     # diode connections and gate links
-    link_low = (nmos["pb"]["strap"][1] + nmos["pb"]["strap"][3]) / 2
-    link_high = (pmos["pb"]["strap"][1] + pmos["pb"]["strap"][3]) / 2
+    link_low = (nmos["ref"]["strap"][1] + nmos["ref"]["strap"][3]) / 2
+    link_high = (pmos["ref"]["strap"][1] + pmos["ref"]["strap"][3]) / 2
     links = {}
     for name in AMP_ORDER:
         if AMP_GATE[name] == AMP_DRAIN[name]:
@@ -479,10 +567,16 @@ def draw_amplifier(layout):
 
     # output and replica ports on the nmos drain buses
     port("out", right - 1.0, n_bus[0], right, n_bus[1])
-    for name, net in (("ref", "vref"), ("pb", "vpb")):
-        x1, y1, x2, y2 = nmos[name]["diff"]
-        mid = (x1 + x2) / 2
-        port(net, mid - 0.5, n_bus[0], mid + 0.5, n_bus[1])
+    x1, y1, x2, y2 = nmos["ref"]["diff"]
+    mid = (x1 + x2) / 2
+    port("vref", mid - 0.5, n_bus[0], mid + 0.5, n_bus[1])
+
+    # regulator: vpb port, the miller capacitor's ga landing, vref strap on to the replica
+    box = regulator["vpb"]
+    port("vpb", box.left, box.bottom, box.right, box.top)
+    ports["ga"] = [regulator["ga"]]
+    strap = regulator["vref"]
+    rect(cell, "met1", strap[0], strap[1], nmos["ref"]["strap"][0] + 0.1, strap[3])
 
     # power-down inverter
     pdn = mos(cell, x_pd, y_n, "n", False, 0.5, 0.15, 1, None)
@@ -509,7 +603,7 @@ def draw_amplifier(layout):
     # footer
     # the footer sits under the middle of the rows to even out the vcore drop
     foot_width = 40 * n_pitch + SD
-    x_foot = nm((x_amp + x_end - foot_width) / 2) / 1000
+    x_foot = nm((x_regulator + x_end - foot_width) / 2) / 1000
     foot = mos(cell, x_foot, y_foot, "n", False, 5.0, 0.15, 40, "bottom", gate_metal=False)
     strap_y = (foot["strap"][1] + foot["strap"][3]) / 2
     gate_x = foot["gates"][0] - 0.8
@@ -558,6 +652,10 @@ RF_LENGTH = 34.0
 CF_SIZE = 1.0
 COUPLING_WIDTH = 3.9
 COUPLING_LENGTH = 4.14
+MILLER_X = 42.0
+MILLER_Y = -13.5
+MILLER_WIDTH = 42.0
+MILLER_LENGTH = 11.5
 
 BIAS_WIDTH = 0.35
 BIAS_LENGTH = 25.0
@@ -767,10 +865,11 @@ def draw_tia_core(layout):
 
     # floorplan: switches under the amplifier, resistors to its right, capacitors above
     # the capacitor row is mirrored so that its top plates face the amplifier
+    resistor_x = amplifier.dbbox().right + 8.425
     places = {
         "amplifier": db.DCplxTrans(1, 0, False, 0.0, 0.0),
         "switches": db.DCplxTrans(1, 0, False, 4.1, -14.0),
-        "resistors": db.DCplxTrans(1, 0, False, 73.5, -24.0),
+        "resistors": db.DCplxTrans(1, 0, False, resistor_x, -24.0),
         "mims": db.DCplxTrans(1, 0, True, 0.0, 58.0),
     }
     pins = {}
@@ -813,7 +912,7 @@ def draw_tia_core(layout):
     # vpb: switch bus, replica, bias chains and its capacitor
     xs, ys = land(sw["vpb"][0])
     xa, ya = land(amp["vpb"][0])
-    xr, _ = land(db.DBox(78.0, res["vpb"][0].bottom, 80.0, res["vpb"][0].top))
+    xr, _ = land(db.DBox(resistor_x + 4.5, res["vpb"][0].bottom, resistor_x + 6.5, res["vpb"][0].top))
     xc, yc = centre(cap["vpb"][0])
     wire(top, "met3", [(xr, -21.6), (xs, -21.6), (xs, ys), (xa, ya), (xa, 21.6), (xc, 21.6), (xc, yc)])
 
@@ -830,10 +929,20 @@ def draw_tia_core(layout):
     x2, y2 = land(res["out"][0])
     wire(top, "met3", [(x1, y1), (x1, 19.85), (x2, 19.85), (x2, y2)])
 
-    # vdd: switch well ring to the amplifier's supply bus
+    # vdd: switch well ring straight up to the amplifier's supply bus
     x1, y1 = land(sw["vdd"][1])
-    x2, y2 = land(amp["vdd"][1])
-    wire(top, "met3", [(x1, y1), (x1, y2), (x2, y2)], width=1.0)
+    y2 = amp["vdd"][1].center().y
+    via_stack(top, db.DBox(x1 - 0.5, y2 - 0.5, x1 + 0.5, y2 + 0.5), "met1", "met3")
+    wire(top, "met3", [(x1, y1), (x1, y2)], width=1.0)
+
+    # miller capacitor under the amplifier, bottom plate on vpb and top plate on ga
+    # ga runs on met4 over the footer and drops between the vss ties of the switches and resistors
+    cap_mim(top, MILLER_X, MILLER_Y, MILLER_WIDTH, MILLER_LENGTH)
+    x = MILLER_X + 1.0
+    wire(top, "met3", [(x, -21.6), (x, MILLER_Y)])
+    x1, y1 = land(amp["ga"][0], "met4")
+    x2 = MILLER_X + MILLER_WIDTH / 2
+    wire(top, "met4", [(x1, y1), (x1, 5.0), (x2, 5.0), (x2, MILLER_Y + MILLER_LENGTH - 0.3)])
 
     # supply coupling above the input port, bottom plate on vdd and top plate on tin
     # it fills the gap between the vss riser on met4 and the vpb riser on met3, and grows down

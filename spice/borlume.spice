@@ -13,10 +13,10 @@ xinj tdata test_en sel1 sel0 pix0 pix1 pix2 pix3 itest vdd vss test_injector
 * switch well diodes
 * magic extracts no p-well to deep n-well junction, so each drawn switch well gets its diode
 * here, once, in schematic and extracted runs alike
-xpw0 pix0 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=19.49 perim=19.38
-xpw1 pix1 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=19.49 perim=19.38
-xpw2 pix2 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=19.49 perim=19.38
-xpw3 pix3 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=19.49 perim=19.38
+xpw0 pix0 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=22.50 perim=20.26
+xpw1 pix1 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=22.50 perim=20.26
+xpw2 pix2 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=22.50 perim=20.26
+xpw3 pix3 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=22.50 perim=20.26
 
 * estimated loads of the routes between blocks and to the pins
 cw_out out vss {wires*15f}

@@ -11,10 +11,11 @@ xs2 sum g2 pix2 pix2 sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=2 ad=1.015 as=2.0
 xs3 sum g3 pix3 pix3 sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 ; 491 ohm at ss_hot, 3.0 ff off coupling at ss_hot
 
 * shunt switches, in the same p-well as the series switch
-xsh0 pix0 g0b vpb pix0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; below cpd impedance at 500 mhz, sets isolation
-xsh1 pix1 g1b vpb pix1 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; below cpd impedance at 500 mhz, sets isolation
-xsh2 pix2 g2b vpb pix2 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; below cpd impedance at 500 mhz, sets isolation
-xsh3 pix3 g3b vpb pix3 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; below cpd impedance at 500 mhz, sets isolation
+* two fingers share the vpb diffusion between the pixel's outer strips
+xsh0 pix0 g0b vpb pix0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=1.74 pd=25.16 ps=12.58 ; 26 mv at 100 ua and ss_hot, sets isolation
+xsh1 pix1 g1b vpb pix1 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=1.74 pd=25.16 ps=12.58 ; 26 mv at 100 ua and ss_hot, sets isolation
+xsh2 pix2 g2b vpb pix2 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=1.74 pd=25.16 ps=12.58 ; 26 mv at 100 ua and ss_hot, sets isolation
+xsh3 pix3 g3b vpb pix3 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=1.74 pd=25.16 ps=12.58 ; 26 mv at 100 ua and ss_hot, sets isolation
 
 * pixel bias
 * each resistor is five straight 25 um strips joined in metal, 129 kohm with their heads
@@ -45,7 +46,7 @@ xrb3e rb3d vpb vss sky130_fd_pr__res_high_po w=0.35 l=25
 * stage 1 and the vref replica carry 11 pmos fingers to 16 nmos, where the other inverters
 * carry one to one. Their trip point then sits lower and moves less with vdd, and the spread of
 * that slope over the corners, which the supply coupling below must match, narrows with it.
-* vref still matches stage 1, while vpb and stage 1's load keep the one to one trip point.
+* vref still matches stage 1, while stage 1's load keeps the one to one trip point.
 xng1 n1 tin vcore vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=16 ad=3.48 as=3.915 pd=28.64 ps=32.22 ; gm against input noise and cin
 xpg1 n1 tin vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.25 l=0.35 nf=11 ad=1.305 as=1.305 pd=12.48 ps=12.48 ; 11:16 of the nmos, so the trip point follows vdd less
 xnl1 n1 n1 vcore vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 nf=5 ad=1.305 as=1.305 pd=10.74 ps=10.74 ; 16:5 fingers, gain near 2.5
@@ -74,10 +75,20 @@ xcf fb out sky130_fd_pr__cap_mim_m3_1 w=1 l=1 ; 2 ff, the smallest mim, for loop
 * replicas
 xnref vref vref vcore vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=16 ad=3.48 as=3.915 pd=28.64 ps=32.22 ; copy of xng1 for matching
 xpref vref vref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.25 l=0.35 nf=11 ad=1.305 as=1.305 pd=12.48 ps=12.48 ; copy of xpg1 for matching
-xnpb vpb vpb vcore vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 nf=3 ad=0.87 as=0.87 pd=7.16 ps=7.16 ; carries only the unselected photocurrent
-xppb vpb vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.25 l=0.35 nf=3 ad=0.435 as=0.435 pd=4.16 ps=4.16 ; same finger ratio
 xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pf, holds vref against limiter kickback
 xcpb vpb vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 2 pf, low impedance under the shunt switches at 500 mhz
+
+* vpb regulator
+* vpb follows vref and sources the unselected pixels' steady current through a pmos.
+* the tail and sink gates sit on vref, so their currents are mirrored off the vref replica.
+xntl vtail vref vcore vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; one replica finger, 24 ua at tt
+xnfb da vpb vtail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74 ; long for gain, 46 db loop gain
+xnrf ga vref vtail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74 ; matches xnfb
+xpda da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=2 ad=0.2175 as=0.435 pd=2.08 ps=4.16 ; long for gain
+xpga ga da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=2 ad=0.2175 as=0.435 pd=2.08 ps=4.16 ; sets ga where the dark pass gate sits, no systematic offset
+xpps vpb ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 nf=12 ad=1.305 as=1.5225 pd=12.48 ps=14.56 ; 3 x 100 ua plus the sink at ss_hot with 0.4 v gate swing
+xnsk vpb vref vcore vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 nf=6 ad=1.305 as=1.74 pd=10.74 ps=14.32 ; 145 ua at tt keeps the pass device fast when dark
+xcc ga vpb sky130_fd_pr__cap_mim_m3_1 w=42 l=11.5 ; 1 pf miller, 60 degrees at every corner and load
 
 * power down
 xpdn pwdnb pwdn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; static inverter
