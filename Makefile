@@ -6,11 +6,12 @@ SWEEP_RUN := build/model_sweep
 SWEEP_CORNERS := ss_hot,ss_cold,ff_cold,ff_hot,tt
 PLOT_RUN := build/plots
 PSRR_RUN := build/psrr
+RECOVERY_RUN := build/recovery_eye
 ALL_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
 CROSSED_CORNERS := ff_hot_low_supply,ss_cold_high_supply,ss_hot_fast_passives,ss_cold_fast_passives,ff_cold_slow_passives,ff_hot_slow_passives
 CROSSED_BENCHES := tia_ac chain_ac noise psrr offset_loop startup power test_current test_leak test_toggle isolation tia_loop model eye
 
-.PHONY: check setup layout layout-picture test signoff stimulus eye datasheet model-sweep plots psrr-plot crossed clean
+.PHONY: check setup layout layout-picture test signoff stimulus eye recovery-eye datasheet model-sweep plots psrr-plot crossed clean
 
 check: layout test signoff
 
@@ -41,6 +42,12 @@ signoff: layout stimulus
 eye: layout stimulus
 	signoff sim signoff/borlume.toml eye --corner tt --samples 0
 	$(PYTHON) -m borlume.eyeplot $(EYE_RUN)/eye.dat doc/eye_tt.png
+
+# outside ci: the eye at tt 50 us after the steady light on the selected pixel steps from 0 to
+# 100 ua at 1 us, with the pattern's mean from the start and its two periods from 51 us
+recovery-eye: layout
+	$(PYTHON) -m borlume.stimulus build/prbs7_recovery.spice --delay 51e-6
+	signoff sim benches/recovery_eye.toml recovery_eye --corner tt --samples 0 --out $(RECOVERY_RUN)
 
 # reads the values that make check leaves in build/signoff
 # power is bounded at tt only, so signoff sim flags its value at the fast corners; a run

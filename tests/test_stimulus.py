@@ -61,3 +61,22 @@ def test_committed_include_is_current(tmp_path):
     stimulus.write_spice(str(path))
     committed = Path(__file__).resolve().parents[1] / "benches" / "prbs7_3u.spice"
     assert committed.read_text() == path.read_text()
+
+
+def test_a_delayed_pattern_is_zero_until_it_starts(tmp_path):
+    plain = tmp_path / "plain.spice"
+    delayed = tmp_path / "delayed.spice"
+    stimulus.write_spice(plain)
+    stimulus.write_spice(delayed, delay=1e-6)
+
+    def points(path):
+        rows = [line[1:].split() for line in path.read_text().splitlines() if line.startswith("+ ") and len(line.split()) == 3]
+        return np.array([[float(a), float(b)] for a, b in rows])
+
+    first, second = points(plain), points(delayed)
+    assert second[0].tolist() == [0.0, 0.0]
+    assert np.allclose(second[1:, 0], first[:, 0] + 1e-6)
+    assert np.array_equal(second[1:, 1], first[:, 1])
+    assert ".param pattern_start=1.000000e-06" in delayed.read_text()
+    with pytest.raises(ValueError):
+        stimulus.write_spice(tmp_path / "bad.spice", delay=-1e-9)
