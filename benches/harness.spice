@@ -32,8 +32,11 @@ xpd1 pix1 vss photodiode
 xpd2 pix2 vss photodiode
 xpd3 pix3 vss photodiode
 xl sum tin inductor lval={lval}
-xdut pix0 pix1 pix2 pix3 sum tin fb outp outn osp osn tdata test_en sel1 sel0 pwdn iref vdd vss borlume_loop
+xdut pix0 pix1 pix2 pix3 sum tin fb outp outn osp osn imon tdata test_en sel1 sel0 pwdn iref vdd vss borlume_loop
 xload outp outn vss slicer_load
+
+* imon into an adc input, 0.2 V at 100 ua of steady light
+rimon imon vss 20k
 
 * test data through 50 ohm
 rtdata tdrive tdata 50

@@ -7,7 +7,8 @@ model parameters: tia core open loop and pixel switch
 vdd vdd 0 {vdd}
 iref 0 iref 50u
 vtdata tdata 0 0
-xdut pix0 pix1 pix2 pix3 sum tin_core fb outp outn outp outn tdata 0 0 0 0 iref vdd 0 borlume_loop
+xdut pix0 pix1 pix2 pix3 sum tin_core fb outp outn outp outn imon tdata 0 0 0 0 iref vdd 0 borlume_loop
+rimon imon 0 20k
 xpd0 pix0 0 photodiode
 xpd1 pix1 0 photodiode
 xpd2 pix2 0 photodiode

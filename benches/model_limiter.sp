@@ -14,8 +14,11 @@ vref ref 0 dc {ref_level}
 
 xlim in ref s1p s1n outp outn ilim1 ilim2 vdd 0 limiter
 xos outp outn s1p s1n ios vdd 0 offset_loop
-xbias iref 0 0 ilim1 ilim2 ios itest vdd 0 bias
+xbias iref 0 0 ilim1 ilim2 ios itest idc vdd 0 bias
 xload outp outn 0 slicer_load
+
+* the canceller's bias diode, held near its level
+vidc idc 0 {vdd-0.5}
 
 * the top level's estimated route loads on these nets, as in spice/borlume.spice
 cw_s1p s1p 0 8f

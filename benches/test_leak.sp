@@ -12,7 +12,7 @@ xh pix0 pix1 pix2 pix3 sum tin tin outp outn outp outn tdrive vdd 0 harness sel=
 * Its pixel pins are held at the receiver's pixel voltages through 0 V ammeters, and its bias outputs
 * at the receiver's mirror-diode voltages. i_leak_na is the sum of the four pin currents' magnitudes.
 xinj tdata test_en sel1 sel0 hold0 hold1 hold2 hold3 itest vdd 0 test_injector
-xbias iref pwdn test_en hlim1 hlim2 hos itest vdd 0 bias
+xbias iref pwdn test_en hlim1 hlim2 hos itest hdc vdd 0 bias
 rtdata tdrive tdata 50
 esel1 sel1_drive 0 vdd 0 {floor(sel/2)}
 esel0 sel0_drive 0 vdd 0 {sel-2*floor(sel/2)}
@@ -33,6 +33,7 @@ vm3 drive3 hold3 0
 elim1 hlim1 0 xh.xdut.ilim1 0 1
 elim2 hlim2 0 xh.xdut.ilim2 0 1
 eos hos 0 xh.xdut.ios 0 1
+edc hdc 0 xh.xdut.idc 0 1
 
 .save i(vm0) i(vm1) i(vm2) i(vm3) pix0 pix1 pix2 pix3 xinj.data
 

@@ -1,5 +1,5 @@
 * bias mirrors off the 50 ua reference
-.subckt bias iref pwdn test_en ilim1 ilim2 ios itest vdd vss wires=1
+.subckt bias iref pwdn test_en ilim1 ilim2 ios itest idc vdd vss wires=1
 
 * reference diode, five 10 ua units
 * every nmos unit is 8/4, for about 1% sigma on the 10 ua tail and 0.2 V of overdrive
@@ -41,6 +41,9 @@ xp_os3 ios pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=
 xp_os4 ios pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror unit
 xp_os5 ios pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror unit
 
+* steady-light canceller bias, sunk from its pmos diode
+xn_dc idc iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror unit, 10 ua
+
 * injector tail, one unit, gated by its own copy of the gate line
 xn_test itest ntest vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror unit, 5:1 from the reference diode
 xn_pass iref enable ntest vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, carries no dc
@@ -72,4 +75,5 @@ cw_ilim1 ilim1 vss {wires*20f}
 cw_ilim2 ilim2 vss {wires*20f}
 cw_ios ios vss {wires*20f}
 cw_itest itest vss {wires*20f}
+cw_idc idc vss {wires*20f}
 .ends bias

@@ -1,14 +1,15 @@
 * borlume receiver, top-level wiring
 
-.subckt borlume_loop pix0 pix1 pix2 pix3 sum tin fb outp outn osp osn tdata test_en sel1 sel0 pwdn iref vdd vss wires=1
+.subckt borlume_loop pix0 pix1 pix2 pix3 sum tin fb outp outn osp osn imon tdata test_en sel1 sel0 pwdn iref vdd vss wires=1
 
 * blocks
 xdec sel1 sel0 pwdn g0 g1 g2 g3 g0b g1b g2b g3b vdd vss sel_decoder
 xtia pix0 pix1 pix2 pix3 sum tin fb out vref g0 g1 g2 g3 g0b g1b g2b g3b pwdn vdd vss tia_core
 xlim out vref s1p s1n outp outn ilim1 ilim2 vdd vss limiter
 xos osp osn s1p s1n ios vdd vss offset_loop
-xbias iref pwdn test_en ilim1 ilim2 ios itest vdd vss bias
+xbias iref pwdn test_en ilim1 ilim2 ios itest idc vdd vss bias
 xinj tdata test_en sel1 sel0 pix0 pix1 pix2 pix3 itest vdd vss test_injector
+xdc out vref tin imon idc pwdn vdd vss dc_cancel
 
 * switch well diodes
 * magic extracts no p-well to deep n-well junction, so each drawn switch well gets its diode
@@ -26,9 +27,10 @@ cw_s1n s1n vss {wires*8f}
 cw_outp outp vss {wires*10f}
 cw_outn outn vss {wires*10f}
 cw_tin tin vss {wires*10f}
+cw_imon imon vss {wires*20f}
 .ends borlume_loop
 
 * feedback closed, fb to tin and the offset loop's sense inputs to the outputs
-.subckt borlume pix0 pix1 pix2 pix3 sum tin outp outn tdata test_en sel1 sel0 pwdn iref vdd vss
-xrx pix0 pix1 pix2 pix3 sum tin tin outp outn outp outn tdata test_en sel1 sel0 pwdn iref vdd vss borlume_loop
+.subckt borlume pix0 pix1 pix2 pix3 sum tin outp outn imon tdata test_en sel1 sel0 pwdn iref vdd vss
+xrx pix0 pix1 pix2 pix3 sum tin tin outp outn outp outn imon tdata test_en sel1 sel0 pwdn iref vdd vss borlume_loop
 .ends borlume

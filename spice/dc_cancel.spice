@@ -1,0 +1,124 @@
+.subckt dc_cancel out vref tin imon ibias pwdn vdd vss wires=1
+
+* bias, 10 ua sunk by the bias block
+xpb ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as the bias block's pmos units
+xpf nb ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.4 l=2 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 8 ua into the nmos diode
+xnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, 8 ua
+
+* integrator tail reference
+xnt pt nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.6 ua
+xpcb ncas pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xt, feeds the cascode bias
+xnc1 ncas ncas nc2 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two diodes, two gate drops
+xnc2 nc2 nc2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpt pt pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xt
+
+* input filter
+* keeps the pair's gate capacitance and the data off out
+xrfo out outf vss sky130_fd_pr__res_high_po w=0.35 l=100 $ about 93 kohm
+xrfr vref vreff vss sky130_fd_pr__res_high_po w=0.35 l=100 $ matches xrfo
+
+* integrator transconductor
+* the split source resistor widens the linear range to about 0.35 V, so the integrator
+* slews only briefly after a step of light, and the one tail adds no offset
+xt tail pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.6 ua
+xrd1 tail s1 vss sky130_fd_pr__res_high_po w=0.35 l=540 $ 0.5 mohm
+xrd2 tail s2 vss sky130_fd_pr__res_high_po w=0.35 l=540 $ matches xrd1
+xm1 d1 outf s1 s1 sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ large for offset, well on its source
+xm2 d2 vreff s2 s2 sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches xm1
+
+* mirrors, each side halved at the output
+xn1a d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode unit
+xn1b d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode unit
+xn2a d2 d2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode unit
+xn2b d2 d2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode unit
+xn1o pm d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit
+xn2o n2c d2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, sinks as out rises
+xn2c vint ncas n2c vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, holds xn2o at the diode's drain voltage
+xpm pm pm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ standard pmos, matches better
+xpo vint pm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pulls vint to vdd in the dark
+
+* integrator, returned to vdd so that vdd - vint is the gate drive
+xcint vint vdd sky130_fd_pr__cap_mim_m3_1 w=64 l=64 $ 8.2 pF, loop corner near 30 khz at tt
+
+* main source
+* xam forces vdd - vint, less the drop of the idz sinks, across rs. The sinks leave a
+* dead band of about 0.17 V, so the source is off in the dark while the integrator
+* output is still a little below vdd.
+xrs1 vdd vs vss sky130_fd_pr__res_high_po w=1.41 l=126 $ unit, 28 kohm
+xrs2 vdd vs vss sky130_fd_pr__res_high_po w=1.41 l=126 $ unit
+xrs3 vdd vs vss sky130_fd_pr__res_high_po w=1.41 l=126 $ unit
+xrs4 vdd vs vss sky130_fd_pr__res_high_po w=1.41 l=126 $ unit
+xrs5 vdd vs vss sky130_fd_pr__res_high_po w=1.41 l=126 $ unit
+xrs6 vdd vs vss sky130_fd_pr__res_high_po w=1.41 l=126 $ unit
+xrs7 vdd vs vss sky130_fd_pr__res_high_po w=1.41 l=126 $ unit
+xrs8 vdd vs vss sky130_fd_pr__res_high_po w=1.41 l=126 $ unit
+xrs9 vdd vs vss sky130_fd_pr__res_high_po w=1.41 l=126 $ unit
+xrs10 vdd vs vss sky130_fd_pr__res_high_po w=1.41 l=126 $ unit
+xz1 vs nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit
+xz2 vs nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit
+xz3 vs nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit
+xz4 vs nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit
+xz5 vs nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit
+xz6 vs nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit
+xz7 vs nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit
+xz8 vs nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit
+xz9 vs nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit
+xz10 vs nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit
+xam vs vint gate nb vdd vss dc_cancel_amp
+xcg gate vdd sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ 3 pF, gate follows vdd above the amplifier's band
+xp1 tin gate vs vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ unit, drains shared for the load on tin
+xp2 tin gate vs vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ unit
+xp3 tin gate vs vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ unit
+xp4 tin gate vs vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ unit
+xp5 tin gate vs vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ unit
+xp6 tin gate vs vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ unit
+xp7 tin gate vs vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ unit
+xp8 tin gate vs vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ unit
+xp9 tin gate vs vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ unit
+xp10 tin gate vs vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ unit
+
+* monitor copy, one unit of each
+xrsc vdd vsc vss sky130_fd_pr__res_high_po w=1.41 l=126 $ unit
+xzc vsc nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit
+xac vsc vint gatec nb vdd vss dc_cancel_amp
+xcgc gatec vdd sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ as xcg
+xpc imon gatec vsc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ unit
+
+* hold
+* run is high once the bias current flows and pwdn is low. Until then vint and both
+* gates sit at vdd, so the sources are off at the supply ramp and at power-down.
+xnr ready_b nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on once the bias current flows
+xpr ready_b vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, well under a microampere
+xnn1 run ready_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor2, minimum
+xnn2 run pwdn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor2, minimum
+xpn1 nor_mid ready_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ nor2, two in series
+xpn2 run pwdn nor_mid vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ nor2, two in series
+xsh1 vint run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ standard and long, its leakage is an integrator offset
+xsh2 gate run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, carries no dc
+xsh3 gatec run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, carries no dc
+
+* estimated wire loads, set wires=0 once drawn
+cw_vint vint vss {wires*10f}
+cw_gate gate vss {wires*5f}
+cw_gatec gatec vss {wires*5f}
+cw_vs vs vss {wires*10f}
+cw_vsc vsc vss {wires*5f}
+cw_nb nb vss {wires*10f}
+cw_pt pt vss {wires*5f}
+cw_ncas ncas vss {wires*5f}
+cw_tail tail vss {wires*5f}
+.ends dc_cancel
+
+* regulation amplifier, forces vs to vint
+* symmetric ota, 10 ua tail, output at one eighth of the pair current
+.subckt dc_cancel_amp vs vint gate nb vdd vss
+xt tail nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit
+xa1 a1 vs tail vss sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ large, its offset sets the monitor error
+xa2 a2 vint tail vss sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches xa1
+xl1 a1 a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ eight units of xl1o
+xl2 a2 a2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ eight units of xl2o
+xl1o b1 a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one eighth, lower gm against the gate cap
+xl2o gate a2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one eighth, pulls the gate to vdd
+xnm b1 b1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode
+xno gate b1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls the gate down as vs rises
+.ends dc_cancel_amp
