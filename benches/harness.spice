@@ -50,9 +50,14 @@ rtdata tdrive tdata 50
 
 * static pins through 1 kohm, tracking the supply
 * sel moves to sel_next over 10 ns at sel_at, when sel_next is set
+* a b source takes a braced expression as text, so each bit is a parameter of its own
 .param move = {(sel_next < 0 ? sel : sel_next)}
-bsel1 sel1_drive vss v = v(vdd) * ({floor(sel/2)} + {floor(move/2) - floor(sel/2)} * min(1, max(0, (time - {sel_at}) / 10n)))
-bsel0 sel0_drive vss v = v(vdd) * ({sel-2*floor(sel/2)} + {move-2*floor(move/2) - sel+2*floor(sel/2)} * min(1, max(0, (time - {sel_at}) / 10n)))
+.param sel1_from = {floor(sel/2)}
+.param sel0_from = {sel - 2*floor(sel/2)}
+.param sel1_to = {floor(move/2)}
+.param sel0_to = {move - 2*floor(move/2)}
+bsel1 sel1_drive vss v = v(vdd) * ({sel1_from} + ({sel1_to} - {sel1_from}) * min(1, max(0, (time - {sel_at}) / 10n)))
+bsel0 sel0_drive vss v = v(vdd) * ({sel0_from} + ({sel0_to} - {sel0_from}) * min(1, max(0, (time - {sel_at}) / 10n)))
 etest test_drive vss vdd vss {test_en}
 * pwdn, when set, is released over 10 ns at pwdn_until
 bpwdn pwdn_drive vss v = v(vdd) * {pwdn} * min(1, max(0, ({pwdn_until} + 10n - time) / 10n))
