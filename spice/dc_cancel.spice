@@ -65,24 +65,25 @@ xz8 vs nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=1
 xz9 vs nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit
 xz10 vs nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit
 xam vs vint gate nb vdd vss dc_cancel_amp
-xcg gate vdd sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ 3 pF, gate follows vdd above the amplifier's band
-xp1 tin gate vs vs sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ unit, drains shared for the load on tin
-xp2 tin gate vs vs sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ unit
-xp3 tin gate vs vs sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ unit
-xp4 tin gate vs vs sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ unit
-xp5 tin gate vs vs sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ unit
-xp6 tin gate vs vs sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ unit
-xp7 tin gate vs vs sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ unit
-xp8 tin gate vs vs sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ unit
-xp9 tin gate vs vs sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ unit
-xp10 tin gate vs vs sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ unit
+xcg gate vs sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ 3 pF, holds the gate drive above the amplifier's band
+xcs vs vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ 3 pF, keeps the drain wells quiet at the data rate
+xp1 tin gate vs vs sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ unit, drains shared for the load on tin
+xp2 tin gate vs vs sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ unit
+xp3 tin gate vs vs sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ unit
+xp4 tin gate vs vs sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ unit
+xp5 tin gate vs vs sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ unit
+xp6 tin gate vs vs sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ unit
+xp7 tin gate vs vs sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ unit
+xp8 tin gate vs vs sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ unit
+xp9 tin gate vs vs sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ unit
+xp10 tin gate vs vs sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ unit
 
 * monitor copy, one unit of each
 xrsc vdd vsc vss sky130_fd_pr__res_high_po w=1.41 l=126 $ unit
 xzc vsc nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit
 xac vsc vint gatec nb vdd vss dc_cancel_amp
-xcgc gatec vdd sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ as xcg
-xpc imon gatec vsc vsc sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ unit
+xcgc gatec vsc sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ as xcg
+xpc imon gatec vsc vsc sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ unit
 
 * hold
 * run is high once the bias current flows and pwdn is low. Until then vint and both
