@@ -6,11 +6,13 @@ SWEEP_RUN := build/model_sweep
 SWEEP_CORNERS := ss_hot,ss_cold,ff_cold,ff_hot,tt
 PLOT_RUN := build/plots
 PSRR_RUN := build/psrr
+AMBIENT_RUN := build/ambient
+AMBIENT_CORNERS := ss_hot,tt
 ALL_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
 CROSSED_CORNERS := ff_hot_low_supply,ss_cold_high_supply,ss_hot_fast_passives,ss_cold_fast_passives,ff_cold_slow_passives,ff_hot_slow_passives
 CROSSED_BENCHES := tia_ac chain_ac noise psrr offset_loop startup power test_current test_leak test_toggle isolation tia_loop model eye
 
-.PHONY: check setup layout layout-picture test signoff stimulus eye datasheet model-sweep plots psrr-plot crossed clean
+.PHONY: check setup layout layout-picture test signoff stimulus eye datasheet model-sweep plots psrr-plot ambient-plot crossed clean
 
 check: layout test signoff
 
@@ -71,6 +73,14 @@ plots: layout
 psrr-plot: layout
 	signoff sim signoff/borlume.toml psrr --corner $(ALL_CORNERS) --out $(PSRR_RUN) -j 2 || true
 	$(PYTHON) -m borlume.psrrplot $(PSRR_RUN) doc/psrr.png --label "make psrr-plot, run $(PSRR_RUN) at commit $$(git describe --always --dirty)"
+
+# a missed row must not stop the plot, which shows the miss; the old run is removed so that
+# a corner whose run wrote no sweep fails in ambientplot
+ambient-plot: layout
+	rm -rf $(AMBIENT_RUN)
+	signoff sim signoff/borlume.toml model --corner $(AMBIENT_CORNERS) --out $(AMBIENT_RUN) -j 2 || true
+	$(PYTHON) -m borlume.ambientplot $(AMBIENT_RUN) doc/sensitivity_ambient.png \
+		--label "make ambient-plot, run $(AMBIENT_RUN) at commit $$(git describe --always --dirty)"
 
 # every bench once at the corners that cross the locked ones, outside CI; a missed row
 # is printed and does not stop the others

@@ -21,6 +21,7 @@ from borlume import noise_split, stimulus
 from borlume.raw import RawError, read_raw
 
 BOLTZMANN = 1.380649e-23
+ELECTRON = 1.602176634e-19
 INDUCTANCE = 10e-9
 INDUCTOR_Q = 8.0
 INDUCTOR_Q_FREQUENCY = 500e6
@@ -32,6 +33,14 @@ REFERENCE_FREQUENCY = 10e6
 SAMPLES_PER_UI = 64
 MAX_LATENCY_BITS = 4
 NANOSECOND = 1e-9
+STEADY_CURRENTS_UA = (0, 2, 5, 10, 20, 50, 100)
+AMBIENT_UA = 100
+LOOP_CURRENTS_UA = (2, 100)
+DC_NOISE_FREQUENCIES = (10e6, 100e6, 1e9)
+# the loop nulls OUT - VREF to the core's offset, which reads as up to about 1.5 uA of light
+CURRENT_TOLERANCE = 1.5e-6
+SHOT_NOISE_NOTE = ("note: ngspice's sources make no shot noise, so the model adds 2 q I of the steady light "
+                   "at the pixel to the dc_cancel noise that the block simulation gives")
 
 
 class ModelError(RuntimeError):
@@ -67,6 +76,9 @@ class Parameters:
     load_noise: list
     section_frequency: float = 0.0      # Hz, a filter after the limiter, 0 for none
     section_q: float = None             # a second-order section, or None for a lone real pole
+    steady_current: float = 0.0         # A, steady light on the selected pixel
+    dc_highpass: float = 0.0            # rad/s, dc_cancel's loop crossing, 0 for none
+    dc_noise: list = None               # A/rtHz from dc_cancel into tin, on noise_frequency
 
     def save(self, path):
         with open(path, "w") as handle:
@@ -114,6 +126,12 @@ def section(s, p):
     return w**2 / (s**2 + s * w / p.section_q + w**2)
 
 
+def dc_highpass(s, p):
+    if not p.dc_highpass:
+        return 1
+    return s / (s + p.dc_highpass)
+
+
 def tia(s, p):
     """Pieces of the shunt-feedback TIA with its input network, at s."""
     A = core_gain(s, p)
@@ -138,7 +156,13 @@ def tia(s, p):
 
 
 def chain(s, p):
-    return tia(s, p)["Z"] * limiter_gain(s, p) * section(s, p)
+    return tia(s, p)["Z"] * dc_highpass(s, p) * limiter_gain(s, p) * section(s, p)
+
+
+def tin_transimpedance(s, p):
+    """OUT against a current into TIN, the path that dc_cancel's loop closes."""
+    network = tia(s, p)
+    return network["A"] / network["D"]
 
 
 def response(p, frequency, transfer=chain):
@@ -236,6 +260,11 @@ def check_stable(p):
 
 # noise
 
+def shot_noise(current):
+    """Shot noise density of a steady current, A/rtHz."""
+    return math.sqrt(2 * ELECTRON * current)
+
+
 def source_densities(p, frequency):
     """Input-referred noise density of each source, A^2/Hz at the pixel."""
     network = tia(2j * np.pi * frequency, p)
@@ -247,6 +276,7 @@ def source_densities(p, frequency):
     def density(values):
         return np.interp(np.log(frequency), np.log(p.noise_frequency), np.square(values))
 
+    dc_cancel = density(p.dc_noise) * at_tin if p.dc_noise is not None else np.zeros_like(frequency)
     return {
         "feedback_resistor": four_kt / p.feedback_resistance * at_tin,
         "pixel_bias": four_kt * p.pixel_conductance * np.ones_like(frequency),
@@ -258,6 +288,8 @@ def source_densities(p, frequency):
         "offset_loop": density(p.offset_loop_noise) * after_tia,
         "bias": density(p.bias_noise) * after_tia,
         "next_stage": density(p.load_noise) * after_tia,
+        "dc_cancel": dc_cancel,
+        "shot": shot_noise(p.steady_current)**2 * np.ones_like(frequency),
     }
 
 
@@ -401,9 +433,28 @@ def figures(p):
     )
 
 
+def light_sensitivity(p):
+    """Sensitivity in uA pp, as figures() gives it, without the other figures."""
+    half_opening = eye_opening(pulse_response(p), prbs7_bits()) / 2
+    return 1e6 * sensitivity(half_opening, output_noise(p), OFFSET_LIMIT)
+
+
+def combined_highpass(first, second):
+    """-3 dB point of two first-order high-passes in cascade, in the corners' unit."""
+    total = first**2 + second**2
+    return math.sqrt((total + math.sqrt(total**2 + 4 * first**2 * second**2)) / 2)
+
+
+def under_light(p, current, state):
+    """Parameters at a steady current: dc_cancel's noise and corner, the switch
+    as the light's own current leaves it, and the light's shot noise."""
+    return p.replace(steady_current=current, dc_highpass=state["highpass"], dc_noise=state["noise"],
+                     switch_resistance=p.switch_resistance * state["switch_ratio"])
+
+
 # block simulations
 
-BLOCKS = {"tia_core", "sel_decoder", "limiter", "offset_loop", "bias", "test_injector"}
+BLOCKS = {"tia_core", "sel_decoder", "limiter", "offset_loop", "bias", "test_injector", "dc_cancel"}
 CORE_LABELS = {"n1", "n2", "vcore", "vpb", "pwdnb"}
 
 
@@ -571,6 +622,10 @@ def measure(root, run_dir, temperature):
                   bias_noise=blocks["bias"].tolist(), load_noise=blocks["next_stage"].tolist())
     parameters = Parameters(temperature=temperature, **values)
 
+    # dc_cancel in the dark is part of the receiver's own figures
+    steady = measure_steady_light(root, run_dir, parameters)
+    parameters = under_light(parameters, 0.0, steady[0])
+
     # transistor chain
     chain_ac = load("model_chain_ac")
     chain_frequency = vector(chain_ac, "frequency")
@@ -591,7 +646,76 @@ def measure(root, run_dir, temperature):
     curves = dict(frequency=chain_frequency, chain=chain_response,
                   noise_frequency=vector(chain_noise_run, "frequency"),
                   chain_noise=vector(chain_noise_run, "inoise_spectrum"))
-    return parameters, transistors, curves, groups
+    return parameters, transistors, curves, groups, steady
+
+
+def dc_loop(frequency, through):
+    """Crossing frequency and phase margin of dc_cancel's loop, or None for an
+    idle loop.
+
+    through is the share of the light that the block carries, T / (1 + T) of
+    its loop gain T, so T follows without opening the loop."""
+    loop = through / (1 - through)
+    magnitude = np.abs(loop)
+    if magnitude[-1] >= 1:
+        raise ModelError("dc_cancel's loop gain stays above 0 dB to the end of its sweep")
+    if magnitude[0] < 1:
+        return None
+    margin, count = phase_margin(loop, frequency)
+    if count != 1:
+        raise ModelError(f"dc_cancel's loop gain crosses 0 dB {count} times")
+    k = np.nonzero(magnitude < 1)[0][0]
+    x, y = np.log(frequency[k - 1:k + 1]), np.log(magnitude[k - 1:k + 1])
+    return dict(crossing=float(np.exp(np.interp(0, y[::-1], x[::-1]))), margin=float(margin))
+
+
+def measure_steady_light(root, run_dir, p):
+    """The switch's resistance and dc_cancel's current, loop and noise at each
+    steady current. dc_cancel's loop is closed around a transimpedance that
+    carries the core's own from TIN to OUT at DC."""
+    core_log = run_deck("model_core_light", root, run_dir)
+    switch = {light: printed(core_log, f"switch_ron_{light}") for light in STEADY_CURRENTS_UA}
+    if not all(value > 0 for value in switch.values()):
+        raise ModelError("the switch resistance under steady light is not positive")
+
+    # the core's own levels, without the current that dc_cancel gives in the dark
+    levels = {name: printed(core_log, name) for name in ("out_level", "ref_level", "tin_level")}
+    levels["rtia"] = abs(tin_transimpedance(2j * np.pi * 1e3, p))
+    with open(os.path.join(run_dir, "light_levels.spice"), "w") as handle:
+        handle.write(".param " + " ".join(f"{k}={v:.6g}" for k, v in levels.items()) + "\n")
+    log = run_deck("model_dc_cancel", root, run_dir)
+    return read_steady_light(run_dir, log, switch, p.noise_frequency)
+
+
+def read_steady_light(run_dir, log, switch, noise_grid):
+    """dc_cancel's state at each steady current from its deck's output, with
+    its noise on the grid of the model's other sources."""
+
+    steady = {}
+    for light in STEADY_CURRENTS_UA:
+        current = printed(log, f"dc_current_{light}")
+        if light and abs(current - light * 1e-6) > 0.02 * light * 1e-6 + CURRENT_TOLERANCE:
+            raise ModelError(f"dc_cancel carries {1e6 * current:.4g} uA under {light} uA of steady light")
+
+        try:
+            loop_run = read_raw(os.path.join(run_dir, f"model_dc_loop_{light}.raw"))
+            noise_run = read_raw(os.path.join(run_dir, f"model_dc_noise_{light}.raw"))
+        except RawError as error:
+            raise ModelError(str(error)) from None
+        frequency = vector(loop_run, "frequency").real
+        loop = dc_loop(frequency, vector(loop_run, "through"))
+        if loop is None and light:
+            raise ModelError(f"dc_cancel's loop gain stays below 0 dB at {light} uA")
+
+        noise_frequency = vector(noise_run, "frequency").real
+        density = vector(noise_run, "onoise_spectrum").real
+        if noise_frequency[0] > noise_grid[0] * (1 + 1e-6) or noise_frequency[-1] < noise_grid[-1] * (1 - 1e-6):
+            raise ModelError("dc_cancel's noise run does not cover the model's noise band")
+        noise = np.sqrt(np.interp(np.log(noise_grid), np.log(noise_frequency), density**2))
+        steady[light] = dict(current=current, loop=loop, noise=noise.tolist(),
+                             highpass=2 * np.pi * loop["crossing"] if loop else 0.0,
+                             switch_ratio=switch[light] / switch[0])
+    return steady
 
 
 def transistor_noise(root, run_dir):
@@ -625,13 +749,58 @@ def write_curves(path, p, curves, figures_):
                                                               if k != "noise_powers" and v is not None}), handle)
 
 
-def report(p, transistors, result, groups, shown=12):
+def steady_light_figures(p, steady):
+    """Sensitivity at each steady current, and the figures of dc_cancel and
+    the shot noise beside the ambient one."""
+    sweep = dict(steady_ua=list(STEADY_CURRENTS_UA), sens_ua_pp=[], dc_corner_khz=[],
+                 dc_noise_100mhz_pa_rthz=[], shot_noise_pa_rthz=[])
+    for light in STEADY_CURRENTS_UA:
+        lit = under_light(p, light * 1e-6, steady[light])
+        sweep["sens_ua_pp"].append(light_sensitivity(lit))
+        sweep["dc_corner_khz"].append(lit.dc_highpass / (2e3 * math.pi))
+        sweep["dc_noise_100mhz_pa_rthz"].append(1e12 * noise_at(lit, 100e6))
+        sweep["shot_noise_pa_rthz"].append(1e12 * shot_noise(lit.steady_current))
+
+    ambient = under_light(p, AMBIENT_UA * 1e-6, steady[AMBIENT_UA])
+    reference = abs(response(ambient, [REFERENCE_FREQUENCY])[0])
+    lines = dict(sens_ambient_ua_pp=sweep["sens_ua_pp"][STEADY_CURRENTS_UA.index(AMBIENT_UA)],
+                 steady_current_ua=AMBIENT_UA,
+                 model_noise_ambient_ua_rms=1e6 * output_noise(ambient) / reference,
+                 shot_noise_pa_rthz=1e12 * shot_noise(ambient.steady_current),
+                 switch_resistance_ambient_ohm=ambient.switch_resistance)
+    for frequency in DC_NOISE_FREQUENCIES:
+        lines[f"dc_noise_{frequency_name(frequency)}_pa_rthz"] = 1e12 * noise_at(ambient, frequency)
+    lines["dc_noise_dark_100mhz_pa_rthz"] = 1e12 * noise_at(p, 100e6)
+    for light in LOOP_CURRENTS_UA:
+        lines[f"dc_corner_{light}ua_khz"] = steady[light]["loop"]["crossing"] / 1e3
+        lines[f"dc_margin_{light}ua_deg"] = steady[light]["loop"]["margin"]
+    lines["dc_corner_dark_khz"] = p.dc_highpass / (2e3 * math.pi)
+    lines["dc_current_dark_ua"] = 1e6 * steady[0]["current"]
+    lines["highpass_ambient_khz"] = combined_highpass(p.limiter_highpass, ambient.dc_highpass) / (2e3 * math.pi)
+    return lines, sweep
+
+
+def noise_at(p, frequency):
+    """dc_cancel's current noise density into TIN, A/rtHz."""
+    if p.dc_noise is None:
+        return 0.0
+    return math.sqrt(np.interp(math.log(frequency), np.log(p.noise_frequency), np.square(p.dc_noise)))
+
+
+def frequency_name(frequency):
+    return f"{frequency / 1e9:g}ghz" if frequency >= 1e9 else f"{frequency / 1e6:g}mhz"
+
+
+def report(p, transistors, result, groups, light, shown=12):
+    print(SHOT_NOISE_NOTE)
     lines = {
         "sens_ua_pp": result["sens_ua_pp"],
+        "sens_ambient_ua_pp": light["sens_ambient_ua_pp"],
         "bw_err_pct": 100 * abs(result["model_bw_mhz"] - transistors["chain_bw_mhz"]) / transistors["chain_bw_mhz"],
     }
     lines.update({k: v for k, v in result.items() if k != "noise_powers" and v is not None})
     lines.update(transistors)
+    lines.update(light)
     lines.update(
         core_gain=p.core_gain, input_capacitance_ff=1e15 * p.input_capacitance,
         input_time_constant_ps=1e12 * p.input_time_constant,
@@ -672,14 +841,17 @@ def main():
             with open(source) as handle, open(target, "w") as copy:
                 copy.write(handle.read())
     try:
-        parameters, transistors, curves, groups = measure(root, run_dir, temperature)
+        parameters, transistors, curves, groups, steady = measure(root, run_dir, temperature)
         parameters.save(os.path.join(run_dir, "model_parameters.json"))
         result = figures(parameters)
         write_curves(os.path.join(run_dir, "model_curves.json"), parameters, curves, result)
+        light, sweep = steady_light_figures(parameters, steady)
+        with open(os.path.join(run_dir, "model_ambient.json"), "w") as handle:
+            json.dump(sweep, handle, indent=1)
     except (ModelError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    report(parameters, transistors, result, groups)
+    report(parameters, transistors, result, groups, light)
     return 0
 
 

@@ -1,6 +1,9 @@
 import math
 import os
+import re
+import shutil
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -304,6 +307,11 @@ def test_model_bench_on_both_cores(both_cores):
         assert figures["chain_noise_tia_core_nfet_tin_n1_vcore_pct"] > 10
         assert figures["chain_noise_ua_rms"] == pytest.approx(figures["model_noise_ua_rms"], rel=0.1)
         assert figures["chain_noise_bw_mhz"] == pytest.approx(figures["model_noise_bw_mhz"], rel=0.1)
+        assert figures["sens_ambient_ua_pp"] > figures["sens_ua_pp"]
+        assert figures["shot_noise_pa_rthz"] == pytest.approx(5.66, rel=0.01)
+        assert 0 < figures["dc_noise_100mhz_pa_rthz"] < 100
+        assert figures["dc_corner_100ua_khz"] > 0
+        assert figures["model_noise_ambient_ua_rms"] > figures["model_noise_ua_rms"]
     extracted, schematic = both_cores
     assert extracted["pixel_capacitance_ff"] > schematic["pixel_capacitance_ff"]
     assert extracted["model_noise_na"] > schematic["model_noise_na"]
@@ -316,3 +324,154 @@ def test_model_bench_on_both_cores(both_cores):
 def test_model_noise_bandwidth_above_3db(both_cores):
     for figures in both_cores:
         assert figures["model_noise_bw_mhz"] > figures["model_bw_mhz"]
+
+
+# steady light
+
+def lit_state(light, noise=1e-12, corner=20e3):
+    return dict(current=light * 1e-6, noise=[noise, noise], highpass=2 * math.pi * corner, switch_ratio=1.0,
+                loop=dict(crossing=corner, margin=80.0))
+
+
+def added_noise(p, changed):
+    return math.sqrt(model.output_noise(changed)**2 - model.output_noise(p)**2)
+
+
+def test_shot_noise_of_100_ua():
+    assert model.shot_noise(100e-6) == pytest.approx(5.657e-12, rel=1e-3)
+    p = one_pole().replace(steady_current=100e-6)
+    assert model.source_densities(p, np.array([1e8]))["shot"][0] == pytest.approx(5.657e-12**2, rel=2e-3)
+    assert model.source_densities(one_pole(), np.array([1e8]))["shot"][0] == 0
+
+
+def test_white_current_through_a_known_transimpedance():
+    # 10 kohm with one pole, integrated over the model's whole output band
+    corner = 1 / (2 * math.pi * 10e3 * 20e-15)
+    band = corner * (math.atan(model.OUTPUT_BAND[1] / corner) - math.atan(model.OUTPUT_BAND[0] / corner))
+    p = one_pole()
+    assert added_noise(p, p.replace(dc_noise=[4e-12, 4e-12])) == pytest.approx(4e-12 * 10e3 * math.sqrt(band),
+                                                                               rel=0.01)
+    assert added_noise(p, p.replace(steady_current=100e-6)) == pytest.approx(5.657e-12 * 10e3 * math.sqrt(band),
+                                                                             rel=0.01)
+
+
+def test_dc_cancel_noise_enters_at_tin():
+    # behind a 500 ohm switch a current at the pixel is filtered and one at tin is not
+    p = one_pole().replace(switch_resistance=500.0, dc_noise=[4e-12, 4e-12])
+    s = 2j * np.pi * np.array([2e9])
+    at_output = model.source_densities(p, np.array([2e9]))["dc_cancel"] * np.abs(model.tia(s, p)["Z"])**2
+    assert at_output[0] == pytest.approx(4e-12**2 * abs(model.tin_transimpedance(s, p)[0])**2, rel=1e-9)
+    assert abs(model.tin_transimpedance(s, p)[0]) > 1.5 * abs(model.tia(s, p)["Z"][0])
+
+
+def test_dc_loop_of_an_integrator():
+    frequency = np.logspace(1, 8, 141)
+    loop = 20e3 / (1j * frequency)
+    result = model.dc_loop(frequency, loop / (1 + loop))
+    assert result["crossing"] == pytest.approx(20e3, rel=1e-3)
+    assert result["margin"] == pytest.approx(90, abs=0.1)
+
+    # a second pole at the crossing takes 45 degrees
+    s = 2j * np.pi * frequency
+    loop = 2 * np.pi * 20e3 * math.sqrt(2) / (s * (1 + s / (2 * np.pi * 20e3)))
+    result = model.dc_loop(frequency, loop / (1 + loop))
+    assert result["crossing"] == pytest.approx(20e3, rel=0.01)
+    assert result["margin"] == pytest.approx(45, abs=0.5)
+
+
+def test_dc_loop_idle_or_never_closing():
+    frequency = np.logspace(1, 8, 141)
+    idle = 0.5 / (1 + 1j * frequency / 1e3)
+    assert model.dc_loop(frequency, idle / (1 + idle)) is None
+    with pytest.raises(model.ModelError):
+        model.dc_loop(frequency, np.full(frequency.size, 0.999 + 0j))
+
+
+def test_combined_highpass():
+    assert model.combined_highpass(200e3, 0) == pytest.approx(200e3)
+    assert model.combined_highpass(0, 30e3) == pytest.approx(30e3)
+    assert model.combined_highpass(100e3, 100e3) == pytest.approx(100e3 * math.sqrt(1 + math.sqrt(2)))
+    assert model.combined_highpass(200e3, 30e3) == model.combined_highpass(30e3, 200e3)
+    for first, second in ((200e3, 30e3), (100e3, 100e3)):
+        s = 2j * np.pi * model.combined_highpass(first, second)
+        assert abs(s / (s + 2 * np.pi * first) * s / (s + 2 * np.pi * second)) == pytest.approx(1 / math.sqrt(2))
+
+
+def test_sensitivity_rises_with_steady_current():
+    p = one_pole()
+    steady = {light: lit_state(light) for light in model.STEADY_CURRENTS_UA}
+    lines, sweep = model.steady_light_figures(p, steady)
+    assert sweep["steady_ua"] == list(model.STEADY_CURRENTS_UA)
+    assert np.all(np.diff(sweep["sens_ua_pp"]) > 0)
+    assert lines["sens_ambient_ua_pp"] == sweep["sens_ua_pp"][-1]
+    assert lines["shot_noise_pa_rthz"] == pytest.approx(5.657, rel=1e-3)
+    assert lines["dc_noise_100mhz_pa_rthz"] == pytest.approx(1.0)
+
+    # the light's shot noise alone, added in power to the dark noise
+    dark = model.output_noise(p)
+    lit = model.output_noise(model.under_light(p, 100e-6, lit_state(100, noise=0.0)))
+    corner = 1 / (2 * math.pi * 10e3 * 20e-15)
+    band = corner * (math.atan(model.OUTPUT_BAND[1] / corner) - math.atan(model.OUTPUT_BAND[0] / corner))
+    assert lit**2 - dark**2 == pytest.approx(2 * model.ELECTRON * 100e-6 * 10e3**2 * band, rel=0.01)
+
+
+def test_dc_cancel_corner_reaches_the_chain():
+    p = one_pole()
+    lit = model.under_light(p, 100e-6, lit_state(100, corner=20e3))
+    ratio = model.response(lit, [20e3])[0] / model.response(p, [20e3])[0]
+    assert abs(ratio) == pytest.approx(1 / math.sqrt(2), rel=1e-3)
+    assert model.under_light(p, 100e-6, dict(lit_state(100), switch_ratio=0.8)).switch_resistance == \
+        pytest.approx(0.8 * p.switch_resistance)
+
+
+# dc_cancel's deck around a stand-in of known loop and noise
+
+LEVELS = ".param out_level=0.7 ref_level=0.7 tin_level=0.7 rtia=7500\n"
+SWITCH = {light: 200.0 for light in model.STEADY_CURRENTS_UA}
+
+
+@pytest.fixture(scope="module")
+def standin_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("dc_cancel")
+    (folder / "header.spice").write_text(".param vdd=1.8\n")
+    (folder / "cells.spice").write_text((Path(HERE) / "cases" / "dc_cancel_standin.spice").read_text())
+    (folder / "light_levels.spice").write_text(LEVELS)
+    return folder, model.run_deck("model_dc_cancel", ROOT, str(folder))
+
+
+def test_dc_cancel_deck_known_answer(standin_run):
+    folder, log = standin_run
+    grid = np.logspace(6, 10, 81)
+    steady = model.read_steady_light(str(folder), log, SWITCH, grid)
+    crossing = 7500 * 1e-6 * 100e-6 / (2 * math.pi * 10e-12)
+    for light, state in steady.items():
+        assert state["current"] == pytest.approx(light * 1e-6, rel=0.005, abs=1e-9)
+        assert state["loop"]["crossing"] == pytest.approx(crossing, rel=0.005)
+        assert state["loop"]["margin"] == pytest.approx(90, abs=1)
+        # 1 kohm at 27 C, above the loop's reach
+        assert np.array(state["noise"])[grid >= 1e7] == pytest.approx(math.sqrt(4 * model.BOLTZMANN * 300.15 / 1e3),
+                                                                      rel=0.002)
+
+
+@pytest.mark.parametrize("damage", ["missing raw", "truncated raw", "missing figure", "garbled figure",
+                                    "current short of the light", "noise band"])
+def test_damaged_dc_cancel_output_fails(standin_run, tmp_path, damage):
+    folder, log = standin_run
+    for path in folder.iterdir():
+        shutil.copy(path, tmp_path)
+    grid = np.logspace(6, 10, 81)
+    if damage == "missing raw":
+        (tmp_path / "model_dc_noise_100.raw").unlink()
+    elif damage == "truncated raw":
+        text = (tmp_path / "model_dc_loop_2.raw").read_text()
+        (tmp_path / "model_dc_loop_2.raw").write_text(text[:len(text) // 2])
+    elif damage == "missing figure":
+        log = re.sub(r"^dc_current_50 = .*$", "", log, flags=re.M)
+    elif damage == "garbled figure":
+        log = re.sub(r"^(dc_current_20 = ).*$", r"\g<1>1.9e-05?", log, flags=re.M)
+    elif damage == "current short of the light":
+        log = re.sub(r"^(dc_current_100 = ).*$", r"\g<1>5e-05", log, flags=re.M)
+    else:
+        grid = np.logspace(6, np.log10(25e9), 81)
+    with pytest.raises(model.ModelError):
+        model.read_steady_light(str(tmp_path), log, SWITCH, grid)
