@@ -374,6 +374,69 @@ The transistor columns come from the chain's AC and ``.noise`` that the model te
 
 The model's shares come from its own source densities. The transistor shares are ngspice's per-device totals, grouped by block, device type and the nets that each device reaches in the extracted netlist, with fingers summed. The stage-1 input devices, the selected switch and RF together carry about three quarters of the noise power. The offset loop's pair adds its drain noise onto the stage-1 outputs, although only its DC gain is needed.
 
+Sensitivity under steady light
+------------------------------
+
+Steady light on the selected pixel is supplied at TIN by the steady-light canceller, so RF carries none of it and the core keeps its dark operating point. The model takes the canceller from a simulation of that block and its bias branch alone, with TIN held at its level and the block's loop closed around the core's transimpedance from TIN to OUT at DC. From that testbench it takes the block's output current noise into TIN and its loop's crossing, which acts on the chain as a first-order high-pass beside the offset loop's. The selected switch carries the steady current, and its resistance at that current comes from the core alone. The model adds the canceller's noise at TIN and the shot noise of the steady light, 2qI, at the pixel. ngspice's sources make no shot noise, so this term is the model's own and appears in no transistor-level figure. The photocurrent that carries the data adds its own shot noise, which is neglected at 3 uA pp.
+
+.. list-table:: Model with 100 uA of steady light on the selected pixel, model testbench at commit 8a16874, extracted core
+   :header-rows: 1
+
+   * - Corner
+     - Sensitivity, dark (uA pp)
+     - Sensitivity at 100 uA (uA pp)
+     - Whole-band noise at the input at 100 uA (uA rms)
+     - Canceller noise at 10 MHz, 100 MHz, 1 GHz (pA/rtHz)
+     - Canceller loop crossing at 2 and 100 uA (kHz)
+     - Combined high-pass corner at 100 uA (kHz)
+     - Switch resistance, dark and at 100 uA (ohm)
+   * - tt
+     - 1.66
+     - 2.91
+     - 0.186
+     - 3.72, 3.25, 3.24
+     - 25.6, 31.7
+     - 213
+     - 205, 199
+   * - ss_hot
+     - 1.65
+     - 2.66
+     - 0.166
+     - 3.14, 3.40, 3.41
+     - 18.9, 24.0
+     - 111
+     - 463, 400
+   * - ss_cold
+     - 1.85
+     - 3.13
+     - 0.205
+     - 3.14, 2.96, 2.95
+     - 22.9, 25.7
+     - 231
+     - 406, 333
+   * - ff_cold
+     - 1.55
+     - 3.00
+     - 0.190
+     - 4.07, 3.07, 3.05
+     - 33.0, 41.4
+     - 323
+     - 110, 110
+   * - ff_hot
+     - 1.99
+     - 3.15
+     - 0.185
+     - 4.03, 3.57, 3.56
+     - 14.7, 35.9
+     - 146
+     - 174, 173
+
+The shot noise of 100 uA is 5.66 pA/rtHz, above the canceller's own noise at every corner and frequency in the table, and it takes the whole-band noise from 0.09 to 0.12 uA rms in the dark to 0.17 to 0.21 uA rms. The sensitivity with 100 uA of steady light is at most 3.15 uA pp (ff_hot), against 4 uA pp in the row sensitivity_ambient. The combined high-pass corner is that of the offset loop and the canceller's loop together. The dark column holds the canceller in its dark state, whose drain capacitance at TIN and dark current raise the dark sensitivity by 0.8 to 3.2 % over the model table above.
+
+.. figure:: sensitivity_ambient.png
+
+   Sensitivity against the steady photocurrent on the selected pixel at ss_hot and tt, model, from ``make ambient-plot``.
+
 The series inductor
 -------------------
 

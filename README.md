@@ -71,6 +71,10 @@ The output is valid from VDD = 1.62 V. Below about 1.35 V at ss_cold, and about 
 
 The `model` testbench in `signoff/borlume.toml` is a command. At each corner it runs three decks on the netlist that signoff hands it, with the core extracted: `benches/model_core.sp` (the receiver with the TIA loop opened at TIN, a 1 uA current between PIX0 and SUM, the pixel and SUM nodes driven, and the core's input noise), `benches/model_limiter.sp` (limiter, offset loop and bias alone, with the top level's route loads) and `benches/model_chain.sp` (the transistor chain's AC, its `.noise` from 1 to 500 MHz with per-device totals, and its output noise from 1 MHz to 25 GHz). The model reads port and net quantities only, because the extracted core is flat and renumbered. It prints `sens_ua_pp` and `bw_err_pct`, every parameter it took, its bandwidth with the inductor shorted, its noise bandwidth beside its 3 dB bandwidth (`model_noise_bw_mhz`, the integral of the squared response from 1 MHz to 20 GHz against its square at 10 MHz, and `chain_noise_bw_mhz` for the chain), its noise against the chain's, the chain's output noise over the same band referred to the input through the chain's transimpedance at 10 MHz (`chain_noise_ua_rms`, beside the model's `model_noise_ua_rms`, which is the figure that sets the sensitivity), its own noise split, and the chain's noise split by device groups (`borlume/noise_split.py`, which integrates ngspice's per-device spectra itself and groups them by block, device type and the nets that each device reaches, with fingers summed). Nothing is shared with other testbenches or cached.
 
+Under steady light dc_cancel supplies the selected pixel's photocurrent at TIN, so the core keeps its dark operating point, and the model runs two more decks at each corner. `benches/model_core_light.sp` holds the core alone with the light's current drawn through the selected switch and supplied at TIN, and gives the core's own levels and the switch's resistance at each steady current. The switch carries the light, so its resistance falls (at ss_hot from 463 ohm in the dark to 400 ohm at 100 uA), and the model uses the value at each current because the wider band it gives adds noise. `benches/model_dc_cancel.sp` holds dc_cancel with its bias branch, TIN held at its level through a 0 V source, and the block's loop closed around a transimpedance equal to the core's from TIN to OUT at DC. It gives the block's current at 0, 2, 5, 10, 20, 50 and 100 uA of steady light, its loop gain T from the share of the light that it carries, T/(1 + T), and its output current noise into TIN from `.noise`. The model adds that noise at TIN, adds the shot noise 2qI of the steady light at the pixel (ngspice's sources make none, and the model prints a note that says so), and puts the loop's crossing on the chain as a first-order high-pass beside the offset loop's. It prints `sens_ambient_ua_pp`, the sensitivity with 100 uA of steady light, beside `sens_ua_pp`, which keeps its meaning as the dark figure with dc_cancel in its dark state. Beside them stand the block's noise density at 10 MHz, 100 MHz and 1 GHz with the shot noise (5.66 pA/rtHz at 100 uA), its crossing and margin at 2 and 100 uA, and the combined high-pass corner. The project row `sensitivity_ambient` holds `sens_ambient_ua_pp` to 4 uA pp at every corner, and `make ambient-plot` draws the sensitivity against steady light at ss_hot and tt (`doc/sensitivity_ambient.png`).
+
+The model testbench at commit 8a16874 (model, extracted core) gives 2.66 to 3.15 uA pp with 100 uA of steady light, worst at ff_hot. dc_cancel's own noise at 100 uA is 3.0 to 3.6 pA/rtHz at 100 MHz, below the 5.66 pA/rtHz of shot noise, and its loop crosses at 14.7 to 33.0 kHz at 2 uA and 24.0 to 41.4 kHz at 100 uA. In the dark the block is present with its drain capacitance at TIN (7 to 9 fF more input capacitance in the fit) and its dark current of 0.18 to 0.45 uA, which moves the core's operating point. The dark sensitivity rises by 0.8 to 3.2 % against the figures below (1.99 uA pp at ff_hot, 1.85 at ss_cold), and the transistor chain's whole-band noise by 0.6 to 2.9 %. The model's own dark terms for the block, its noise and its high-pass, account for about 0.3 % of that.
+
 `make model-sweep` runs the model at every locked and crossed corner, sweeps the sensitivity levers (a filter after the limiter with the corner dependence of its circuit, the limiter's bandwidth and gain, RF, CF and the input capacitance, each also with 40 fF more at TIN) and the inductor, RF and CF, and writes `doc/model_sweep.rst`. It reruns in one command on whatever core the tree holds. `make plots` draws `doc/chain_ac.png`, `doc/input_noise.png` and `doc/ber.png` from a model run at every corner.
 
 ## Datasheet
@@ -198,6 +202,7 @@ On a fresh machine every target first installs the Python packages and builds th
 | `make plots` | runs the model at every corner and draws the datasheet's chain, noise and BER plots |
 | `make datasheet` | after `make check`, generates the datasheet's tables from its runs and a power run at every corner |
 | `make psrr-plot` | runs the psrr bench at every corner and draws `doc/psrr.png`, the photocurrent that 1 mV of VDD ripple equals from 1 MHz to 1 GHz (outside CI) |
+| `make ambient-plot` | runs the model at ss_hot and tt and draws `doc/sensitivity_ambient.png`, the sensitivity against 0 to 100 uA of steady light on the selected pixel (outside CI) |
 | `make crossed` | runs every testbench once at the six crossed corners of `corners/crossed.toml` (outside CI) |
 | `make check` | what CI runs: installs the Python packages, builds the layout, runs the Python tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
