@@ -9,12 +9,12 @@ start-up after the supply ramp and after the release of pwdn
 vdd vdd 0 pwl(0 0 1u {vdd})
 xh pix0 pix1 pix2 pix3 sum tin tin outp outn outp outn 0 vdd 0 harness pwdn={pwdn_at_ramp} pwdn_until={t_release}
 
-.save xh.xdut.ilim1 xh.xdut.ilim2 xh.xdut.ios xh.xdut.out xh.xdut.vref xh.xdut.xtia.vpb outp outn xh.xdut.xos.fp xh.xdut.xos.fn
+.save xh.xdut.ilim1 xh.xdut.ilim2 xh.xdut.ios xh.xdut.out xh.xdut.vref xh.xdut.xtia.vpb outp outn xh.xdut.xos.fp xh.xdut.xos.fn xh.xdut.idc xh.xdut.xdc.vint
 
 .include $ROOT/benches/well_diodes.control
 .control
 * a node is settled within 5% of its value at the end of the run
-set watched = ( xh.xdut.ilim1 xh.xdut.ilim2 xh.xdut.ios xh.xdut.out xh.xdut.vref xh.xdut.xtia.vpb outp outn xh.xdut.xos.fp xh.xdut.xos.fn )
+set watched = ( xh.xdut.ilim1 xh.xdut.ilim2 xh.xdut.ios xh.xdut.out xh.xdut.vref xh.xdut.xtia.vpb outp outn xh.xdut.xos.fp xh.xdut.xos.fn xh.xdut.idc xh.xdut.xdc.vint )
 
 * first event, supply ramp with pwdn low
 tran 2n 6u 0 2n

@@ -35,15 +35,15 @@ xn1o pm d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4
 xn2o n2c d2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, sinks as out rises
 xn2c vint ncas n2c vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, holds xn2o at the diode's drain voltage
 xpm pm pm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ standard pmos, matches better
-xpo vint pm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pulls vint to vdd in the dark
+xpo vint pm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xpm
 
 * integrator, returned to vdd so that vdd - vint is the gate drive
 xcint vint vdd sky130_fd_pr__cap_mim_m3_1 w=64 l=64 $ 8.2 pF, loop corner near 30 khz at tt
 
 * main source
-* xam forces vdd - vint, less the drop of the idz sinks, across rs. The sinks leave a
-* dead band of about 0.17 V, so the source is off in the dark while the integrator
-* output is still a little below vdd.
+* xam holds vs at vint, so rs carries (vdd - vint)/rs. The ten sinks draw 80 ua of that
+* through rs, which leaves a dead band of about 0.24 V at tt, so the source stays off
+* while the integrator output sits a little below vdd in the dark.
 xrs1 vdd vs vss sky130_fd_pr__res_high_po w=1.41 l=126 $ unit, 28 kohm
 xrs2 vdd vs vss sky130_fd_pr__res_high_po w=1.41 l=126 $ unit
 xrs3 vdd vs vss sky130_fd_pr__res_high_po w=1.41 l=126 $ unit
@@ -65,9 +65,9 @@ xz8 vs nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=1
 xz9 vs nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit
 xz10 vs nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit
 xam vs vint gate nb vdd vss dc_cancel_amp
-xcg gate vs sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ 3 pF, holds the gate drive above the amplifier's band
-xcs vs vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ 3 pF, keeps the drain wells quiet at the data rate
-xp1 tin gate vs vs sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ unit, drains shared for the load on tin
+xcg gate vs sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ 3 pF, holds the gate drive against noise and ripple above the amplifier's band
+xcs vs vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ 3 pF, the drain wells sit on vs, which must not follow vdd at 100 mhz
+xp1 tin gate vs vs sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ unit, drains shared for the load on tin, 0.5 um against leakage at ff_hot
 xp2 tin gate vs vs sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ unit
 xp3 tin gate vs vs sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ unit
 xp4 tin gate vs vs sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ unit
@@ -111,14 +111,15 @@ cw_tail tail vss {wires*5f}
 .ends dc_cancel
 
 * regulation amplifier, forces vs to vint
-* symmetric ota, 10 ua tail, output at one eighth of the pair current
+* the pull-up side is mirrored at twice the pull-down ratio, so the output rails to vdd
+* once vs falls to vint
 .subckt dc_cancel_amp vs vint gate nb vdd vss
 xt tail nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit
 xa1 a1 vs tail vss sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ large, its offset sets the monitor error
 xa2 a2 vint tail vss sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches xa1
-xl1 a1 a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ eight units of xl1o
-xl2 a2 a2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ eight units of xl2o
-xl1o b1 a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one eighth, lower gm against the gate cap
+xl1 a1 a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sixteen times xl1o
+xl2 a2 a2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ eight times xl2o
+xl1o b1 a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one sixteenth, low gm against the gate cap
 xl2o gate a2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one eighth, pulls the gate to vdd
 xnm b1 b1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode
 xno gate b1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls the gate down as vs rises

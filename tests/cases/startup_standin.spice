@@ -16,10 +16,15 @@ xfp target fp follower tau=TAU_FP
 xfn target fn follower tau=TAU_FN
 .ends standin_loop
 
+.subckt standin_dc target
+xvint target vint follower tau=1n
+.ends standin_dc
+
 .subckt standin_rx outp outn target offset_start=1u offset_tau=1n
 xilim1 target ilim1 follower tau=1n
 xilim2 target ilim2 follower tau=1n
 xios target ios follower tau=1n
+xidc target idc follower tau=1n
 xout target out follower tau=TAU_OUT
 xvref target vref follower tau=1n
 xoutp target outp follower tau=1n
@@ -27,6 +32,7 @@ xoutn offset_target outn follower tau=1n
 boffset offset_target 0 v = v(target) + 0.1 * exp(-max(0, time - {offset_start}) / {offset_tau})
 xtia target standin_tia
 xos target standin_loop
+xdc target standin_dc
 .ends standin_rx
 
 .subckt harness pix0 pix1 pix2 pix3 sum tin fb outp outn osp osn tdrive vdd vss pwdn=0 pwdn_until=1

@@ -22,7 +22,8 @@ Every block is a hand-written SPICE subcircuit under `spice/`, and `spice/borlum
 | select decoder | `spice/sel_decoder.spice` | static 2:4 decoder with true and complement outputs |
 | limiter | `spice/limiter.spice` | LVT PMOS first stage, NMOS second stage, resistor loads, neutralization, an NMOS output stage that forms with stage 2 a second-order section limiting the band |
 | offset loop | `spice/offset_loop.spice` | 1 Mohm sense resistors, one floating 18.6 pF MIM, NMOS transconductor into the stage-1 outputs |
-| bias | `spice/bias.spice` | mirrors off IREF for the limiter, the offset loop and the 10 uA injector tail |
+| bias | `spice/bias.spice` | mirrors off IREF for the limiter, the offset loop, the steady-light canceller and the 10 uA injector tail |
+| steady-light canceller | `spice/dc_cancel.spice` | integrator OTA comparing OUT with VREF onto a MIM returned to VDD, a regulated PMOS source with resistor degeneration into TIN, a one-tenth copy to IMON, and a hold that keeps both sources off at power-down and until the bias current flows |
 | test injector | `spice/test_injector.spice` | TDATA buffer, NMOS pair, VDUMP replica, its own select decode that steers the current onto the selected pixel |
 
 ## Ports
@@ -31,6 +32,7 @@ Every block is a hand-written SPICE subcircuit under `spice/`, and `spice/borlum
 |---|---|---|
 | PIX0..PIX3 | input | photodiode cathodes |
 | SUM, TIN | output, input | switch common node and TIA input, joined by the external inductor |
+| IMON | output | one tenth of the selected pixel's steady photocurrent, for a 20 kohm ADC input (0.2 V at 100 uA) |
 | OUTP, OUTN | output | limiter outputs |
 | TDATA | input | test data, CMOS levels |
 | TEST_EN | input | static, high enables the injector |
