@@ -386,25 +386,33 @@ AMP_GATE = {"ref": "vref", "g1": "tin", "l1": "n1", "g2": "n1", "l2": "n2", "g3"
 
 
 def draw_regulator(cell, x0, y_n, y_p, n_bus, p_bus, vcore_top, vdd_bottom):
-    # vpb regulator at the left end of the rows, pair and sink below, loads and pass device above
-    # the three nets that cross between the rows do so on met1 in the gaps, under the tin line
-    fb = mos(cell, x0, y_n, "n", True, 1.5, 0.5, 4, "top")
-    rf = mos(cell, x0 + 4.45, y_n, "n", True, 1.5, 0.5, 4, "top")
-    tail = mos(cell, x0 + 8.9, y_n, "n", True, 1.5, 0.15, 1, "top")
-    sink = mos(cell, x0 + 10.63, y_n, "n", True, 1.5, 0.15, 6, "top")
+    # vpb regulator at the left end of the rows, sink and pair below, loads and pass device above
+    # the two nets that cross between the rows do so on met1 risers in the gaps, under the tin line
+    sink = mos(cell, x0, y_n, "n", True, 1.5, 0.15, 6, "top")
+    fb = mos(cell, x0 + 3.93, y_n, "n", True, 1.5, 0.5, 4, "top")
+    rf = mos(cell, x0 + 8.38, y_n, "n", True, 1.5, 0.5, 4, "top")
+    tail = mos(cell, x0 + 12.83, y_n, "n", True, 1.5, 0.15, 1, "top")
     diode = mos(cell, x0, y_p, "p", True, 0.75, 1.0, 2, "bottom")
-    mirror = mos(cell, x0 + 5.0, y_p, "p", True, 0.75, 1.0, 2, "bottom")
-    pass_device = mos(cell, x0 + 8.87, y_p, "p", True, 0.75, 0.35, 12, "bottom")
+    mirror = mos(cell, x0 + 4.3, y_p, "p", True, 0.75, 1.0, 2, "bottom")
+    pass_device = mos(cell, x0 + 8.5, y_p, "p", True, 0.75, 0.35, 12, "bottom")
 
-    def bus_vias(device, strips, bus):
+    def bus_vias(strips, bus):
         for sx1, sy1, sx2, sy2 in strips:
             cut_array(cell, "via", sx1 + 0.055, max(sy1, bus[0]) + 0.085,
                       sx2 - 0.055, min(sy2, bus[1]) - 0.085, *CUTS["via"])
 
+    def riser(x, n_end, p_end):
+        # met1 from a pair's drain bus up to a load's, in a gap of both rows
+        n_mid, p_mid = (n_bus[0] + n_bus[1]) / 2, (p_bus[0] + p_bus[1]) / 2
+        rect(cell, "met2", min(x - 0.03, n_end), n_bus[0], max(x + 0.29, n_end), n_bus[1])
+        rect(cell, "met2", min(x - 0.03, p_end), p_bus[0], max(x + 0.29, p_end), p_bus[1])
+        via1(cell, x + 0.13, n_mid)
+        via1(cell, x + 0.13, p_mid)
+        rect(cell, "met1", x, n_mid, x + 0.26, p_mid)
+
     # supplies
-    for device in (tail, sink):
-        for x1, y1, x2, y2 in device["strips"][1 if device is tail else 0::2]:
-            rect(cell, "met1", x1, vcore_top - 0.1, x2, y1)
+    for x1, y1, x2, y2 in sources(sink) + [tail["strips"][1]]:
+        rect(cell, "met1", x1, vcore_top - 0.1, x2, y1)
     for device in (diode, mirror, pass_device):
         for x1, y1, x2, y2 in sources(device):
             rect(cell, "met1", x1, y1, x2, vdd_bottom + 0.1)
@@ -415,57 +423,48 @@ def draw_regulator(cell, x0, y_n, y_p, n_bus, p_bus, vcore_top, vdd_bottom):
         rect(cell, "met1", x1, 10.45, x2, y1)
     rect(cell, "met1", tail_strips[0][0], 10.45, tail_strips[-1][2], 10.65)
 
-    # da: pair drain to the diode, on a met1 riser left of the pair
-    riser = x0 - 1.0
-    rect(cell, "met2", riser - 0.03, n_bus[0], drains(fb)[-1][2], n_bus[1])
-    bus_vias(fb, drains(fb), n_bus)
-    rect(cell, "met2", riser - 0.03, p_bus[0], drains(diode)[-1][2], p_bus[1])
-    bus_vias(diode, drains(diode), p_bus)
-    via1(cell, riser + 0.13, (n_bus[0] + n_bus[1]) / 2)
-    via1(cell, riser + 0.13, (p_bus[0] + p_bus[1]) / 2)
-    rect(cell, "met1", riser, (n_bus[0] + n_bus[1]) / 2, riser + 0.26, (p_bus[0] + p_bus[1]) / 2)
+    # da: pair drain to the diode and the mirror gate
+    riser(x0 + 3.3, drains(fb)[0][0], drains(diode)[0][0])
+    bus_vias(drains(fb), n_bus)
+    bus_vias(drains(diode), p_bus)
+    rect(cell, "met2", drains(fb)[0][0], n_bus[0], drains(fb)[-1][2], n_bus[1])
     strap = diode["strap"]
     for x1, y1, x2, y2 in drains(diode):
         rect(cell, "met1", x1, strap[3] - 0.1, x2, y2)
-    # the mirror gate joins the diode in li, under the ga riser
+    # the mirror gate joins the diode in li, under the da riser
     cy = (strap[1] + strap[3]) / 2
     rect(cell, "li", diode["gates"][-1], cy - 0.085, mirror["gates"][0], cy + 0.085)
 
-    # ga: pair drain to the mirror drain and the pass gate, riser in the gap between the pair
-    riser = x0 + 3.82
-    rect(cell, "met2", riser - 0.03, n_bus[0], drains(rf)[-1][2], n_bus[1])
-    bus_vias(rf, drains(rf), n_bus)
-    turn = x0 + 8.24
-    rect(cell, "met2", riser - 0.03, p_bus[0], turn + 0.29, p_bus[1])
-    bus_vias(mirror, drains(mirror), p_bus)
-    via1(cell, riser + 0.13, (n_bus[0] + n_bus[1]) / 2)
-    via1(cell, riser + 0.13, (p_bus[0] + p_bus[1]) / 2)
-    rect(cell, "met1", riser, (n_bus[0] + n_bus[1]) / 2, riser + 0.26, (p_bus[0] + p_bus[1]) / 2)
-    via1(cell, turn + 0.13, (p_bus[0] + p_bus[1]) / 2)
+    # ga: pair drain to the mirror drain and on along the strap to the pass gate
+    riser(x0 + 7.75, drains(rf)[-1][2], drains(mirror)[0][0])
+    bus_vias(drains(rf), n_bus)
+    bus_vias(drains(mirror), p_bus)
+    rect(cell, "met2", drains(rf)[0][0], n_bus[0], drains(rf)[-1][2], n_bus[1])
     strap = pass_device["strap"]
-    rect(cell, "met1", turn, strap[1], turn + 0.26, (p_bus[0] + p_bus[1]) / 2)
-    rect(cell, "met1", turn, strap[1], strap[0] + 0.1, strap[3])
+    rect(cell, "met1", x0 + 7.75, strap[1], strap[0] + 0.1, strap[3])
 
-    # vpb: sink and pass drains joined on met3, the input gate and the port on a met2 line
-    rect(cell, "met2", drains(sink)[0][0], n_bus[0], drains(sink)[-1][2], n_bus[1])
-    bus_vias(sink, drains(sink), n_bus)
-    rect(cell, "met2", drains(pass_device)[0][0], p_bus[0], drains(pass_device)[-1][2], p_bus[1])
-    bus_vias(pass_device, drains(pass_device), p_bus)
-    for bus in (n_bus, p_bus):
-        via_stack(cell, db.DBox(x0 + 11.2, bus[0], x0 + 12.8, bus[1]), "met2", "met3")
-    rect(cell, "met3", x0 + 11.2, n_bus[0], x0 + 12.8, p_bus[1])
+    # vpb: the sink is a diode, its gate and the pair's first gate on a met2 line with the port,
+    # and the line rises on met3 to the pass drains
+    strap = sink["strap"]
+    for x1, y1, x2, y2 in drains(sink):
+        rect(cell, "met1", x1, y1, x2, strap[1] + 0.1)
     line = (12.48, 12.89)
-    rect(cell, "met2", x0, line[0], drains(sink)[-1][2], line[1])
-    rect(cell, "met2", drains(sink)[0][0], n_bus[0], drains(sink)[-1][2], line[1])
-    via1(cell, x0 + 1.6, (fb["strap"][1] + fb["strap"][3]) / 2, rows=1)
+    rect(cell, "met2", x0, line[0], x0 + 14.5, line[1])
+    for device in (sink, fb):
+        via1(cell, device["strap"][0] + 1.0, (device["strap"][1] + device["strap"][3]) / 2, rows=1)
+    rect(cell, "met2", drains(pass_device)[0][0], p_bus[0], drains(pass_device)[-1][2], p_bus[1])
+    bus_vias(drains(pass_device), p_bus)
+    via_stack(cell, db.DBox(x0 + 12.7, line[0], x0 + 14.5, line[1]), "met2", "met3")
+    via_stack(cell, db.DBox(x0 + 12.7, p_bus[0], x0 + 14.5, p_bus[1]), "met2", "met3")
+    rect(cell, "met3", x0 + 12.7, line[0], x0 + 14.5, p_bus[1])
 
-    # vref on the gates of the tail, the second input and the sink, joined by the strap
-    rect(cell, "met1", rf["strap"][0], rf["strap"][1], sink["strap"][2], rf["strap"][3])
+    # vref on the second input and the tail, joined by the strap
+    rect(cell, "met1", rf["strap"][0], rf["strap"][1], tail["strap"][2], rf["strap"][3])
 
-    right = max(sink["diff"][2], pass_device["diff"][2])
+    right = max(tail["diff"][2], pass_device["diff"][2])
     return {"vpb": db.DBox(x0, line[0], x0 + 1.0, line[1]),
-            "ga": db.DBox(x0 + 5.0, n_bus[0], x0 + 6.0, n_bus[1]),
-            "vref": sink["strap"], "right": right}
+            "ga": db.DBox(x0 + 9.0, n_bus[0], x0 + 10.0, n_bus[1]),
+            "vref": tail["strap"], "right": right}
 
 
 def draw_amplifier(layout):
@@ -652,10 +651,10 @@ RF_LENGTH = 34.0
 CF_SIZE = 1.0
 COUPLING_WIDTH = 3.9
 COUPLING_LENGTH = 4.14
-MILLER_X = 42.0
-MILLER_Y = -13.5
-MILLER_WIDTH = 42.0
-MILLER_LENGTH = 11.5
+GATE_CAP_X = 46.0
+GATE_CAP_Y = -10.0
+GATE_CAP_WIDTH = 32.0
+GATE_CAP_LENGTH = 8.0
 
 BIAS_WIDTH = 0.35
 BIAS_LENGTH = 25.0
@@ -935,14 +934,13 @@ def draw_tia_core(layout):
     via_stack(top, db.DBox(x1 - 0.5, y2 - 0.5, x1 + 0.5, y2 + 0.5), "met1", "met3")
     wire(top, "met3", [(x1, y1), (x1, y2)], width=1.0)
 
-    # miller capacitor under the amplifier, bottom plate on vpb and top plate on ga
+    # regulator capacitor under the amplifier, bottom plate on vdd and top plate on ga
     # ga runs on met4 over the footer and drops between the vss ties of the switches and resistors
-    cap_mim(top, MILLER_X, MILLER_Y, MILLER_WIDTH, MILLER_LENGTH)
-    x = MILLER_X + 1.0
-    wire(top, "met3", [(x, -21.6), (x, MILLER_Y)])
+    cap_mim(top, GATE_CAP_X, GATE_CAP_Y, GATE_CAP_WIDTH, GATE_CAP_LENGTH)
+    wire(top, "met3", [(x1, GATE_CAP_Y + GATE_CAP_LENGTH / 2), (GATE_CAP_X, GATE_CAP_Y + GATE_CAP_LENGTH / 2)])
     x1, y1 = land(amp["ga"][0], "met4")
-    x2 = MILLER_X + MILLER_WIDTH / 2
-    wire(top, "met4", [(x1, y1), (x1, 5.0), (x2, 5.0), (x2, MILLER_Y + MILLER_LENGTH - 0.3)])
+    x2 = GATE_CAP_X + GATE_CAP_WIDTH / 2
+    wire(top, "met4", [(x1, y1), (x1, 5.0), (x2, 5.0), (x2, GATE_CAP_Y + GATE_CAP_LENGTH - 0.3)])
 
     # supply coupling above the input port, bottom plate on vdd and top plate on tin
     # it fills the gap between the vss riser on met4 and the vpb riser on met3, and grows down

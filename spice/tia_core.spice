@@ -80,15 +80,18 @@ xcpb vpb vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 2 pf, low impedance under th
 
 * vpb regulator
 * vpb follows vref and sources the unselected pixels' steady current through a pmos.
-* the tail and sink gates sit on vref, so their currents are mirrored off the vref replica.
+* the tail gate sits on vref, so its current is mirrored off the vref replica, and the sink
+* is a diode at vpb, which carries the replica's current per finger in the dark.
+* the capacitor holds ga to vdd, so the pass device's gate drive and vpb stay quiet under
+* supply ripple, which a miller capacitor to vpb did not do (5 na/mv at ff_hot on psrr).
 xntl vtail vref vcore vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; one replica finger, 24 ua at tt
-xnfb da vpb vtail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74 ; long for gain, 46 db loop gain
+xnfb da vpb vtail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74 ; long for gain
 xnrf ga vref vtail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74 ; matches xnfb
 xpda da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=2 ad=0.2175 as=0.435 pd=2.08 ps=4.16 ; long for gain
-xpga ga da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=2 ad=0.2175 as=0.435 pd=2.08 ps=4.16 ; sets ga where the dark pass gate sits, no systematic offset
-xpps vpb ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 nf=12 ad=1.305 as=1.5225 pd=12.48 ps=14.56 ; 3 x 100 ua plus the sink at ss_hot with 0.4 v gate swing
-xnsk vpb vref vcore vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 nf=6 ad=1.305 as=1.74 pd=10.74 ps=14.32 ; 145 ua at tt keeps the pass device fast when dark
-xcc ga vpb sky130_fd_pr__cap_mim_m3_1 w=42 l=11.5 ; 1 pf miller, 60 degrees at every corner and load
+xpga ga da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=2 ad=0.2175 as=0.435 pd=2.08 ps=4.16 ; sets ga where the dark pass gate sits, vpb within 2 mv of vref
+xpps vpb ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 nf=12 ad=1.305 as=1.5225 pd=12.48 ps=14.56 ; 3 x 100 ua plus the sink at ss_hot, vpb falls 9 mv
+xnsk vpb vpb vcore vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 nf=6 ad=1.305 as=1.74 pd=10.74 ps=14.32 ; 145 ua at tt, its conductance sets the output pole
+xcc ga vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=8 ; 0.5 pf, dominant pole at ga, 77 degrees at every corner and load
 
 * power down
 xpdn pwdnb pwdn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; static inverter
