@@ -384,7 +384,7 @@ The inductor joins SUM to TIN outside the chip. The receiver is specified with 1
 Layout
 ------
 
-The TIA core, with its switch array in one deep n-well, the pixel bias resistors, RF, CF and the decoupling MIMs, is drawn by ``layout/tia_core.py`` and measures 100 um by 84 um (8378 um2). It passes Magic's DRC and the kit's KLayout deck with no error and matches its schematic in netgen (``signoff/tia_core.toml``). The well diode of each switch is written at the wiring level, because Magic extracts no p-well to deep n-well junction. The select decoder, limiter, offset loop, bias and test injector are not drawn.
+The TIA core, with its switch array in one deep n-well, the pixel bias resistors, RF, CF and the decoupling MIMs, is drawn by ``layout/tia_core.py`` and measures 114 um by 84 um (9628 um2). It passes Magic's DRC and the kit's KLayout deck with no error and matches its schematic in netgen (``signoff/tia_core.toml``). The well diode of each switch is written at the wiring level, because Magic extracts no p-well to deep n-well junction. The select decoder, limiter, offset loop, bias and test injector are not drawn.
 
 .. figure:: tia_core_layout.png
 

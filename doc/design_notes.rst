@@ -21,6 +21,15 @@ Well-diode series resistance
 Transimpedance margin
    The first cut met the transimpedance row by 1.5 dB at ff_cold (73.5 dBohm) with 67 % to spare on bandwidth. RF is now a 1.41 um res_high_po strip 39 um long (9.3 kohm) and CF the smallest MIM (1 um square, 2 fF). On the schematic this gives 76.9 dBohm at ff_cold, 551 MHz at ss_hot, 78.5 nA of noise at ss_hot and at least 73.8 degrees of loop margin with one crossing, against 73.5 dBohm, 593 MHz, 88 nA and 76.9 degrees before. A 2 fF step in CF moves the ss_hot bandwidth by about 65 MHz, and 4 fF fell to 423 MHz.
 
+VPB under steady light
+   The diode-connected VPB replica, three fingers a side at one to one, could source little more than its own standing current (97 uA at tt). With 100 uA on each unselected pixel VPB fell 0.54 V below TIN at tt on the extracted core, and the 6 um shunt alone dropped 51 to 57 mV at ss_hot. A larger replica at stage 1's 16 to 11 ratio sources current only as its NMOS turns off, so it must stand above the 300 uA that it supplies. At twice the VREF replica (32 NMOS and 22 PMOS fingers) it draws 0.78 mA at tt and still falls 49 mV at ss_hot with 300 uA, and holding the fall to 22 mV takes four times the replica and 1.56 mA at tt (replica alone, against VREF). VPB is now a regulator on VREF. An NMOS pair with a PMOS mirror drives a PMOS pass device, the tail is one VREF replica finger, and the sink at VPB is a six-finger NMOS diode. The shunt is 12 um in two fingers. On the extracted core VPB stands within 1.6 mV of TIN in the dark, and with 100 uA on each unselected pixel every one of them stays within 33 mV of TIN at every corner. The regulator adds 0.06 mA at tt.
+
+Regulator loop gain
+   The first regulator had its pair at 0.15 um and its loads at 0.35 um, two tail fingers and a 0.5 pF Miller capacitor. Its loop gain was 27 to 40 dB, so VPB fell a further 35 to 47 mV when it sourced 300 uA, and it kept 37 degrees of margin at tt in the dark, where the pass device's small current puts the output pole lowest (regulator alone, loop broken at the input gate). The pair is now 0.5 um long, the loads 1 um and the tail one finger, which holds the fall at 300 uA to 4 to 9 mV.
+
+Supply ripple through VPB
+   With the Miller capacitor from the pass gate to VPB, the pass gate followed VDD through the mirror and the capacitor carried that ripple onto VPB. VPB moved 0.15 to 0.26 V/V at 100 MHz and lagged TIN by about 50 degrees, and through the off shunt and series switches it reached the input. The psrr bench read 5.04 nA/mV at ff_hot on the extracted core against the row's 4. The capacitor, now 0.5 pF, returns the pass gate to VDD, so the gate drive stays constant under ripple, and the sink is a diode at VPB, whose conductance sets the second pole. VPB moves 0.04 to 0.05 V/V, the regulator keeps at least 77 degrees at every corner in the dark and at 300 uA, and psrr reads 3.48 nA/mV at ff_hot and 3.42 at tt. Isolation rose by 0.6 to 3 dB with the quieter VPB.
+
 Limiter and offset loop
 -----------------------
 

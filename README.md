@@ -18,7 +18,7 @@ Every block is a hand-written SPICE subcircuit under `spice/`, and `spice/borlum
 
 | block | file | contents |
 |---|---|---|
-| TIA core | `spice/tia_core.spice`, drawn by `layout/tia_core.py` | series and shunt pixel switches in deep n-well, pixel bias resistors, three-stage inverter amplifier with a PMOS-light first stage, a MIM from VDD to TIN for supply rejection, RF and CF, VREF and VPB replicas, decoupling MIMs, power-down footer |
+| TIA core | `spice/tia_core.spice`, drawn by `layout/tia_core.py` | series and shunt pixel switches in deep n-well, pixel bias resistors, three-stage inverter amplifier with a PMOS-light first stage, a MIM from VDD to TIN for supply rejection, RF and CF, VREF replica, VPB regulator, decoupling MIMs, power-down footer |
 | select decoder | `spice/sel_decoder.spice` | static 2:4 decoder with true and complement outputs |
 | limiter | `spice/limiter.spice` | LVT PMOS first stage, NMOS second stage, resistor loads, neutralization, an NMOS output stage that forms with stage 2 a second-order section limiting the band |
 | offset loop | `spice/offset_loop.spice` | 1 Mohm sense resistors, one floating 18.6 pF MIM, NMOS transconductor into the stage-1 outputs |
@@ -41,19 +41,20 @@ Every block is a hand-written SPICE subcircuit under `spice/`, and `spice/borlum
 
 ## Layout
 
-The TIA core is drawn by `layout/tia_core.py`, one klayout.db script that draws every device with explicit shapes and places and wires them by hand. `make layout` writes `build/gds/tia_core.gds`, which is never committed. The core measures 100 um by 84 um (8378 um2 of bounding box, as signoff reports it) and is shown in `doc/tia_core_layout.png`, made by `make layout-picture` from the built GDS.
+The TIA core is drawn by `layout/tia_core.py`, one klayout.db script that draws every device with explicit shapes and places and wires them by hand. `make layout` writes `build/gds/tia_core.gds`, which is never committed. The core measures 114 um by 84 um (9628 um2 of bounding box, as signoff reports it) and is shown in `doc/tia_core_layout.png`, made by `make layout-picture` from the built GDS.
 
 | part | placement | notes |
 |---|---|---|
-| switch array | lower left, under the amplifier | one deep n-well at VDD with four identical isolated p-wells in a row (2.85 um by 6.84 um each, 19.49 um2 and 19.38 um), n-well ring to VDD, p+ guard ring to VSS. Each p-well holds its series switch (two fingers sharing the SUM diffusion), its shunt switch and a body tap to its pixel. The SUM strap is flanked by grounded li and metal1, and the VPB bus runs below the wells behind a grounded metal2 line. |
-| amplifier | middle | NMOS row under a PMOS row in one n-well. From left to right the power-down inverter, the VPB replica, the VREF replica, then gain stage and load for stages 1 to 3. The VREF replica and stage 1 are identical columns of 16 NMOS and 11 PMOS fingers with the same orientation. The 40-finger footer sits centred under the rows, on a metal1 and metal2 VCORE bus. |
+| switch array | lower left, under the amplifier | one deep n-well at VDD with four identical isolated p-wells in a row (3.29 um by 6.84 um each, 22.50 um2 and 20.26 um), n-well ring to VDD, p+ guard ring to VSS. Each p-well holds its series switch (two fingers sharing the SUM diffusion), its shunt switch (two 6 um fingers sharing the VPB diffusion, the outer pixel strip joined on metal2) and a body tap to its pixel. The SUM strap is flanked by grounded li and metal1, and the VPB bus runs below the wells behind a grounded metal2 line. |
+| amplifier | middle | NMOS row under a PMOS row in one n-well. From left to right the power-down inverter, the VPB regulator (sink and input pair below, its loads and pass device above, with the nets between the rows on metal1 risers in the gaps), the VREF replica, then gain stage and load for stages 1 to 3. The VREF replica and stage 1 are identical columns of 16 NMOS and 11 PMOS fingers with the same orientation. The 40-finger footer sits centred under the rows, on a metal1 and metal2 VCORE bus. |
 | resistors | right | four bias chains of five 0.35 um by 25 um res_high_po strips, joined in li, and RF as one 1.41 um by 34 um strip, in one p+ guard ring. CF (1 um MIM) sits beside the ring at RF's FB end. |
 | capacitors | top, mirrored | VPB (32 um), VREF (22 um) and VCORE (30 um) MIMs on one VSS bottom plate, top plates facing the amplifier. |
+| regulator capacitor | under the amplifier, right of the switch array | a 32 um by 8 um MIM from the regulator's pass gate (top plate, on metal4 over the footer) to VDD (bottom plate, on metal3 from the switch array's VDD riser) |
 | supply coupling | top left, above the TIN port | a 3.9 um by 4.14 um MIM with its bottom plate on the amplifier's VDD bus and its top plate dropped on metal4 to the TIN port, between the VSS riser on metal4 and the VPB riser on metal3 |
 
 Signal routes between the parts are on metal3, and VSS ties on metal4. The four PIX routes from the switch pins to their bias chains run as metal2 tracks with grounded metal2 lines between them. The tracks differ in length, so each pixel's wiring capacitance in the extraction is 21.3 to 23.7 fF, beside 250 fF of photodiode. Inside the switch array every pixel's wiring is the same. The inner nets that the benches probe (n1, n2, vcore, vpb) are labelled in the top cell, as is every port.
 
-The well diode of each switch is not part of the drawn core, because Magic extracts no p-well to deep n-well junction. It is written once per pixel at the wiring level, in `spice/borlume.spice`, with the drawn well's area and perimeter. Magic still counts part of that junction (2.6 to 3.0 fF a pixel) as overlap capacitance to VDD, which is kept as a small conservative excess.
+The well diode of each switch is not part of the drawn core, because Magic extracts no p-well to deep n-well junction. It is written once per pixel at the wiring level, in `spice/borlume.spice`, with the drawn well's area and perimeter. Magic still counts part of that junction (3.2 to 3.5 fF a pixel) as overlap capacitance to VDD, which is kept as a small conservative excess.
 
 `signoff/tia_core.toml` (kind analog, corners tt, ss_hot and ff_cold) checks the core with Magic's full DRC rules and the kit's KLayout deck, matches it with netgen, extracts it with capacitance only, and holds the core alone to 72 dBohm at 10 MHz with the photodiodes, the inductor, static select levels and the limiter's input pair as load (`benches/core_zt.sp`). In `signoff/borlume.toml` the core has its layout key, so every receiver bench simulates the extracted core with the other five blocks as schematics.
 
@@ -146,7 +147,21 @@ The plan's budgets and the other printed figures, from the same run and judged b
 | OUT and VREF against VDD at 100 MHz, V/V (psrr) | 0.168, 0.176 | 0.195, 0.193 | 0.205, 0.195 | 0.157, 0.166 | 0.190, 0.190 | |
 | ready time, us (startup) | 1.32 | 1.50 | 0.86 | 1.16 | 1.70 | |
 
-The switch on-resistance now reads 461 ohm at ss_hot on the extracted core, within the plan's 500 ohm, and that budget has left `signoff/pending`. The PMOS-light first stage lowered the trip point, and with it TIN and the switch's source, by 23 mV at ss_hot (0.703 V against 0.726 V, operating point with the extracted core), which gives the switch more gate drive. The VPB replica kept its one-to-one finger ratio, so VPB now stands 13 to 36 mV above TIN (36 mV at ff_hot), and the selected pixel's bias chain carries up to about 0.3 uA into TIN at DC, which the offset loop nulls as it would steady light. Every row holds with it, and it stands in `signoff/pending`. The offset loop's high-pass corner at ff_cold (317 kHz) is above the plan's 250 kHz. It was 233 kHz before, and the section's higher limiter gain raised the loop gain. No row judges it, and the eye rows hold. The ready time, the time until OUTP - OUTN stays within 5 mV after the ramp or the release of PWDN, rose from 1.14 us to 1.70 us at worst. The limiter's gain is higher, so the same residual at its input stands larger at the outputs, but this was not traced further. No row judges it, and the start-up row, which holds every bias node within 5 %, gives 0.85 us. Supply current with PWDN high is 0.42 uA at tt (power bench). An operating-point check on the schematic found two margins that no row judges, and both stand in `signoff/pending`. The limiter's stage-1 pair sits at the edge of saturation at ff_hot (Vds 247 mV against Vdsat 250 mV, 283 against 242 mV in the released design), because the lower trip point lowered its tail. The tails of the section's diode pair and feedback pair run in triode at the slow corners (79 against 127 mV at ss_cold), because the narrow diodes need about 0.9 V of gate drive below the output level. They carry common-mode bias only, and the section's figures above were measured with them as they are.
+The switch on-resistance now reads 461 ohm at ss_hot on the extracted core, within the plan's 500 ohm, and that budget has left `signoff/pending`. The PMOS-light first stage lowered the trip point, and with it TIN and the switch's source, by 23 mV at ss_hot (0.703 V against 0.726 V, operating point with the extracted core), which gives the switch more gate drive. VPB is now set by a regulator on VREF and stands within 1.6 mV of TIN in the dark (see Steady light on the unselected pixels below). The offset loop's high-pass corner at ff_cold (317 kHz) is above the plan's 250 kHz. It was 233 kHz before, and the section's higher limiter gain raised the loop gain. No row judges it, and the eye rows hold. The ready time, the time until OUTP - OUTN stays within 5 mV after the ramp or the release of PWDN, rose from 1.14 us to 1.70 us at worst. The limiter's gain is higher, so the same residual at its input stands larger at the outputs, but this was not traced further. No row judges it, and the start-up row, which holds every bias node within 5 %, gives 0.85 us. Supply current with PWDN high is 0.42 uA at tt (power bench). An operating-point check on the schematic found two margins that no row judges, and both stand in `signoff/pending`. The limiter's stage-1 pair sits at the edge of saturation at ff_hot (Vds 247 mV against Vdsat 250 mV, 283 against 242 mV in the released design), because the lower trip point lowered its tail. The tails of the section's diode pair and feedback pair run in triode at the slow corners (79 against 127 mV at ss_cold), because the narrow diodes need about 0.9 V of gate drive below the output level. They carry common-mode bias only, and the section's figures above were measured with them as they are.
+
+### Steady light on the unselected pixels
+
+VPB is held by a regulator on VREF, whose PMOS pass device sources the unselected pixels' photocurrent, and each shunt switch is 12 um in two fingers. The regulator was chosen over a larger diode replica at stage 1's 16 to 11 ratio, which must stand above the current that it sources: at twice the VREF replica it draws 0.78 mA at tt and still falls 49 mV at ss_hot under 300 uA, and four times the replica (1.56 mA at tt) falls 22 mV. The regulator draws about 0.17 mA at tt, and the receiver's supply current rose by 0.06 mA with it. VPB falls about 9 mV at most under 300 uA. Its pass gate returns to VDD through a 0.5 pF MIM, so VPB moves only 0.04 to 0.05 V/V with supply ripple at 100 MHz.
+
+The figures below come from commit 36160e1, with the extracted core. The levels are operating points with 100 uA drawn out of each unselected pixel, from a copy of the isolation testbench. The other columns are the sign-off rows of `signoff/borlume.toml` from the same commit, which ended in SIGNOFF PASS. The noise at ss_hot is 105.4 nA rms, the power at tt 9.88 mW, and the core's bounding box 9628 um2.
+
+| corner | VPB - TIN, dark, mV | worst unselected pixel - TIN at 100 uA each, mV | isolation, dark, dB | isolation at 100 uA each, dB | bandwidth, MHz (chain_ac) | TIA loop margin, deg, every pixel, 7 to 13 nH | margin at 1.5 V, deg | supply rejection at 100 MHz, nA/mV |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.9 | -16.0 | 46.4 | 46.4 | 549 | 80.0 | 72.8 | 3.42 |
+| ss_hot | 1.5 | -32.3 | 44.7 | 45.0 | 381 | 72.1 | 69.0 | 0.94 |
+| ss_cold | 1.2 | -26.6 | 45.1 | 45.5 | 599 | 64.4 | 55.8 | 3.40 |
+| ff_cold | 0.3 | -9.5 | 47.7 | 47.6 | 581 | 87.4 | 80.3 | 2.97 |
+| ff_hot | 0.6 | -15.0 | 48.4 | 48.2 | 469 | 87.3 | 83.2 | 3.48 |
 
 ### Crossed corners
 
