@@ -12,10 +12,10 @@ xs3 sum g3 pix3 pix3 sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=2 ad=1.015 as=2.0
 
 * shunt switches, in the same p-well as the series switch
 * two fingers share the vpb diffusion between the pixel's outer strips
-xsh0 pix0 g0b vpb pix0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=1.74 pd=25.16 ps=12.58 ; 26 mv at 100 ua and ss_hot, sets isolation
-xsh1 pix1 g1b vpb pix1 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=1.74 pd=25.16 ps=12.58 ; 26 mv at 100 ua and ss_hot, sets isolation
-xsh2 pix2 g2b vpb pix2 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=1.74 pd=25.16 ps=12.58 ; 26 mv at 100 ua and ss_hot, sets isolation
-xsh3 pix3 g3b vpb pix3 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=1.74 pd=25.16 ps=12.58 ; 26 mv at 100 ua and ss_hot, sets isolation
+xsh0 pix0 g0b vpb pix0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=1.74 pd=25.16 ps=12.58 ; 25 mv at 100 ua and ss_hot, sets isolation
+xsh1 pix1 g1b vpb pix1 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=1.74 pd=25.16 ps=12.58 ; 25 mv at 100 ua and ss_hot, sets isolation
+xsh2 pix2 g2b vpb pix2 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=1.74 pd=25.16 ps=12.58 ; 25 mv at 100 ua and ss_hot, sets isolation
+xsh3 pix3 g3b vpb pix3 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=1.74 pd=25.16 ps=12.58 ; 25 mv at 100 ua and ss_hot, sets isolation
 
 * pixel bias
 * each resistor is five straight 25 um strips joined in metal, 129 kohm with their heads
