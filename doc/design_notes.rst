@@ -284,4 +284,4 @@ Logic leakage at ff_hot
    LVT PMOS in the decoder leaked 3 to 5 uA at ff_hot. All static logic now uses standard devices, whose levels were checked at every corner. The TDATA path stays LVT for its edges.
 
 Testbench pitfalls
-   A second ``op`` drops the first run's vectors, so a deck carries values across analyses in ``set`` variables. A ``meas`` of a negative average power is printed as a figure and judged, so the power bench takes its mean from ``integ()`` and prints only the magnitude. In ngspice, ``ac lin 2`` returns a single point, so the isolation bench uses ``ac lin 50``. After a noise analysis the plot names are not predictable, so the model's decks reach the density plot with ``setplot previous``. A vector made by ``let`` from a node voltage is written to a raw file as ``v(name)``. A brace expression with a parenthesised sum inside a B-source (``{a*(1 - p) + b*p}``) did not follow its parameter in ngspice, so the start-up stand-in passes that arithmetic as instance parameters and its B-source reads plain names.
+   A second ``op`` drops the first run's vectors, so a deck carries values across analyses in ``set`` variables. A ``meas`` of a negative average power is printed as a figure and judged, so the power bench takes its mean from ``integ()`` and prints only the magnitude. In ngspice, ``ac lin 2`` returns a single point, so the isolation bench uses ``ac lin 50``. After a noise analysis the plot names are not predictable, so the model's decks reach the density plot with ``setplot previous``. A vector made by ``let`` from a node voltage is written to a raw file as ``v(name)``. A brace expression with a parenthesised sum inside a B-source (``{a*(1 - p) + b*p}``) did not follow its parameter in ngspice, so the start-up stand-in passes that arithmetic as instance parameters and its B-source reads plain names. The cause is that ngspice pastes a braced expression into a B-source as text, without parentheses around it. The harness's first select move, ``{move - sel}*w``, therefore multiplied only the last term, and SEL read as already moved at time zero. Each select bit is now a parameter of its own, and the B-source reads ``({to} - {from})*w``.
