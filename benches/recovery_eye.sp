@@ -14,7 +14,7 @@ xpattern pix0 0 prbs7_pattern
 
 * breakpoints every 20 ps while the pattern runs, the eye bench's maximum step, so the
 * 50 us before it can run at a coarse step
-vtick tick 0 pulse(0 1 {pattern_start} 20p 20p 0 40p)
+vtick tick 0 pwl(0 0 20p 1 40p 0) r=0 td={pattern_start}
 rtick tick 0 1k
 
 .csparam start={pattern_start}
