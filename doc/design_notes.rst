@@ -262,6 +262,23 @@ Input current through the drive capacitor
 Sensitivity at a crossed corner
    At ss with low resistors and capacitors, 1.62 V and 125 C, outside the locked corners, the model's sensitivity reads 3.15 uA pp against 3. The low resistors cut RF to 8.3 kohm and the limiter's gain to 20.1 dB, so the chain has 97.8 dBohm and 677 MHz, and both the offset limit and the noise refer to more input current. The fixes that the model shows (more limiter gain, less limiter bandwidth, a larger RF) each take bandwidth from the opposite crossing, ff with high passives, where the chain already has only 379 MHz. It is listed, not mended. It was mended later by the second-order section in the limiter and the shorter RF (section Sensitivity), and the crossed corners now give at most 2.55 uA pp.
 
+Steady light
+------------
+
+Dark current from the integrator's offset
+   The first cut of dc_cancel sourced 0.18 to 0.45 uA in the dark. The integrator's mirrors leave about -2 mV of systematic offset, so the loop nulled OUT below its own dark level and turned the source on. xrd2 is now 2 % longer than xrd1, which adds about +2.8 mV. The dark current is 0.04 uA at tt, 0.002 at ss_hot, 0.07 at ff_cold, 0.25 at ss_cold and 0.33 at ff_hot (extracted core). It costs the steady-light loop 2 to 3 degrees at 2 uA (47.8 at ss_hot) and lowers its crossing at 2 uA at ff_hot from 16.4 to 12.7 kHz. A 4 % step (+5.6 mV) held it below 0.01 uA at every corner but ff_hot, where 0.23 uA is the source's leakage with its gate 60 mV below VDD. That step cut the steady-light loop's margin at 2 uA to 44.6 degrees at ss_hot and its crossing at ff_hot to 8.1 kHz, because the offset takes 0.5 to 0.7 uA of the 2 uA away from the source, whose own regulation slows at low current. The remaining dark current is listed, not mended.
+
+Supply ripple under steady light
+   With 100 uA of steady light the psrr row reads 11.5 nA/mV at tt, 44 at ss_hot, 48 at ss_cold, 8.6 at ff_cold and 13 at ff_hot. Most of it is not in dc_cancel. With the block replaced in a scratch run by an ideal 100 uA source into TIN, the row still reads 2.8, 18.9, 30.8, 1.0 and 6.3. With the decoder also fed from a quiet supply it reads 2.4 at tt, 2.2 at ss_hot, 2.9 at ss_cold and 10.1 at ff_hot. The selected series switch has its gate at VDD, so the ripple modulates its resistance, and the steady current through it turns that into signal. The repair belongs to the switch's gate drive.
+
+   The block's own share was split on its small-signal terms at tt. At 100 MHz vs moves by 0.16 of the ripple with a 51 degree lag while TIN moves by 0.17 in phase, so the source's drain conductance gives about 5.7 uA/V. The regulation amplifier sees vint, which follows VDD, against vs, which does not, and moves the gate by 0.4 % of the ripple, which gives another 2.9 uA/V. A 12 pF capacitor from vs to VSS in place of 3 pF changed nothing (11.6 nA/mV at tt), because TIN itself moves. A 300 kohm and 0.5 pF filter from vint to the amplifier, returned to vs, cut the gate term to a fifth, and with 20 uA of sinks in place of 80 uA the source's own ripple current at 100 MHz fell from 8.3 to 6.4 uA/V at tt and from 23 to 8.6 at ss_hot. A further 0.6 pF from VDD to vs brought it to 3.6 and 3.7 but raised the dark figure to 4.9 nA/mV at tt and 5.1 at ff_cold, so it was dropped. The filter and the smaller sinks were dropped as well (next entry).
+
+Integrator top in the dark
+   In the dark the integrator's output stalls 0.1 to 0.25 V below VDD, where its pull-up (xpo) leaves saturation and meets the pull-down, which still carries about 45 % of its current at the offsets involved. The sinks' dead band across Rs must exceed that. With 20 uA of sinks the source carried 5.8 uA in the dark at tt, and with 50 uA and a regulation amplifier whose pull-up ratio was raised from 2 to 4 it still carried 0.7 uA at ff_hot. Those cuts, with the amplifier filter, also left the steady-light loop 35 to 41 degrees at 2 uA. The 80 uA of sinks therefore stay, and the source still runs in triode at 100 uA at ss_hot (Vds 0.29 V against Vdsat 0.34 V). An integrator whose pull-down turns off in the dark would let the dead band, and with it V(Rs) at 100 uA, shrink by about 0.15 V, which is the headroom that a cascode under the source needs.
+
+Monitor mismatch
+   At 20 uA the IMON error was 6.3 % sigma over 50 samples at tt. Two parts dominate. The integrator's offset is 4.8 mV sigma (3 % of 20 uA through RF), and enlarging one group at a time by nine in scratch runs put about 3.5 mV of it in the NMOS mirrors, 2.3 mV in the PMOS mirror, 1.7 mV in the pair and 1.7 mV in the source resistors. The two regulation amplifiers differ by 2.55 mV sigma, against the 56 mV across the monitor's Rs at 20 uA (4.5 %). Doubling the width of the integrator's mirrors moved its systematic offset to -5 to -13 mV, spread over the corners, and was not kept. Not mended.
+
 Bias and test injector
 ----------------------
 
