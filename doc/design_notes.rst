@@ -280,6 +280,8 @@ Dark current from the integrator's offset
 Supply ripple under steady light
    With 100 uA of steady light the psrr row reads 11.5 nA/mV at tt, 44 at ss_hot, 48 at ss_cold, 8.6 at ff_cold and 13 at ff_hot. Most of it is not in dc_cancel. With the block replaced in a scratch run by an ideal 100 uA source into TIN, the row still reads 2.8, 18.9, 30.8, 1.0 and 6.3. With the decoder also fed from a quiet supply it reads 2.4 at tt, 2.2 at ss_hot, 2.9 at ss_cold and 10.1 at ff_hot. The selected series switch has its gate at VDD, so the ripple modulates its resistance, and the steady current through it turns that into signal. The repair belongs to the switch's gate drive.
 
+   A divider on the series gates' supply was tried next. The decoder's four true outputs were fed from a node held at VDD through 93 kohm, with 0.45 pF to VDD and 2 pF to VSS, so that the selected gate carried about 0.18 of the ripple, as TIN does. With 100 uA the row went from 45 to 32 nA/mV at ss_hot and from 12.9 to 15.7 at ff_hot, and in the dark it went from 0.59 to 5.9 at ss_hot and from 3.85 to 9.5 at ff_hot. The selected gate's own capacitance to the pixel and SUM is part of the supply coupling that the core's MIM from VDD to TIN balances, so a quiet gate undoes that balance. The divider was not kept, and the row with steady light stands open.
+
    The block's own share was split on its small-signal terms at tt. At 100 MHz vs moves by 0.16 of the ripple with a 51 degree lag while TIN moves by 0.17 in phase, so the source's drain conductance gives about 5.7 uA/V. The regulation amplifier sees vint, which follows VDD, against vs, which does not, and moves the gate by 0.4 % of the ripple, which gives another 2.9 uA/V. A 12 pF capacitor from vs to VSS in place of 3 pF changed nothing (11.6 nA/mV at tt), because TIN itself moves. A 300 kohm and 0.5 pF filter from vint to the amplifier, returned to vs, cut the gate term to a fifth, and with 20 uA of sinks in place of 80 uA the source's own ripple current at 100 MHz fell from 8.3 to 6.4 uA/V at tt and from 23 to 8.6 at ss_hot. A further 0.6 pF from VDD to vs brought it to 3.6 and 3.7 but raised the dark figure to 4.9 nA/mV at tt and 5.1 at ff_cold, so it was dropped. The filter and the smaller sinks were dropped as well (next entry).
 
 Integrator top in the dark
@@ -287,6 +289,9 @@ Integrator top in the dark
 
 Monitor mismatch
    At 20 uA the IMON error was 6.3 % sigma over 50 samples at tt. Two parts dominate. The integrator's offset is 4.8 mV sigma (3 % of 20 uA through RF), and enlarging one group at a time by nine in scratch runs put about 3.5 mV of it in the NMOS mirrors, 2.3 mV in the PMOS mirror, 1.7 mV in the pair and 1.7 mV in the source resistors. The two regulation amplifiers differ by 2.55 mV sigma, against the 56 mV across the monitor's Rs at 20 uA (4.5 %). Doubling the width of the integrator's mirrors moved its systematic offset to -5 to -13 mV, spread over the corners, and was not kept. Not mended.
+
+Test current under the steady-light loop
+   The test-current bench read the injected current as the change of the DC current through RF. With dc_cancel present the loop supplies the injected 10 uA at DC, and RF carried 0.05 uA of it. The bench now reads the current in the inductor branch, through a 0 V source in the harness's inductor, where it enters the TIA whichever path then carries it, and gives 9.97 uA at tt.
 
 Bias and test injector
 ----------------------
