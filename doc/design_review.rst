@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who read only the specification and the plan and worked concrete cases through it. A second reading of the plan against the specification added R13 to R15, a review of the first cut added R16 to R22, a review of the plan for the drawn core added R23 to R27, and a review of the first release against cases from use added R28 to R31, with R36 from the review of the plan for the second release. Each finding below held for the plan. The fix is now part of the design, and the last column names the bench figure or test that covers it. Figures are from the schematic unless the row says otherwise.
+The plan was reviewed before any circuit was drawn, by reviewers who read only the specification and the plan and worked concrete cases through it. A second reading of the plan against the specification added R13 to R15, a review of the first cut added R16 to R22, a review of the plan for the drawn core added R23 to R27, and a review of the first release against cases from use added R28 to R31, and the review of the plan for the second release added R32 to R39. Each finding below held for the plan. The fix is now part of the design, except where the row says that it stands open, and the last column names the bench figure or test that covers it. Figures are from the schematic unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -152,6 +152,11 @@ The plan was reviewed before any circuit was drawn, by reviewers who read only t
      - 1 mV of VDD ripple at 100 MHz equalled 16 to 23 nA of photocurrent at every corner, against no limit. The trip point moves with VDD, so TIN and the 0.4 pF behind it follow, charged through RF.
      - Stage 1 and the VREF replica have 11 PMOS fingers to 16 NMOS fingers, which lowers the trip point's supply slope at TIN and its spread over the corners, and a 3.9 um by 4.14 um MIM from VDD to TIN supplies the remaining charge. The extracted core gives 0.28 to 3.63 nA/mV. A MIM alone could not go below 4.17 nA/mV at every corner (design notes, Supply rejection).
      - Project row ``psrr`` (``psrr.psr_na_per_mv``, at most 4 at every corner), with 1, 10 and 300 MHz printed, and ``doc/psrr.png``.
+   * - R29
+     - serious
+     - Steady light under the 3 uA pp data flowed through RF. 20 uA left 259 mV and 0.71 UI at tt and closed the eye in width at ss_hot, 50 uA closed it at tt, and 100 uA on every pixel pulled VPB to -0.20 V and TIN to -0.11 V at ss_hot.
+     - The steady-light canceller (``spice/dc_cancel.spice``) supplies the selected pixel's steady current at TIN, and VPB is held by a regulator on VREF whose pass device sources the unselected pixels' current through 12 um shunt switches.
+     - Rows ``eye_ambient`` and ``eye_ambient_width`` (100 uA under the data, every corner), ``isolation_ambient`` and ``unselected_pixel_level`` (100 uA on every unselected pixel), ``sensitivity_ambient``.
    * - R30
      - serious
      - The sensitivity was 3.15 uA pp at ss with low passives, 1.62 V and 125 C, a crossed corner, because the noise above 500 MHz set it (0.148 uA rms at ss_hot over the whole band against 0.090 uA over 1 to 500 MHz).
@@ -162,8 +167,38 @@ The plan was reviewed before any circuit was drawn, by reviewers who read only t
      - The TIA loop margin at ss_cold fell from 67 degrees at 1.62 V to 57 at 1.5 V and below zero at 1.3 V, which is the ringing on OUT during the supply ramp.
      - No change inside the supply range. The loop is unstable below about 1.35 V at ss_cold and about 1.15 V at tt, ss_hot and ff_cold, and the datasheet states that the output is valid from 1.62 V. The extracted core keeps 54.2 degrees at 1.5 V.
      - Project row ``tia_phase_margin_low_supply`` (at least 45 degrees at 1.5 V, each pixel, every corner).
+   * - R32
+     - serious
+     - With the canceller present its loop supplies the injected test current at DC, so a test-current bench that reads the change through RF sees almost nothing, and the injector fault is no longer caught.
+     - The bench reads the current in the inductor branch, where it enters the TIA, and prints IMON's step beside it.
+     - Rows ``test_current``, ``test_current_each_pixel`` and ``test_current_mismatch``, ``imon_test_ua`` printed, and the injector fault caught by ``test_current``.
+   * - R33
+     - serious
+     - The loop nulls OUT - VREF to its own offset, so the core's 11 mV at 3 sigma over RF reads as 1.2 to 1.5 uA of light, a quarter of 5 uA, before the canceller's own offsets.
+     - The integrator's pair is large and its offset is set slightly positive, and the monitor copy has its own regulation amplifier, compared against the same integrator node, so the copy's drain voltage does not matter. The mismatch row stands open (design notes, Monitor mismatch).
+     - Rows ``imon_accuracy`` (20 and 100 uA, every corner) and ``imon_accuracy_mismatch`` (50 samples at tt), with the error at 5 uA printed beside its allowance.
+   * - R34
+     - serious
+     - A plain degenerated PMOS source has a transconductance that rises several times from 2 to 100 uA and vanishes in the dark, so the loop's corner cannot stay in a useful range.
+     - A regulated source: an amplifier forces the integrator's voltage across Rs, so the transconductance is about 1/Rs at every current. Rs and RF are both res_high_po at 1.41 um, so their ratio tracks.
+     - Row ``dc_loop_phase_margin`` at 2 and 100 uA, with ``dc_loop.fc_khz`` and the high-pass corners ``tia_hp_khz`` and ``chain_hp_khz`` printed beside it.
+   * - R35
+     - serious
+     - An integrator capacitor to VSS starts discharged at the ramp and turns the source fully on, and it turns VDD ripple into gate drive under steady light.
+     - The integrator's MIM returns to VDD, and a hold keeps the integrator and both source gates at VDD while PWDN is high and until the bias current flows. Under steady light the ripple still reaches the input through the selected switch, whose gate sits at VDD, and through the source's drain conductance, so that row stands open.
+     - Row ``startup`` with the integrator node and the canceller's bias watched, rows ``psrr`` (dark) and ``psrr_ambient`` (100 uA).
    * - R36
      - serious
      - A noise-bandwidth window of 0.8 to 1 times the bit rate cannot hold with a lone real pole, whose noise bandwidth is pi/2 times its 3 dB bandwidth, without falling below 350 MHz.
      - No window. The band is limited by a second-order section after the TIA, and the model sweep compares flat sections, lone poles and the other levers at every locked and crossed corner.
      - ``chain_ac.bw_mhz`` at every locked and crossed corner, ``model.model_noise_bw_mhz`` beside ``model.model_bw_mhz``, ``doc/model_sweep.rst``.
+   * - R37
+     - moderate
+     - The 6 um shunt switch is 510 to 570 ohm at ss_hot, so 100 uA drops 51 to 57 mV across it before VPB falls at all, against the 50 mV budget.
+     - Each shunt is 12 um in two fingers, and VPB is held by a regulator on VREF. The switch wells grew to 3.29 um by 6.84 um, and the wiring-level well diodes follow.
+     - Row ``unselected_pixel_level`` (each unselected pixel against TIN with 100 uA on every unselected pixel, every pixel selected in turn) beside ``isolation_ambient``.
+   * - R39
+     - moderate
+     - The 50 us recovery as a whole-receiver eye run costs about 6 CPU hours a corner.
+     - A transient without data at a 20 ns maximum step prints OUT - VREF and the offset loop's state 50 us after the step. The eye after the step is a recorded make target outside CI, with the pattern in the last two periods of the run only.
+     - Row ``recovery`` at every corner, ``recovery.offset_state_mv`` printed, and ``make recovery-eye``.
