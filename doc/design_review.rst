@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who read only the specification and the plan and worked concrete cases through it. A second reading of the plan against the specification added R13 to R15, a review of the first cut added R16 to R22, a review of the plan for the drawn core added R23 to R27, and a review of the first release against cases from use added R28 to R31, and the review of the plan for the second release added R32 to R39. Each finding below held for the plan. The fix is now part of the design, except where the row says that it stands open, and the last column names the bench figure or test that covers it. Figures are from the schematic unless the row says otherwise.
+The plan was reviewed before any circuit was drawn, by reviewers who read only the specification and the plan and worked concrete cases through it. A second reading of the plan against the specification added R13 to R15, a review of the first cut added R16 to R22, a review of the plan for the drawn core added R23 to R27, and a review of the first release against cases from use added R28 to R31, and the review of the plan for the second release added R32 to R39. R38 concerns the well diodes once the whole receiver is drawn, and it is not listed until that level exists. Each finding below held for the plan. The fix is now part of the design, except where the row says that it stands open, and the last column names the bench figure or test that covers it. Figures are from the schematic unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
