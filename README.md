@@ -1,6 +1,6 @@
 # Borlume
 
-Borlume is the analog front end of one channel of an imaging optical-wireless receiver on SKY130. Four photodiode pixels share one transimpedance amplifier through a 4:1 deep-n-well switch array. A shunt-feedback inverter TIA with series-inductor peaking drives a two-stage limiter, whose offset-cancellation loop nulls the output at the data's mean. Bias comes from mirrors off a 50 uA reference, and a 10 uA test injector lets a production tester drive the selected pixel's path without light. The target is a BER of 1e-12 at 500 Mb/s from 3 uA peak-to-peak, at 1.62 to 1.98 V and -40 to 125 C.
+Borlume is the analog front end of one channel of an imaging optical-wireless receiver on SKY130. Four photodiode pixels share one transimpedance amplifier through a 4:1 deep-n-well switch array. A shunt-feedback inverter TIA with series-inductor peaking drives a two-stage limiter, whose offset-cancellation loop nulls the output at the data's mean. A steady-light canceller supplies the selected pixel's steady photocurrent at the TIA input and reports one tenth of it on IMON. Bias comes from mirrors off a 50 uA reference, and a 10 uA test injector lets a production tester drive the selected pixel's path without light. The target is a BER of 1e-12 at 500 Mb/s from 3 uA peak-to-peak, at 1.62 to 1.98 V and -40 to 125 C.
 
 ```
  PIX0..3 --+-- RB -- VPB                 shunt to VPB while unselected
@@ -11,7 +11,9 @@ Borlume is the analog front end of one channel of an imaging optical-wireless re
            |                               ^           |          VREF --> limiter stage 1 (-)
            |                               +-- RF || CF              limiter stage 2 --> OUTP, OUTN
  test_injector --> selected PIX                         offset_loop: OUTP, OUTN --> stage-1 outputs
-   ^ TDATA, TEST_EN, SEL1:0            bias <-- IREF 50 uA: limiter, offset loop, injector tail
+   ^ TDATA, TEST_EN, SEL1:0            bias <-- IREF 50 uA: limiter, offset loop, injector tail, dc_cancel
+                                       dc_cancel: OUT, VREF --> integrator --> regulated source --> TIN
+                                                                                copy / 10 --------> IMON
 ```
 
 Every block is a hand-written SPICE subcircuit under `spice/`, and `spice/borlume.spice` wires them together and carries the four switch-well diodes. The testbenches are plain ngspice decks under `benches/`, built around the fixtures of `benches/harness.spice` (photodiode models, the external inductor with Q = 8 at 500 MHz, the next-stage slicer load, TDATA through 50 ohm, static pins through 1 kohm, IREF as a 50 uA source).
