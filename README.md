@@ -70,6 +70,31 @@ The sensitivity is set by the output noise over the whole band, not by the 1 to 
 
 The output is valid from VDD = 1.62 V. Below about 1.35 V at ss_cold, and about 1.15 V at tt, ss_hot and ff_cold, the TIA loop is unstable and OUT rings during the supply ramp (ff_hot stays stable down to 1.1 V). The project row `tia_phase_margin_low_supply` holds the loop margin at 1.5 V to 45 degrees for each pixel at every corner.
 
+## Steady light
+
+Steady light on the selected pixel is drawn out of its PIX pin, and without help it would flow through RF and move OUT by 8.1 mV per uA. The steady-light canceller (`spice/dc_cancel.spice`) supplies it at TIN instead. An OTA with a source-degenerated PMOS pair compares OUT with VREF and integrates onto an 8.2 pF MIM returned to VDD, so the held voltage VDD - vint is the source's drive and the integrator starts at VDD, with the source off, when the supply ramps. A regulation amplifier forces VDD - vint, less a dead band, across a degeneration resistor Rs of 2.8 kohm in series with ten PMOS units, so the source's transconductance is close to 1/Rs at every current and corner and the loop's corner stays within a factor of about two from 2 to 100 uA. Rs and RF are both 1.41 um res_high_po, so their ratio, which sets the loop gain with the integrator, tracks the resistor corner. A one-tenth copy (one unit of Rs, one PMOS unit and its own regulation amplifier on the same integrator node) drives IMON, so the copy's output voltage does not enter its current. The integrator and both source gates are held at VDD while PWDN is high and until the block's bias current flows.
+
+The unselected pixels' steady light comes from VPB through their shunt switches. VPB is held by a regulator on VREF whose PMOS pass device sources it, and each shunt switch is 12 um in two fingers. A larger diode replica at stage 1's 16 to 11 ratio was weighed and dropped: at twice the VREF replica it draws 0.78 mA at tt and still falls 49 mV at ss_hot under 300 uA, and four times the replica (1.56 mA) falls 22 mV. The regulator draws about 0.17 mA at tt and falls about 9 mV. Its pass gate returns to VDD through a 0.5 pF MIM, so VPB moves only 0.04 to 0.05 V/V with supply ripple at 100 MHz. In the dark VPB stands within 1.5 mV of TIN.
+
+IMON is a current output, to be read by an ADC input with a resistor to VSS. The testbenches load it with 20 kohm, which gives 0.2 V at 100 uA of steady light. With PWDN high IMON carries no current.
+
+| row (testbench) | what it holds |
+|---|---|
+| `eye_ambient`, `eye_ambient_width` (eye) | eye height at least 50 mV and width at least 0.6 UI at 3 uA pp on 100 uA of steady light, every corner |
+| `imon_accuracy` (imon) | ten times the IMON current within 10 % of the steady light at 20 and 100 uA, every corner; the error at 5 uA is printed beside its allowance of 10 % plus 0.15 uA |
+| `imon_accuracy_mismatch` (imon) | the same at 3 sigma over 50 fixed-seed samples at tt |
+| `dc_loop_phase_margin` (dc_loop) | the canceller's loop, broken by double injection at the harness's probe between the source's output and TIN with its operating point kept, at least 45 degrees at 2 and 100 uA; its crossing (`fc_khz`) and the high-pass corners that the data sees at OUT (`tia_hp_khz`) and at the outputs with the offset loop (`chain_hp_khz`) are printed |
+| `isolation_ambient`, `unselected_pixel_level` (isolation) | isolation at least 40 dB, and every unselected pixel within 50 mV of TIN, with 100 uA on every unselected pixel, each pixel selected in turn |
+| `sensitivity_ambient` (model) | at most 4 uA pp with 100 uA of steady light, with the light's shot noise added by the model |
+| `psrr_ambient` (psrr) | the psrr figure with 100 uA of steady light, at most 4 nA/mV at 100 MHz |
+| `recovery` (recovery) | OUT - VREF within 10 mV of its dark value 50 us after the steady light steps from 0 to 100 uA, from a transient without data at a 20 ns maximum step; the offset loop's state and the select settling time are printed |
+
+The recovery testbench also moves SEL from a dark pixel to one with 20 uA and prints the time until OUT - VREF stays within 5 mV of its final value (`t_select_us`). That is the dwell that a line-of-sight scan needs after each change of SEL. The test-current testbench reads the injected current in the inductor branch, where it enters the TIA, because at DC the canceller supplies it and RF carries almost none, and it prints IMON's step beside it.
+
+`make recovery-eye` runs the whole receiver at tt with the pattern's mean from the start, 100 uA of steady light from 1 us, and two PRBS-7 periods from 51 us, and measures the eye on those two periods. The 50 us before the pattern run at a 20 ns maximum step, and the pattern at the eye testbench's 20 ps, so the run takes about 8 CPU minutes where the whole 50 us with data would take about 6 CPU hours. It is not the same run with data throughout, and the eye it gives is that of the data arriving after the loops have settled.
+
+STEADY_RESULTS
+
 ## Model
 
 `borlume/model.py` is the receiver's model, on numpy, scipy and python-control. It writes the TIA as node equations: the pixel node (photodiode, well diode, switch and wiring capacitance, pixel bias), the series switch, SUM, the inductor with its Q = 8 loss, the core's gain with its poles and its input admittance, and RF with CF. The limiter with its offset loop follows as a fitted transfer with its high-pass corner. Each noise source is referred to the input, and the core's input noise acts on the whole admittance at TIN. The eye's half opening comes from the model's own pulse response over the PRBS-7 pattern, and the sensitivity is the smallest photocurrent whose Q, with the offset at its 20 mV limit, gives a BER of 1e-12.
@@ -157,20 +182,6 @@ The plan's budgets and the other printed figures, from the same run and judged b
 
 The switch on-resistance now reads 461 ohm at ss_hot on the extracted core, within the plan's 500 ohm, and that budget has left `signoff/pending`. The PMOS-light first stage lowered the trip point, and with it TIN and the switch's source, by 23 mV at ss_hot (0.703 V against 0.726 V, operating point with the extracted core), which gives the switch more gate drive. VPB is now set by a regulator on VREF and stands within 1.6 mV of TIN in the dark (see Steady light on the unselected pixels below). The offset loop's high-pass corner at ff_cold (317 kHz) is above the plan's 250 kHz. It was 233 kHz before, and the section's higher limiter gain raised the loop gain. No row judges it, and the eye rows hold. The ready time, the time until OUTP - OUTN stays within 5 mV after the ramp or the release of PWDN, rose from 1.14 us to 1.70 us at worst. The limiter's gain is higher, so the same residual at its input stands larger at the outputs, but this was not traced further. No row judges it, and the start-up row, which holds every bias node within 5 %, gives 0.85 us. Supply current with PWDN high is 0.42 uA at tt (power bench). An operating-point check on the schematic found two margins that no row judges, and both stand in `signoff/pending`. The limiter's stage-1 pair sits at the edge of saturation at ff_hot (Vds 247 mV against Vdsat 250 mV, 283 against 242 mV in the released design), because the lower trip point lowered its tail. The tails of the section's diode pair and feedback pair run in triode at the slow corners (79 against 127 mV at ss_cold), because the narrow diodes need about 0.9 V of gate drive below the output level. They carry common-mode bias only, and the section's figures above were measured with them as they are.
 
-### Steady light on the unselected pixels
-
-VPB is held by a regulator on VREF, whose PMOS pass device sources the unselected pixels' photocurrent, and each shunt switch is 12 um in two fingers. The regulator was chosen over a larger diode replica at stage 1's 16 to 11 ratio, which must stand above the current that it sources: at twice the VREF replica it draws 0.78 mA at tt and still falls 49 mV at ss_hot under 300 uA, and four times the replica (1.56 mA at tt) falls 22 mV. The regulator draws about 0.17 mA at tt, and the receiver's supply current rose by 0.06 mA with it. VPB falls about 9 mV at most under 300 uA. Its pass gate returns to VDD through a 0.5 pF MIM, so VPB moves only 0.04 to 0.05 V/V with supply ripple at 100 MHz.
-
-The figures below come from commit 36160e1, with the extracted core. The levels are operating points with 100 uA drawn out of each unselected pixel, from a copy of the isolation testbench. The other columns are the sign-off rows of `signoff/borlume.toml` from the same commit, which ended in SIGNOFF PASS. The noise at ss_hot is 105.4 nA rms, the power at tt 9.88 mW, and the core's bounding box 9628 um2.
-
-| corner | VPB - TIN, dark, mV | worst unselected pixel - TIN at 100 uA each, mV | isolation, dark, dB | isolation at 100 uA each, dB | bandwidth, MHz (chain_ac) | TIA loop margin, deg, every pixel, 7 to 13 nH | margin at 1.5 V, deg | supply rejection at 100 MHz, nA/mV |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0.9 | -16.0 | 46.4 | 46.4 | 549 | 80.0 | 72.8 | 3.42 |
-| ss_hot | 1.5 | -32.3 | 44.7 | 45.0 | 381 | 72.1 | 69.0 | 0.94 |
-| ss_cold | 1.2 | -26.6 | 45.1 | 45.5 | 599 | 64.4 | 55.8 | 3.40 |
-| ff_cold | 0.3 | -9.5 | 47.7 | 47.6 | 581 | 87.4 | 80.3 | 2.97 |
-| ff_hot | 0.6 | -15.0 | 48.4 | 48.2 | 469 | 87.3 | 83.2 | 3.48 |
-
 ### Crossed corners
 
 `make crossed` runs every receiver testbench once, outside CI, at six corners that cross the locked ones (`corners/crossed.toml`, which adds them to `signoff/borlume.toml`): fast and hot at the low supply, slow and cold at the high supply, and slow transistors with low passives or fast transistors with high passives at both temperatures. It was run on the final circuit at commit 10ea9b6, before the model's noise split changed, with the extracted core and without mismatch samples.
@@ -206,6 +217,7 @@ The receiver has no logic, so it has no logic testbench and no OpenROAD flow, an
 | `tests/faults/switch_tap_off_pixel.patch`: the contacts from each switch well's body tap to its pixel are left out of the layout script, and the layout is rebuilt | `signoff/tia_core.toml` | lvs |
 | `tests/faults/injector_mirror_ratio.patch`: the injector tail unit is 10 um wide in place of 8 um | `signoff/borlume.toml` | the test_current row |
 | `tests/faults/offset_cap_area.patch`: the offset loop's MIM is written with 9.65 um sides in place of 96.5 um, so the loop's high-pass corner rises from about 0.16 MHz to 4 to 12 MHz and the pattern's long runs droop | `signoff/borlume.toml` | the sensitivity row (the model reads 3.13 to 4.35 uA pp at tt, ss_cold, ff_cold and ff_hot, and 2.29 at ss_hot) |
+| `tests/faults/imon_copy_resistor.patch`: the monitor copy's resistor is written 63 um long in place of 126 um, so its resistance and its dead band both halve | `signoff/borlume.toml` | the imon_accuracy row (IMON reads 6.0 times the light at 20 uA and 2.8 times at 100 uA at tt) |
 
 ## Commands
 
@@ -217,6 +229,7 @@ On a fresh machine every target first installs the Python packages and builds th
 | `make layout` | builds `build/gds/tia_core.gds` from `layout/tia_core.py` |
 | `make layout-picture` | draws `doc/tia_core_layout.png` from the built GDS |
 | `make eye` | runs the whole receiver with the extracted core at tt on two PRBS-7 periods at 3 uA pp and writes `doc/eye_tt.png` |
+| `make recovery-eye` | runs the whole receiver at tt with 100 uA of steady light stepped in at 1 us and the pattern from 51 us, and prints the eye on the pattern (outside CI) |
 | `make model-sweep` | runs the model at every locked and crossed corner and sweeps the sensitivity levers, the inductor, RF and CF into `doc/model_sweep.rst` (outside CI) |
 | `make plots` | runs the model at every corner and draws the datasheet's chain, noise and BER plots |
 | `make datasheet` | after `make check`, generates the datasheet's tables from its runs and a power run at every corner |
