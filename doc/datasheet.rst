@@ -1,9 +1,9 @@
 Borlume datasheet
 =================
 
-Borlume is the analog front end of one channel of an imaging optical-wireless receiver on SKY130. Four photodiode pixels share one transimpedance amplifier through a 4:1 switch array of deep-n-well NMOS devices, and SEL1 and SEL0 choose the pixel. The TIA is a shunt-feedback amplifier with a three-stage inverter core, and an inductor outside the chip, in series with its input, peaks the input network. A two-stage limiter follows, and its offset-cancellation loop nulls the output at the data's mean. Bias comes from mirrors off a 50 uA reference current. A 10 uA test injector lets a production tester drive the selected pixel's path without light.
+Borlume is the analog front end of one channel of an imaging optical-wireless receiver on SKY130. Four photodiode pixels share one transimpedance amplifier through a 4:1 switch array of deep-n-well NMOS devices, and SEL1 and SEL0 choose the pixel. The TIA is a shunt-feedback amplifier with a three-stage inverter core, and an inductor outside the chip, in series with its input, peaks the input network. A two-stage limiter follows, and its offset-cancellation loop nulls the output at the data's mean. A steady-light canceller supplies the selected pixel's steady photocurrent at the TIA input and drives IMON with one tenth of it, so a controller can read each pixel's light level. Bias comes from mirrors off a 50 uA reference current. A 10 uA test injector lets a production tester drive the selected pixel's path without light.
 
-The receiver is designed for a bit error rate of 1e-12 at 500 Mb/s from 3 uA peak-to-peak photocurrent, at 1.62 to 1.98 V and -40 to 125 C. The TIA core, with its switches and resistors, is drawn. The select decoder, limiter, offset loop, bias and test injector are schematics with estimated wire loads.
+The receiver is designed for a bit error rate of 1e-12 at 500 Mb/s from 3 uA peak-to-peak photocurrent, at 1.62 to 1.98 V and -40 to 125 C. The TIA core, with its switches and resistors, is drawn. The select decoder, limiter, offset loop, bias, steady-light canceller and test injector are schematics with estimated wire loads.
 
 Block diagram
 -------------
@@ -18,7 +18,9 @@ Block diagram
               |                               ^           |          VREF --> limiter stage 1 (-)
               |                               +-- RF || CF              limiter stage 2 --> OUTP, OUTN
     test_injector --> selected PIX                         offset_loop: OUTP, OUTN --> stage-1 outputs
-      ^ TDATA, TEST_EN, SEL1:0            bias <-- IREF 50 uA: limiter, offset loop, injector tail
+      ^ TDATA, TEST_EN, SEL1:0            bias <-- IREF 50 uA: limiter, offset loop, injector tail, dc_cancel
+                                          dc_cancel: OUT, VREF --> integrator --> regulated source --> TIN
+                                                                                   copy / 10 --------> IMON
 
 Pins
 ----
@@ -42,6 +44,9 @@ Pins
    * - OUTP, OUTN
      - output
      - Differential limiter output. OUTP - OUTN rises while photocurrent is drawn from the selected pixel.
+   * - IMON
+     - output
+     - Current output, one tenth of the steady photocurrent of the selected pixel, sourced into a resistor to VSS (20 kohm in every testbench, 0.2 V at 100 uA). No current while PWDN is high.
    * - SEL1, SEL0
      - input
      - Static pixel select. The code 2 SEL1 + SEL0 selects PIX0 to PIX3.
@@ -124,6 +129,18 @@ Every figure in this datasheet is simulated under these conditions. The supply, 
      -
      -
      - CML slicer input pair (8 um LVT devices, 200 uA tail, 2 kohm loads) with 20 fF of wiring on each input.
+   * - Steady photocurrent, each pixel
+     - 0
+     -
+     - 100
+     - uA
+     - Drawn out of the PIX pin, selected or not.
+   * - IMON load to VSS
+     -
+     - 20
+     -
+     - kohm
+     - The output must stay below about VDD - 0.9 V at full scale.
 
 Supply rejection
 ----------------
