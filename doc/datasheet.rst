@@ -140,7 +140,7 @@ Every figure in this datasheet is simulated under these conditions. The supply, 
      - 20
      -
      - kohm
-     - The output must stay below about VDD - 0.9 V at full scale.
+     - Only this load was simulated.
 
 Supply rejection
 ----------------
