@@ -479,7 +479,7 @@ The test runs without light, with the supply, reference, inductor and output loa
 
 1. Hold PWDN low and TEST_EN high.
 2. Set SEL1 and SEL0 to the first code.
-3. Hold TDATA high, then low, and take the change in DC current through the SUM to TIN connection. At DC this equals the current that the TIA feedback delivers to TIN, which is what the test_current rows measure.
+3. Hold TDATA high, then low, and take the change in DC current through the SUM to TIN connection, which is what the test_current rows measure. At DC the steady-light canceller supplies this current, not RF, and IMON steps by one tenth of it, which a tester can read instead.
 4. Toggle TDATA as a 25 MHz square wave (20 ns high, 20 ns low). In the second period, take the average of OUTP - OUTN from 8 ns to 1 ns before the end of the high half period, less the same average over the low half period that follows.
 5. Repeat steps 3 and 4 for the other three codes.
 
