@@ -286,7 +286,16 @@ Integrator top in the dark
    In the dark the integrator's output stalls 0.1 to 0.25 V below VDD, where its pull-up (xpo) leaves saturation and meets the pull-down, which still carries about 45 % of its current at the offsets involved. The sinks' dead band across Rs must exceed that. With 20 uA of sinks the source carried 5.8 uA in the dark at tt, and with 50 uA and a regulation amplifier whose pull-up ratio was raised from 2 to 4 it still carried 0.7 uA at ff_hot. Those cuts, with the amplifier filter, also left the steady-light loop 35 to 41 degrees at 2 uA. The 80 uA of sinks therefore stay, and the source still runs in triode at 100 uA at ss_hot (Vds 0.29 V against Vdsat 0.34 V). An integrator whose pull-down turns off in the dark would let the dead band, and with it V(Rs) at 100 uA, shrink by about 0.15 V, which is the headroom that a cascode under the source needs.
 
 Monitor mismatch
-   At 20 uA the IMON error was 6.3 % sigma over 50 samples at tt. Two parts dominate. The integrator's offset is 4.8 mV sigma (3 % of 20 uA through RF), and enlarging one group at a time by nine in scratch runs put about 3.5 mV of it in the NMOS mirrors, 2.3 mV in the PMOS mirror, 1.7 mV in the pair and 1.7 mV in the source resistors. The two regulation amplifiers differ by 2.55 mV sigma, against the 56 mV across the monitor's Rs at 20 uA (4.5 %). Doubling the width of the integrator's mirrors moved its systematic offset to -5 to -13 mV, spread over the corners, and was not kept. Not mended.
+   At 20 uA of steady light the IMON error was 6.3 % sigma over 50 samples at tt (3 sigma -19 %). It has three parts of similar size. The regulation amplifiers of the main source and the monitor copy differed by 2.55 mV sigma, against the 56 mV across the copy's Rs (4.6 %). The integrator's input offset was 4.8 mV sigma, and the core's own offset between OUT and VREF is about 4.9 mV sigma. Each is 3.0 % of 20 uA through RF. Enlarging one group at a time put about 3.5 mV of the integrator's offset in its NMOS mirrors, 2.3 mV in its PMOS mirror, 1.7 mV in the pair and 1.7 mV in the source resistors.
+
+   The amplifier's mirror loads and output stage now have four times the area at the same current ratios (loads 32/8, outputs 4/16). The two amplifiers differ by 1.23 mV sigma, and the IMON error is 5.25 % sigma at 20 uA (3 sigma -15.9 %) and 1.07 % at 100 uA, so imon_accuracy_mismatch is still missed. The steady-light loop keeps 48.3 degrees at 2 uA at ss_hot, and the dark source current at the operating point is unchanged.
+
+   The core's part alone is 3.0 % sigma, so 3.3 % in total leaves about 1.4 % for the integrator and the amplifiers together. The following sizes were tried and not kept:
+
+   - Integrator mirror units of two 4/20 devices in series (the 2/20 shape at four times the area), with the PMOS mirror built the same way. With the amplifier above, the integrator's offset fell to 2.3 mV sigma and the IMON error to 4.35 % sigma, but the loop lost 8 to 9 degrees at 2 uA (39.4 at ss_hot), because the mirror poles moved down. The NMOS stacks alone left 41.2 degrees at ss_hot and the PMOS stacks alone 43.1. The systematic offset also moved by about -3 mV, which a longer xrd2 (561 um) took back.
+   - A further factor of four in the amplifier (loads 64/16, pull-down of two 8/16 devices in series) left the difference at 1.19 mV and cost 1.4 degrees. Output devices of two 8/16 in series as well brought the loop to 44.2 degrees at ss_hot.
+
+   Reaching the target needs a smaller offset in the core, or an integrator whose mirrors can grow without lowering the loop's phase margin.
 
 Bias and test injector
 ----------------------
