@@ -288,14 +288,15 @@ Integrator top in the dark
 Monitor mismatch
    At 20 uA of steady light the IMON error was 6.3 % sigma over 50 samples at tt (3 sigma -19 %). It has three parts of similar size. The regulation amplifiers of the main source and the monitor copy differed by 2.55 mV sigma, against the 56 mV across the copy's Rs (4.6 %). The integrator's input offset was 4.8 mV sigma, and the core's own offset between OUT and VREF is about 4.9 mV sigma. Each is 3.0 % of 20 uA through RF. Enlarging one group at a time put about 3.5 mV of the integrator's offset in its NMOS mirrors, 2.3 mV in its PMOS mirror, 1.7 mV in the pair and 1.7 mV in the source resistors.
 
-   The amplifier's mirror loads and output stage now have four times the area at the same current ratios (loads 32/8, outputs 4/16). The two amplifiers differ by 1.23 mV sigma, and the IMON error is 5.25 % sigma at 20 uA (3 sigma -15.9 %) and 1.07 % at 100 uA, so imon_accuracy_mismatch is still missed. The steady-light loop keeps 48.3 degrees at 2 uA at ss_hot, and the dark source current at the operating point is unchanged.
+   The amplifier's mirror loads and output stage now have four times the area at the same current ratios (loads 32/8, output stage 4/16), and every unit of the integrator's NMOS mirrors has its own 0.75 Mohm source resistor, about three times its 1/gm. The two amplifiers differ by 1.23 mV sigma, and the integrator's offset is 3.7 mV sigma. The IMON error is 4.54 % sigma at 20 uA (3 sigma -14.8 % about a mean of -1.2 %) and 0.94 % at 100 uA, so imon_accuracy_mismatch is still missed. The amplifier change alone gave 5.25 % sigma. The steady-light loop keeps 47.1 degrees at 2 uA at ss_hot and 47.3 at ff_cold. The degeneration moved the integrator's systematic offset by -0.2 to +2.0 mV over the corners (+1.0 mV at tt), so the dark source current fell to below 0.002 uA at every corner but ff_hot (0.045 uA) at the operating point.
 
    The core's part alone is 3.0 % sigma, so 3.3 % in total leaves about 1.4 % for the integrator and the amplifiers together. The following sizes were tried and not kept:
 
    - Integrator mirror units of two 4/20 devices in series (the 2/20 shape at four times the area), with the PMOS mirror built the same way. With the amplifier above, the integrator's offset fell to 2.3 mV sigma and the IMON error to 4.35 % sigma, but the loop lost 8 to 9 degrees at 2 uA (39.4 at ss_hot), because the mirror poles moved down. The NMOS stacks alone left 41.2 degrees at ss_hot and the PMOS stacks alone 43.1. The systematic offset also moved by about -3 mV, which a longer xrd2 (561 um) took back.
    - A further factor of four in the amplifier (loads 64/16, pull-down of two 8/16 devices in series) left the difference at 1.19 mV and cost 1.4 degrees. Output devices of two 8/16 in series as well brought the loop to 44.2 degrees at ss_hot.
+   - Source resistors of 0.25 Mohm (one 1/gm) left the integrator's offset at 4.2 mV sigma and cost 0.6 degrees, against 1.1 degrees for the present 0.75 Mohm.
 
-   Reaching the target needs a smaller offset in the core, or an integrator whose mirrors can grow without lowering the loop's phase margin.
+   Reaching the target needs a smaller offset in the core, or a regulation amplifier and integrator whose matching can improve without lowering the loop's phase margin.
 
 Bias and test injector
 ----------------------

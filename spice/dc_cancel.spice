@@ -27,12 +27,20 @@ xm1 d1 outf s1 s1 sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 
 xm2 d2 vreff s2 s2 sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches xm1
 
 * mirrors, each side halved at the output
-xn1a d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode unit
-xn1b d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode unit
-xn2a d2 d2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode unit
-xn2b d2 d2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode unit
-xn1o pm d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit
-xn2o n2c d2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, sinks as out rises
+* every unit has its own source resistor, about three times its 1/gm, which cuts the
+* mirrors' share of the integrator offset by more than half at little cost in phase
+xn1a d1 d1 e1a vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode unit
+xr1a e1a vss vss sky130_fd_pr__res_high_po w=0.35 l=810 $ 0.75 mohm, 0.11 V at 0.15 ua
+xn1b d1 d1 e1b vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode unit
+xr1b e1b vss vss sky130_fd_pr__res_high_po w=0.35 l=810
+xn2a d2 d2 e2a vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode unit
+xr2a e2a vss vss sky130_fd_pr__res_high_po w=0.35 l=810
+xn2b d2 d2 e2b vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode unit
+xr2b e2b vss vss sky130_fd_pr__res_high_po w=0.35 l=810
+xn1o pm d1 e1o vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit
+xr1o e1o vss vss sky130_fd_pr__res_high_po w=0.35 l=810
+xn2o n2c d2 e2o vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, sinks as out rises
+xr2o e2o vss vss sky130_fd_pr__res_high_po w=0.35 l=810
 xn2c vint ncas n2c vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, holds xn2o at the diode's drain voltage
 xpm pm pm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ standard pmos, matches better
 xpo vint pm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xpm
