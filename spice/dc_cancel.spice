@@ -22,7 +22,7 @@ xrfr vref vreff vss sky130_fd_pr__res_high_po w=0.35 l=100 $ matches xrfo
 * slews only briefly after a step of light, and the one tail adds no offset
 xt tail pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.6 ua
 xrd1 tail s1 vss sky130_fd_pr__res_high_po w=0.35 l=540 $ 0.5 mohm
-xrd2 tail s2 vss sky130_fd_pr__res_high_po w=0.35 l=550 $ 2 % over xrd1, +2.8 mV against the mirrors' -2 mV, for less current in the dark
+xrd2 tail s2 vss sky130_fd_pr__res_high_po w=0.35 l=550 $ 2 % over xrd1, about +2.8 mV of offset, for less current in the dark
 xm1 d1 outf s1 s1 sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ large for offset, well on its source
 xm2 d2 vreff s2 s2 sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches xm1
 
