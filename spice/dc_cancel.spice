@@ -22,17 +22,25 @@ xrfr vref vreff vss sky130_fd_pr__res_high_po w=0.35 l=100 $ matches xrfo
 * slews only briefly after a step of light, and the one tail adds no offset
 xt tail pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.6 ua
 xrd1 tail s1 vss sky130_fd_pr__res_high_po w=0.35 l=540 $ 0.5 mohm
-xrd2 tail s2 vss sky130_fd_pr__res_high_po w=0.35 l=550 $ 2 % over xrd1, +2.8 mV against the mirrors' -2 mV, for less current in the dark
+xrd2 tail s2 vss sky130_fd_pr__res_high_po w=0.35 l=550 $ 2 % over xrd1, about +2.8 mV of offset, for less current in the dark
 xm1 d1 outf s1 s1 sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ large for offset, well on its source
 xm2 d2 vreff s2 s2 sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches xm1
 
 * mirrors, each side halved at the output
-xn1a d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode unit
-xn1b d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode unit
-xn2a d2 d2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode unit
-xn2b d2 d2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode unit
-xn1o pm d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit
-xn2o n2c d2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, sinks as out rises
+* every unit has its own source resistor, about three times its 1/gm, which cuts the
+* mirrors' share of the integrator offset by more than half at little cost in phase
+xn1a d1 d1 e1a vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode unit
+xr1a e1a vss vss sky130_fd_pr__res_high_po w=0.35 l=810 $ 0.75 mohm, 0.11 V at 0.15 ua
+xn1b d1 d1 e1b vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode unit
+xr1b e1b vss vss sky130_fd_pr__res_high_po w=0.35 l=810
+xn2a d2 d2 e2a vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode unit
+xr2a e2a vss vss sky130_fd_pr__res_high_po w=0.35 l=810
+xn2b d2 d2 e2b vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode unit
+xr2b e2b vss vss sky130_fd_pr__res_high_po w=0.35 l=810
+xn1o pm d1 e1o vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit
+xr1o e1o vss vss sky130_fd_pr__res_high_po w=0.35 l=810
+xn2o n2c d2 e2o vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, sinks as out rises
+xr2o e2o vss vss sky130_fd_pr__res_high_po w=0.35 l=810
 xn2c vint ncas n2c vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, holds xn2o at the diode's drain voltage
 xpm pm pm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ standard pmos, matches better
 xpo vint pm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xpm
@@ -115,12 +123,13 @@ cw_tail tail vss {wires*5f}
 * once vs falls to vint
 .subckt dc_cancel_amp vs vint gate nb vdd vss
 xt tail nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit
-xa1 a1 vs tail vss sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ large, its offset sets the monitor error
+xa1 a1 vs tail vss sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ large for offset
 xa2 a2 vint tail vss sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches xa1
-xl1 a1 a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sixteen times xl1o
-xl2 a2 a2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ eight times xl2o
-xl1o b1 a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one sixteenth, low gm against the gate cap
-xl2o gate a2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one eighth, pulls the gate to vdd
-xnm b1 b1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode
-xno gate b1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls the gate down as vs rises
+xl1 a1 a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ sixteen times xl1o, large because the mirrors set the monitor error
+xl2 a2 a2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ eight times xl2o
+xl1o b1 a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one sixteenth, low gm against the gate cap
+xl2oa gate a2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units, one eighth, pulls the gate to vdd
+xl2ob gate a2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnm b1 b1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror diode
+xno gate b1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pulls the gate down as vs rises
 .ends dc_cancel_amp
