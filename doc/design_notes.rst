@@ -275,7 +275,7 @@ Steady light
 ------------
 
 Dark current from the integrator's offset
-   The first cut of dc_cancel sourced 0.18 to 0.45 uA in the dark. The integrator's mirrors leave about -2 mV of systematic offset, so the loop nulled OUT below its own dark level and turned the source on. xrd2 is now 2 % longer than xrd1, which adds about +2.8 mV. The dark current is 0.04 uA at tt, 0.002 at ss_hot, 0.07 at ff_cold, 0.25 at ss_cold and 0.33 at ff_hot (extracted core). It costs the steady-light loop 2 to 3 degrees at 2 uA (47.8 at ss_hot) and lowers its crossing at 2 uA at ff_hot from 16.4 to 12.7 kHz. A 4 % step (+5.6 mV) held it below 0.01 uA at every corner but ff_hot, where 0.23 uA is the source's leakage with its gate 60 mV below VDD. That step cut the steady-light loop's margin at 2 uA to 44.6 degrees at ss_hot and its crossing at ff_hot to 8.1 kHz, because the offset takes 0.5 to 0.7 uA of the 2 uA away from the source, whose own regulation slows at low current. The remaining dark current is listed, not mended.
+   The first cut of dc_cancel sourced 0.18 to 0.45 uA in the dark. The integrator's mirrors leave about -2 mV of systematic offset, so the loop nulled OUT below its own dark level and turned the source on. xrd2 is now 2 % longer than xrd1, which adds about +2.8 mV. The dark current is 0.04 uA at tt, 0.002 at ss_hot, 0.07 at ff_cold, 0.25 at ss_cold and 0.33 at ff_hot (extracted core). It costs the steady-light loop 2 to 3 degrees at 2 uA (47.8 at ss_hot) and lowers its crossing at 2 uA at ff_hot from 16.4 to 12.7 kHz. A 4 % step (+5.6 mV) held it below 0.01 uA at every corner but ff_hot, where 0.23 uA is the source's leakage with its gate 60 mV below VDD. That step cut the steady-light loop's margin at 2 uA to 44.6 degrees at ss_hot and its crossing at ff_hot to 8.1 kHz, because the offset takes 0.5 to 0.7 uA of the 2 uA away from the source, whose own regulation slows at low current. The source resistors later put under the integrator's mirrors (Monitor mismatch) moved the offset further the same way, and the dark current at the operating point is now below 0.002 uA at every corner but ff_hot (0.045 uA).
 
 Supply ripple under steady light
    With 100 uA of steady light the psrr row reads 11.5 nA/mV at tt, 44 at ss_hot, 48 at ss_cold, 8.6 at ff_cold and 13 at ff_hot. Most of it is not in dc_cancel. With the block replaced in a scratch run by an ideal 100 uA source into TIN, the row still reads 2.8, 18.9, 30.8, 1.0 and 6.3. With the decoder also fed from a quiet supply it reads 2.4 at tt, 2.2 at ss_hot, 2.9 at ss_cold and 10.1 at ff_hot. The selected series switch has its gate at VDD, so the ripple modulates its resistance, and the steady current through it turns that into signal. The repair belongs to the switch's gate drive.
