@@ -391,6 +391,17 @@ The transistor columns come from the chain's AC and ``.noise`` that the model te
 
 The model's shares come from its own source densities. The transistor shares are ngspice's per-device totals, grouped by block, device type and the nets that each device reaches in the extracted netlist, with fingers summed. The stage-1 input devices, the selected switch and RF together carry about three quarters of the noise power. The offset loop's pair adds its drain noise onto the stage-1 outputs, although only its DC gain is needed.
 
+Steady light and the photocurrent monitor
+-----------------------------------------
+
+Steady light on the selected pixel is supplied at TIN by the steady-light canceller, so RF carries none of it and OUT stays at VREF. The canceller integrates OUT - VREF onto a MIM returned to VDD and drives a regulated PMOS source into TIN, whose transconductance is set by a 2.8 kohm degeneration resistor. Its loop therefore acts on the data as a high-pass of a few tens of kHz, beside the offset loop's. A one-tenth copy of the source drives IMON. The unselected pixels' steady light is sourced by the VPB regulator through their shunt switches, so a bright unselected pixel stays near the TIA input's level and a change of SEL finds it there.
+
+The canceller needs time to follow a change of light. After the steady light on the selected pixel steps from 0 to 100 uA, OUT rails while the integrator slews and then settles, and after SEL moves from a dark pixel to one with 20 uA the output moves by about 160 mV and returns. The select settling time below is the dwell that a controller scanning the pixels must allow after each change of SEL before it reads the data or IMON.
+
+STEADY_TABLE
+
+With 100 uA of steady light, supply ripple reaches the input more than in the dark. The selected series switch carries the steady current and its gate sits at VDD, so the ripple modulates its resistance, and the canceller's source adds its own share. The psrr figure with 100 uA at 100 MHz misses the 4 nA/mV that the dark row meets, and the row stands open (design notes, Supply ripple under steady light).
+
 Sensitivity under steady light
 ------------------------------
 
