@@ -56,7 +56,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who read only t
      - moderate
      - Above about 7 uA, a bright unselected pixel at ss_hot pulls its node below VSS through its bias resistor and turns its own series switch on.
      - A shunt switch holds each unselected pixel at VPB.
-     - ``isolation.iso_bright_db``, with 20 uA of DC on every unselected pixel.
+     - ``isolation.iso_ambient_db``, with 100 uA of DC on every unselected pixel (row isolation_ambient).
    * - R10
      - moderate
      - With the injector's dump side on VDD, the pair's common node moves about 0.45 V between data states and each rising TDATA edge takes 3.6 fC from the input.

@@ -12,14 +12,14 @@ def write(spec, bench, folder, text, log="run.log"):
 
 def isolation_run(spec, first, second):
     for corner in figures.CORNERS:
-        write(spec, "isolation", f"{corner}_sel_0", f"noise line\niso_bright_db = {first}\n")
-        write(spec, "isolation", f"{corner}_sel_1", f"iso_bright_db = {second}\n")
+        write(spec, "isolation", f"{corner}_sel_0", f"noise line\niso_ambient_db = {first}\n")
+        write(spec, "isolation", f"{corner}_sel_1", f"iso_ambient_db = {second}\n")
 
 
 @pytest.mark.parametrize("first, second", [(47.5, 45.2), (45.2, 47.5)])
 def test_worst_pixel_in_both_orders(tmp_path, first, second):
     isolation_run(tmp_path, first, second)
-    spec, values = figures.corner_values([tmp_path], "isolation", "iso_bright_db", "_sel_.")
+    spec, values = figures.corner_values([tmp_path], "isolation", "iso_ambient_db", "_sel_.")
     assert min(values["ss_hot"]) == 45.2 and max(values["ss_hot"]) == 47.5
 
 

@@ -93,7 +93,34 @@ The recovery testbench also moves SEL from a dark pixel to one with 20 uA and pr
 
 `make recovery-eye` runs the whole receiver at tt with the pattern's mean from the start, 100 uA of steady light from 1 us, and two PRBS-7 periods from 51 us, and measures the eye on those two periods. The 50 us before the pattern run at a 20 ns maximum step, and the pattern at the eye testbench's 20 ps, so the run takes about 8 CPU minutes where the whole 50 us with data would take about 6 CPU hours. It is not the same run with data throughout, and the eye it gives is that of the data arriving after the loops have settled.
 
-STEADY_RESULTS
+The figures below come from `.ci/run` in a fresh clone at commit e65c8ed (extracted core, the other blocks as schematics). The rows' limits are the project's.
+
+| figure (testbench) | tt | ss_hot | ss_cold | ff_cold | ff_hot | limit |
+|---|---|---|---|---|---|---|
+| eye height at 3 uA pp on 100 uA, mV (eye) | 493 | 362 | 543 | 484 | 240 | at least 50 |
+| eye width at 3 uA pp on 100 uA, UI (eye) | 0.991 | 0.985 | 0.956 | 0.992 | 0.991 | at least 0.6 |
+| IMON error at 20 and 100 uA, % (imon) | -0.91, -0.39 | -1.23, -0.51 | -0.25, -0.28 | -0.85, -0.37 | -1.42, -0.58 | within 10 |
+| IMON error at 5 uA, uA (imon) | -0.11 | -0.16 | 0.01 | -0.08 | 0.05 | 0.65 (printed) |
+| loop margin at 2 and 100 uA, deg (dc_loop) | 48.1, 80.2 | 47.1, 78.1 | 55.6, 80.5 | 47.3, 79.7 | 77.4, 77.5 | at least 45 |
+| loop crossing at 2 and 100 uA, kHz (dc_loop) | 24.5, 31.4 | 18.2, 23.6 | 22.2, 25.5 | 31.6, 40.9 | 11.8, 33.7 | 17 to 50 (plan) |
+| high-pass corner at OUT at 2 and 100 uA, kHz (dc_loop) | 16.7, 26.3 | 12.4, 17.9 | 15.7, 20.7 | 21.5, 34.3 | 10.0, 27.6 | |
+| high-pass corner at the outputs, both loops, at 2 and 100 uA, kHz (dc_loop) | 209, 162 | 101, 75 | 232, 176 | 322, 248 | 135, 104 | 250 (plan) |
+| offset loop crossing, kHz (offset_loop) | 209 | 107 | 229 | 317 | 137 | |
+| OUT - VREF 50 us after 0 to 100 uA, against dark, mV (recovery) | 1.92 | 3.46 | 1.39 | 1.78 | 5.17 | at most 10 |
+| offset loop state fp - fn at that time, against dark, mV (recovery) | 0.86 | 1.71 | 0.59 | 0.84 | 2.28 | |
+| select settling, dark pixel to 20 uA, within 5 mV, us (recovery) | 23.6 | 31.9 | 10.1 | 17.3 | 18.4 | |
+| isolation with 100 uA on every unselected pixel, dB, worst pixel (isolation) | 47.0 | 45.1 | 45.5 | 48.2 | 48.9 | at least 40 |
+| worst unselected pixel against TIN at 100 uA each, mV (isolation) | 16.0 | 32.3 | 26.7 | 9.5 | 15.2 | at most 50 |
+| sensitivity on 100 uA, uA pp (model) | 2.88 | 2.64 | 3.04 | 2.98 | 3.13 | at most 4 |
+| whole-band input noise on 100 uA with shot noise, uA rms (model) | 0.184 | 0.164 | 0.198 | 0.189 | 0.184 | |
+| canceller's current noise at 100 MHz on 100 uA, pA/rtHz (model) | 3.25 | 3.40 | 2.95 | 3.07 | 3.57 | below 5.66, the shot noise |
+| supply rejection on 100 uA at 100 MHz, nA/mV (psrr) | 11.6 | 44.5 | 48.2 | 8.6 | 13.0 | at most 4, missed |
+| same at 1, 10 and 300 MHz, nA/mV (psrr) | 22, 32, 16 | 90, 74, 78 | 60, 59, 101 | 12, 32, 4.8 | 14, 23, 25 | |
+| IMON step with TDATA high in test mode, uA (test_current) | 0.985 | 0.976 | 0.992 | 0.987 | 0.940 | a tenth of 9.91 to 9.98 |
+
+At 3 sigma over 50 samples at tt the IMON error reads -14.8 % and +12.4 % at 20 uA (sigma 4.54 %) and stays within the limit at 100 uA, so `imon_accuracy_mismatch` is missed at 20 uA. The core's own offset between OUT and VREF accounts for 3.0 % of sigma there, and the design notes (Monitor mismatch) give the three attempts. The supply rejection with 100 uA of steady light is missed at every corner. Most of it enters through the selected series switch, whose gate sits at VDD while it carries the steady current, and the rest through the canceller's own source (design notes, Supply ripple under steady light). Both rows stand in `signoff/pending` with their attempts. The canceller's loop crosses at 11.8 kHz at 2 uA at ff_hot, below the plan's 17 kHz, and the high-pass corner at the outputs reaches 322 kHz at ff_cold, above the plan's 250 kHz, where the offset loop alone crosses at 317 kHz. With PWDN high IMON carries 0.9 nA at tt. In the dark the canceller's source carries below 0.002 uA at every corner but ff_hot (0.045 uA), from an operating point with the extracted core (design notes, Dark current from the integrator's offset).
+
+RECOVERY_EYE
 
 ## Model
 
@@ -113,78 +140,84 @@ The model testbench at commit 8a16874 (model, extracted core) gives 2.66 to 3.15
 
 ## Results
 
-Every figure below was made by `.ci/run` in a fresh clone at commit 0e9207c, with a copy of the shared documents beside it and an empty HOME. It took 5.8 minutes on 8 cores, passed 168 Python tests with one listed miss, and ended in SIGNOFF PASS for both `signoff/borlume.toml` and `signoff/tia_core.toml`, with both planted faults of the receiver and the layout fault of the core caught. Every receiver bench holds the extracted TIA core (Magic, capacitance only) with the select decoder, limiter, offset loop, bias and test injector as schematics with estimated wire loads. signoff's own table calls these rows "met on the schematic" because some block in the bench is undrawn. The value is the worst over the corners, pixels or samples that the row covers. The released design's figures come from `make check` at commit 843a2b5, and for psrr and the low-supply margin, which had no row then, from the same benches at commit 28f2952.
+Every figure below was made by `.ci/run` in a fresh clone at commit e65c8ed, with a copy of the shared documents beside it and an empty HOME. It took 12.9 minutes on 8 cores and 84 CPU minutes, passed 220 Python tests with one listed miss, and ended in SIGNOFF OPEN for `signoff/borlume.toml`, whose only failing items are the two rows that stand in `signoff/pending` (psrr_ambient and imon_accuracy_mismatch), and in SIGNOFF PASS for `signoff/tia_core.toml`. All three planted faults of the receiver and the layout fault of the core were caught. Every receiver bench holds the extracted TIA core (Magic, capacitance only) with the select decoder, limiter, offset loop, bias, steady-light canceller and test injector as schematics with estimated wire loads. signoff's own table calls these rows "met on the schematic" because some block in the bench is undrawn. The value is the worst over the corners, pixels, steady-light levels or samples that the row covers. The previous column is the same run at commit 0e9207c, before the steady-light work, where the row existed then. No schematic-core run was made of this design.
 
-| row | limit | extracted core | where | schematic | where | released design, extracted | unit | source |
-|---|---|---|---|---|---|---|---|---|
-| zt | at least 72 | 75.747 | ff_cold | 75.741 | ff_cold | 76.933 | dBohm | extracted core |
-| bw | at least 350 | 389.97 | ss_hot | 385.7 | ss_hot | 507.22 | MHz | extracted core |
-| noise | at most 170 | 102.75 | ss_hot | 93.804 | ss_hot | 88.43 | nA rms | extracted core |
-| offset | at least -20, at most 20 | -9.344 | tt, 3sigma of 50 samples | -9.2871 | tt, 3sigma of 50 samples | 9.698 | mV | extracted core |
-| test_current | at least 9.2, at most 10.8 | 9.8484 | ss_cold | 9.8523 | ss_cold | 9.8401 | uA | extracted core |
-| power | at most 15 | 9.7725 | tt | 9.7725 | tt | 10.258 | mW | extracted core |
-| sensitivity | at most 3 | 1.9727 | ff_hot | 1.9234 | ff_hot | 2.4213 | uA pp | model |
-| isolation | at least 40 | 43.533 | ss_hot sel=3 | 46.181 | ss_hot sel=0 | 43.678 | dB | extracted core |
-| test_leakage | at most 10 | 0.0566 | ff_hot | 0.056614 | ff_hot | 0.056647 | nA | extracted core |
-| tia_phase_margin | at least 45 | 63.104 | ss_cold sel=0 | 68.915 | ss_cold sel=0 | 66.769 | deg | extracted core |
-| offset_loop_phase_margin | at least 45 | 90.311 | ss_cold | 90.315 | ss_cold | 90.701 | deg | extracted core |
-| startup | at most 2 | 0.8468 | ss_hot | 0.84671 | ss_hot | 0.96218 | us | extracted core |
-| eye_height_typical | at least 100 | 503.83 | tt | 503.82 | tt | 446.27 | mV | extracted core |
-| eye_width_typical | at least 0.7 | 0.9841 | tt | 0.9847 | tt | 0.988 | UI | extracted core |
-| eye_height | at least 50 | 246.12 | ff_hot | 250.82 | ff_hot | 242.06 | mV | extracted core |
-| eye_width | at least 0.6 | 0.9477 | ss_cold | 0.9479 | ss_cold | 0.9804 | UI | extracted core |
-| eye_height_mismatch | at least 50 | 488.52 | tt sample 4 | 482.34 | tt sample 4 | 408.66 | mV | extracted core |
-| model_bandwidth | at most 10 | 1.67 | ss_hot | 1.5855 | ss_cold | 3.8834 | % | model |
-| bw_stretch (stretch) | at least 450 | 565.37 | tt | 575.99 | tt | 657.32 | MHz | extracted core |
-| sensitivity_stretch (stretch) | at most 2 | 1.9727 | ff_hot | 1.9234 | ff_hot | 2.4213, missed | uA pp | model |
-| test_current_each_pixel | at least 9.2, at most 10.8 | 9.8484 | ss_cold sel=0 | 9.8523 | ss_cold sel=0 | 9.8401 | uA | extracted core |
-| test_current_mismatch | at least 9.2, at most 10.8 | 9.7292 | tt, 3sigma of 50 samples | 9.6759 | tt, 3sigma of 50 samples | 9.721 | uA | extracted core |
-| tia_phase_margin_inductor | at least 45 | 62.809 | ss_cold lval=7n sel=0 | 68.538 | ss_cold lval=7n sel=0 | 66.447 | deg | extracted core |
-| psrr | at most 4 | 3.6346 | ff_hot | 3.8631 | ff_hot | 23.20 (no row then) | nA/mV | extracted core |
-| tia_phase_margin_low_supply | at least 45 | 54.17 | ss_cold sel=0 vdd=1.5 | 60.802 | ss_cold sel=0 vdd=1.5 | 57.02 (no row then) | deg | extracted core |
-| test_mode_toggle | at least 100 | 599.67 | ss_cold sel=0 | 599.63 | ss_cold sel=0 | 803.68 | mV | extracted core |
+| row | limit | value | where | previous, at 0e9207c | unit | source |
+|---|---|---|---|---|---|---|
+| zt | at least 72 | 75.742 | ff_cold | 75.747 | dBohm | extracted core |
+| bw | at least 350 | 378.98 | ss_hot | 389.97 | MHz | extracted core |
+| noise | at most 170 | 106.81 | ss_hot | 102.75 | nA rms | extracted core |
+| offset | at least -20, at most 20 | -8.2712 | tt, 3sigma of 50 samples | -9.344 | mV | extracted core |
+| test_current | at least 9.2, at most 10.8 | 9.9136 | ss_cold | 9.8484 | uA | extracted core |
+| power | at most 15 | 10.108 | tt | 9.7725 | mW | extracted core |
+| sensitivity | at most 3 | 1.9888 | ff_hot | 1.9727 | uA pp | model |
+| isolation | at least 40 | 44.744 | ss_hot sel=3 | 43.533 | dB | extracted core |
+| test_leakage | at most 10 | 0.056496 | ff_hot | 0.0566 | nA | extracted core |
+| tia_phase_margin | at least 45 | 64.835 | ss_cold sel=3 | 63.104 | deg | extracted core |
+| offset_loop_phase_margin | at least 45 | 90.311 | ss_cold | 90.311 | deg | extracted core |
+| startup | at most 2 | 0.84797 | ss_hot | 0.8468 | us | extracted core |
+| eye_height_typical | at least 100 | 504.71 | tt | 503.83 | mV | extracted core |
+| eye_width_typical | at least 0.7 | 0.9915 | tt | 0.9841 | UI | extracted core |
+| eye_height | at least 50 | 242.75 | ff_hot | 246.12 | mV | extracted core |
+| eye_width | at least 0.6 | 0.9486 | ss_cold | 0.9477 | UI | extracted core |
+| eye_height_mismatch | at least 50 | 481.69 | tt sample 10 | 488.52 | mV | extracted core |
+| model_bandwidth | at most 10 | 2.226 | ss_hot | 1.67 | % | model |
+| bw_stretch (stretch) | at least 450 | 543.26 | tt | 565.37 | MHz | extracted core |
+| sensitivity_stretch (stretch) | at most 2 | 1.9888 | ff_hot | 1.9727 | uA pp | model |
+| test_current_each_pixel | at least 9.2, at most 10.8 | 9.9136 | ss_cold sel=0 | 9.8484 | uA | extracted core |
+| test_current_mismatch | at least 9.2, at most 10.8 | 9.79 | tt, 3sigma of 50 samples | 9.7292 | uA | extracted core |
+| tia_phase_margin_inductor | at least 45 | 64.562 | ss_cold lval=7n sel=3 | 62.809 | deg | extracted core |
+| psrr | at most 4 | 3.7285 | ss_cold | 3.6346 | nA/mV | extracted core |
+| psrr_ambient | at most 4 | 48.161, missed | ss_cold steady=100u | no row then | nA/mV | extracted core |
+| tia_phase_margin_low_supply | at least 45 | 55.796 | ss_cold sel=3 vdd=1.5 | 54.17 | deg | extracted core |
+| test_mode_toggle | at least 100 | 599.47 | ss_cold sel=0 | 599.67 | mV | extracted core |
+| eye_ambient | at least 50 | 239.59 | ff_hot steady=100u | no row then | mV | extracted core |
+| eye_ambient_width | at least 0.6 | 0.9559 | ss_cold steady=100u | no row then | UI | extracted core |
+| imon_accuracy | at least -10, at most 10 | -1.4213 | ff_hot steady=20u | no row then | % | extracted core |
+| imon_accuracy_mismatch | at least -10, at most 10 | -14.809, missed | tt steady=20u, 3sigma of 50 samples | no row then | % | extracted core |
+| dc_loop_phase_margin | at least 45 | 47.144 | ss_hot steady=2u | no row then | deg | extracted core |
+| isolation_ambient | at least 40 | 45.063 | ss_hot sel=3 | no row then | dB | extracted core |
+| unselected_pixel_level | at most 50 | 32.321 | ss_hot sel=0 | no row then | mV | extracted core |
+| sensitivity_ambient | at most 4 | 3.1299 | ff_hot | no row then | uA pp | model |
+| recovery | at most 10 | 5.1687 | ff_hot | no row then | mV | extracted core |
 
-The listed miss is the model's check that its noise bandwidth exceeds its 3 dB bandwidth. At tt the limiter's second-order section rolls off faster than one pole, and the noise bandwidth (571.6 MHz) falls just below the 3 dB bandwidth (573.8 MHz). The core alone (`signoff/tia_core.toml`, row core_zt, extracted) gives 77.45 dBohm at tt, 79.03 at ss_hot and 75.75 at ff_cold.
-
-The schematic column was made by `signoff sim signoff/borlume.toml` on every bench with `--schematic` in the same clone at the same commit. Extraction lowers the TIA loop margin by up to 6 degrees at ss_cold (62.8 against 68.5 at 7 nH) and the margin at 1.5 V by 6.6 degrees, because the core's wiring loads TIN, n1, n2 and OUT, and it raises the noise by 10 % at ss_hot, because the extra capacitance at the input raises the amplifier's noise on it. Isolation falls by 2.6 dB through the pixel and VPB wiring that remains after the shields. The supply rejection reads 3.63 nA/mV extracted and 3.86 on the schematic at ff_hot, because the MIM was sized on the extraction. The bandwidth at ss_hot is 1 % higher extracted than on the schematic, and the transimpedance at 10 MHz does not move.
+The listed miss is the model's check that its noise bandwidth exceeds its 3 dB bandwidth, which the test runs on the extracted and the schematic core at tt. The limiter's second-order section rolls off faster than one pole, so the two bandwidths lie within 1 % of each other (555.6 against 554.5 MHz with the extracted core in the sign-off run), and the test still fails on at least one of its two cores. The core alone (`signoff/tia_core.toml`, row core_zt, extracted) gives 77.44 dBohm at tt, 79.03 at ss_hot and 75.74 at ff_cold, and its bounding box is 9628 um2.
 
 The model and the transistor chain, from the same run, at each corner (the noise figures are input-referred, the 1 to 500 MHz noise and the whole-band noise referred through the 10 MHz transimpedance):
 
 | corner | sensitivity, uA pp | model bandwidth, MHz | transistor bandwidth, MHz | error, % | model noise bandwidth, MHz | transistor noise bandwidth, MHz | model noise, 1 to 500 MHz, nA | transistor noise, nA | model whole-band noise, uA rms | transistor whole-band noise, uA rms |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.635 | 573.8 | 566.3 | 1.31 | 571.6 | 561.8 | 69.3 | 68.8 | 0.0975 | 0.0949 |
-| ss_hot | 1.630 | 397.1 | 390.6 | 1.67 | 402.3 | 394.6 | 103.5 | 102.6 | 0.0937 | 0.0913 |
-| ss_cold | 1.789 | 623.7 | 616.3 | 1.19 | 626.7 | 604.6 | 76.3 | 75.5 | 0.1115 | 0.1078 |
-| ff_cold | 1.538 | 610.3 | 603.0 | 1.22 | 662.6 | 651.7 | 52.9 | 52.7 | 0.0895 | 0.0872 |
-| ff_hot | 1.973 | 478.4 | 483.8 | 1.11 | 513.0 | 512.4 | 80.6 | 80.6 | 0.1037 | 0.1024 |
+| tt | 1.648 | 554.5 | 544.0 | 1.94 | 555.6 | 543.2 | 71.4 | 71.0 | 0.0983 | 0.0954 |
+| ss_hot | 1.648 | 387.7 | 379.2 | 2.23 | 393.0 | 383.5 | 107.5 | 106.7 | 0.0949 | 0.0921 |
+| ss_cold | 1.801 | 606.3 | 594.8 | 1.93 | 604.2 | 577.9 | 79.4 | 78.6 | 0.1123 | 0.1079 |
+| ff_cold | 1.545 | 584.6 | 573.6 | 1.92 | 642.0 | 628.6 | 54.0 | 53.8 | 0.0899 | 0.0873 |
+| ff_hot | 1.989 | 464.0 | 466.9 | 0.62 | 500.6 | 497.9 | 82.7 | 82.7 | 0.1047 | 0.1031 |
 
-Against the released design the sensitivity fell from 2.06, 2.42, 2.23, 1.76 and 2.36 uA pp (tt, ss_hot, ss_cold, ff_cold, ff_hot) to the figures above, and the stretch of 2 uA pp is met at every corner, by 1.4 % at ff_hot. The supply-rejection repair raised the 1 to 500 MHz noise by about 14 % at ss_hot, and the second-order section cut the whole-band noise that sets the sensitivity from 0.148 to 0.094 uA rms there.
+Against the released design the sensitivity fell from 2.06, 2.42, 2.23, 1.76 and 2.36 uA pp (tt, ss_hot, ss_cold, ff_cold, ff_hot) to the figures above, and the stretch of 2 uA pp is met at every corner, by 0.6 % at ff_hot. Against the run at 0e9207c, the steady-light canceller's drain at TIN (7 to 9 fF in the model's fit) and the wider shunt switches lowered the chain's bandwidth by 2 to 4 % and raised the sensitivity by 0.4 to 1.0 %.
 
-The plan's budgets and the other printed figures, from the same run and judged by no row, are below. The limiter's gain at ff_hot and its own bandwidth miss the plan's budgets and stand in `signoff/pending`. The limiter's bandwidth now sits below the plan's 1.2 GHz on purpose, because stage 2 and its output stage form the section that limits the band. The section's Q of up to 0.89 gives 2.1 dB of peaking at ss_cold and 1.6 dB at ff_hot, where the released chain had none, and the eye rows hold with it.
+The plan's budgets and the other printed figures, from the same run and judged by no row, are below. The limiter's gain at ff_hot and its own bandwidth miss the plan's budgets and stand in `signoff/pending`. The limiter's bandwidth now sits below the plan's 1.2 GHz on purpose, because stage 2 and its output stage form the section that limits the band. In this run the chain shows no peaking above 10 MHz at any corner, where the run at 0e9207c showed 2.1 dB at ss_cold and 1.6 dB at ff_hot. The cause of that change was not traced.
 
 | figure (bench) | tt | ss_hot | ss_cold | ff_cold | ff_hot | plan |
 |---|---|---|---|---|---|---|
 | chain transimpedance, dBohm (chain_ac) | 104.6 | 102.6 | 106.6 | 104.5 | 98.3 | at least 96 |
-| chain bandwidth, MHz (chain_ac) | 565 | 390 | 616 | 602 | 483 | |
-| chain bandwidth with the inductor shorted, MHz (chain_ac) | 554 | 387 | 615 | 579 | 473 | |
-| chain peaking above 10 MHz, dB (chain_ac) | 0 | 0 | 2.1 | 0 | 1.6 | |
+| chain bandwidth, MHz (chain_ac) | 543 | 379 | 594 | 573 | 466 | |
+| chain bandwidth with the inductor shorted, MHz (chain_ac) | 532 | 376 | 593 | 552 | 457 | |
 | limiter gain, dB (chain_ac) | 27.1 | 23.6 | 28.3 | 28.8 | 21.9 | at least 23 |
-| limiter bandwidth, MHz (chain_ac) | 734 | 446 | 689 | 1061 | 753 | at least 1200 |
-| stage-1 tail headroom, mV (chain_ac) | 497 | 400 | 187 | 646 | 851 | at least 150 at ss_cold |
-| switch on-resistance, ohm (isolation) | 204 | 461 | 404 | 110 | 173 | at most 500 |
-| isolation with 20 uA on unselected pixels, dB (isolation) | 46.8 | 45.1 | 46.6 | 47.9 | 47.5 | at least 40 |
-| offset-loop DC gain (offset_loop) | 44.6 | 29.7 | 58.5 | 51.6 | 24.3 | at least 20 |
+| limiter bandwidth, MHz (chain_ac) | 734 | 446 | 689 | 1061 | 752 | at least 1200 |
+| stage-1 tail headroom, mV (chain_ac) | 497 | 399 | 187 | 646 | 850 | at least 150 at ss_cold |
+| switch on-resistance, ohm (isolation) | 204 | 460 | 404 | 110 | 173 | at most 500 |
+| offset-loop DC gain (offset_loop) | 44.6 | 29.8 | 58.5 | 51.7 | 24.4 | at least 20 |
 | offset-loop high-pass corner, kHz (offset_loop) | 209 | 107 | 229 | 317 | 137 | 50 to 250 |
-| TIA loop 0 dB crossings (tia_loop, every pixel) | 1 | 1 | 1 | 1 | 1 | |
-| supply rejection at 1, 10, 100 and 300 MHz, nA/mV (psrr) | 0.19, 0.39, 3.34, 8.1 | 0.10, 0.10, 0.28, 4.4 | 0.15, 0.50, 3.23, 7.4 | 0.31, 0.47, 3.35, 8.1 | 0.29, 0.43, 3.63, 13.8 | |
-| OUT and VREF against VDD at 100 MHz, V/V (psrr) | 0.168, 0.176 | 0.195, 0.193 | 0.205, 0.195 | 0.157, 0.166 | 0.190, 0.190 | |
-| ready time, us (startup) | 1.32 | 1.50 | 0.86 | 1.16 | 1.70 | |
+| supply rejection at 1, 10, 100 and 300 MHz, nA/mV (psrr) | 0.04, 0.34, 3.25, 7.6 | 0.11, 0.52, 0.42, 4.6 | 0.28, 0.92, 3.73, 9.2 | 0.02, 0.21, 2.95, 7.2 | 0.12, 0.70, 3.56, 13.9 | |
+| OUT and VREF against VDD at 100 MHz, V/V (psrr) | 0.170, 0.175 | 0.196, 0.192 | 0.206, 0.194 | 0.160, 0.165 | 0.195, 0.190 | |
+| ready time, us (startup) | 0.95 | 0.87 | 2.28 | 0.98 | 3.72 | |
+| supply current with PWDN high, uA (power, make datasheet) | 0.42 | 2.06 | 0.31 | 0.47 | 54.9 | at most 10 at tt |
 
-The switch on-resistance now reads 461 ohm at ss_hot on the extracted core, within the plan's 500 ohm, and that budget has left `signoff/pending`. The PMOS-light first stage lowered the trip point, and with it TIN and the switch's source, by 23 mV at ss_hot (0.703 V against 0.726 V, operating point with the extracted core), which gives the switch more gate drive. VPB is now set by a regulator on VREF and stands within 1.6 mV of TIN in the dark (see Steady light on the unselected pixels below). The offset loop's high-pass corner at ff_cold (317 kHz) is above the plan's 250 kHz. It was 233 kHz before, and the section's higher limiter gain raised the loop gain. No row judges it, and the eye rows hold. The ready time, the time until OUTP - OUTN stays within 5 mV after the ramp or the release of PWDN, rose from 1.14 us to 1.70 us at worst. The limiter's gain is higher, so the same residual at its input stands larger at the outputs, but this was not traced further. No row judges it, and the start-up row, which holds every bias node within 5 %, gives 0.85 us. Supply current with PWDN high is 0.42 uA at tt (power bench). An operating-point check on the schematic found two margins that no row judges, and both stand in `signoff/pending`. The limiter's stage-1 pair sits at the edge of saturation at ff_hot (Vds 247 mV against Vdsat 250 mV, 283 against 242 mV in the released design), because the lower trip point lowered its tail. The tails of the section's diode pair and feedback pair run in triode at the slow corners (79 against 127 mV at ss_cold), because the narrow diodes need about 0.9 V of gate drive below the output level. They carry common-mode bias only, and the section's figures above were measured with them as they are.
+The switch on-resistance reads 460 ohm at ss_hot on the extracted core, within the plan's 500 ohm. VPB is set by a regulator on VREF and stands within 1.5 mV of TIN in the dark (section Steady light). The offset loop's high-pass corner at ff_cold (317 kHz) is above the plan's 250 kHz. No row judges it, and the eye rows hold. The ready time, the time until OUTP - OUTN stays within 5 mV of its value at the end of the run after the ramp or the release of PWDN, is 3.72 us at ff_hot and 2.28 us at ss_cold, against 1.70 us at worst at 0e9207c. After the release the canceller's integrator leaves VDD slowly, and the offset loop follows the small residual, but this was not traced further. No row judges it, and the start-up row, which holds every bias node and the integrator node within 5 %, gives 0.85 us. With PWDN high the receiver draws 54.9 uA at ff_hot, against 22 uA at 0e9207c (power testbench, `make datasheet`). An operating point on the schematic at ff_hot puts most of it in the limiter's stage-2 bias, whose triode PMOS (xsw) conducts 12.7 uA while its gate line floats, mirrored into the limiter's tails. Which change raised it was not traced. It stands in `signoff/pending`. An operating-point check on the schematic found two margins in the limiter that no row judges, and both stand in `signoff/pending`. The limiter's stage-1 pair sits at the edge of saturation at ff_hot (Vds 247 mV against Vdsat 250 mV), because the lower trip point lowered its tail. The tails of the section's diode pair and feedback pair run in triode at the slow corners (79 against 127 mV at ss_cold), because the narrow diodes need about 0.9 V of gate drive below the output level. They carry common-mode bias only, and the section's figures above were measured with them as they are.
 
 ### Crossed corners
 
-`make crossed` runs every receiver testbench once, outside CI, at six corners that cross the locked ones (`corners/crossed.toml`, which adds them to `signoff/borlume.toml`): fast and hot at the low supply, slow and cold at the high supply, and slow transistors with low passives or fast transistors with high passives at both temperatures. It was run on the final circuit at commit 10ea9b6, before the model's noise split changed, with the extracted core and without mismatch samples.
+`make crossed` runs every receiver testbench once, outside CI, at six corners that cross the locked ones (`corners/crossed.toml`, which adds them to `signoff/borlume.toml`): fast and hot at the low supply, slow and cold at the high supply, and slow transistors with low passives or fast transistors with high passives at both temperatures. It was run at commit 10ea9b6, before the steady-light work, with the extracted core and without mismatch samples, and it was not run again on this design.
 
 | figure (bench) | ff, 1.62 V, 125 C, low R and C | ss, 1.98 V, -40 C, high | ss, 1.62 V, 125 C, low | ss, 1.62 V, -40 C, low | ff, 1.98 V, -40 C, high | ff, 1.98 V, 125 C, high | limit |
 |---|---|---|---|---|---|---|---|
