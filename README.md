@@ -130,7 +130,7 @@ The `model` testbench in `signoff/borlume.toml` is a command. At each corner it 
 
 Under steady light dc_cancel supplies the selected pixel's photocurrent at TIN, so the core keeps its dark operating point, and the model runs two more decks at each corner. `benches/model_core_light.sp` holds the core alone with the light's current drawn through the selected switch and supplied at TIN, and gives the core's own levels and the switch's resistance at each steady current. The switch carries the light, so its resistance falls (at ss_hot from 463 ohm in the dark to 400 ohm at 100 uA), and the model uses the value at each current because the wider band it gives adds noise. `benches/model_dc_cancel.sp` holds dc_cancel with its bias branch, TIN held at its level through a 0 V source, and the block's loop closed around a transimpedance equal to the core's from TIN to OUT at DC. It gives the block's current at 0, 2, 5, 10, 20, 50 and 100 uA of steady light, its loop gain T from the share of the light that it carries, T/(1 + T), and its output current noise into TIN from `.noise`. The model adds that noise at TIN, adds the shot noise 2qI of the steady light at the pixel (ngspice's sources make none, and the model prints a note that says so), and puts the loop's crossing on the chain as a first-order high-pass beside the offset loop's. It prints `sens_ambient_ua_pp`, the sensitivity with 100 uA of steady light, beside `sens_ua_pp`, which keeps its meaning as the dark figure with dc_cancel in its dark state. Beside them stand the block's noise density at 10 MHz, 100 MHz and 1 GHz with the shot noise (5.66 pA/rtHz at 100 uA), its crossing and margin at 2 and 100 uA, and the combined high-pass corner. The project row `sensitivity_ambient` holds `sens_ambient_ua_pp` to 4 uA pp at every corner, and `make ambient-plot` draws the sensitivity against steady light at ss_hot and tt (`doc/sensitivity_ambient.png`).
 
-The model testbench at commit 8a16874 (model, extracted core) gives 2.66 to 3.15 uA pp with 100 uA of steady light, worst at ff_hot. dc_cancel's own noise at 100 uA is 3.0 to 3.6 pA/rtHz at 100 MHz, below the 5.66 pA/rtHz of shot noise, and its loop crosses at 14.7 to 33.0 kHz at 2 uA and 24.0 to 41.4 kHz at 100 uA. In the dark the block is present with its drain capacitance at TIN (7 to 9 fF more input capacitance in the fit) and its dark current of 0.18 to 0.45 uA, which moves the core's operating point. The dark sensitivity rises by 0.8 to 3.2 % against the figures below (1.99 uA pp at ff_hot, 1.85 at ss_cold), and the transistor chain's whole-band noise by 0.6 to 2.9 %. The model's own dark terms for the block, its noise and its high-pass, account for about 0.3 % of that.
+In the sign-off run at commit e65c8ed (model, extracted core) the sensitivity with 100 uA of steady light is 2.64 to 3.13 uA pp, worst at ff_hot. dc_cancel's own noise at 100 uA is 2.95 to 3.57 pA/rtHz at 100 MHz, below the 5.66 pA/rtHz of shot noise. In the dark the block is present with its drain capacitance at TIN (7 to 9 fF more input capacitance in the fit), and the dark sensitivity is 1.54 to 1.99 uA pp against 1.54 to 1.97 at 0e9207c. The model's own dark terms for the block, its noise and its high-pass, account for about 0.3 % of the sensitivity.
 
 `make model-sweep` runs the model at every locked and crossed corner, sweeps the sensitivity levers (a filter after the limiter with the corner dependence of its circuit, the limiter's bandwidth and gain, RF, CF and the input capacitance, each also with 40 fF more at TIN) and the inductor, RF and CF, and writes `doc/model_sweep.rst`. It reruns in one command on whatever core the tree holds. `make plots` draws `doc/chain_ac.png`, `doc/input_noise.png` and `doc/ber.png` from a model run at every corner.
 
