@@ -398,7 +398,88 @@ Steady light on the selected pixel is supplied at TIN by the steady-light cancel
 
 The canceller needs time to follow a change of light. After the steady light on the selected pixel steps from 0 to 100 uA, OUT rails while the integrator slews and then settles, and after SEL moves from a dark pixel to one with 20 uA the output moves by about 160 mV and returns. The select settling time below is the dwell that a controller scanning the pixels must allow after each change of SEL before it reads the data or IMON.
 
-STEADY_TABLE
+.. list-table:: Steady light, ``.ci/run`` at commit e65c8ed, extracted core, other blocks schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+     - Limit (row)
+   * - IMON error at 20 and 100 uA (%)
+     - -0.91, -0.39
+     - -1.23, -0.51
+     - -0.25, -0.28
+     - -0.85, -0.37
+     - -1.42, -0.58
+     - within 10 (imon_accuracy)
+   * - IMON error at 5 uA (uA)
+     - -0.11
+     - -0.16
+     - 0.01
+     - -0.08
+     - 0.05
+     - 10 % plus 0.15 uA, printed
+   * - Steady-light loop margin at 2 and 100 uA (deg)
+     - 48.1, 80.2
+     - 47.1, 78.1
+     - 55.6, 80.5
+     - 47.3, 79.7
+     - 77.4, 77.5
+     - at least 45 (dc_loop_phase_margin)
+   * - High-pass corner at OUT at 2 and 100 uA (kHz)
+     - 16.7, 26.3
+     - 12.4, 17.9
+     - 15.7, 20.7
+     - 21.5, 34.3
+     - 10.0, 27.6
+     -  
+   * - OUT - VREF 50 us after 0 to 100 uA, against dark (mV)
+     - 1.92
+     - 3.46
+     - 1.39
+     - 1.78
+     - 5.17
+     - at most 10 (recovery)
+   * - Select settling time, dark pixel to 20 uA (us)
+     - 23.6
+     - 31.9
+     - 10.1
+     - 17.3
+     - 18.4
+     -  
+   * - Eye at 3 uA pp on 100 uA (mV, UI)
+     - 493, 0.991
+     - 362, 0.985
+     - 543, 0.956
+     - 484, 0.992
+     - 240, 0.991
+     - at least 50 and 0.6 (eye_ambient)
+   * - Isolation, 100 uA on every unselected pixel (dB)
+     - 47.0
+     - 45.1
+     - 45.5
+     - 48.2
+     - 48.9
+     - at least 40 (isolation_ambient)
+   * - Unselected pixel against TIN at 100 uA each (mV)
+     - 16.0
+     - 32.3
+     - 26.7
+     - 9.5
+     - 15.2
+     - at most 50 (unselected_pixel_level)
+   * - Supply rejection at 100 MHz on 100 uA (nA/mV)
+     - 11.6
+     - 44.5
+     - 48.2
+     - 8.6
+     - 13.0
+     - at most 4 (psrr_ambient), missed
+
+Over 50 fixed-seed samples at tt, the IMON error at 20 uA reads -14.8 % and +12.4 % at 3 sigma, against the 10 % of row imon_accuracy_mismatch, which stands open, and at 100 uA it holds. The core's own offset between OUT and VREF gives 3.0 % of that sigma. A controller that needs IMON within 10 % below about 50 uA must calibrate each receiver's offset in the dark. With PWDN high IMON carries no current (0.9 nA at tt).
 
 With 100 uA of steady light, supply ripple reaches the input more than in the dark. The selected series switch carries the steady current and its gate sits at VDD, so the ripple modulates its resistance, and the canceller's source adds its own share. The psrr figure with 100 uA at 100 MHz misses the 4 nA/mV that the dark row meets, and the row stands open (design notes, Supply ripple under steady light).
 
