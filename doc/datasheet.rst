@@ -479,7 +479,7 @@ The canceller needs time to follow a change of light. After the steady light on 
      - 13.0
      - at most 4 (psrr_ambient), missed
 
-Over 50 fixed-seed samples at tt, the IMON error at 20 uA reads -14.8 % and +12.4 % at 3 sigma, against the 10 % of row imon_accuracy_mismatch, which stands open, and at 100 uA it holds. The core's own offset between OUT and VREF gives 3.0 % of that sigma. A controller that needs IMON within 10 % below about 50 uA must calibrate each receiver's offset in the dark. With PWDN high IMON carries no current (0.9 nA at tt).
+Over 50 fixed-seed samples at tt, the IMON error at 20 uA reads -14.8 % and +12.4 % at 3 sigma, against the 10 % of row imon_accuracy_mismatch, which stands open, and at 100 uA it holds. The core's own offset between OUT and VREF gives 3.0 % of that sigma. A controller that needs IMON within 10 % at 20 uA on every die must calibrate its reading against each receiver's dark offset. With PWDN high IMON carries no current (0.9 nA at tt).
 
 With 100 uA of steady light, supply ripple reaches the input more than in the dark. The selected series switch carries the steady current and its gate sits at VDD, so the ripple modulates its resistance, and the canceller's source adds its own share. The psrr figure with 100 uA at 100 MHz misses the 4 nA/mV that the dark row meets, and the row stands open (design notes, Supply ripple under steady light).
 
