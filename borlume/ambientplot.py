@@ -1,6 +1,5 @@
 """Sensitivity against steady light from the model bench's run folders."""
 
-import argparse
 import json
 import math
 import os
@@ -12,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from borlume.modelplot import COLOURS, MAX_BYTES, SOURCE, PlotError, render
+from borlume.modelplot import COLOURS, SOURCE, PlotError, corner_plot_main, render
 
 CORNERS = ("ss_hot", "tt")
 LIMIT = 4.0
@@ -82,26 +81,7 @@ def plot(data, label):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="plot the model's sensitivity against steady light")
-    parser.add_argument("run", help="signoff output folder of the model bench")
-    parser.add_argument("output", help="PNG file")
-    parser.add_argument("--label", help="run named on the plot, the run folder by default")
-    arguments = parser.parse_args(argv)
-    label = arguments.label or f"model bench run {arguments.run}"
-    try:
-        image = plot({corner: load_corner(arguments.run, corner) for corner in CORNERS}, label)
-    except PlotError as error:
-        print(f"ambientplot: {error}", file=sys.stderr)
-        return 1
-    if len(image) > MAX_BYTES:
-        print(f"ambientplot: {arguments.output} would take {len(image)} bytes", file=sys.stderr)
-        return 1
-
-    with open(arguments.output + ".tmp", "wb") as handle:
-        handle.write(image)
-    os.replace(arguments.output + ".tmp", arguments.output)
-    print(f"wrote {arguments.output}")
-    return 0
+    return corner_plot_main(argv, "ambientplot", "plot the model's sensitivity against steady light", "model", plot, load_corner, CORNERS)
 
 
 if __name__ == "__main__":

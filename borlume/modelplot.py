@@ -84,6 +84,34 @@ def render(figure):
     return buffer.getvalue()
 
 
+def write_png(path, image, name):
+    """Write the PNG through a temporary file, or say why not and return 1."""
+    if len(image) > MAX_BYTES:
+        print(f"{name}: {path} would take {len(image)} bytes", file=sys.stderr)
+        return 1
+    with open(path + ".tmp", "wb") as handle:
+        handle.write(image)
+    os.replace(path + ".tmp", path)
+    print(f"wrote {path}")
+    return 0
+
+
+def corner_plot_main(argv, name, description, bench, plot, load_corner, corners):
+    """Command line of a plot that reads one bench's run folder at each corner."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("run", help=f"signoff output folder of the {bench} bench")
+    parser.add_argument("output", help="PNG file")
+    parser.add_argument("--label", help="run named on the plot, the run folder by default")
+    arguments = parser.parse_args(argv)
+    label = arguments.label or f"{bench} bench run {arguments.run}"
+    try:
+        image = plot({corner: load_corner(arguments.run, corner) for corner in corners}, label)
+    except PlotError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    return write_png(arguments.output, image, name)
+
+
 def finish(figure, axes, xlabel, ylabel, legend, title, label):
     axes.set_xlabel(xlabel)
     axes.set_ylabel(ylabel)

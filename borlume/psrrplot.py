@@ -1,6 +1,5 @@
 """Supply-rejection plot from the psrr bench's run folders."""
 
-import argparse
 import math
 import os
 import sys
@@ -11,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from borlume.modelplot import COLOURS, CORNERS, MAX_BYTES, SOURCE, PlotError, render
+from borlume.modelplot import COLOURS, CORNERS, SOURCE, PlotError, corner_plot_main, render
 
 LIMIT = 4.0
 LIMIT_FREQUENCY = 100e6
@@ -80,26 +79,7 @@ def plot(data, label):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="plot the psrr bench's response to VDD at every corner")
-    parser.add_argument("run", help="signoff output folder of the psrr bench")
-    parser.add_argument("output", help="PNG file")
-    parser.add_argument("--label", help="run named on the plot, the run folder by default")
-    arguments = parser.parse_args(argv)
-    label = arguments.label or f"psrr bench run {arguments.run}"
-    try:
-        image = plot({corner: load_corner(arguments.run, corner) for corner in CORNERS}, label)
-    except PlotError as error:
-        print(f"psrrplot: {error}", file=sys.stderr)
-        return 1
-    if len(image) > MAX_BYTES:
-        print(f"psrrplot: {arguments.output} would take {len(image)} bytes", file=sys.stderr)
-        return 1
-
-    with open(arguments.output + ".tmp", "wb") as handle:
-        handle.write(image)
-    os.replace(arguments.output + ".tmp", arguments.output)
-    print(f"wrote {arguments.output}")
-    return 0
+    return corner_plot_main(argv, "psrrplot", "plot the psrr bench's response to VDD at every corner", "psrr", plot, load_corner, CORNERS)
 
 
 if __name__ == "__main__":
