@@ -72,7 +72,7 @@ The output is valid from VDD = 1.62 V. Below about 1.35 V at ss_cold, and about 
 
 ## Steady light
 
-Steady light on the selected pixel is drawn out of its PIX pin, and without help it would flow through RF and move OUT by 8.1 mV per uA. The steady-light canceller (`spice/dc_cancel.spice`) supplies it at TIN instead. An OTA with a source-degenerated PMOS pair compares OUT with VREF and integrates onto an 8.2 pF MIM returned to VDD, so the held voltage VDD - vint is the source's drive and the integrator starts at VDD, with the source off, when the supply ramps. A regulation amplifier forces VDD - vint, less a dead band, across a degeneration resistor Rs of 2.8 kohm in series with ten PMOS units, so the source's transconductance is close to 1/Rs at every current and corner and the loop's corner stays within a factor of about two from 2 to 100 uA. Rs and RF are both 1.41 um res_high_po, so their ratio, which sets the loop gain with the integrator, tracks the resistor corner. A one-tenth copy (one unit of Rs, one PMOS unit and its own regulation amplifier on the same integrator node) drives IMON, so the copy's output voltage does not enter its current. The integrator and both source gates are held at VDD while PWDN is high and until the block's bias current flows.
+Steady light on the selected pixel is drawn out of its PIX pin, and without help it would flow through RF and move OUT by 8.1 mV per uA. The steady-light canceller (`spice/dc_cancel.spice`) supplies it at TIN instead. An OTA with a source-degenerated PMOS pair compares OUT with VREF and integrates onto an 8.2 pF MIM returned to VDD, so the held voltage VDD - vint is the source's drive and the integrator starts at VDD, with the source off, when the supply ramps. A regulation amplifier forces VDD - vint, less a dead band, across a degeneration resistor Rs of 2.8 kohm in series with ten PMOS units, so the source's transconductance is close to 1/Rs once it carries current, and the loop's crossing moves by a factor of 1.1 to 1.4 from 2 to 100 uA at every corner but ff_hot, where it moves by 2.9. Rs and RF are both 1.41 um res_high_po, so their ratio, which sets the loop gain with the integrator, tracks the resistor corner. A one-tenth copy (one unit of Rs, one PMOS unit and its own regulation amplifier on the same integrator node) drives IMON, so the copy's output voltage does not enter its current. The integrator and both source gates are held at VDD while PWDN is high and until the block's bias current flows.
 
 The unselected pixels' steady light comes from VPB through their shunt switches. VPB is held by a regulator on VREF whose PMOS pass device sources it, and each shunt switch is 12 um in two fingers. A larger diode replica at stage 1's 16 to 11 ratio was weighed and dropped: at twice the VREF replica it draws 0.78 mA at tt and still falls 49 mV at ss_hot under 300 uA, and four times the replica (1.56 mA) falls 22 mV. The regulator draws about 0.17 mA at tt and falls about 9 mV. Its pass gate returns to VDD through a 0.5 pF MIM, so VPB moves only 0.04 to 0.05 V/V with supply ripple at 100 MHz. In the dark VPB stands within 1.5 mV of TIN.
 
