@@ -36,8 +36,6 @@ while bright < 2
     if sel <> 3
       alter @iph3[dc] = 100u
     end
-  end
-  if bright = 1
     op
     let level[0] = v(pix0) - v(tin)
     let level[1] = v(pix1) - v(tin)

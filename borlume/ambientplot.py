@@ -81,7 +81,8 @@ def plot(data, label):
 
 
 def main(argv=None):
-    return corner_plot_main(argv, "ambientplot", "plot the model's sensitivity against steady light", "model", plot, load_corner, CORNERS)
+    return corner_plot_main(argv, "ambientplot", "plot the model's sensitivity against steady light", "model",
+                            plot, load_corner, CORNERS)
 
 
 if __name__ == "__main__":

@@ -79,7 +79,8 @@ def plot(data, label):
 
 
 def main(argv=None):
-    return corner_plot_main(argv, "psrrplot", "plot the psrr bench's response to VDD at every corner", "psrr", plot, load_corner, CORNERS)
+    return corner_plot_main(argv, "psrrplot", "plot the psrr bench's response to VDD at every corner", "psrr",
+                            plot, load_corner, CORNERS)
 
 
 if __name__ == "__main__":
