@@ -213,7 +213,7 @@ The plan's budgets and the other printed figures, from the same run and judged b
 | ready time, us (startup) | 0.95 | 0.87 | 2.28 | 0.98 | 3.72 | |
 | supply current with PWDN high, uA (power, make datasheet) | 0.42 | 2.06 | 0.31 | 0.47 | 54.9 | at most 10 at tt |
 
-The switch on-resistance reads 460 ohm at ss_hot on the extracted core, within the plan's 500 ohm. VPB is set by a regulator on VREF and stands within 1.5 mV of TIN in the dark (section Steady light). The offset loop's high-pass corner at ff_cold (317 kHz) is above the plan's 250 kHz. No row judges it, and the eye rows hold. The ready time, the time until OUTP - OUTN stays within 5 mV of its value at the end of the run after the ramp or the release of PWDN, is 3.72 us at ff_hot and 2.28 us at ss_cold, against 1.70 us at worst at 0e9207c. After the release the canceller's integrator leaves VDD slowly, and the offset loop follows the small residual, but this was not traced further. No row judges it, and the start-up row, which holds every bias node and the integrator node within 5 %, gives 0.85 us. With PWDN high the receiver draws 54.9 uA at ff_hot, against 22 uA at 0e9207c (power testbench, `make datasheet`). An operating point on the schematic at ff_hot puts most of it in the limiter's stage-2 bias, whose triode PMOS (xsw) conducts 12.7 uA while its gate line floats, mirrored into the limiter's tails. Which change raised it was not traced. It stands in `signoff/pending`. An operating-point check on the schematic found two margins in the limiter that no row judges, and both stand in `signoff/pending`. The limiter's stage-1 pair sits at the edge of saturation at ff_hot (Vds 247 mV against Vdsat 250 mV), because the lower trip point lowered its tail. The tails of the section's diode pair and feedback pair run in triode at the slow corners (79 against 127 mV at ss_cold), because the narrow diodes need about 0.9 V of gate drive below the output level. They carry common-mode bias only, and the section's figures above were measured with them as they are.
+The switch on-resistance reads 460 ohm at ss_hot on the extracted core, within the plan's 500 ohm. VPB is set by a regulator on VREF and stands within 1.5 mV of TIN in the dark (section Steady light). The offset loop's high-pass corner at ff_cold (317 kHz) is above the plan's 250 kHz. No row judges it, and the eye rows hold. The ready time, the time until OUTP - OUTN stays within 5 mV of its value at the end of the run after the ramp or the release of PWDN, is 3.72 us at ff_hot and 2.28 us at ss_cold, against 1.70 us at worst at 0e9207c. After the release the canceller's integrator leaves VDD slowly, and the offset loop follows the small residual, but this was not traced further. No row judges it, and the start-up row, which holds every bias node and the integrator node within 5 %, gives 0.85 us. With PWDN high the receiver draws 54.9 uA at ff_hot (54.3 uA at 0e9207c, so this work did not change it), within the plan's 10 uA at tt only (0.42 uA). An operating point on the schematic at ff_hot puts most of it in the limiter's stage-2 bias, whose triode PMOS (xsw) conducts 12.7 uA while its gate line floats, mirrored into the limiter's tails. An operating-point check on the schematic found two margins in the limiter that no row judges, and both stand in `signoff/pending`. The limiter's stage-1 pair sits at the edge of saturation at ff_hot (Vds 247 mV against Vdsat 250 mV), because the lower trip point lowered its tail. The tails of the section's diode pair and feedback pair run in triode at the slow corners (79 against 127 mV at ss_cold), because the narrow diodes need about 0.9 V of gate drive below the output level. They carry common-mode bias only, and the section's figures above were measured with them as they are.
 
 ### Crossed corners
 
