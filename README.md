@@ -118,7 +118,7 @@ The figures below come from `.ci/run` in a fresh clone at commit e65c8ed (extrac
 | same at 1, 10 and 300 MHz, nA/mV (psrr) | 22, 32, 16 | 90, 74, 78 | 60, 59, 101 | 12, 32, 4.8 | 14, 23, 25 | |
 | IMON step with TDATA high in test mode, uA (test_current) | 0.985 | 0.976 | 0.992 | 0.987 | 0.940 | a tenth of 9.91 to 9.98 |
 
-At 3 sigma over 50 samples at tt the IMON error reads -14.8 % and +12.4 % at 20 uA (sigma 4.54 %) and stays within the limit at 100 uA, so `imon_accuracy_mismatch` is missed at 20 uA. The core's own offset between OUT and VREF accounts for 3.0 % of sigma there, and the design notes (Monitor mismatch) give the three attempts. The supply rejection with 100 uA of steady light is missed at every corner. Most of it enters through the selected series switch, whose gate sits at VDD while it carries the steady current, and the rest through the canceller's own source (design notes, Supply ripple under steady light). Both rows stand in `signoff/pending` with their attempts. The canceller's loop crosses at 11.8 kHz at 2 uA at ff_hot, below the plan's 17 kHz, and the high-pass corner at the outputs reaches 322 kHz at ff_cold, above the plan's 250 kHz, where the offset loop alone crosses at 317 kHz. With PWDN high IMON carries 0.9 nA at tt. In the dark the canceller's source carries below 0.002 uA at every corner but ff_hot (0.045 uA), from an operating point with the extracted core (design notes, Dark current from the integrator's offset).
+At 3 sigma over 50 samples at tt the IMON error reads -14.8 % and +12.4 % at 20 uA (sigma 4.54 %) and stays within the limit at 100 uA, so `imon_accuracy_mismatch` is missed at 20 uA. The core's own offset between OUT and VREF accounts for 3.0 % of sigma there, and the design notes (Monitor mismatch) give the three attempts. The supply rejection with 100 uA of steady light is missed at every corner. Most of it enters through the selected series switch, whose gate sits at VDD while it carries the steady current, and the rest through the canceller's own source (design notes, Supply ripple under steady light). Both rows stand in `signoff/pending` with their attempts. The canceller's loop crosses at 11.8 kHz at 2 uA at ff_hot, below the plan's 17 kHz, and the high-pass corner at the outputs reaches 322 kHz at ff_cold, above the plan's 250 kHz, where the offset loop alone crosses at 317 kHz. At 2 uA, where the loop's margin is lowest (47.1 degrees at ss_hot), OUT's response to photocurrent peaks by about 4 dB near 30 kHz (dc_loop testbench's AC run at ss_hot, read from its curve). The offset loop's own high-pass lies above that, so the response at the outputs shows no peak. After a change of SEL to a pixel with 20 uA the level undershoots by about 10 mV before it settles (recovery testbench at ff_hot). With PWDN high IMON carries 0.9 nA at tt. In the dark the canceller's source carries below 0.002 uA at every corner but ff_hot (0.045 uA), from an operating point with the extracted core (design notes, Dark current from the integrator's offset).
 
 `make recovery-eye` at commit e65c8ed gave an eye of 492.98 mV and 0.9909 UI at tt in 7.0 CPU minutes, beside 504.7 mV and 0.992 UI in the eye testbench without steady light and 493.0 mV and 0.991 UI with 100 uA of steady light from the operating point (row eye_ambient). It was run at tt only.
 
