@@ -9,11 +9,12 @@ PSRR_RUN := build/psrr
 RECOVERY_RUN := build/recovery_eye
 AMBIENT_RUN := build/ambient
 AMBIENT_CORNERS := ss_hot,tt
+HEADROOM_RUN := build/headroom
 ALL_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
 CROSSED_CORNERS := ff_hot_low_supply,ss_cold_high_supply,ss_hot_fast_passives,ss_cold_fast_passives,ff_cold_slow_passives,ff_hot_slow_passives
 CROSSED_BENCHES := tia_ac chain_ac noise psrr offset_loop startup power test_current test_leak test_toggle isolation tia_loop model eye
 
-.PHONY: check setup layout layout-picture test signoff stimulus eye recovery-eye datasheet model-sweep plots psrr-plot ambient-plot crossed clean
+.PHONY: check setup layout layout-picture test signoff stimulus eye recovery-eye datasheet model-sweep plots psrr-plot ambient-plot crossed headroom clean
 
 check: layout test signoff
 
@@ -97,6 +98,17 @@ crossed: layout stimulus
 		signoff sim corners/crossed.toml $$bench --corner $(CROSSED_CORNERS) --samples 0 -j 6 \
 			--out build/crossed/$$bench | grep -v "^$$bench "; \
 	done
+
+# outside ci: drain headroom on the schematic at every locked and crossed corner; a margin under
+# 50 mV is printed as a result, while a failed run or a missing value stops the target
+headroom: setup
+	rm -rf $(HEADROOM_RUN)
+	signoff sim signoff/borlume.toml headroom --corner $(ALL_CORNERS) --schematic --samples 0 \
+		--out $(HEADROOM_RUN)/locked -j 2 > $(HEADROOM_RUN).log 2>&1 || { tail -n 20 $(HEADROOM_RUN).log; exit 1; }
+	signoff sim corners/crossed.toml headroom --corner $(CROSSED_CORNERS) --schematic --samples 0 \
+		--out $(HEADROOM_RUN)/crossed -j 2 >> $(HEADROOM_RUN).log 2>&1 || { tail -n 20 $(HEADROOM_RUN).log; exit 1; }
+	$(PYTHON) -m borlume.headroom --run $(HEADROOM_RUN)/locked $(ALL_CORNERS) --run $(HEADROOM_RUN)/crossed $(CROSSED_CORNERS) \
+		--out build/headroom.txt --label "schematic, make headroom at commit $$(git describe --always --dirty)"
 
 clean:
 	rm -rf build

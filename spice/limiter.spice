@@ -17,7 +17,7 @@ xm1b s1p ref tail1 vdd sky130_fd_pr__pfet_01v8_lvt w=116 l=0.35 ad=33.64 as=33.6
 xr1a s1n cm1 vss sky130_fd_pr__res_high_po w=2.85 l=12.92 $ 1.62 kohm, wide for matching
 xr1b s1p cm1 vss sky130_fd_pr__res_high_po w=2.85 l=12.92 $ 1.62 kohm, matches xr1a
 xmd1 cm1 cm1 vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 m=3 ad=29 as=29 pd=200.58 ps=200.58 $ wide, near weak inversion for its temperature slope
-xmd2 cm1 vss vss cm1 sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 m=1 ad=29 as=29 pd=200.58 ps=200.58 $ takes part of the current, tracks the pair threshold
+xmd2 vss vss cm1 cm1 sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 m=1 ad=29 as=29 pd=200.58 ps=200.58 $ takes part of the current, tracks the pair threshold
 
 * stage 2 and section bias, 50 ua plus a supply-tracking current
 * xsw sits in triode on the stage 1 reference gate, so the current through xrg stops with the
