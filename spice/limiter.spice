@@ -23,10 +23,10 @@ xmd2 vss vss cm1 cm1 sky130_fd_pr__pfet_01v8_lvt w=300 l=0.5 ad=87 as=87 pd=600.
 * xsw sits in triode on the stage 1 reference gate, so the current through xrg stops with the
 * bias at power-down. That current rises with vdd and as the resistors fall, which keeps the
 * drop across the stage 2 loads, and the gain, up at the fast corners.
-xmb2 ib2 ib2 vss vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.35 m=3 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ mirror unit, three 96 um devices, wide for a low saturation voltage
+xmb2 ib2 ib2 vss vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.35 m=4 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ mirror unit, four 96 um devices, wide for a low saturation voltage
 xsw supply ib1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ twice the current it passes, so it stays in triode
 xrg supply ib2 vss sky130_fd_pr__res_high_po w=1.41 l=17.37 $ 4.3 kohm at a characterised width, about 270 ua at tt
-xmt2 tail2 ib2 vss vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.35 m=6 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ two units, 0.57 mA at tt, 0.43 to 0.7 mA over corners
+xmt2 tail2 ib2 vss vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.35 m=8 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ two units, 0.58 mA at tt, 0.43 to 0.71 mA over corners
 
 * stage 2 pair
 xm2a xn s1p tail2 vss sky130_fd_pr__nfet_01v8_lvt w=88 l=0.17 ad=25.52 as=25.52 pd=176.58 ps=176.58 $ wide for gm and a low gate drive, which leaves the tail its headroom; its gate load on s1 is neutralized
@@ -39,20 +39,20 @@ xr2b vdd xp vss sky130_fd_pr__res_high_po w=2.85 l=23.2 $ 2.8 kohm, matches xr2a
 * neutralization
 * each cap crosses from a stage 2 gate to the opposite drain and cancels the miller charge of
 * the pair's gate-drain capacitance on s1p and s1n. Larger caps peak at ss_cold.
-xcn1 s1p xp sky130_fd_pr__cap_mim_m3_1 w=5.6 l=4 $ 45 fF for the wide pair, 0.2 dB of peaking at ss_cold
+xcn1 s1p xp sky130_fd_pr__cap_mim_m3_1 w=5.6 l=4 $ 45 fF for the wide pair, 0.5 dB of peaking at ss_cold
 xcn2 s1n xn sky130_fd_pr__cap_mim_m3_1 w=5.6 l=4 $ 45 fF, matches xcn1
 
 * section
-* stage 2 and the output stage form a second-order low-pass, whose pair of poles has a q of 1.0 to 1.5
-* in the model's fit of the limiter. The feedback pair closes a loop from the outputs back onto xp and
-* xn, and that loop's gain sets most of f0, so f0 follows the mos corner: about 730 mhz at tt, 460 mhz
-* at ss_hot and 1.15 ghz at ff_cold. Stage 1 carries no band-limit caps, because a pole there on poly
+* stage 2 and the output stage form a second-order low-pass, whose pair of poles has a q of 0.95 to
+* 1.46 in the model's fit of the limiter. The feedback pair closes a loop from the outputs back onto xp
+* and xn, and that loop's gain sets most of f0, so f0 follows the mos corner: about 710 mhz at tt,
+* 470 mhz at ss_hot and 1.08 ghz at ff_cold. Stage 1 carries no band-limit caps, because a pole there on poly
 * and mim left the slow corners noisy and ff with high resistors slow.
 xcxa xp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, sets the first pole with xr2a
 xcxb xn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ matches xcxa
 
 * output stage
-xmt4 tail4 ib2 vss vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.35 m=3 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ one stage 2 unit
+xmt4 tail4 ib2 vss vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.35 m=4 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ one stage 2 unit
 xm4a outn xp tail4 vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ near weak inversion for gm per current
 xm4b outp xn tail4 vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ matches xm4a
 
@@ -60,20 +60,20 @@ xm4b outp xn tail4 vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 ad=13.92 as=13.92
 * the resistors set the common mode. The diodes carry their own tail, so they add conductance to the
 * difference signal, about as much as the resistors at tt, without moving the level that the offset
 * loop senses. At the 0.42 um minimum width the chain's .noise returns nan at ff_hot.
-xr4a vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=31.4 $ 3.7 kohm, output level 0.13 to 0.19 V above that of xp and xn
-xr4b vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=31.4 $ 3.7 kohm, matches xr4a
-xmtd taild ib2 vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ an eighth of a unit
-xmda outn outn taild vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ narrow, for output gain against xm4a, at a low current for a low gate drive above taild
-xmdb outp outp taild vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ matches xmda
+xr4a vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=23.2 $ 2.8 kohm, output level 0.18 to 0.24 V above that of xp and xn, which leaves the diode and feedback tails their headroom
+xr4b vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=23.2 $ 2.8 kohm, matches xr4a
+xmtd taild ib2 vss vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.35 m=2 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ half a unit
+xmda outn outn taild vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.3 um, whose lower threshold leaves the tail its headroom, narrow for output gain against xm4a
+xmdb outp outp taild vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches xmda
 xc4a outp vss sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6 $ 370 fF, second pole with the diodes
 xc4b outn vss sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6 $ matches xc4a
 
 * section feedback
-xmtf tailf ib2 vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ an eighth of a unit
-xmfa xp outp tailf vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ sets q, narrow for a low gm
-xmfb xn outn tailf vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ matches xmfa
-xmsa xp ib1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ three tenths of a stage 1 unit, returns 80 % of the feedback current
-xmsb xn ib1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches xmsa
+xmtf tailf ib2 vss vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.35 m=2 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ half a unit
+xmfa xp outp tailf vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ sets q, narrow for a low gm, 0.3 um for the lower threshold
+xmfb xn outn tailf vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches xmfa
+xmsa xp ib1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ one stage 1 unit, returns most of the feedback current
+xmsb xn ib1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ matches xmsa
 
 * wires
 cw_tail1 tail1 vss {wires*5f}
