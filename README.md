@@ -66,9 +66,43 @@ The well diode of each switch is not part of the drawn core, because Magic extra
 
 The inverter trip point moves with VDD, so TIN and the 0.4 pF of pixel, well and wiring behind it must follow any supply ripple, and the charge that moves them would otherwise come through RF and read as photocurrent. Two measures act at the input. Stage 1 and the VREF replica carry 11 PMOS fingers against 16 NMOS fingers, where the other inverters carry one to one, which lowers the trip point's supply slope at TIN and its spread over the corners. A 3.9 um by 4.14 um MIM from VDD to TIN then supplies the charge, sized on the extracted core. The `psrr` testbench takes the response of OUTP - OUTN to VDD over its response to photocurrent, both from AC runs in one deck, and prints the photocurrent that 1 mV of ripple equals at 100 MHz (`psr_na_per_mv`, the project row `psrr` holds it to 4 nA/mV at every corner) and at 1, 10 and 300 MHz, with the response of OUT and VREF to VDD. `make psrr-plot` draws it against frequency at every corner (`doc/psrr.png`).
 
-The sensitivity is set by the output noise over the whole band, not by the 1 to 500 MHz of the noise row. Stage 2 of the limiter and an NMOS output stage form a second-order low-pass section with Q of 0.72 to 0.89. A feedback pair from the outputs onto the stage-2 outputs closes a loop whose gain sets most of its frequency, so the frequency follows the MOS corner (about 650 MHz at tt, 400 MHz at ss_hot, 1.05 GHz at ff_cold). The section slows where the noise is highest and stays fast at ff with high resistors and capacitors, 1.98 V and 125 C, a crossed corner where the TIA is slowest. RF is 8.1 kohm, so that the chain keeps 350 MHz there. The limiter alone has 446 to 1061 MHz. The model prints its noise bandwidth beside its 3 dB bandwidth, and the transistor chain's whole-band noise beside its own. The design notes give the attempts and the model sweep (`doc/model_sweep.rst`) the levers.
+The sensitivity is set by the output noise over the whole band, not by the 1 to 500 MHz of the noise row. Stage 2 of the limiter and an NMOS output stage form a second-order low-pass section, whose pair of poles has a Q of 0.95 to 1.46 in the model's fit of the limiter. A feedback pair from the outputs onto the stage-2 outputs closes a loop whose gain sets most of its frequency, so the frequency follows the MOS corner (about 710 MHz at tt, 470 MHz at ss_hot, 1.08 GHz at ff_cold). The section slows where the noise is highest and stays fast at ff with high resistors and capacitors, 1.98 V and 125 C, a crossed corner where the TIA is slowest. RF is 8.1 kohm, so that the chain keeps 350 MHz there. The limiter alone has 458 to 1054 MHz (chain_ac, extracted core, at the commit of section Limiter headroom). The model prints its noise bandwidth beside its 3 dB bandwidth, and the transistor chain's whole-band noise beside its own. The design notes give the attempts and the model sweep (`doc/model_sweep.rst`) the levers.
 
 The output is valid from VDD = 1.62 V. Below about 1.35 V at ss_cold, and about 1.15 V at tt, ss_hot and ff_cold, the TIA loop is unstable and OUT rings during the supply ramp (ff_hot stays stable down to 1.1 V). The project row `tia_phase_margin_low_supply` holds the loop margin at 1.5 V to 45 degrees for each pixel at every corner.
+
+### Limiter headroom
+
+`make headroom` takes the operating point of the receiver in the dark on the schematic at the five locked and the six crossed corners, and writes each signal-path and bias device's worst Vds - Vdsat with its corner to `build/headroom.txt`. Switches, holds, the power-down footer and the canceller's sources, which run in triode or off on purpose, are listed apart. The limiter was resized so that each of its devices keeps at least 50 mV at every corner (design notes, Drain headroom). The margins below are from the schematic, `make headroom` at commit e3cca3e.
+
+| limiter device | role | worst margin, mV | corner |
+|---|---|---|---|
+| xmt1 | stage-1 tail | 61.5 | ss_cold |
+| xm1a, xm1b | stage-1 pair | 58.0 | ff, 1.98 V, 125 C, high passives |
+| xmd1, xmd2 | stage-1 load diodes | 109.2 | ff, 1.62 V, 125 C, low passives |
+| xmt2 | stage-2 tail | 54.9 | ff, 1.62 V, 125 C, low passives |
+| xm2a, xm2b | stage-2 pair | 474.3 | ss_hot |
+| xmt4 | output-stage tail | 152.9 | ss_hot |
+| xm4a, xm4b | output-stage pair | 561.2 | ff, 1.62 V, 125 C, low passives |
+| xmtd | output-diode tail | 58.3 | ss, 1.62 V, 125 C, low passives |
+| xmda, xmdb | output diodes | 564.6 | ff, 1.62 V, 125 C, low passives |
+| xmtf | feedback tail | 54.1 | ss, 1.62 V, 125 C, low passives |
+| xmfa, xmfb | feedback pair | 295.5 | ff, 1.98 V, 125 C, high passives |
+| xmsa, xmsb | return sources | 509.1 | ss, 1.62 V, -40 C, low passives |
+| xmb1, xmb2 | mirror diodes | 177.7 | ff, 1.62 V, 125 C, low passives |
+
+The same run finds ten devices of other blocks under 50 mV, which the limiter's resize does not touch.
+
+| device | role | worst margin, mV | corner |
+|---|---|---|---|
+| tia_core xntl | VPB regulator tail | -35.6 | ff_hot |
+| offset_loop xmrp, xmrn | return sources | 13.4 | ss_hot |
+| dc_cancel xpcb | cascode bias feed | -161.4 | ff, 1.62 V, 125 C, low passives |
+| dc_cancel xt | integrator tail | -51.8 | ss_cold |
+| dc_cancel xm1, xm2 | integrator pair | 6.1 | ff, 1.62 V, 125 C, low passives |
+| dc_cancel xpo | integrator mirror | 38.5 | ff_hot |
+| dc_cancel xam.xa1, xac.xa1 | regulation amplifier pairs | 32.4 | ss, 1.62 V, -40 C, low passives |
+
+After the resize the limiter gives 27.0, 24.7, 28.0, 28.0 and 23.5 dB at tt, ss_hot, ss_cold, ff_cold and ff_hot, so the plan's 23 dB now holds at ff_hot, and the chain 584, 402, 620, 604 and 466 MHz (model bench, extracted core). Every row of the model, chain_ac, tia_ac, noise, offset, offset_loop, psrr, startup, power and eye testbenches that held before holds at every locked corner. With PWDN high the receiver draws 62.5 uA at ff_hot against 54.9 uA before (power testbench), and 0.43 uA at tt. The rise at ff_hot was not traced.
 
 ## Steady light
 
@@ -195,7 +229,7 @@ The model and the transistor chain, from the same run, at each corner (the noise
 
 Against the released design the sensitivity fell from 2.06, 2.42, 2.23, 1.76 and 2.36 uA pp (tt, ss_hot, ss_cold, ff_cold, ff_hot) to the figures above, and the stretch of 2 uA pp is met at every corner, by 0.6 % at ff_hot. Against the run at 0e9207c, the steady-light canceller's drain at TIN (7 to 9 fF in the model's fit) and the wider shunt switches lowered the chain's bandwidth by 2 to 4 % and raised the sensitivity by 0.4 to 1.0 %.
 
-The plan's budgets and the other printed figures, from the same run and judged by no row, are below. The limiter's gain at ff_hot and its own bandwidth miss the plan's budgets and stand in `signoff/pending`. The limiter's bandwidth now sits below the plan's 1.2 GHz on purpose, because stage 2 and its output stage form the section that limits the band. In this run the chain shows no peaking above 10 MHz at any corner, where the run at 0e9207c showed 2.1 dB at ss_cold and 1.6 dB at ff_hot. The cause of that change was not traced.
+The plan's budgets and the other printed figures, from the same run and judged by no row, are below. In this run the limiter's gain at ff_hot and its own bandwidth missed the plan's budgets. Since the headroom resize only the bandwidth misses, and it stands in `signoff/pending`. The limiter's bandwidth now sits below the plan's 1.2 GHz on purpose, because stage 2 and its output stage form the section that limits the band. In this run the chain shows no peaking above 10 MHz at any corner, where the run at 0e9207c showed 2.1 dB at ss_cold and 1.6 dB at ff_hot. The cause of that change was not traced.
 
 | figure (bench) | tt | ss_hot | ss_cold | ff_cold | ff_hot | plan |
 |---|---|---|---|---|---|---|
@@ -213,7 +247,7 @@ The plan's budgets and the other printed figures, from the same run and judged b
 | ready time, us (startup) | 0.95 | 0.87 | 2.28 | 0.98 | 3.72 | |
 | supply current with PWDN high, uA (power, make datasheet) | 0.42 | 2.06 | 0.31 | 0.47 | 54.9 | at most 10 at tt |
 
-The switch on-resistance reads 460 ohm at ss_hot on the extracted core, within the plan's 500 ohm. VPB is set by a regulator on VREF and stands within 1.5 mV of TIN in the dark (section Steady light). The offset loop's high-pass corner at ff_cold (317 kHz) is above the plan's 250 kHz. No row judges it, and the eye rows hold. The ready time, the time until OUTP - OUTN stays within 5 mV of its value at the end of the run after the ramp or the release of PWDN, is 3.72 us at ff_hot and 2.28 us at ss_cold, against 1.70 us at worst at 0e9207c. After the release the canceller's integrator leaves VDD slowly, and the offset loop follows the small residual, but this was not traced further. No row judges it, and the start-up row, which holds every bias node and the integrator node within 5 %, gives 0.85 us. With PWDN high the receiver draws 54.9 uA at ff_hot (54.3 uA at 0e9207c, so this work did not change it), within the plan's 10 uA at tt only (0.42 uA). An operating point on the schematic at ff_hot puts most of it in the limiter's stage-2 bias, whose triode PMOS (xsw) conducts 12.7 uA while its gate line floats, mirrored into the limiter's tails. An operating-point check on the schematic found two margins in the limiter that no row judges, and both stand in `signoff/pending`. The limiter's stage-1 pair sits at the edge of saturation at ff_hot (Vds 247 mV against Vdsat 250 mV), because the lower trip point lowered its tail. The tails of the section's diode pair and feedback pair run in triode at the slow corners (79 against 127 mV at ss_cold), because the narrow diodes need about 0.9 V of gate drive below the output level. They carry common-mode bias only, and the section's figures above were measured with them as they are.
+The switch on-resistance reads 460 ohm at ss_hot on the extracted core, within the plan's 500 ohm. VPB is set by a regulator on VREF and stands within 1.5 mV of TIN in the dark (section Steady light). The offset loop's high-pass corner at ff_cold (317 kHz) is above the plan's 250 kHz. No row judges it, and the eye rows hold. The ready time, the time until OUTP - OUTN stays within 5 mV of its value at the end of the run after the ramp or the release of PWDN, is 3.72 us at ff_hot and 2.28 us at ss_cold, against 1.70 us at worst at 0e9207c. After the release the canceller's integrator leaves VDD slowly, and the offset loop follows the small residual, but this was not traced further. No row judges it, and the start-up row, which holds every bias node and the integrator node within 5 %, gives 0.85 us. With PWDN high the receiver draws 54.9 uA at ff_hot (54.3 uA at 0e9207c, so this work did not change it), within the plan's 10 uA at tt only (0.42 uA). An operating point on the schematic at ff_hot puts most of it in the limiter's stage-2 bias, whose triode PMOS (xsw) conducts 12.7 uA while its gate line floats, mirrored into the limiter's tails. In this run the limiter's stage-1 pair sat at the edge of saturation at ff_hot and the tails of the section's diode and feedback pairs ran in triode at the slow corners. The limiter has since been resized (section Limiter headroom), and the figures of this section predate that.
 
 ### Crossed corners
 
