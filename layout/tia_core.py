@@ -3,75 +3,9 @@ import sys
 
 import klayout.db as db
 
-LAYERS = {
-    "dnwell": (64, 18),
-    "nwell": (64, 20),
-    "diff": (65, 20),
-    "tap": (65, 44),
-    "poly": (66, 20),
-    "polyres": (66, 13),
-    "licon": (66, 44),
-    "li": (67, 20),
-    "mcon": (67, 44),
-    "met1": (68, 20),
-    "via": (68, 44),
-    "met2": (69, 20),
-    "via2": (69, 44),
-    "met3": (70, 20),
-    "via3": (70, 44),
-    "met4": (71, 20),
-    "rpm": (86, 20),
-    "capm": (89, 44),
-    "nsdm": (93, 44),
-    "psdm": (94, 20),
-    "npc": (95, 20),
-    "lvtn": (125, 44),
-    "li_label": (67, 5),
-    "met1_label": (68, 5),
-    "met2_label": (69, 5),
-    "met3_label": (70, 5),
-}
-
-
-def nm(value):
-    return int(round(value * 200.0)) * 5
-
-
-def snap(value):
-    return nm(value) / 1000
-
-
-def layer(cell, name):
-    return cell.layout().layer(*LAYERS[name])
-
-
-def rect(cell, name, x1, y1, x2, y2):
-    box = db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))
-    cell.shapes(layer(cell, name)).insert(box)
-    return box.to_dtype(0.001)
-
-
-def label(cell, name, text, x, y):
-    cell.shapes(layer(cell, name)).insert(db.Text(text, db.Trans(nm(x), nm(y))))
-
-
-def spread(low, high, size, space):
-    count = cut_count(high - low, size, space)
-    span = count * size + (count - 1) * space
-    start = low + int((high - low - span) / 2 / 0.005 + 1e-6) * 0.005
-    return [start + i * (size + space) for i in range(count)]
-
-
-def cut_count(span, size, space):
-    return max(1, int((span + space + 1e-6) // (size + space)))
-
-
-def cut_array(cell, name, x1, y1, x2, y2, size, space):
-    # contacts or vias centred in a box
-    for x in spread(x1, x2, size, space):
-        for y in spread(y1, y2, size, space):
-            rect(cell, name, x, y, x + size, y + size)
-
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from devices import (HEAD, SD, cap_mim, contact_column, cut_array, drains, head_contact, label, layer, mos, nm,
+                     poly_contact, rect, res_high_po, sources, tap, tap_ring, via1, via_fill, via_stack, wire)
 
 # pixel geometry in um, relative to the lower left corner of an isolated p-well
 WELL_WIDTH = 3.29
@@ -83,69 +17,9 @@ RING_OUTSIDE = 0.4
 MARGIN = 2.115
 
 
-def via1(cell, x, y, rows=2, narrow=False):
-    span = rows * 0.15 + (rows - 1) * 0.17
-    side, end = (0.055, 0.085) if narrow else (0.085, 0.055)
-    for i in range(rows):
-        bottom = y - span / 2 + i * 0.32
-        rect(cell, "via", x - 0.075, bottom, x + 0.075, bottom + 0.15)
-    for metal in ("met1", "met2"):
-        rect(cell, metal, x - 0.075 - side, y - span / 2 - end, x + 0.075 + side, y + span / 2 + end)
-
-
-def contact_column(cell, x, y1, y2):
-    # diffusion strip of 0.29 um from x, contacted up to met1
-    licons = spread(y1 + 0.06, y2 - 0.06, 0.17, 0.17)
-    for y in licons:
-        rect(cell, "licon", x + 0.06, y, x + 0.23, y + 0.17)
-    li_low, li_high = licons[0] - 0.08, licons[-1] + 0.25
-    rect(cell, "li", x + 0.06, li_low, x + 0.23, li_high)
-    mcons = spread(li_low, li_high, 0.17, 0.19)
-    for y in mcons:
-        rect(cell, "mcon", x + 0.06, y, x + 0.23, y + 0.17)
-    rect(cell, "met1", x + 0.03, mcons[0] - 0.06, x + 0.26, mcons[-1] + 0.23)
-    return mcons[0] - 0.06, mcons[-1] + 0.23
-
-
-def poly_contact(cell, x, y):
-    rect(cell, "poly", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
-    rect(cell, "npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-    rect(cell, "licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-    rect(cell, "li", x - 0.165, y - 0.125, x + 0.165, y + 0.125)
-    rect(cell, "mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-    rect(cell, "met1", x - 0.115, y - 0.145, x + 0.115, y + 0.145)
-
-
-def nmos(cell, x, y, width, fingers, length=0.15):
-    # vertical gates and 0.29 um strips, implants drawn by the caller
-    strips = [x + i * (0.29 + length) for i in range(fingers + 1)]
-    rect(cell, "diff", x, y, strips[-1] + 0.29, y + width)
-    for left in strips[:-1]:
-        rect(cell, "poly", left + 0.29, y - 0.13, left + 0.29 + length, y + width + 0.13)
-    return [contact_column(cell, left, y, y + width) for left in strips]
-
-
-def well_tap(cell, x1, y1, x2, y2, implant):
-    rect(cell, "tap", x1, y1, x2, y2)
-    rect(cell, implant, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
-    cut_array(cell, "licon", x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12, 0.17, 0.17)
-    rect(cell, "li", x1, y1, x2, y2)
-
-
-def tap_ring(cell, x1, y1, x2, y2, width, implant):
-    well_tap(cell, x1, y1, x2, y1 + width, implant)
-    well_tap(cell, x1, y2 - width, x2, y2, implant)
-    # side contacts stop short of the corners to keep licon spacing
-    for left in (x1, x2 - width):
-        rect(cell, "tap", left, y1, left + width, y2)
-        rect(cell, implant, left - 0.125, y1 - 0.125, left + width + 0.125, y2 + 0.125)
-        rect(cell, "li", left, y1, left + width, y2)
-        cut_array(cell, "licon", left + 0.12, y1 + width + 0.17, left + width - 0.12, y2 - width - 0.17, 0.17, 0.17)
-
-
 def draw_pixel(cell, x, y):
     # shunt switch at left, two fingers on a middle vpb strip, series switch at right, top edges level
-    shunt = nmos(cell, x + 0.34, y + 0.5, 6.0, 2)
+    shunt = mos(cell, x + 0.34, y + 0.5, w=6.0, nf=2, gate=None, implant=False, strip_metal=0.23)
 
     # The series switch takes the shunt's right pixel strip as its own left one, and its
     # right strip is widened, so that vss li and met1 fit on both sides of the
@@ -170,13 +44,13 @@ def draw_pixel(cell, x, y):
     poly_contact(cell, x + 3.205, y + 2.615)
 
     # body tap
-    well_tap(cell, x + 2.17, y + 0.6, x + 2.58, y + 1.6, "psdm")
+    tap(cell, "p", x + 2.17, y + 0.6, x + 2.58, y + 1.6, inset=0.12, metal=False)
     cut_array(cell, "mcon", x + 2.29, y + 0.6, x + 2.46, y + 1.6, 0.17, 0.19)
 
     # pixel node: shunt drains, right series strip and tap
     # the outer shunt strip joins over the vpb strip on met2
     rect(cell, "met1", x + 1.25, y + 2.05, x + 2.84, y + 2.4)
-    rect(cell, "met1", x + 2.61, y + 2.05, x + 2.84, pix_strap[1])
+    rect(cell, "met1", x + 2.61, y + 2.05, x + 2.84, pix_strap[3])
     rect(cell, "met1", x + 2.26, y - 1.74, x + 2.49, y + 2.4)
     via1(cell, x + 0.485, y + 1.2, rows=1, narrow=True)
     via1(cell, x + 1.365, y + 1.2, rows=1, narrow=True)
@@ -198,9 +72,9 @@ def draw_pixel(cell, x, y):
     rect(cell, "met1", x + 3.09, y - 1.74, x + 3.32, y + 2.76)
 
     # sum stub up to its bus, vpb stub down to its bus
-    rect(cell, "met1", gate + 0.18, sum_strap[0], gate + 0.41, y + 7.25)
+    rect(cell, "met1", gate + 0.18, sum_strap[1], gate + 0.41, y + 7.25)
     via1(cell, gate + 0.295, y + 7.25, narrow=True)
-    rect(cell, "met1", x + 0.78, y - 0.63, x + 1.05, shunt[1][0] + 0.35)
+    rect(cell, "met1", x + 0.78, y - 0.63, x + 1.05, shunt["strips"][1][1] + 0.35)
     via1(cell, x + 0.915, y - 0.47, rows=1, narrow=True)
 
     pins = {}
@@ -230,8 +104,8 @@ def draw_switches(layout):
         rect(cell, "nwell", left, y0, left + STRIP, top)
 
     # vdd ring on the n-well, vss guard ring outside it
-    tap_ring(cell, x0 - 0.84, y0 - 0.84, right + 0.84, top + 0.84, 0.41, "nsdm")
-    tap_ring(cell, x0 - 1.99, y0 - 1.99, right + 1.99, top + 1.99, 0.41, "psdm")
+    tap_ring(cell, "n", x0 - 0.84, y0 - 0.84, right + 0.84, top + 0.84, 0.41, 0.12, side_inset=0.58)
+    tap_ring(cell, "p", x0 - 1.99, y0 - 1.99, right + 1.99, top + 1.99, 0.41, 0.12, side_inset=0.58)
 
     # vss strap on the top of the guard ring, which grounds the sum shields
     rect(cell, "met1", x0 - 1.99, top + 1.58, right + 1.99, top + 1.99)
@@ -290,91 +164,6 @@ def draw_switches(layout):
     return cell, pins
 
 
-SD = 0.29
-CUTS = {"licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via": (0.15, 0.17)}
-
-
-def via1_fill(cell, x1, y1, x2, y2):
-    # met1 to met2, box given on met1 with room for the enclosures
-    cut_array(cell, "via", x1 + 0.06, y1 + 0.09, x2 - 0.06, y2 - 0.09, *CUTS["via"])
-
-
-def strip_tap(cell, kind, x1, y1, x2, y2, inset=0.2):
-    # ptap or ntap strip, contacted along its length
-    rect(cell, "tap", x1, y1, x2, y2)
-    rect(cell, "psdm" if kind == "p" else "nsdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
-    rect(cell, "li", x1, y1, x2, y2)
-    if x2 - x1 > y2 - y1:
-        cut_array(cell, "licon", x1 + inset, y1 + 0.12, x2 - inset, y2 - 0.12, *CUTS["licon"])
-        cut_array(cell, "mcon", x1 + inset, y1 + 0.12, x2 - inset, y2 - 0.12, *CUTS["mcon"])
-    else:
-        cut_array(cell, "licon", x1 + 0.12, y1 + inset, x2 - 0.12, y2 - inset, *CUTS["licon"])
-        cut_array(cell, "mcon", x1 + 0.12, y1 + inset, x2 - 0.12, y2 - inset, *CUTS["mcon"])
-
-
-def mos(cell, x0, y0, kind="n", lvt=False, w=1.5, l=0.15, nf=1, gate="top", gate_metal=True):
-    # fingers left to right, diffusion strips alternate source and drain from the left
-    pitch = l + SD
-    length = nf * pitch + SD
-    rect(cell, "diff", x0, y0, x0 + length, y0 + w)
-    implant = "nsdm" if kind == "n" else "psdm"
-    rect(cell, implant, x0 - 0.125, y0 - 0.125, x0 + length + 0.125, y0 + w + 0.125)
-    if lvt:
-        rect(cell, "lvtn", x0 - 0.3, y0 - 0.3, x0 + length + 0.3, y0 + w + 0.3)
-
-    # diffusion contacts
-    ncont = cut_count(w - 0.12, *CUTS["licon"])
-    span = ncont * 0.17 + (ncont - 1) * 0.17
-    mid = y0 + w / 2
-    li_half = max(span / 2 + 0.08, 0.18)
-    nmcon = cut_count(2 * li_half, *CUTS["mcon"])
-    mspan = nmcon * 0.17 + (nmcon - 1) * 0.19
-    strips = []
-    for i in range(nf + 1):
-        cx = x0 + i * pitch + SD / 2
-        cut_array(cell, "licon", cx - 0.085, mid - span / 2, cx + 0.085, mid + span / 2, *CUTS["licon"])
-        rect(cell, "li", cx - 0.085, mid - li_half, cx + 0.085, mid + li_half)
-        cut_array(cell, "mcon", cx - 0.085, mid - mspan / 2, cx + 0.085, mid + mspan / 2, *CUTS["mcon"])
-        box = (cx - 0.13, mid - mspan / 2 - 0.06, cx + 0.13, mid + mspan / 2 + 0.06)
-        rect(cell, "met1", *box)
-        strips.append(box)
-
-    # gate fingers and bar
-    centers = [x0 + SD + i * pitch + l / 2 for i in range(nf)]
-    low, high = y0 - 0.13, y0 + w + 0.13
-    bar = None
-    if gate == "top":
-        high = y0 + w + 0.2
-        bar = (y0 + w + 0.2, y0 + w + 0.57)
-    elif gate == "bottom":
-        low = y0 - 0.2
-        bar = (y0 - 0.57, y0 - 0.2)
-    for cx in centers:
-        rect(cell, "poly", cx - l / 2, low, cx + l / 2, high)
-    result = {"strips": strips, "diff": (x0, y0, x0 + length, y0 + w), "gates": centers}
-    if bar:
-        bx1, bx2 = centers[0] - 0.185, centers[-1] + 0.185
-        rect(cell, "poly", bx1, bar[0], bx2, bar[1])
-        rect(cell, "npc", bx1, bar[0], bx2, bar[1])
-        cy = (bar[0] + bar[1]) / 2
-        for cx in centers:
-            rect(cell, "licon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
-        rect(cell, "li", centers[0] - 0.165, cy - 0.085, centers[-1] + 0.165, cy + 0.085)
-        strap = (strips[0][0], cy - 0.145, strips[-1][2], cy + 0.145)
-        if gate_metal:
-            for cx in centers:
-                rect(cell, "mcon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
-            rect(cell, "met1", *strap)
-        result["strap"] = strap
-    return result
-
-
-def sources(device):
-    return device["strips"][0::2]
-
-
-def drains(device):
-    return device["strips"][1::2]
 
 
 AMP_ORDER = ["ref", "g1", "l1", "g2", "l2", "g3", "l3"]
@@ -398,8 +187,7 @@ def draw_regulator(cell, x0, y_n, y_p, n_bus, p_bus, vcore_top, vdd_bottom):
 
     def bus_vias(strips, bus):
         for sx1, sy1, sx2, sy2 in strips:
-            cut_array(cell, "via", sx1 + 0.055, max(sy1, bus[0]) + 0.085,
-                      sx2 - 0.055, min(sy2, bus[1]) - 0.085, *CUTS["via"])
+            via_fill(cell, sx1, max(sy1, bus[0]), sx2, min(sy2, bus[1]), 0.055, 0.085)
 
     def riser(x, n_end, p_end):
         # met1 from a pair's drain bus up to a load's, in a gap of both rows
@@ -530,8 +318,7 @@ def draw_amplifier(layout):
             rect(cell, "met2", x1, bus[0], x2, bus[1])
             for name in group:
                 for sx1, sy1, sx2, sy2 in drains(devices[name]):
-                    cut_array(cell, "via", sx1 + 0.055, max(sy1, bus[0]) + 0.085,
-                              sx2 - 0.055, min(sy2, bus[1]) - 0.085, *CUTS["via"])
+                    via_fill(cell, sx1, max(sy1, bus[0]), sx2, min(sy2, bus[1]), 0.055, 0.085)
 
     # diode connections and gate links
     link_low = (nmos["ref"]["strap"][1] + nmos["ref"]["strap"][3]) / 2
@@ -561,7 +348,7 @@ def draw_amplifier(layout):
     # input line along the channel
     # kept narrow because every fF on tin adds to the input capacitance
     rect(cell, "met2", 0.5, 13.5, links["g1"][2], 13.9)
-    via1_fill(cell, links["g1"][0], 13.5, links["g1"][2], 13.9)
+    via_fill(cell, links["g1"][0], 13.5, links["g1"][2], 13.9)
     port("tin", 0.5, 13.2, 1.5, 14.2)
 
     # output and replica ports on the nmos drain buses
@@ -587,7 +374,7 @@ def draw_amplifier(layout):
     rect(cell, "poly", sx - 0.165, pad_y - 0.165, gx + 0.075, pad_y + 0.165)
     poly_contact(cell, sx, pad_y)
     rect(cell, "met1", sx - 0.165, pad_y - 0.25, sx + 0.165, pad_y + 0.25)
-    via1_fill(cell, sx - 0.165, pad_y - 0.25, sx + 0.165, pad_y + 0.25)
+    via_fill(cell, sx - 0.165, pad_y - 0.25, sx + 0.165, pad_y + 0.25)
     port("pwdn", sx - 0.5, pad_y - 0.5, sx + 0.5, pad_y + 0.5)
 
     # pwdnb from the inverter drains down to the footer gate
@@ -617,20 +404,20 @@ def draw_amplifier(layout):
     # vcore bus, met1 and met2 in parallel
     rect(cell, "met1", 3.2, vcore_bus[0], x_end, vcore_bus[1])
     rect(cell, "met2", 3.2, vcore_bus[0], x_end, vcore_bus[1])
-    via1_fill(cell, 3.2, vcore_bus[0], x_end, vcore_bus[1])
+    via_fill(cell, 3.2, vcore_bus[0], x_end, vcore_bus[1])
     port("vcore", x_end - 2.0, vcore_bus[0] + 0.25, x_end - 1.0, vcore_bus[1] - 0.25)
 
     # wells and implants
     rect(cell, "nwell", 1.3, 15.2, right - 0.4, 18.4)
-    strip_tap(cell, "n", 1.5, 17.7, right - 0.6, 18.11)
+    tap(cell, "n", 1.5, 17.7, right - 0.6, 18.11)
     rect(cell, "met1", 1.5, vdd_bus[0], right - 0.6, vdd_bus[1])
     top = 19.11
 
     # guard ring
-    strip_tap(cell, "p", 0.5, 0.5, right + 0.41, 0.91)
-    strip_tap(cell, "p", 0.5, top - 0.41, right + 0.41, top)
-    strip_tap(cell, "p", 0.5, 0.5, 0.91, top, inset=0.8)
-    strip_tap(cell, "p", right, 0.5, right + 0.41, top, inset=0.8)
+    tap(cell, "p", 0.5, 0.5, right + 0.41, 0.91)
+    tap(cell, "p", 0.5, top - 0.41, right + 0.41, top)
+    tap(cell, "p", 0.5, 0.5, 0.91, top, inset=0.8)
+    tap(cell, "p", right, 0.5, right + 0.41, top, inset=0.8)
     rect(cell, "met1", 0.5, 0.5, right + 0.41, 1.5)
     rect(cell, "met1", 0.5, top - 0.41, right + 0.41, top)
     rect(cell, "met1", 0.5, 0.5, 1.1, top)
@@ -638,9 +425,9 @@ def draw_amplifier(layout):
 
     # power ports
     for x1 in (2.0, (right - 2.0) / 2, right - 4.0):
-        via1_fill(cell, x1, vdd_bus[0], x1 + 2.0, vdd_bus[1])
+        via_fill(cell, x1, vdd_bus[0], x1 + 2.0, vdd_bus[1])
         port("vdd", x1, vdd_bus[0] + 0.1, x1 + 2.0, vdd_bus[1] - 0.1)
-        via1_fill(cell, x1, 0.5, x1 + 2.0, 1.5)
+        via_fill(cell, x1, 0.5, x1 + 2.0, 1.5)
         port("vss", x1, 0.5, x1 + 2.0, 1.5)
     return cell, ports
 
@@ -661,83 +448,8 @@ BIAS_LENGTH = 25.0
 BIAS_STRIPS = 5
 BIAS_CHAINS = 4
 
-# res_high_po head: poly beyond the body marker, and the 0.19 x 2.0 contact slot
-HEAD = 2.08
-SLOT = 2.0
 RING_GAP = 0.6
 MIM_GAP = 2.0
-
-
-def via_stack(cell, box, low, high):
-    # cuts centred in one box from metal low up to metal high
-    metals = ["met1", "met2", "met3", "met4"]
-    cuts = {"met1": ("via", 0.15, 0.17), "met2": ("via2", 0.2, 0.2), "met3": ("via3", 0.2, 0.2)}
-    for lower in metals[metals.index(low):metals.index(high)]:
-        upper = metals[metals.index(lower) + 1]
-        cut, size, space = cuts[lower]
-        rect(cell, lower, box.left, box.bottom, box.right, box.top)
-        rect(cell, upper, box.left, box.bottom, box.right, box.top)
-        cut_array(cell, cut, box.left + 0.1, box.bottom + 0.1, box.right - 0.1, box.top - 0.1, size, space)
-
-
-def res_high_po(cell, x, y, width, length):
-    # x is the strip centre and y the bottom of the body marker, which is the drawn l.
-    # Magic trims 0.08 um off each end of the marker and adds 0.16 um back on extraction.
-    left, right = x - width / 2, x + width / 2
-    rect(cell, "poly", left, y - HEAD, right, y + length + HEAD)
-    rect(cell, "polyres", left, y, right, y + length)
-    slots = max(1, int((width - 0.16 + 0.52) / 0.71))
-    span = slots * 0.19 + (slots - 1) * 0.52
-    heads = []
-    for bottom in (y - SLOT, y + length):
-        for k in range(slots):
-            sx = snap(x - span / 2) + k * 0.71
-            rect(cell, "licon", sx, bottom, sx + 0.19, bottom + SLOT)
-        heads.append(rect(cell, "li", left, bottom - 0.08, right, bottom + SLOT + 0.08))
-    return heads
-
-
-def head_contact(cell, head):
-    # mcon rows on an li head, met1 over them, via columns up to met2
-    columns = max(1, int((head.width() - 0.1 + 0.19) / 0.36))
-    span = columns * 0.17 + (columns - 1) * 0.19
-    x0 = snap(head.center().x - span / 2)
-    y0 = head.bottom + 0.09
-    for i in range(columns):
-        for j in range(6):
-            rect(cell, "mcon", x0 + i * 0.36, y0 + j * 0.36, x0 + i * 0.36 + 0.17, y0 + j * 0.36 + 0.17)
-    half = max(span / 2 + 0.04, 0.145)
-    met1 = rect(cell, "met1", head.center().x - half, head.bottom + 0.025,
-                head.center().x + half, head.top - 0.03)
-    cut_array(cell, "via", met1.left + 0.055, met1.bottom + 0.085, met1.right - 0.055,
-          met1.top - 0.085, 0.15, 0.17)
-    half = max(met1.width() / 2 + 0.055, 0.5)
-    return rect(cell, "met2", head.center().x - half, head.bottom, head.center().x + half, head.top)
-
-
-def ptap_ring(cell, x1, y1, x2, y2):
-    # 0.17 um tap and li ring with a licon row, as the kit's own resistor guard
-    width = 0.17
-    sides = [(x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
-             (x1, y1, x1 + width, y2), (x2 - width, y1, x2, y2)]
-    for sx1, sy1, sx2, sy2 in sides:
-        rect(cell, "tap", sx1, sy1, sx2, sy2)
-        rect(cell, "li", sx1, sy1, sx2, sy2)
-    for sx1, sy1, sx2, sy2 in sides:
-        if sx2 - sx1 > sy2 - sy1:
-            cut_array(cell, "licon", sx1 + 0.3, sy1, sx2 - 0.3, sy2, 0.17, 0.17)
-        else:
-            cut_array(cell, "licon", sx1, sy1 + 0.3, sx2, sy2 - 0.3, 0.17, 0.17)
-    rect(cell, "psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
-
-
-def cap_mim(cell, x, y, width, length):
-    # capm over a met3 bottom plate, met4 top plate through via3 on capm
-    capm = rect(cell, "capm", x, y, x + width, y + length)
-    rect(cell, "met3", x - 0.14, y - 0.14, x + width + 0.14, y + length + 0.14)
-    rect(cell, "met4", x, y, x + width, y + length)
-    cut_array(cell, "via3", x + 0.3, y + 0.3, x + width - 0.3, y + length - 0.3, 0.2, 0.4)
-    return capm
 
 
 def draw_resistors(cell, x, y):
@@ -781,7 +493,7 @@ def draw_resistors(cell, x, y):
     # guard ring, vss on met1 along its bottom side
     ring_right = right + RING_GAP + 0.17
     ring_top = body + tall + HEAD + RING_GAP + 0.17
-    ptap_ring(cell, x, y, ring_right, ring_top)
+    tap_ring(cell, "p", x, y, ring_right, ring_top, 0.17, 0.3, filled=True)
     cut_array(cell, "mcon", x + 0.3, y, ring_right - 0.3, y + 0.17, 0.17, 0.19)
     rect(cell, "met1", x + 0.2, y - 0.06, ring_right - 0.2, y + 0.23)
     pads["vss"] = [rect(cell, "met2", x + 0.2, y - 0.1, x + 2.2, y + 0.9)]
@@ -839,18 +551,6 @@ def draw_mims(cell, x, y):
 
 
 
-def via_up(cell, box, high):
-    # met2 landing lifted to met3 or met4
-    via_stack(cell, box, "met2", high)
-
-
-def wire(cell, name, points, width=0.6):
-    # straight runs through the given points, each run widened by half the width
-    half = width / 2
-    for (x1, y1), (x2, y2) in zip(points, points[1:]):
-        rect(cell, name, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
-
-
 def draw_tia_core(layout):
     top = layout.create_cell("tia_core")
 
@@ -883,11 +583,11 @@ def draw_tia_core(layout):
         return box.center().x, box.center().y
 
     def land(box, high="met3"):
-        via_up(top, box, high)
+        via_stack(top, box, "met2", high)
         return centre(box)
 
     def corner(x, y):
-        via_up(top, db.DBox(x - 0.3, y - 0.3, x + 0.3, y + 0.3), "met3")
+        via_stack(top, db.DBox(x - 0.3, y - 0.3, x + 0.3, y + 0.3), "met2", "met3")
 
     # pixels: down from each switch pin, along a met2 track under the array, up to its bias chain
     # vss lines between the tracks keep an unselected pixel off the selected one
@@ -905,7 +605,7 @@ def draw_tia_core(layout):
     for k in range(3):
         shield = -15.8 - 1.6 * k
         wire(top, "met2", [(6.7, shield), (max(ends[k], ends[k + 1]), shield)], width=0.4)
-        via_up(top, db.DBox(6.4, shield - 0.3, 7.0, shield + 0.3), "met4")
+        via_stack(top, db.DBox(6.4, shield - 0.3, 7.0, shield + 0.3), "met2", "met4")
     wire(top, "met4", [(6.7, -15.8 - 1.6 * 2), (6.7, 1.0), (3.0, 1.0)], width=1.0)
 
     # vpb: switch bus, replica, bias chains and its capacitor

@@ -45,7 +45,7 @@ Every block is a hand-written SPICE subcircuit under `spice/`, and `spice/borlum
 
 ## Layout
 
-The TIA core is drawn by `layout/tia_core.py`, one klayout.db script that draws every device with explicit shapes and places and wires them by hand. `make layout` writes `build/gds/tia_core.gds`, which is never committed. The core measures 114 um by 84 um (9628 um2 of bounding box, as signoff reports it) and is shown in `doc/tia_core_layout.png`, made by `make layout-picture` from the built GDS.
+The device drawings (MOS with fingers, res_high_po strips with their heads, MIMs, taps and guard rings, vias, labels and the layer table) are in `layout/devices.py`, which every block's script imports. The TIA core is drawn by `layout/tia_core.py`, one klayout.db script that places and wires those devices by hand. `make layout` writes `build/gds/tia_core.gds`, which is never committed. The core measures 114 um by 84 um (9628 um2 of bounding box, as signoff reports it) and is shown in `doc/tia_core_layout.png`, made by `make layout-picture` from the built GDS.
 
 | part | placement | notes |
 |---|---|---|
