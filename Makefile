@@ -22,6 +22,7 @@ setup:
 
 layout: setup
 	$(PYTHON) layout/tia_core.py build/gds/tia_core.gds
+	$(PYTHON) layout/dc_cancel.py build/gds/dc_cancel.gds
 
 layout-picture: layout
 	$(PYTHON) -m borlume.layoutplot build/gds/tia_core.gds doc/tia_core_layout.png

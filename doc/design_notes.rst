@@ -303,6 +303,12 @@ Monitor mismatch
 Test current under the steady-light loop
    The test-current bench read the injected current as the change of the DC current through RF. With dc_cancel present the loop supplies the injected 10 uA at DC, and RF carried 0.05 uA of it. The bench now reads the current in the inductor branch, through a 0 V source in the harness's inductor, where it enters the TIA whichever path then carries it, and gives 9.97 uA at tt.
 
+Drawn steady-light canceller
+----------------------------
+
+Implant gaps between devices
+   The first layout drew each device with its own nsdm or psdm, 0.125 um beyond its diffusion, and placed the devices of a row 0.6 um apart. The kit's KLayout deck flagged the 0.35 um gaps between those implants (nsdm.1 and psdm.1, 0.38 um), which Magic did not. Each well group of a row now carries one implant over all its devices.
+
 Bias and test injector
 ----------------------
 

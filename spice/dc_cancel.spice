@@ -1,4 +1,4 @@
-.subckt dc_cancel out vref tin imon ibias pwdn vdd vss wires=1
+.subckt dc_cancel out vref tin imon ibias pwdn vdd vss
 
 * bias, 10 ua sunk by the bias block
 xpb ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as the bias block's pmos units
@@ -106,16 +106,6 @@ xsh1 vint run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 p
 xsh2 gate run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, carries no dc
 xsh3 gatec run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, carries no dc
 
-* estimated wire loads, set wires=0 once drawn
-cw_vint vint vss {wires*10f}
-cw_gate gate vss {wires*5f}
-cw_gatec gatec vss {wires*5f}
-cw_vs vs vss {wires*10f}
-cw_vsc vsc vss {wires*5f}
-cw_nb nb vss {wires*10f}
-cw_pt pt vss {wires*5f}
-cw_ncas ncas vss {wires*5f}
-cw_tail tail vss {wires*5f}
 .ends dc_cancel
 
 * regulation amplifier, forces vs to vint
