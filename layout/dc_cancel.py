@@ -58,6 +58,11 @@ def source_unit(name, drain, gate, source):
     return pfet(name, 3, 0.5, drain, gate, source, nf=2)
 
 
+def dummy(well):
+    # every terminal on the well, which LVS drops
+    return pfet("dummy", 10, 8, well, well, well)
+
+
 def mirror_unit(name, drain, gate, source):
     return nfet(name, 2, 20, drain, gate, source)
 
@@ -67,9 +72,6 @@ COPY_N, COPY_P = regulation_amplifier("_c", "vsc", "gatec")
 
 # rows, bottom to top; a resistor field lists (name, strips, length, top end, other end)
 ROWS = [
-    {"field": "rs", "width": 1.41, "x": MIM_X - 2.0, "resistors":
-        [("xrs%d" % k, 2, 63.0, "vdd", "vs") for k in range(1, 6)] + [("xrsc", 2, 63.0, "vdd", "vsc")]
-        + [("xrs%d" % k, 2, 63.0, "vdd", "vs") for k in range(6, 11)]},
     {"kind": "p", "groups": [
         ("vs", [source_unit("xp%d" % k, "tin", "gate", "vs") for k in range(1, 6)]),
         ("vsc", [source_unit("xpc", "imon", "gatec", "vsc")]),
@@ -98,9 +100,9 @@ ROWS = [
         pfet("xsh3", 0.42, 0.5, "gatec", "run", "vdd", lvt=False)])]},
     # input pair in common centroid, each half of xm1 in a well of its own on s1
     {"kind": "p", "groups": [
-        ("s1", [pfet("xm1a", 20, 8, "d1", "outf", "s1", nf=2)]),
-        ("s2", [pfet("xm2", 40, 8, "d2", "vreff", "s2", nf=4)]),
-        ("s1", [pfet("xm1b", 20, 8, "d1", "outf", "s1", nf=2)])]},
+        ("s1", [dummy("s1"), pfet("xm1a", 20, 8, "d1", "outf", "s1", nf=2), dummy("s1")]),
+        ("s2", [dummy("s2"), pfet("xm2", 40, 8, "d2", "vreff", "s2", nf=4), dummy("s2")]),
+        ("s1", [dummy("s1"), pfet("xm1b", 20, 8, "d1", "outf", "s1", nf=2), dummy("s1")])]},
     # mirror units interleaved, each output unit between its two diodes
     {"kind": "n", "groups": [("vss", [
         mirror_unit("xn1a", "d1", "d1", "e1a"), mirror_unit("xn2a", "d2", "d2", "e2a"),
@@ -114,16 +116,21 @@ ROWS = [
         nfet("xnr", 2, 8, "ready_b", "nb", "vss"),
         nfet("xnn1", 0.42, 0.15, "run", "ready_b", "vss"),
         nfet("xnn2", 0.42, 0.15, "run", "pwdn", "vss")])]},
-    {"field": "poly", "width": 0.35, "resistors": [
-        ("xrfo", 2, 50.0, "out", "outf"), ("xrfr", 2, 50.0, "vref", "vreff"),
-        ("xrd1", 10, 54.0, "tail", "s1"), ("xrd2", 10, 55.0, "tail", "s2"),
-        ("xr1a", 15, 54.0, "e1a", "vss"), ("xr2a", 15, 54.0, "e2a", "vss"),
-        ("xr1o", 15, 54.0, "e1o", "vss"), ("xr2o", 15, 54.0, "e2o", "vss"),
-        ("xr1b", 15, 54.0, "e1b", "vss"), ("xr2b", 15, 54.0, "e2b", "vss")]},
+    # all resistors in one field, each (name, strips, width, length, top end, other end)
+    {"field": "poly", "resistors": [
+        ("xrfo", 2, 0.35, 50.0, "out", "outf"), ("xrfr", 2, 0.35, 50.0, "vref", "vreff"),
+        ("xrd1", 10, 0.35, 54.0, "tail", "s1"), ("xrd2", 10, 0.35, 55.0, "tail", "s2"),
+        ("xr1a", 15, 0.35, 54.0, "e1a", "vss"), ("xr2a", 15, 0.35, 54.0, "e2a", "vss"),
+        ("xr1o", 15, 0.35, 54.0, "e1o", "vss"), ("xr2o", 15, 0.35, 54.0, "e2o", "vss"),
+        ("xr1b", 15, 0.35, 54.0, "e1b", "vss"), ("xr2b", 15, 0.35, 54.0, "e2b", "vss")]
+        + [("xrs%d" % k, 2, 1.41, 63.0, "vdd", "vs") for k in range(1, 6)] + [("xrsc", 2, 1.41, 63.0, "vdd", "vsc")]
+        + [("xrs%d" % k, 2, 1.41, 63.0, "vdd", "vs") for k in range(6, 11)]},
 ]
 
-# (net on the top plate, net on the bottom plate, side, row whose bottom it sits on)
-MIMS = [("vint", "vdd", 64.0, 11), ("vs", "vss", 39.0, 0), ("gate", "vs", 39.0, 4), ("gatec", "vsc", 39.0, 5)]
+# (net on the top plate, net on the bottom plate, side); the first sits over the resistor field,
+# the others stack up from the amplifier's n row
+MIMS = [("vint", "vdd", 64.0), ("gate", "vs", 39.0), ("gatec", "vsc", 39.0), ("vs", "vss", 39.0)]
+AMPLIFIER_ROW = 3
 
 PORTS = ["out", "vref", "tin", "imon", "ibias", "pwdn", "vdd", "vss"]
 PROBED = ["vint", "vs", "gate"]
@@ -160,26 +167,26 @@ def plan_row(row):
 
 
 def plan_field(row):
-    pitch = row["width"] + 0.5
-    x = row.get("x", 0.0) + FIELD_RING + FIELD_GAP + row["width"] / 2
+    x = FIELD_RING + FIELD_GAP
     strips, up = [], []
-    for name, count, length, top_end, other_end in row["resistors"]:
+    for name, count, width, length, top_end, other_end in row["resistors"]:
         first = len(strips)
         for k in range(count):
-            strips.append((x, length))
-            x += pitch
+            strips.append((x + width / 2, width, length))
+            x += width + 0.5
         up.append((top_end, strips[first][0]))
         if count % 2 == 0:
             up.append((other_end, strips[-1][0]))
-    right = strips[-1][0] + row["width"] / 2 + FIELD_GAP + FIELD_RING
-    up.append(("vss", row.get("x", 0.0) + FIELD_RING / 2))
-    tall = max(length for _, length in strips)
+    right = x - 0.5 + FIELD_GAP + FIELD_RING
+    up.append(("vss", FIELD_RING / 2))
+    tall = max(length for _, _, length in strips)
     height = 2 * (FIELD_RING + FIELD_GAP + HEAD) + tall
     return {"strips": strips, "up": up, "down": [], "height": height, "width": right, "tall": tall}
 
 
 def lanes(terminals, columns):
     # nets packed onto tracks, left to right, a net once per channel
+    # tin takes the lowest track, which keeps its risers short, and the next track stays empty
     spans = {}
     for net, x in terminals:
         low, high = spans.get(net, (x, x))
@@ -188,7 +195,7 @@ def lanes(terminals, columns):
         if net in columns:
             spans[net] = (min(spans[net][0], columns[net]), max(spans[net][1], columns[net]))
     ends, lane_of = [], {}
-    for net in sorted(spans, key=lambda name: spans[name][0]):
+    for net in sorted(spans, key=lambda name: (name != "tin", spans[name][0])):
         low, high = spans[net]
         for k, end in enumerate(ends):
             if end + 0.9 < low:
@@ -198,6 +205,8 @@ def lanes(terminals, columns):
         else:
             ends.append(high)
             lane_of[net] = len(ends) - 1
+        if net == "tin":
+            ends.append(float("inf"))
     return lane_of, spans, len(ends)
 
 
@@ -236,13 +245,12 @@ def draw_row(cell, row, plan, y0):
 
 
 def draw_field(cell, row, plan, y):
-    width = row["width"]
     body = y + FIELD_RING + FIELD_GAP + HEAD
     x2 = plan["width"]
     y2 = body + plan["tall"] + HEAD + FIELD_GAP + FIELD_RING
     up_from = []
     index = 0
-    for name, count, length, top_end, other_end in row["resistors"]:
+    for name, count, width, length, top_end, other_end in row["resistors"]:
         heads = [res_high_po(cell, plan["strips"][index + k][0], body, width, length) for k in range(count)]
         # the chain starts at the top of its first strip
         for k in range(count - 1):
@@ -257,15 +265,14 @@ def draw_field(cell, row, plan, y):
             low = heads[-1][0]
             rect(cell, "li", low.left, y, low.right, low.bottom + 0.1)
         index += count
-    left = plan["strips"][0][0] - width / 2
-    right = plan["strips"][-1][0] + width / 2
+    left = plan["strips"][0][0] - plan["strips"][0][1] / 2
+    right = plan["strips"][-1][0] + plan["strips"][-1][1] / 2
     top = body + plan["tall"]
     rect(cell, "npc", left - 0.095, body - HEAD - 0.095, right + 0.095, top + HEAD + 0.095)
     rect(cell, "rpm", left - 0.2, body - HEAD - 0.2, right + 0.2, top + HEAD + 0.2)
-    x1 = row.get("x", 0.0)
-    tap_ring(cell, "p", x1, y, x2, y2, FIELD_RING, 0.3, filled=True)
-    rect(cell, "mcon", x1, y2 - FIELD_RING, x1 + FIELD_RING, y2)
-    rect(cell, "met1", x1 - 0.06, y2 - 0.2, x1 + 0.23, y2 + 0.03)
+    tap_ring(cell, "p", 0.0, y, x2, y2, FIELD_RING, 0.3, filled=True)
+    rect(cell, "mcon", 0.0, y2 - FIELD_RING, FIELD_RING, y2)
+    rect(cell, "met1", -0.06, y2 - 0.2, 0.23, y2 + 0.03)
     up_from.append(y2 + 0.03)
     return y, y2, up_from, []
 
@@ -282,7 +289,7 @@ def draw_dc_cancel(layout):
             seen.setdefault(net, set()).add((k, "down"))
         for net, _ in plan["up"]:
             seen.setdefault(net, set()).add((k + 1, "up"))
-    for top_net, bottom_net, _, _ in MIMS:
+    for top_net, bottom_net, _ in MIMS:
         for net in (top_net, bottom_net):
             seen.setdefault(net, set()).add((-1, "mim"))
     columns = {}
@@ -331,7 +338,7 @@ def draw_dc_cancel(layout):
         _, _, up_from, down_from = ends[k]
         for (net, x), start in zip(plan["up"], up_from):
             ty = track_y(net, k + 1, "up")
-            half = 0.145 if "field" in ROWS[k] and net != "vss" else 0.13
+            half = 0.145 if "field" in ROWS[k] and x > 0.2 else 0.13
             rect(top, "met1", x - half, start - 0.1, x + half, ty)
             via1(top, x, ty, rows=1, narrow=True)
         for (net, x), start in zip(plan["down"], down_from):
@@ -343,18 +350,21 @@ def draw_dc_cancel(layout):
     reach = {net: [] for net in columns}
     for net, found in tracks.items():
         for ty, (low, high), _, _ in found:
-            rect(top, "met2", low - 0.3, ty - TRACK / 2, high + 0.3, ty + TRACK / 2)
+            half = 0.15 if net == "tin" else TRACK / 2
+            rect(top, "met2", low - 0.3, ty - half, high + 0.3, ty + half)
             if net in columns:
                 x = columns[net]
                 via_stack(top, db.DBox(x - 0.3, ty - 0.3, x + 0.3, ty + 0.3), "met2", "met3")
                 reach[net].append(ty)
 
     # capacitors over the fields and the amplifier rows, joined to their columns on met4
-    row_bottom = [end[0] for end in ends]
-    for top_net, bottom_net, side, k in MIMS:
-        x, y = MIM_X, row_bottom[k] + 1.0
-        if k == 5:
-            y = row_bottom[4] + 1.0 + side + 4.0
+    places = [(MIM_X, ends[-1][0] + 1.0)]
+    y = ends[AMPLIFIER_ROW][0] + 1.0
+    for _, _, side in MIMS[1:]:
+        places.append((MIM_X, y))
+        y += side + 4.0
+    assert y < ends[-1][0]
+    for (top_net, bottom_net, side), (x, y) in zip(MIMS, places):
         cap_mim(top, x, y, side, side)
         joints = [(top_net, y + side - 1.0, x + 1.0)]
         rect(top, "met3", x - 2.4, y - 0.14, x, y + 1.2)
