@@ -3,7 +3,7 @@ Borlume datasheet
 
 Borlume is the analog front end of one channel of an imaging optical-wireless receiver on SKY130. Four photodiode pixels share one transimpedance amplifier through a 4:1 switch array of deep-n-well NMOS devices, and SEL1 and SEL0 choose the pixel. The TIA is a shunt-feedback amplifier with a three-stage inverter core, and an inductor outside the chip, in series with its input, peaks the input network. A two-stage limiter follows, and its offset-cancellation loop nulls the output at the data's mean. A steady-light canceller supplies the selected pixel's steady photocurrent at the TIA input and drives IMON with one tenth of it, so a controller can read each pixel's light level. Bias comes from mirrors off a 50 uA reference current. A 10 uA test injector lets a production tester drive the selected pixel's path without light.
 
-The receiver is designed for a bit error rate of 1e-12 at 500 Mb/s from 3 uA peak-to-peak photocurrent, at 1.62 to 1.98 V and -40 to 125 C. The TIA core, with its switches and resistors, is drawn. The select decoder, limiter, offset loop, bias, steady-light canceller and test injector are schematics with estimated wire loads.
+The receiver is designed for a bit error rate of 1e-12 at 500 Mb/s from 3 uA peak-to-peak photocurrent, at 1.62 to 1.98 V and -40 to 125 C. The TIA core, with its switches and resistors, and the steady-light canceller are drawn. The select decoder, limiter, offset loop, bias and test injector are schematics with estimated wire loads.
 
 Block diagram
 -------------
@@ -556,7 +556,7 @@ The inductor joins SUM to TIN outside the chip. The receiver is specified with 1
 Layout
 ------
 
-The TIA core, with its switch array in one deep n-well, the pixel bias resistors, RF, CF and the decoupling MIMs, is drawn by ``layout/tia_core.py`` and measures 114 um by 84 um (9628 um2). It passes Magic's DRC and the kit's KLayout deck with no error and matches its schematic in netgen (``signoff/tia_core.toml``). The well diode of each switch is written at the wiring level, because Magic extracts no p-well to deep n-well junction. The select decoder, limiter, offset loop, bias and test injector are not drawn.
+The TIA core, with its switch array in one deep n-well, the pixel bias resistors, RF, CF and the decoupling MIMs, is drawn by ``layout/tia_core.py`` and measures 114 um by 84 um (9628 um2). It passes Magic's DRC and the kit's KLayout deck with no error and matches its schematic in netgen (``signoff/tia_core.toml``). The well diode of each switch is written at the wiring level, because Magic extracts no p-well to deep n-well junction. The steady-light canceller is drawn by ``layout/dc_cancel.py`` and measures 140 um by 281 um (39389 um2). It holds 17 pF of MIM, placed over its resistors and amplifier rows, and 7.5 mm of resistor strip. It passes both DRC decks and matches its schematic (``signoff/dc_cancel.toml``). The select decoder, limiter, offset loop, bias and test injector are not drawn.
 
 .. figure:: tia_core_layout.png
 

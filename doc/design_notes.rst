@@ -309,6 +309,9 @@ Drawn steady-light canceller
 Implant gaps between devices
    The first layout drew each device with its own nsdm or psdm, 0.125 um beyond its diffusion, and placed the devices of a row 0.6 um apart. The kit's KLayout deck flagged the 0.35 um gaps between those implants (nsdm.1 and psdm.1, 0.38 um), which Magic did not. Each well group of a row now carries one implant over all its devices.
 
+Wiring capacitance at TIN
+   In the first layout TIN's track took whichever lane of its channel came free, between the vs track and the gate tracks, and the extraction gave 14.0 fF of wiring on TIN, 9.9 fF of it to vs. Every fF there adds to the TIA's input capacitance. TIN now takes the lowest lane, next to its own row, with the lane above it left empty, and its track is 0.3 um wide. That gives 11.4 fF, 8.3 fF of it to vs. The rest is in the source units' own strips and risers over their n-well.
+
 Bias and test injector
 ----------------------
 

@@ -4,13 +4,8 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import (HEAD, SD, SLOT, cap_mim, cut_array, label, mos, rect, res_high_po, tap_ring, via1,
+from devices import (HEAD, SD, cap_mim, cut_array, label, mos, rect, res_high_po, tap_ring, via1,
                      via_stack)
-
-# Every device sits in a row with its own tap ring. Source and drain strips rise on met1 to
-# met2 tracks in the channel above their row, gates fall to tracks in the channel below, and
-# nets that reach more than one track join on met3 columns at the left. The MIMs sit over
-# the resistor fields and the amplifier rows, right of the columns, and reach them on met4.
 
 RING = 0.41
 RING_GAP = 0.5
@@ -134,7 +129,6 @@ AMPLIFIER_ROW = 3
 
 PORTS = ["out", "vref", "tin", "imon", "ibias", "pwdn", "vdd", "vss"]
 PROBED = ["vint", "vs", "gate"]
-
 
 
 def device_width(dev):
@@ -278,6 +272,9 @@ def draw_field(cell, row, plan, y):
 
 
 def draw_dc_cancel(layout):
+    # Source and drain strips rise on met1 to met2 tracks in the channel above their row and
+    # gates fall to tracks in the channel below. A net on more than one track joins on a met3
+    # column at the left, and the mims, right of the columns, reach theirs on met4.
     top = layout.create_cell("dc_cancel")
     plans = [plan_field(row) if "field" in row else plan_row(row) for row in ROWS]
 

@@ -25,7 +25,7 @@ Every block is a hand-written SPICE subcircuit under `spice/`, and `spice/borlum
 | limiter | `spice/limiter.spice` | LVT PMOS first stage, NMOS second stage, resistor loads, neutralization, an NMOS output stage that forms with stage 2 a second-order section limiting the band |
 | offset loop | `spice/offset_loop.spice` | 1 Mohm sense resistors, one floating 18.6 pF MIM, NMOS transconductor into the stage-1 outputs |
 | bias | `spice/bias.spice` | mirrors off IREF for the limiter, the offset loop, the steady-light canceller and the 10 uA injector tail |
-| steady-light canceller | `spice/dc_cancel.spice` | integrator OTA comparing OUT with VREF onto a MIM returned to VDD, a regulated PMOS source with resistor degeneration into TIN, a one-tenth copy to IMON, and a hold that keeps both sources off at power-down and until the bias current flows |
+| steady-light canceller | `spice/dc_cancel.spice`, drawn by `layout/dc_cancel.py` | integrator OTA comparing OUT with VREF onto a MIM returned to VDD, a regulated PMOS source with resistor degeneration into TIN, a one-tenth copy to IMON, and a hold that keeps both sources off at power-down and until the bias current flows |
 | test injector | `spice/test_injector.spice` | TDATA buffer, NMOS pair, VDUMP replica, its own select decode that steers the current onto the selected pixel |
 
 ## Ports
@@ -61,6 +61,40 @@ Signal routes between the parts are on metal3, and VSS ties on metal4. The four 
 The well diode of each switch is not part of the drawn core, because Magic extracts no p-well to deep n-well junction. It is written once per pixel at the wiring level, in `spice/borlume.spice`, with the drawn well's area and perimeter. Magic still counts part of that junction (3.2 to 3.5 fF a pixel) as overlap capacitance to VDD, which is kept as a small conservative excess.
 
 `signoff/tia_core.toml` (kind analog, corners tt, ss_hot and ff_cold) checks the core with Magic's full DRC rules and the kit's KLayout deck, matches it with netgen, extracts it with capacitance only, and holds the core alone to 72 dBohm at 10 MHz with the photodiodes, the inductor, static select levels and the limiter's input pair as load (`benches/core_zt.sp`). In `signoff/borlume.toml` the core has its layout key, so every receiver bench simulates the extracted core with the other five blocks as schematics.
+
+The steady-light canceller is drawn by `layout/dc_cancel.py` and measures 140 um by 281 um (39389 um2 of bounding box). Every device sits in a row inside a tap ring of its own group, and each PMOS group has its own n-well. Source and drain strips rise on metal1 to metal2 tracks in the channel above their row, and gates fall to tracks in the channel below. A net that reaches more than one channel joins on a metal3 column along the left edge, and the MIMs, right of the columns, reach theirs on metal4. Every port and the probed nets vint, vs and gate are labelled in the top cell.
+
+| part | placement | notes |
+|---|---|---|
+| resistor field | top | every resistor of the block in one p+ guard ring, each folded into strips of equal length joined in li: the input filter (two 50 um strips each), xrd1 and xrd2 (ten strips of 54 and of 55 um), the six mirror resistors (fifteen 54 um strips each, the VSS end tied to the ring in li), all 0.35 um wide, and the eleven Rs units (two 1.41 um by 63 um strips each) with the copy's unit sixth of eleven |
+| integrator MIM | over the resistor field | 64 um by 64 um, bottom plate on VDD |
+| cascode and hold NMOS | under the field | the cascode xn2c, its bias diodes, the tail reference xnt and the hold's NMOS devices in one row |
+| integrator mirrors | next row down | the six 2/20 units in the order 1a, 2a, 1o, 2o, 1b, 2b, so each output unit sits between its mirror's diodes |
+| OTA pair | under the mirrors | xm1 in two halves of two 10 um fingers, each in an n-well on s1, either side of xm2 (four fingers) in its n-well on s2. Every well has a dummy finger at each end with all its terminals on the well, which LVS drops. |
+| bias and hold PMOS | under the pair | the bias PMOS devices, the OTA tail, xpm, xpo and the hold's PMOS devices in one row |
+| regulation amplifiers | middle | the PMOS loads and output devices of each amplifier in a row of their own, both amplifiers' pairs and NMOS mirrors in one row below them |
+| sinks | lower middle | the eleven 8/16 sink units, the bias diode and the amplifier tails in two rows, the copy's sink among the first row's main units |
+| source | bottom | the ten 3 um by 0.5 um source units in two n-wells on vs and the copy's unit between them in its own n-well on vsc |
+| gate, monitor and source MIMs | over the amplifier rows | xcg, xcgc and xcs (39 um each) stacked right of the columns |
+
+The extracted netlist carries the kit's end resistance once for every strip, where the schematic carries it once for each resistor (590 ohm for a 0.35 um strip, 255 ohm for a 1.41 um strip). A folded resistor therefore reads up to about 1 % higher. The two sides of every matched pair and every Rs unit gain the same share, so the ratios hold.
+
+`signoff/dc_cancel.toml` (kind analog, corners tt, ss_hot and ff_cold) checks the canceller with Magic's full DRC rules and the kit's KLayout deck, matches it with netgen, extracts it with capacitance only, and holds the block alone to 1 % between ten times the IMON current and its source's current (`benches/dc_cancel_imon.sp`). The testbench sinks 10 uA from IBIAS as the bias block's unit does, holds TIN at 0.72 V through a 0 V source that reads the source's current, loads IMON with 20 kohm, and drives OUT at 0.72 V plus 8.1 kohm times the difference between 50 uA and that current, so the integrator settles with about 50 uA in the source. In the sign-off run at commit e960c7c (extracted block) the error is 0.043 % at tt, 0.042 % at ss_hot and 0.048 % at ff_cold, with 49.76, 49.69 and 49.80 uA in the source. The extraction holds 3240 fF of wiring capacitance, 11.4 fF of it on TIN, where the schematic has none. 8.3 fF of that is to vs, from the source units' own strips and risers over their n-well.
+
+`signoff/borlume.toml` does not yet give the canceller its layout key, so the receiver benches still simulate its schematic, which no longer carries estimated wire loads.
+
+A scratch copy of `signoff/borlume.toml` with that key was run at commit e960c7c (extracted core and canceller, the other blocks as schematics) beside the unchanged configuration at the same commit. The table gives each figure with the drawn canceller and, in parentheses, with its schematic. The sensitivity rises by 0.2 to 0.7 % and the chain's bandwidth falls by 0.4 to 1.8 %, mostly from the 11.4 fF of wiring on TIN. Every row that these benches hold is still met, the stretch of 2 uA pp at ff_hot by 0.4 %.
+
+| figure (bench) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| sensitivity, uA pp (model) | 1.655 (1.648) | 1.660 (1.648) | 1.812 (1.801) | 1.547 (1.545) | 1.992 (1.989) |
+| sensitivity on 100 uA, uA pp (model) | 2.870 (2.885) | 2.640 (2.638) | 3.032 (3.040) | 2.954 (2.983) | 3.112 (3.130) |
+| chain bandwidth, MHz (model) | 538.1 (544.0) | 377.7 (379.2) | 590.9 (594.8) | 563.1 (573.6) | 459.4 (466.9) |
+| IMON error at 20 uA, % (imon) | -0.98 (-0.91) | -1.30 | -0.24 | -0.91 | -1.61 (-1.42) |
+| IMON error at 100 uA, % (imon) | -0.40 (-0.39) | -0.51 | -0.27 | -0.38 | -0.61 (-0.58) |
+| canceller loop margin at 2 uA, deg (dc_loop) | 48.6 | 47.7 (47.1) | 56.0 | 47.7 (47.3) | 76.3 (77.4) |
+
+Over 50 mismatch samples at tt with the drawn canceller the IMON error at 20 uA reads -14.93 % and +12.99 % at 3 sigma (sigma 4.65 %), against -14.81 % and +12.40 % (4.54 %) with its schematic, a difference within the spread that 50 samples leave. At 100 uA it reads -3.40 % and +2.60 %.
 
 ## Supply rejection and the band limit
 
@@ -259,7 +293,7 @@ On a fresh machine every target first installs the Python packages and builds th
 | command | what it does |
 |---|---|
 | `make setup` | installs the Python packages of `requirements.txt` with pip, into `python3` or the `PYTHON` given to make |
-| `make layout` | builds `build/gds/tia_core.gds` from `layout/tia_core.py` |
+| `make layout` | builds `build/gds/tia_core.gds` and `build/gds/dc_cancel.gds` from `layout/tia_core.py` and `layout/dc_cancel.py` |
 | `make layout-picture` | draws `doc/tia_core_layout.png` from the built GDS |
 | `make eye` | runs the whole receiver with the extracted core at tt on two PRBS-7 periods at 3 uA pp and writes `doc/eye_tt.png` |
 | `make recovery-eye` | runs the whole receiver at tt with 100 uA of steady light stepped in at 1 us and the pattern from 51 us, and prints the eye on the pattern (outside CI) |
