@@ -1,4 +1,12 @@
-PYTHON ?= python3
+# the project's own environment comes first on every recipe's PATH, so that signoff's command
+# benches and post scripts, which call python3, find the pinned packages; a distribution's
+# python3 refuses pip installs into itself
+BASE_PYTHON := $(shell command -v python3)
+VENV ?= $(CURDIR)/.venv
+export VENV
+export PATH := $(VENV)/bin:$(PATH)
+export VIRTUAL_ENV := $(VENV)
+PYTHON := $(VENV)/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STIMULUS := benches/prbs7_3u.spice
 EYE_RUN := build/signoff/borlume.sim.eye/spec/eye/tt
@@ -17,8 +25,13 @@ CROSSED_BENCHES := tia_ac chain_ac noise psrr offset_loop startup power test_cur
 
 check: layout test signoff
 
-setup:
-	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+setup: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	@test -n "$(BASE_PYTHON)" || { echo "make: no python3 on PATH" >&2; exit 1; }
+	test -x $(PYTHON) || $(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 layout: setup
 	$(PYTHON) layout/tia_core.py build/gds/tia_core.gds
