@@ -7,6 +7,7 @@ export VENV
 export PATH := $(VENV)/bin:$(PATH)
 export VIRTUAL_ENV := $(VENV)
 PYTHON := $(VENV)/bin/python3
+BLOCKS := tia_core
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STIMULUS := benches/prbs7_3u.spice
 EYE_RUN := build/signoff/borlume.sim.eye/spec/eye/tt
@@ -33,11 +34,22 @@ $(VENV)/installed: requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
+# a committed plot names the commit that made it, so plots are made from a clean tree only
+COMMIT = $(shell git describe --always --dirty)
+CLEAN_TREE = @case "$(COMMIT)" in *-dirty|"") echo "make: plots are made from a clean tree, commit first" >&2; exit 1;; esac
+
 layout: setup
-	$(PYTHON) layout/tia_core.py build/gds/tia_core.gds
+	@for block in $(BLOCKS); do \
+		echo "$(PYTHON) layout/$$block.py build/gds/$$block.gds"; \
+		$(PYTHON) layout/$$block.py build/gds/$$block.gds || exit 1; \
+	done
 
 layout-picture: layout
-	$(PYTHON) -m borlume.layoutplot build/gds/tia_core.gds doc/tia_core_layout.png
+	$(CLEAN_TREE)
+	for block in $(BLOCKS); do \
+		$(PYTHON) -m borlume.layoutplot build/gds/$$block.gds doc/$${block}_layout.png \
+			--label "make layout-picture at commit $(COMMIT)" || exit 1; \
+	done
 
 test: layout
 	$(PYTHON) -m pytest -q
@@ -55,8 +67,10 @@ signoff: layout stimulus
 	exit $$status
 
 eye: layout stimulus
+	$(CLEAN_TREE)
 	signoff sim signoff/borlume.toml eye --corner tt --samples 0
-	$(PYTHON) -m borlume.eyeplot $(EYE_RUN)/eye.dat doc/eye_tt.png
+	$(PYTHON) -m borlume.eyeplot $(EYE_RUN)/eye.dat doc/eye_tt.png \
+		--label "make eye, run $(EYE_RUN) at commit $(COMMIT)"
 
 # outside ci: the eye at tt 50 us after the steady light on the selected pixel steps from 0 to
 # 100 ua at 1 us, with the pattern's mean from the start and its two periods from 51 us
@@ -85,22 +99,25 @@ model-sweep: layout
 	tail -n 1 build/model_sweep.txt
 
 plots: layout
+	$(CLEAN_TREE)
 	signoff sim signoff/borlume.toml model --corner $(ALL_CORNERS) --out $(PLOT_RUN) -j 2
-	$(PYTHON) -m borlume.modelplot $(PLOT_RUN) doc --label "make plots, run $(PLOT_RUN) at commit $$(git describe --always --dirty)"
+	$(PYTHON) -m borlume.modelplot $(PLOT_RUN) doc --label "make plots, run $(PLOT_RUN) at commit $(COMMIT)"
 
 # a missed psrr row must not stop the plot, which shows the miss; a run that wrote no
 # psrr.dat still fails in psrrplot
 psrr-plot: layout
+	$(CLEAN_TREE)
 	signoff sim signoff/borlume.toml psrr --corner $(ALL_CORNERS) --out $(PSRR_RUN) -j 2 || true
-	$(PYTHON) -m borlume.psrrplot $(PSRR_RUN) doc/psrr.png --label "make psrr-plot, run $(PSRR_RUN) at commit $$(git describe --always --dirty)"
+	$(PYTHON) -m borlume.psrrplot $(PSRR_RUN) doc/psrr.png --label "make psrr-plot, run $(PSRR_RUN) at commit $(COMMIT)"
 
 # a missed row must not stop the plot, which shows the miss; the old run is removed so that
 # a corner whose run wrote no sweep fails in ambientplot
 ambient-plot: layout
+	$(CLEAN_TREE)
 	rm -rf $(AMBIENT_RUN)
 	signoff sim signoff/borlume.toml model --corner $(AMBIENT_CORNERS) --out $(AMBIENT_RUN) -j 2 || true
 	$(PYTHON) -m borlume.ambientplot $(AMBIENT_RUN) doc/sensitivity_ambient.png \
-		--label "make ambient-plot, run $(AMBIENT_RUN) at commit $$(git describe --always --dirty)"
+		--label "make ambient-plot, run $(AMBIENT_RUN) at commit $(COMMIT)"
 
 # every bench once at the corners that cross the locked ones, outside CI; a missed row
 # is printed and does not stop the others

@@ -12,7 +12,7 @@ import numpy as np
 from borlume import eye, stimulus
 
 
-def plot(waveform, output, title):
+def plot(waveform, output, title, label=""):
     time, value = eye.read_waveform(waveform)
     bits = stimulus.pattern_bits()
     unit = stimulus.UNIT_INTERVAL
@@ -37,6 +37,7 @@ def plot(waveform, output, title):
     axes.set_ylabel("OUTP - OUTN (mV)")
     axes.set_title(f"{title}\neye height {height * 1e3:.1f} mV, width {width:.2f} UI")
     figure.tight_layout()
+    figure.text(0.99, 0.01, label, ha="right", va="bottom", fontsize=6, color="gray")
     figure.savefig(output)
 
 
@@ -45,9 +46,10 @@ def main(argv=None):
     parser.add_argument("waveform")
     parser.add_argument("output")
     parser.add_argument("--title", default="Extracted core, other blocks schematic, tt, PRBS-7 at 500 Mb/s, 3 uA pp")
+    parser.add_argument("--label", default="", help="the run that made the waveform")
     arguments = parser.parse_args(argv)
     try:
-        plot(arguments.waveform, arguments.output, arguments.title)
+        plot(arguments.waveform, arguments.output, arguments.title, arguments.label)
     except eye.EyeError as error:
         print(f"eyeplot: {error}", file=sys.stderr)
         return 1

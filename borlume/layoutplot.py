@@ -1,4 +1,4 @@
-"""Picture of the drawn TIA core from its built GDS."""
+"""Picture of a drawn block from its built GDS."""
 
 import argparse
 
@@ -24,7 +24,7 @@ LAYERS = [
 ]
 
 
-def plot(gds, output):
+def plot(gds, output, label=""):
     layout = db.Layout()
     layout.read(gds)
     top = layout.top_cell()
@@ -43,6 +43,7 @@ def plot(gds, output):
     axes.set_title(f"{top.name}, {box.width():.0f} um x {box.height():.0f} um, from {gds}", fontsize=9)
     axes.legend(loc="upper left", bbox_to_anchor=(1.01, 1.0), fontsize=7)
     figure.tight_layout()
+    figure.text(0.99, 0.01, label, ha="right", va="bottom", fontsize=6, color="gray")
     figure.savefig(output)
 
 
@@ -50,8 +51,9 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("output")
+    parser.add_argument("--label", default="", help="the build that made the GDS")
     arguments = parser.parse_args()
-    plot(arguments.gds, arguments.output)
+    plot(arguments.gds, arguments.output, arguments.label)
 
 
 if __name__ == "__main__":
