@@ -202,3 +202,13 @@ The plan was reviewed before any circuit was drawn, by reviewers who read only t
      - The 50 us recovery as a whole-receiver eye run costs about 6 CPU hours a corner.
      - A transient without data at a 20 ns maximum step prints OUT - VREF and the offset loop's state 50 us after the step. The eye after the step is a recorded make target outside CI, with the pattern in the last two periods of the run only.
      - Row ``recovery`` at every corner, ``recovery.offset_state_mv`` printed, and ``make recovery-eye``.
+   * - R41
+     - moderate
+     - With the distribution's own ``python3`` first on the path, ``make eye`` stops in ``make setup``, because pip may not install into a distribution's interpreter.
+     - The Makefile makes its own environment in ``.venv`` and puts it first on the path of every recipe, so that signoff's command benches and post scripts find the pinned packages. ``.ci/run`` installs the distribution's venv package where it is missing.
+     - ``make eye`` and ``.ci/run`` in a fresh clone with ``PATH=/usr/bin:/bin:$PATH`` and an empty HOME.
+   * - R42
+     - minor
+     - Two committed plots named their run by a commit marked "-dirty", which nobody can repeat.
+     - Every committed plot names the commit that made it, and the plot targets refuse a tree with uncommitted changes. The plots were made again from a clean tree.
+     - The plots' labels.

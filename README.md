@@ -258,9 +258,9 @@ On a fresh machine every target first installs the Python packages and builds th
 
 | command | what it does |
 |---|---|
-| `make setup` | installs the Python packages of `requirements.txt` with pip, into `python3` or the `PYTHON` given to make |
-| `make layout` | builds `build/gds/tia_core.gds` from `layout/tia_core.py` |
-| `make layout-picture` | draws `doc/tia_core_layout.png` from the built GDS |
+| `make setup` | makes the project's own Python environment in `.venv` from the first `python3` on the path and installs the packages of `requirements.txt` into it |
+| `make layout` | builds `build/gds/BLOCK.gds` from `layout/BLOCK.py` for every drawn block |
+| `make layout-picture` | draws `doc/BLOCK_layout.png` of every drawn block from its built GDS |
 | `make eye` | runs the whole receiver with the extracted core at tt on two PRBS-7 periods at 3 uA pp and writes `doc/eye_tt.png` |
 | `make recovery-eye` | runs the whole receiver at tt with 100 uA of steady light stepped in at 1 us and the pattern from 51 us, and prints the eye on the pattern (outside CI) |
 | `make model-sweep` | runs the model at every locked and crossed corner and sweeps the sensitivity levers, the inductor, RF and CF into `doc/model_sweep.rst` (outside CI) |
@@ -273,4 +273,4 @@ On a fresh machine every target first installs the Python packages and builds th
 
 While designing, one bench runs at one corner with `signoff sim signoff/borlume.toml BENCH --corner tt`.
 
-The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45 and the SKY130 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, and the receiver is not signed off while it does. Python 3.11 with numpy, scipy, python-control, matplotlib, pytest and klayout runs the layout script, the measurements and the tests. `requirements.txt` pins them, and `make setup` installs them. The signoff benches call `python3` from the path, so `PYTHON` must name that same interpreter. Magic and netgen, which signoff runs for DRC, LVS and extraction, are part of this machine's tools.
+The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45 and the SKY130 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, and the receiver is not signed off while it does. Python 3.11 or later with numpy, scipy, python-control, matplotlib, pytest and klayout runs the layout scripts, the measurements and the tests. `requirements.txt` pins them, and `make setup` installs them into the project's own environment (`.venv`, or the folder that `VENV` names), because a distribution's own `python3` refuses pip installs. Every make recipe runs with that environment first on the path, so the signoff benches, which call `python3`, find the packages. On a Debian system that environment needs the `python3-venv` package, which `.ci/run` installs where it is missing. Plots that are committed (`make eye`, `make plots`, `make psrr-plot`, `make ambient-plot`, `make layout-picture`) name the commit that made them, and these targets refuse a tree with uncommitted changes. Magic and netgen, which signoff runs for DRC, LVS and extraction, are part of this machine's tools.
