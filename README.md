@@ -62,7 +62,7 @@ The well diode of each switch is not part of the drawn core, because Magic extra
 
 `signoff/tia_core.toml` (kind analog, corners tt, ss_hot and ff_cold) checks the core with Magic's full DRC rules and the kit's KLayout deck, matches it with netgen, extracts it with capacitance only, and holds the core alone to 72 dBohm at 10 MHz with the photodiodes, the inductor, static select levels and the limiter's input pair as load (`benches/core_zt.sp`). In `signoff/borlume.toml` the core has its layout key, so every receiver bench simulates the extracted core with the other five blocks as schematics.
 
-The steady-light canceller is drawn by `layout/dc_cancel.py` and measures 140 um by 281 um (39389 um2 of bounding box). Every device sits in a row inside a tap ring of its own group, and each PMOS group has its own n-well. Source and drain strips rise on metal1 to metal2 tracks in the channel above their row, and gates fall to tracks in the channel below. A net that reaches more than one channel joins on a metal3 column along the left edge, and the MIMs, right of the columns, reach theirs on metal4. Every port and the probed nets vint, vs and gate are labelled in the top cell.
+The steady-light canceller is drawn by `layout/dc_cancel.py` and measures 140 um by 281 um (39389 um2 of bounding box), shown in `doc/dc_cancel_layout.png`. Every device sits in a row inside a tap ring of its own group, and each PMOS group has its own n-well. Source and drain strips rise on metal1 to metal2 tracks in the channel above their row, and gates fall to tracks in the channel below. A net that reaches more than one channel joins on a metal3 column along the left edge, and the MIMs, right of the columns, reach theirs on metal4. Every port and the probed nets vint, vs and gate are labelled in the top cell.
 
 | part | placement | notes |
 |---|---|---|
