@@ -40,7 +40,7 @@ Miller capacitance of stage 2
    About 13 fF of gate-drain overlap, multiplied by stage 2's gain, held the stage-1 pole near 1 GHz. Two 8 fF MIM capacitors cross-coupled from each stage-2 gate to the opposite drain cancel most of it, which took the limiter alone from 0.86 to 1.34 GHz.
 
 Transconductor headroom
-   A standard-threshold transconductor pair with its gates at the output common mode starved its tail at ss_hot, and the return sources then pushed their excess into the stage-1 loads. Stage-1 outputs rose to 1.27 V and the limiter lost 9 dB. At the ff corners the pair's drains went into triode. The pair is now LVT, a 4 Mohm leg to VSS puts its gates at 0.8 of the output common mode, and its tail is wider. A folded transconductor was tried and dropped, because its PMOS mirror's mismatch referred to about 8 mV at 3 sigma and it had no headroom at ss_cold.
+   A standard-threshold transconductor pair with its gates at the output common mode starved its tail at ss_hot, and the return sources then pushed their excess into the stage-1 loads. Stage-1 outputs rose to 1.27 V and the limiter lost 9 dB. At the ff corners the pair's drains went into triode. The pair was made LVT with a 4 Mohm leg to VSS that put its gates at 0.8 of the output common mode, and its tail wider. The legs were removed later (section Offset loop). A folded transconductor was tried and dropped, because its PMOS mirror's mismatch referred to about 8 mV at 3 sigma and it had no headroom at ss_cold.
 
 End-lumped resistor capacitance
    The kit's res_high_po model puts half of its substrate capacitance at each end, which with one 1 Mohm strip put about 20 fF on each limiter output. Each sense resistor is now eight 125 kohm segments.
@@ -61,10 +61,175 @@ Over-neutralization
    24 fF neutralization capacitors peaked the limiter by 1.7 to 2.1 dB at tt and ss_hot. They are 22 fF, which leaves 0.7 dB at ss_cold.
 
 High-pass corner at ff_cold
-   Once the offset loop's gain rose, its corner at ff_cold read 273 kHz against the plan's 250 kHz. The floating capacitor is now 18.6 pF, which gives 233 kHz.
+   Once the offset loop's gain rose, its corner at ff_cold read 273 kHz against the plan's 250 kHz. The floating capacitor was raised to 18.6 pF, which gave 233 kHz. The loop now has 12.3 pF behind 2 Mohm (section Offset loop).
 
 Power-down leakage into the bias
-   Level-shift legs tied to the offset loop's bias diode, tried to raise the transconductor's gates at ss_hot, fed about 0.4 uA into that diode at power-down, and the tail mirror multiplied it to 7.8 uA at tt. The legs return to VSS.
+   Level-shift legs tied to the offset loop's bias diode, tried to raise the transconductor's gates at ss_hot, fed about 0.4 uA into that diode at power-down, and the tail mirror multiplied it to 7.8 uA at tt. The legs returned to VSS until they were removed (section Offset loop).
+
+Offset loop
+-----------
+
+The loop senses OUTP and OUTN through two 2 Mohm strings of 0.35 um res_high_po (sixteen 125 kohm segments each) into one floating 12.3 pF MIM between fp and fn. fp and fn drive an LVT NMOS pair of 60/0.3 um with its gates at the output common mode. An 800 uA tail sinks the pair's current, and two 40/1 um PMOS sources return 400 uA to each stage-1 output, so the stage-1 loads carry only the loop's correction. The loop's high-pass corner is its DC gain times the pole of the strings against the MIM, 240 kHz at ff_cold.
+
+Level shift removed
+   The former loop put fp and fn at 0.9 of the output common mode through two 9 Mohm legs to VSS. The legs kept the pair's drains in saturation at ff_hot with an earlier limiter whose outputs reached 1.54 V, and they made the loop's resistors 20 Mohm (about 57,000 squares, 20 mm of strip) beside an 18.6 pF MIM, about three times the drawn core. On the present limiter the pair keeps 242 mV of Vds above Vdsat at ff_hot with its gates at the output common mode, against 347 mV with the legs, and its tail gains 86 mV at ss_hot. Without the legs the strings carry no current, so their mismatch adds no offset, and the loop gain rises (50.9 against 44.6 at tt), because the sensed difference is no longer divided by 0.9 and the wider returns load the stage-1 outputs less.
+
+   The operating point also showed the 20/1 um return sources in triode at ss_hot (Vds 70 mV below Vdsat), which the legs did not touch. The returns are now 40/1 um, and their diode is 5.3 um wide, 1 to 7.55 in place of 1 to 8. The ratio sets the stage-1 level, which trades the limiter's stage-1 pair at ff_hot against its stage-2 tail at ss_cold. A 5.2 um diode put 21 uA more into each stage-1 load at ff_hot than the pair drew and took 10 mV from the stage-1 pair there, and a 5.4 um diode took 43 mV from the stage-2 tail at ss_cold. With 5.3 um the returns carry 3 % more than the pair at ff_hot and 3 % less at ss_cold. The stage-1 level is 0.880 V at ff_hot against 0.884 V before, and 0.944 V at ss_cold against 0.983 V, which leaves the stage-2 tail 87 mV above Vdsat there against 119 mV (schematic operating point). The junction areas in the netlist are those of the drawn fingers, whose shared drains put less diffusion on s1p and s1n than single-finger values would, so the chain's bandwidth did not fall with the wider returns.
+
+Resistance against capacitance
+   Once the legs are gone the corner depends on the strings' resistance times the MIM. At a strip pitch of 0.85 um, one megaohm in each string takes about 1,700 um2 and each picofarad of MIM about 500 um2. The strings are drawn under the MIM, so the block's area is the MIM's as long as the strings fit under it, which holds up to about 2.5 Mohm against 9.8 pF (4,900 um2 of MIM against 6,150). 2 Mohm against 12.3 pF was kept, because the common mode of fp and fn settles through the strings at start-up: the start-up row reads 0.81 us at worst with 2 Mohm and 0.48 us with 1 Mohm. Magic's rules and the KLayout deck that signoff runs allow poly, li and metal1 under a MIM, but the kit's other KLayout deck flags their edges there (capm.10). Beside the MIM the strings would add about 3,400 um2.
+
+Other transconductors
+   A standard-threshold NMOS pair in the chosen loop (same sizes) leaves its tail 79 mV above Vdsat at ss_hot, against 167 mV for LVT, and reads -7.3 and +5.6 mV of offset at 3 sigma against -7.4 and +6.4 mV. LVT was kept for the tail's margin at the slow hot corner. An LVT PMOS pair would need its gates well below the output common mode: the limiter's own LVT PMOS pair, with its gates near 0.75 V, leaves its tail 49 mV at ss_cold, and the output common mode is 1.05 V there. Its VT mismatch coefficient is also twice the NMOS's, so the same offset would take four times the gate area. A smaller MIM behind a lower-gm transconductor can save at most a quarter of the MIM (about 1,500 um2), because the loop gain at ff_hot is 27 against the plan's 20 and the plan asks for twice stage 1's gm (4.2 mS at ss_hot against the pair's 4.7 mS). Neither was simulated.
+
+The candidates are compared below. Areas are estimates except the drawn one (signoff's bounding box). Offsets are the row's 3 sigma about the mean over 50 fixed-seed samples at tt. Start-up, loop margin and corner are the worst over the five locked corners, from the startup, offset_loop and dc_loop testbenches with the extracted core and the other blocks as schematics. Headroom is the least Vds less Vdsat at the five locked corners for the pair, the tail and the returns, from an operating point on the schematic with ``signoff sim --schematic``. The runs are scratch runs under ``build/osl`` of a working copy at commit f38cedb with the netlist of each candidate.
+
+.. list-table:: Offset loop candidates
+   :header-rows: 1
+
+   * - Candidate
+     - Area, um2
+     - Offset at 3 sigma, mV
+     - Start-up, us
+     - Loop margin, deg
+     - Corner at ff_cold, kHz (with the steady-light loop at 2 uA)
+     - Pair, tail, returns, mV
+   * - 9 Mohm legs, 1 Mohm strings, 18.6 pF, returns 20/1 um (former)
+     - about 29,000, or 19,000 with half the strip under the MIM
+     - -8.3, +7.2
+     - 0.85
+     - 90.3
+     - 317 (322)
+     - 347, 81, -70
+   * - No legs, 1 Mohm strings, 18.6 pF, returns 40/1 um
+     - about 11,000 with the strings under the MIM
+     - -7.4, +6.2
+     - 0.48
+     - 90.1
+     - 318 (323)
+     - 242, 167, 124
+   * - No legs, 2 Mohm strings under 12.3 pF, returns 40/1 um (chosen)
+     - 8,207 drawn
+     - -7.4, +6.4
+     - 0.81
+     - 88.8
+     - 240 (238)
+     - 242, 167, 124
+   * - As chosen with a standard-threshold pair
+     - 8,207
+     - -7.3, +5.6
+     - not run
+     - 88.9
+     - 236
+     - 369, 79, 106
+
+The chosen loop at each corner, from the same runs (run ``build/osl/fin3``), is below. The offset is that of the nominal operating point. Against the fresh-clone sign-off run at commit e65c8ed, before this change, the chain's bandwidth moved by -0.4 to +1.2 %, the noise rose by at most 0.4 % and the model's sensitivity moved by -1.5 to +0.3 %. The worst eye height is 242.7 mV at ff_hot (242.75 before) and the worst eye width 0.944 UI at ss_cold (0.949 before).
+
+.. list-table:: Chosen offset loop at each corner (extracted core, other blocks as schematics)
+   :header-rows: 1
+
+   * - Figure (testbench)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Output offset, mV (offset)
+     - 0.09
+     - 0.11
+     - 0.02
+     - 0.06
+     - -0.86
+   * - Loop gain (offset_loop)
+     - 50.9
+     - 36.4
+     - 68.3
+     - 57.4
+     - 27.0
+   * - Loop margin, deg (offset_loop)
+     - 89.7
+     - 90.5
+     - 88.8
+     - 89.6
+     - 91.5
+   * - High-pass corner, kHz (offset_loop)
+     - 162
+     - 89
+     - 182
+     - 240
+     - 104
+   * - Corner with the steady-light loop at 2 uA, kHz (dc_loop)
+     - 155
+     - 77
+     - 175
+     - 238
+     - 96
+   * - Start-up, us (startup)
+     - 0.67
+     - 0.77
+     - 0.60
+     - 0.60
+     - 0.81
+   * - Ready time, us (startup)
+     - 1.02
+     - 0.97
+     - 2.59
+     - 1.20
+     - 3.94
+   * - Recovery, mV (recovery)
+     - 1.92
+     - 3.46
+     - 1.39
+     - 1.79
+     - 5.17
+   * - Chain bandwidth, MHz (chain_ac)
+     - 546
+     - 381
+     - 601
+     - 571
+     - 466
+   * - Input noise, nA rms (noise)
+     - 71.1
+     - 106.9
+     - 78.7
+     - 54.0
+     - 82.9
+   * - Eye height, mV (eye)
+     - 518
+     - 432
+     - 560
+     - 491
+     - 243
+   * - Eye width, UI (eye)
+     - 0.994
+     - 0.989
+     - 0.944
+     - 0.995
+     - 0.996
+   * - Sensitivity, uA pp (model)
+     - 1.645
+     - 1.623
+     - 1.798
+     - 1.550
+     - 1.991
+   * - Model bandwidth error, % (model)
+     - 1.89
+     - 1.87
+     - 1.62
+     - 2.87
+     - 0.33
+   * - Pair, tail, returns Vds - Vdsat, mV (schematic operating point)
+     - 454, 261, 361
+     - 467, 167, 124
+     - 556, 205, 294
+     - 397, 355, 602
+     - 242, 321, 490
+
+Start-up and recovery
+   The ready time after the release of PWDN, which no row judges, rose from 2.28 to 2.59 us at ss_cold and from 3.72 to 3.94 us at ff_hot with the slower loop. The start-up row reads 0.81 us at worst and the recovery row 5.17 mV.
+
+Planted fault too weak
+   The planted fault that shrinks the MIM to a hundredth of its area was caught by the sensitivity row before this change. With 2 Mohm against 12.3 pF the same slip moved the model's sensitivity only to 2.04 to 2.99 uA pp, inside the row's 3 uA. The fault now shrinks the MIM to a thousandth (2.48 um sides), which puts the corner at 7 to 15 MHz, and the model reads 3.43 to 4.72 uA pp at four corners (2.56 at ss_hot).
 
 Drawn core
 ----------

@@ -23,7 +23,7 @@ Every block is a hand-written SPICE subcircuit under `spice/`, and `spice/borlum
 | TIA core | `spice/tia_core.spice`, drawn by `layout/tia_core.py` | series and shunt pixel switches in deep n-well, pixel bias resistors, three-stage inverter amplifier with a PMOS-light first stage, a MIM from VDD to TIN for supply rejection, RF and CF, VREF replica, VPB regulator, decoupling MIMs, power-down footer |
 | select decoder | `spice/sel_decoder.spice` | static 2:4 decoder with true and complement outputs |
 | limiter | `spice/limiter.spice` | LVT PMOS first stage, NMOS second stage, resistor loads, neutralization, an NMOS output stage that forms with stage 2 a second-order section limiting the band |
-| offset loop | `spice/offset_loop.spice` | 1 Mohm sense resistors, one floating 18.6 pF MIM, NMOS transconductor into the stage-1 outputs |
+| offset loop | `spice/offset_loop.spice` | 2 Mohm sense resistors, one floating 12.3 pF MIM, LVT NMOS transconductor with its gates at the output common mode into the stage-1 outputs |
 | bias | `spice/bias.spice` | mirrors off IREF for the limiter, the offset loop, the steady-light canceller and the 10 uA injector tail |
 | steady-light canceller | `spice/dc_cancel.spice` | integrator OTA comparing OUT with VREF onto a MIM returned to VDD, a regulated PMOS source with resistor degeneration into TIN, a one-tenth copy to IMON, and a hold that keeps both sources off at power-down and until the bias current flows |
 | test injector | `spice/test_injector.spice` | TDATA buffer, NMOS pair, VDUMP replica, its own select decode that steers the current onto the selected pixel |
@@ -213,7 +213,7 @@ The plan's budgets and the other printed figures, from the same run and judged b
 | ready time, us (startup) | 0.95 | 0.87 | 2.28 | 0.98 | 3.72 | |
 | supply current with PWDN high, uA (power, make datasheet) | 0.42 | 2.06 | 0.31 | 0.47 | 54.9 | at most 10 at tt |
 
-The switch on-resistance reads 460 ohm at ss_hot on the extracted core, within the plan's 500 ohm. VPB is set by a regulator on VREF and stands within 1.5 mV of TIN in the dark (section Steady light). The offset loop's high-pass corner at ff_cold (317 kHz) is above the plan's 250 kHz. No row judges it, and the eye rows hold. The ready time, the time until OUTP - OUTN stays within 5 mV of its value at the end of the run after the ramp or the release of PWDN, is 3.72 us at ff_hot and 2.28 us at ss_cold, against 1.70 us at worst at 0e9207c. After the release the canceller's integrator leaves VDD slowly, and the offset loop follows the small residual, but this was not traced further. No row judges it, and the start-up row, which holds every bias node and the integrator node within 5 %, gives 0.85 us. With PWDN high the receiver draws 54.9 uA at ff_hot (54.3 uA at 0e9207c, so this work did not change it), within the plan's 10 uA at tt only (0.42 uA). An operating point on the schematic at ff_hot puts most of it in the limiter's stage-2 bias, whose triode PMOS (xsw) conducts 12.7 uA while its gate line floats, mirrored into the limiter's tails. An operating-point check on the schematic found two margins in the limiter that no row judges, and both stand in `signoff/pending`. The limiter's stage-1 pair sits at the edge of saturation at ff_hot (Vds 247 mV against Vdsat 250 mV), because the lower trip point lowered its tail. The tails of the section's diode pair and feedback pair run in triode at the slow corners (79 against 127 mV at ss_cold), because the narrow diodes need about 0.9 V of gate drive below the output level. They carry common-mode bias only, and the section's figures above were measured with them as they are.
+The switch on-resistance reads 460 ohm at ss_hot on the extracted core, within the plan's 500 ohm. VPB is set by a regulator on VREF and stands within 1.5 mV of TIN in the dark (section Steady light). The offset loop's high-pass corner at ff_cold (317 kHz) was above the plan's 250 kHz in this run. The loop has since lost its level shift and been resized, and its corner at ff_cold is 240 kHz (Design notes, section Offset loop). The ready time, the time until OUTP - OUTN stays within 5 mV of its value at the end of the run after the ramp or the release of PWDN, is 3.72 us at ff_hot and 2.28 us at ss_cold, against 1.70 us at worst at 0e9207c. After the release the canceller's integrator leaves VDD slowly, and the offset loop follows the small residual, but this was not traced further. No row judges it, and the start-up row, which holds every bias node and the integrator node within 5 %, gives 0.85 us. With PWDN high the receiver draws 54.9 uA at ff_hot (54.3 uA at 0e9207c, so this work did not change it), within the plan's 10 uA at tt only (0.42 uA). An operating point on the schematic at ff_hot puts most of it in the limiter's stage-2 bias, whose triode PMOS (xsw) conducts 12.7 uA while its gate line floats, mirrored into the limiter's tails. An operating-point check on the schematic found two margins in the limiter that no row judges, and both stand in `signoff/pending`. The limiter's stage-1 pair sits at the edge of saturation at ff_hot (Vds 247 mV against Vdsat 250 mV), because the lower trip point lowered its tail. The tails of the section's diode pair and feedback pair run in triode at the slow corners (79 against 127 mV at ss_cold), because the narrow diodes need about 0.9 V of gate drive below the output level. They carry common-mode bias only, and the section's figures above were measured with them as they are.
 
 ### Crossed corners
 
@@ -249,7 +249,7 @@ The receiver has no logic, so it has no logic testbench and no OpenROAD flow, an
 |---|---|---|
 | `tests/faults/switch_tap_off_pixel.patch`: the contacts from each switch well's body tap to its pixel are left out of the layout script, and the layout is rebuilt | `signoff/tia_core.toml` | lvs |
 | `tests/faults/injector_mirror_ratio.patch`: the injector tail unit is 10 um wide in place of 8 um | `signoff/borlume.toml` | the test_current row |
-| `tests/faults/offset_cap_area.patch`: the offset loop's MIM is written with 9.65 um sides in place of 96.5 um, so the loop's high-pass corner rises from about 0.16 MHz to 4 to 12 MHz and the pattern's long runs droop | `signoff/borlume.toml` | the sensitivity row (the model reads 3.13 to 4.35 uA pp at tt, ss_cold, ff_cold and ff_hot, and 2.29 at ss_hot) |
+| `tests/faults/offset_cap_area.patch`: the offset loop's MIM is written with 2.48 um sides in place of 78.4 um, a thousandth of its area, so the loop's high-pass corner rises from 0.09 to 0.24 MHz to 7 to 15 MHz and the pattern's long runs droop | `signoff/borlume.toml` | the sensitivity row (the model reads 3.43 to 4.72 uA pp at tt, ss_cold, ff_cold and ff_hot, and 2.56 at ss_hot) |
 | `tests/faults/imon_copy_resistor.patch`: the monitor copy's resistor is written 63 um long in place of 126 um, so its resistance and its dead band both halve | `signoff/borlume.toml` | the imon_accuracy row (IMON reads 6.0 times the light at 20 uA and 2.8 times at 100 uA at tt) |
 
 ## Commands
