@@ -477,6 +477,18 @@ Implant gaps between devices
 Wiring capacitance at TIN
    In the first layout TIN's track took whichever lane of its channel came free, between the vs track and the gate tracks, and the extraction gave 14.0 fF of wiring on TIN, 9.9 fF of it to vs. Every fF there adds to the TIA's input capacitance. TIN now takes the lowest lane, next to its own row, with the lane above it left empty, and its track is 0.3 um wide. That gives 11.4 fF, 8.3 fF of it to vs. The rest is in the source units' own strips and risers over their n-well.
 
+Drawn offset loop
+-----------------
+
+Tap ring corners
+   The first layout's tap rings around the transistor band kept their side contacts 0.3 um from the corners, as the resistor ring does. At the 0.41 um ring width the corner contacts of a side and of the top or bottom row then came closer than 0.17 um, which both Magic and the KLayout deck flagged (licon.2, 16 places). The side contacts now start 0.58 um from the corners.
+
+Estimated wire loads in LVS
+   LVS refused the schematic while it still carried the estimated wire capacitors on fp, fn and the tail, because an ideal capacitor cannot be drawn. The block's netlist no longer has them. Together they were 25 fF against the 12.3 pF MIM.
+
+Extraction
+   Magic extracts the drawn block (64 resistor strips, one 78.4 um MIM and 63 MOS fingers) in 42 s, and signoff's whole check of the block (DRC with both decks, LVS, extraction and the transconductance row at three corners) takes 28 to 35 s of wall time on the shared machine. The extraction adds 0.52 pF of wiring capacitance between fp and fn beside the MIM, which would lower the corner by about 4 %.
+
 Bias and test injector
 ----------------------
 

@@ -23,7 +23,7 @@ Every block is a hand-written SPICE subcircuit under `spice/`, and `spice/borlum
 | TIA core | `spice/tia_core.spice`, drawn by `layout/tia_core.py` | series and shunt pixel switches in deep n-well, pixel bias resistors, three-stage inverter amplifier with a PMOS-light first stage, a MIM from VDD to TIN for supply rejection, RF and CF, VREF replica, VPB regulator, decoupling MIMs, power-down footer |
 | select decoder | `spice/sel_decoder.spice` | static 2:4 decoder with true and complement outputs |
 | limiter | `spice/limiter.spice` | LVT PMOS first stage, NMOS second stage, resistor loads, neutralization, an NMOS output stage that forms with stage 2 a second-order section limiting the band |
-| offset loop | `spice/offset_loop.spice` | 2 Mohm sense resistors, one floating 12.3 pF MIM, LVT NMOS transconductor with its gates at the output common mode into the stage-1 outputs |
+| offset loop | `spice/offset_loop.spice`, drawn by `layout/offset_loop.py` | 2 Mohm sense resistors, one floating 12.3 pF MIM, LVT NMOS transconductor with its gates at the output common mode into the stage-1 outputs |
 | bias | `spice/bias.spice` | mirrors off IREF for the limiter, the offset loop, the steady-light canceller and the 10 uA injector tail |
 | steady-light canceller | `spice/dc_cancel.spice`, drawn by `layout/dc_cancel.py` | integrator OTA comparing OUT with VREF onto a MIM returned to VDD, a regulated PMOS source with resistor degeneration into TIN, a one-tenth copy to IMON, and a hold that keeps both sources off at power-down and until the bias current flows |
 | test injector | `spice/test_injector.spice` | TDATA buffer, NMOS pair, VDUMP replica, its own select decode that steers the current onto the selected pixel |
@@ -95,6 +95,18 @@ A scratch copy of `signoff/borlume.toml` with that key was run at commit e960c7c
 | canceller loop margin at 2 uA, deg (dc_loop) | 48.6 | 47.7 (47.1) | 56.0 | 47.7 (47.3) | 76.3 (77.4) |
 
 Over 50 mismatch samples at tt with the drawn canceller the IMON error at 20 uA reads -14.93 % and +12.99 % at 3 sigma (sigma 4.65 %), against -14.81 % and +12.40 % (4.54 %) with its schematic, a difference within the spread that 50 samples leave. At 100 uA it reads -3.40 % and +2.60 %.
+
+The offset loop is drawn by `layout/offset_loop.py` and measures 86 um by 95 um (8207 um2 of bounding box), most of it the MIM, with both sense strings under it.
+
+| part | placement | notes |
+|---|---|---|
+| NMOS | bottom left, in one p+ ring to VSS | xmf and xmd (two 10 um fingers each), the tail as 32 fingers of 10 um, then the pair as 18 fingers of 7.5 um in the order dummy, AA BB BB AA AA BB BB AA, dummy. Each drain strip serves two fingers of one side, so both sides share one centroid. The dummies have every terminal on the tail, which LVS drops. The pair's gates are strapped on metal1, fp above the row and fn below it. |
+| PMOS | bottom right, in an n-well ring to VDD | xmp, then the returns as eight 10 um fingers in the order AA BB BB AA |
+| buses | across the band | every source and drain strip meets its net on a metal2 bus at that net's height (VSS and VDD, tail, s1p, s1n, feed), and the ports sit at the ends of the buses |
+| MIM | above the band | one 78.4 um square, with fp on its top plate, dropped on metal4 to the fp strap, and fn on its bottom plate, dropped on metal3 to the fn strap |
+| sense strings | under the MIM, in their own p+ ring | 64 strips of 0.35 um by 62.43 um, the two strings interleaved strip by strip. Each string is a serpentine joined on metal1 across the other string's heads, and its ends leave at the bottom, OSP and OSN at the left, fp and fn at the right. |
+
+Every port is labelled on metal in the top cell, and so are fp and fn, which the start-up and recovery testbenches probe. `signoff/offset_loop.toml` (kind analog, corners tt, ss_hot and ff_cold) checks the block in the same way as the core and holds it alone to a transconductance of at least 4.2 mS from the sense inputs into the stage-1 outputs, twice the limiter's stage-1 gm at ss_hot (`benches/offset_gm.sp`: 50 uA into IOS, the sense inputs at the output common mode and the stage-1 outputs held at their levels in the receiver's operating point, given per corner in the configuration). The extracted block gives 5.65 mS at tt, 4.64 mS at ss_hot and 6.68 mS at ff_cold. `signoff/borlume.toml` does not give the offset loop its layout key yet, so the receiver benches simulate its schematic, which carries the drawn fingers' junction areas and no estimated wire loads.
 
 ## Supply rejection and the band limit
 
