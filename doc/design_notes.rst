@@ -82,7 +82,7 @@ Resistance against capacitance
 Other transconductors
    A standard-threshold NMOS pair in the chosen loop (same sizes) leaves its tail 79 mV above Vdsat at ss_hot, against 167 mV for LVT, and reads -7.3 and +5.6 mV of offset at 3 sigma against -7.4 and +6.4 mV. LVT was kept for the tail's margin at the slow hot corner. An LVT PMOS pair would need its gates well below the output common mode: the limiter's own LVT PMOS pair, with its gates near 0.75 V, leaves its tail 49 mV at ss_cold, and the output common mode is 1.05 V there. Its VT mismatch coefficient is also twice the NMOS's, so the same offset would take four times the gate area. A smaller MIM behind a lower-gm transconductor can save at most a quarter of the MIM (about 1,500 um2), because the loop gain at ff_hot is 27 against the plan's 20 and the plan asks for twice stage 1's gm (4.2 mS at ss_hot against the pair's 4.7 mS). Neither was simulated.
 
-The candidates are compared below. Areas are estimates except the drawn one (signoff's bounding box). Offsets are the row's 3 sigma about the mean over 50 fixed-seed samples at tt. Start-up, loop margin and corner are the worst over the five locked corners, from the startup, offset_loop and dc_loop testbenches with the extracted core and the other blocks as schematics. Headroom is the least Vds less Vdsat at the five locked corners for the pair, the tail and the returns, from an operating point on the schematic with ``signoff sim --schematic``. The runs are scratch runs under ``build/osl`` of a working copy at commit f38cedb with the netlist of each candidate.
+The candidates are compared below. Areas are estimates except the drawn one (signoff's bounding box). Offsets are the row's 3 sigma about the mean over 50 fixed-seed samples at tt. Over the 10 samples that CI runs, the chosen loop reads -7.4 and +6.2 mV and the former one -9.2 and +8.8 mV. Start-up, loop margin and corner are the worst over the five locked corners, from the startup, offset_loop and dc_loop testbenches with the extracted core and the other blocks as schematics. Headroom is the least Vds less Vdsat at the five locked corners for the pair, the tail and the returns, from an operating point on the schematic with ``signoff sim --schematic``. The runs are scratch runs under ``build/osl`` of a working copy at commit f38cedb with the netlist of each candidate.
 
 .. list-table:: Offset loop candidates
    :header-rows: 1

@@ -193,7 +193,6 @@ def draw_offset_loop(layout):
     right = pmos_part["right"] + 1.5
 
     # buses across the band
-    returns = pmos_part["returns"]
     bus(top, "s1p", pair["strips"][2][0], right)
     bus(top, "s1n", pair["strips"][4][0], right)
     bus(top, "vdd", pmos_part["diode"]["strips"][0][0], right)
