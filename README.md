@@ -295,7 +295,7 @@ The receiver has no logic, so it has no logic testbench and no OpenROAD flow, an
 |---|---|---|
 | `tests/faults/switch_tap_off_pixel.patch`: the contacts from each switch well's body tap to its pixel are left out of the layout script, and the layout is rebuilt | `signoff/tia_core.toml` | lvs |
 | `tests/faults/injector_mirror_ratio.patch`: the injector tail unit is 10 um wide in place of 8 um | `signoff/borlume.toml` | the test_current row |
-| `tests/faults/offset_cap_area.patch`: the offset loop's MIM is written with 2.48 um sides in place of 78.4 um, a thousandth of its area, so the loop's high-pass corner rises from 0.09 to 0.24 MHz to 7 to 15 MHz and the pattern's long runs droop | `signoff/borlume.toml` | the sensitivity row (the model reads 3.43 to 4.72 uA pp at tt, ss_cold, ff_cold and ff_hot, and 2.56 at ss_hot) |
+| `tests/faults/offset_cap_area.patch`: the offset loop's MIM is drawn and written with 2.48 um sides in place of 78.4 um, a thousandth of its area, and its plates are reached by two straps, so the loop's high-pass corner moves into the data's band | `signoff/borlume.toml` | the bw row of chain_ac, a short AC bench (10.5 MHz at ff_cold and 12.3 MHz at tt against 350, in `signoff sim` runs of the patched tree; the model's sensitivity row then reads 2.20 to 3.15 uA pp and fails only at ff_cold, so it is not the target) |
 | `tests/faults/imon_copy_resistor.patch`: the monitor copy's resistor is drawn as two 31.5 um strips in place of 63 um and written 63 um long in place of 126 um, so its resistance and its dead band both halve | `signoff/borlume.toml` | the imon_accuracy row (IMON reads 6.0 times the light at 20 uA and 2.8 times at 100 uA at tt) |
 
 ## Commands
