@@ -23,9 +23,9 @@ Every block is a hand-written SPICE subcircuit under `spice/`, and `spice/borlum
 | TIA core | `spice/tia_core.spice`, drawn by `layout/tia_core.py` | series and shunt pixel switches in deep n-well, pixel bias resistors, three-stage inverter amplifier with a PMOS-light first stage, a MIM from VDD to TIN for supply rejection, RF and CF, VREF replica, VPB regulator, decoupling MIMs, power-down footer |
 | select decoder | `spice/sel_decoder.spice` | static 2:4 decoder with true and complement outputs |
 | limiter | `spice/limiter.spice` | LVT PMOS first stage, NMOS second stage, resistor loads, neutralization, an NMOS output stage that forms with stage 2 a second-order section limiting the band |
-| offset loop | `spice/offset_loop.spice` | 1 Mohm sense resistors, one floating 18.6 pF MIM, NMOS transconductor into the stage-1 outputs |
+| offset loop | `spice/offset_loop.spice`, drawn by `layout/offset_loop.py` | 2 Mohm sense resistors, one floating 12.3 pF MIM, LVT NMOS transconductor with its gates at the output common mode into the stage-1 outputs |
 | bias | `spice/bias.spice` | mirrors off IREF for the limiter, the offset loop, the steady-light canceller and the 10 uA injector tail |
-| steady-light canceller | `spice/dc_cancel.spice` | integrator OTA comparing OUT with VREF onto a MIM returned to VDD, a regulated PMOS source with resistor degeneration into TIN, a one-tenth copy to IMON, and a hold that keeps both sources off at power-down and until the bias current flows |
+| steady-light canceller | `spice/dc_cancel.spice`, drawn by `layout/dc_cancel.py` | integrator OTA comparing OUT with VREF onto a MIM returned to VDD, a regulated PMOS source with resistor degeneration into TIN, a one-tenth copy to IMON, and a hold that keeps both sources off at power-down and until the bias current flows |
 | test injector | `spice/test_injector.spice` | TDATA buffer, NMOS pair, VDUMP replica, its own select decode that steers the current onto the selected pixel |
 
 ## Ports
@@ -45,7 +45,7 @@ Every block is a hand-written SPICE subcircuit under `spice/`, and `spice/borlum
 
 ## Layout
 
-The TIA core is drawn by `layout/tia_core.py`, one klayout.db script that draws every device with explicit shapes and places and wires them by hand. `make layout` writes `build/gds/tia_core.gds`, which is never committed. The core measures 114 um by 84 um (9628 um2 of bounding box, as signoff reports it) and is shown in `doc/tia_core_layout.png`, made by `make layout-picture` from the built GDS.
+The device drawings (MOS with fingers, res_high_po strips with their heads, MIMs, taps and guard rings, vias, labels and the layer table) are in `layout/devices.py`, which every block's script imports. The TIA core is drawn by `layout/tia_core.py`, one klayout.db script that places and wires those devices by hand. `make layout` writes `build/gds/tia_core.gds`, which is never committed. The core measures 114 um by 84 um (9628 um2 of bounding box, as signoff reports it) and is shown in `doc/tia_core_layout.png`, made by `make layout-picture` from the built GDS.
 
 | part | placement | notes |
 |---|---|---|
@@ -61,6 +61,52 @@ Signal routes between the parts are on metal3, and VSS ties on metal4. The four 
 The well diode of each switch is not part of the drawn core, because Magic extracts no p-well to deep n-well junction. It is written once per pixel at the wiring level, in `spice/borlume.spice`, with the drawn well's area and perimeter. Magic still counts part of that junction (3.2 to 3.5 fF a pixel) as overlap capacitance to VDD, which is kept as a small conservative excess.
 
 `signoff/tia_core.toml` (kind analog, corners tt, ss_hot and ff_cold) checks the core with Magic's full DRC rules and the kit's KLayout deck, matches it with netgen, extracts it with capacitance only, and holds the core alone to 72 dBohm at 10 MHz with the photodiodes, the inductor, static select levels and the limiter's input pair as load (`benches/core_zt.sp`). In `signoff/borlume.toml` the core has its layout key, so every receiver bench simulates the extracted core with the other five blocks as schematics.
+
+The steady-light canceller is drawn by `layout/dc_cancel.py` and measures 140 um by 281 um (39389 um2 of bounding box), shown in `doc/dc_cancel_layout.png`. Every device sits in a row inside a tap ring of its own group, and each PMOS group has its own n-well. Source and drain strips rise on metal1 to metal2 tracks in the channel above their row, and gates fall to tracks in the channel below. A net that reaches more than one channel joins on a metal3 column along the left edge, and the MIMs, right of the columns, reach theirs on metal4. Every port and the probed nets vint, vs and gate are labelled in the top cell.
+
+| part | placement | notes |
+|---|---|---|
+| resistor field | top | every resistor of the block in one p+ guard ring, each folded into strips of equal length joined in li: the input filter (two 50 um strips each), xrd1 and xrd2 (ten strips of 54 and of 55 um), the six mirror resistors (fifteen 54 um strips each, the VSS end tied to the ring in li), all 0.35 um wide, and the eleven Rs units (two 1.41 um by 63 um strips each) with the copy's unit sixth of eleven |
+| integrator MIM | over the resistor field | 64 um by 64 um, bottom plate on VDD |
+| cascode and hold NMOS | under the field | the cascode xn2c, its bias diodes, the tail reference xnt and the hold's NMOS devices in one row |
+| integrator mirrors | next row down | the six 2/20 units in the order 1a, 2a, 1o, 2o, 1b, 2b, so each output unit sits between its mirror's diodes |
+| OTA pair | under the mirrors | xm1 in two halves of two 10 um fingers, each in an n-well on s1, either side of xm2 (four fingers) in its n-well on s2. Every well has a dummy finger at each end with all its terminals on the well, which LVS drops. |
+| bias and hold PMOS | under the pair | the bias PMOS devices, the OTA tail, xpm, xpo and the hold's PMOS devices in one row |
+| regulation amplifiers | middle | the PMOS loads and output devices of each amplifier in a row of their own, both amplifiers' pairs and NMOS mirrors in one row below them |
+| sinks | lower middle | the eleven 8/16 sink units, the bias diode and the amplifier tails in two rows, the copy's sink among the first row's main units |
+| source | bottom | the ten 3 um by 0.5 um source units in two n-wells on vs and the copy's unit between them in its own n-well on vsc |
+| gate, monitor and source MIMs | over the amplifier rows | xcg, xcgc and xcs (39 um each) stacked right of the columns |
+
+The extracted netlist carries the kit's end resistance once for every strip, where the schematic carries it once for each resistor (590 ohm for a 0.35 um strip, 255 ohm for a 1.41 um strip). A folded resistor therefore reads up to about 1 % higher. The two sides of every matched pair and every Rs unit gain the same share, so the ratios hold.
+
+`signoff/dc_cancel.toml` (kind analog, corners tt, ss_hot and ff_cold) checks the canceller with Magic's full DRC rules and the kit's KLayout deck, matches it with netgen, extracts it with capacitance only, and holds the block alone to 1 % between ten times the IMON current and its source's current (`benches/dc_cancel_imon.sp`). The testbench sinks 10 uA from IBIAS as the bias block's unit does, holds TIN at 0.72 V through a 0 V source that reads the source's current, loads IMON with 20 kohm, and drives OUT at 0.72 V plus 8.1 kohm times the difference between 50 uA and that current, so the integrator settles with about 50 uA in the source. In the sign-off run at commit e960c7c (extracted block) the error is 0.043 % at tt, 0.042 % at ss_hot and 0.048 % at ff_cold, with 49.76, 49.69 and 49.80 uA in the source. The extraction holds 3240 fF of wiring capacitance, 11.4 fF of it on TIN, where the schematic has none. 8.3 fF of that is to vs, from the source units' own strips and risers over their n-well.
+
+`signoff/borlume.toml` does not yet give the canceller its layout key, so the receiver benches still simulate its schematic, which no longer carries estimated wire loads.
+
+A scratch copy of `signoff/borlume.toml` with that key was run at commit e960c7c (extracted core and canceller, the other blocks as schematics) beside the unchanged configuration at the same commit. The table gives each figure with the drawn canceller and, in parentheses, with its schematic. The sensitivity rises by 0.2 to 0.7 % and the chain's bandwidth falls by 0.4 to 1.8 %, mostly from the 11.4 fF of wiring on TIN. Every row that these benches hold is still met, the stretch of 2 uA pp at ff_hot by 0.4 %.
+
+| figure (bench) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| sensitivity, uA pp (model) | 1.655 (1.648) | 1.660 (1.648) | 1.812 (1.801) | 1.547 (1.545) | 1.992 (1.989) |
+| sensitivity on 100 uA, uA pp (model) | 2.870 (2.885) | 2.640 (2.638) | 3.032 (3.040) | 2.954 (2.983) | 3.112 (3.130) |
+| chain bandwidth, MHz (model) | 538.1 (544.0) | 377.7 (379.2) | 590.9 (594.8) | 563.1 (573.6) | 459.4 (466.9) |
+| IMON error at 20 uA, % (imon) | -0.98 (-0.91) | -1.30 | -0.24 | -0.91 | -1.61 (-1.42) |
+| IMON error at 100 uA, % (imon) | -0.40 (-0.39) | -0.51 | -0.27 | -0.38 | -0.61 (-0.58) |
+| canceller loop margin at 2 uA, deg (dc_loop) | 48.6 | 47.7 (47.1) | 56.0 | 47.7 (47.3) | 76.3 (77.4) |
+
+Over 50 mismatch samples at tt with the drawn canceller the IMON error at 20 uA reads -14.93 % and +12.99 % at 3 sigma (sigma 4.65 %), against -14.81 % and +12.40 % (4.54 %) with its schematic, a difference within the spread that 50 samples leave. At 100 uA it reads -3.40 % and +2.60 %.
+
+The offset loop is drawn by `layout/offset_loop.py` and measures 86 um by 95 um (8207 um2 of bounding box), most of it the MIM, with both sense strings under it.
+
+| part | placement | notes |
+|---|---|---|
+| NMOS | bottom left, in one p+ ring to VSS | xmf and xmd (two 10 um fingers each), the tail as 32 fingers of 10 um, then the pair as 18 fingers of 7.5 um in the order dummy, AA BB BB AA AA BB BB AA, dummy. Each drain strip serves two fingers of one side, so both sides share one centroid. The dummies have every terminal on the tail, which LVS drops. The pair's gates are strapped on metal1, fp above the row and fn below it. |
+| PMOS | bottom right, in an n-well ring to VDD | xmp, then the returns as eight 10 um fingers in the order AA BB BB AA |
+| buses | across the band | every source and drain strip meets its net on a metal2 bus at that net's height (VSS and VDD, tail, s1p, s1n, feed), and the ports sit at the ends of the buses |
+| MIM | above the band | one 78.4 um square, with fp on its top plate, dropped on metal4 to the fp strap, and fn on its bottom plate, dropped on metal3 to the fn strap |
+| sense strings | under the MIM, in their own p+ ring | 64 strips of 0.35 um by 62.43 um, the two strings interleaved strip by strip. Each string is a serpentine joined on metal1 across the other string's heads, and its ends leave at the bottom, OSP and OSN at the left, fp and fn at the right. |
+
+Every port is labelled on metal in the top cell, and so are fp and fn, which the start-up and recovery testbenches probe. `signoff/offset_loop.toml` (kind analog, corners tt, ss_hot and ff_cold) checks the block in the same way as the core and holds it alone to a transconductance of at least 4.2 mS from the sense inputs into the stage-1 outputs, twice the limiter's stage-1 gm at ss_hot (`benches/offset_gm.sp`: 50 uA into IOS, the sense inputs at the output common mode and the stage-1 outputs held at their levels in the receiver's operating point, given per corner in the configuration). The extracted block gives 5.65 mS at tt, 4.64 mS at ss_hot and 6.68 mS at ff_cold. `signoff/borlume.toml` does not give the offset loop its layout key yet, so the receiver benches simulate its schematic, which carries the drawn fingers' junction areas and no estimated wire loads.
 
 ## Supply rejection and the band limit
 
@@ -247,7 +293,7 @@ The plan's budgets and the other printed figures, from the same run and judged b
 | ready time, us (startup) | 0.95 | 0.87 | 2.28 | 0.98 | 3.72 | |
 | supply current with PWDN high, uA (power, make datasheet) | 0.42 | 2.06 | 0.31 | 0.47 | 54.9 | at most 10 at tt |
 
-The switch on-resistance reads 460 ohm at ss_hot on the extracted core, within the plan's 500 ohm. VPB is set by a regulator on VREF and stands within 1.5 mV of TIN in the dark (section Steady light). The offset loop's high-pass corner at ff_cold (317 kHz) is above the plan's 250 kHz. No row judges it, and the eye rows hold. The ready time, the time until OUTP - OUTN stays within 5 mV of its value at the end of the run after the ramp or the release of PWDN, is 3.72 us at ff_hot and 2.28 us at ss_cold, against 1.70 us at worst at 0e9207c. After the release the canceller's integrator leaves VDD slowly, and the offset loop follows the small residual, but this was not traced further. No row judges it, and the start-up row, which holds every bias node and the integrator node within 5 %, gives 0.85 us. With PWDN high the receiver draws 54.9 uA at ff_hot (54.3 uA at 0e9207c, so this work did not change it), within the plan's 10 uA at tt only (0.42 uA). An operating point on the schematic at ff_hot puts most of it in the limiter's stage-2 bias, whose triode PMOS (xsw) conducts 12.7 uA while its gate line floats, mirrored into the limiter's tails. In this run the limiter's stage-1 pair sat at the edge of saturation at ff_hot and the tails of the section's diode and feedback pairs ran in triode at the slow corners. The limiter has since been resized (section Limiter headroom), and the figures of this section predate that.
+The switch on-resistance reads 460 ohm at ss_hot on the extracted core, within the plan's 500 ohm. VPB is set by a regulator on VREF and stands within 1.5 mV of TIN in the dark (section Steady light). The offset loop's high-pass corner at ff_cold (317 kHz) was above the plan's 250 kHz in this run. The loop has since lost its level shift and been resized, and its corner at ff_cold is 240 kHz (Design notes, section Offset loop). The ready time, the time until OUTP - OUTN stays within 5 mV of its value at the end of the run after the ramp or the release of PWDN, is 3.72 us at ff_hot and 2.28 us at ss_cold, against 1.70 us at worst at 0e9207c. After the release the canceller's integrator leaves VDD slowly, and the offset loop follows the small residual, but this was not traced further. No row judges it, and the start-up row, which holds every bias node and the integrator node within 5 %, gives 0.85 us. With PWDN high the receiver draws 54.9 uA at ff_hot (54.3 uA at 0e9207c, so this work did not change it), within the plan's 10 uA at tt only (0.42 uA). An operating point on the schematic at ff_hot puts most of it in the limiter's stage-2 bias, whose triode PMOS (xsw) conducts 12.7 uA while its gate line floats, mirrored into the limiter's tails. In this run the limiter's stage-1 pair sat at the edge of saturation at ff_hot and the tails of the section's diode and feedback pairs ran in triode at the slow corners. The limiter has since been resized (section Limiter headroom), and the figures of this section predate that.
 
 ### Crossed corners
 
@@ -283,8 +329,8 @@ The receiver has no logic, so it has no logic testbench and no OpenROAD flow, an
 |---|---|---|
 | `tests/faults/switch_tap_off_pixel.patch`: the contacts from each switch well's body tap to its pixel are left out of the layout script, and the layout is rebuilt | `signoff/tia_core.toml` | lvs |
 | `tests/faults/injector_mirror_ratio.patch`: the injector tail unit is 10 um wide in place of 8 um | `signoff/borlume.toml` | the test_current row |
-| `tests/faults/offset_cap_area.patch`: the offset loop's MIM is written with 9.65 um sides in place of 96.5 um, so the loop's high-pass corner rises from about 0.16 MHz to 4 to 12 MHz and the pattern's long runs droop | `signoff/borlume.toml` | the sensitivity row (the model reads 3.13 to 4.35 uA pp at tt, ss_cold, ff_cold and ff_hot, and 2.29 at ss_hot) |
-| `tests/faults/imon_copy_resistor.patch`: the monitor copy's resistor is written 63 um long in place of 126 um, so its resistance and its dead band both halve | `signoff/borlume.toml` | the imon_accuracy row (IMON reads 6.0 times the light at 20 uA and 2.8 times at 100 uA at tt) |
+| `tests/faults/offset_cap_area.patch`: the offset loop's MIM is drawn and written with 2.48 um sides in place of 78.4 um, a thousandth of its area, and its plates are reached by two straps, so the loop's high-pass corner moves into the data's band | `signoff/borlume.toml` | the bw row of chain_ac, a short AC bench (10.5 MHz at ff_cold and 12.3 MHz at tt against 350, in `signoff sim` runs of the patched tree; the model's sensitivity row then reads 2.20 to 3.15 uA pp and fails only at ff_cold, so it is not the target) |
+| `tests/faults/imon_copy_resistor.patch`: the monitor copy's resistor is drawn as two 31.5 um strips in place of 63 um and written 63 um long in place of 126 um, so its resistance and its dead band both halve | `signoff/borlume.toml` | the imon_accuracy row (IMON reads 6.0 times the light at 20 uA and 2.8 times at 100 uA at tt) |
 
 ## Commands
 
@@ -292,9 +338,9 @@ On a fresh machine every target first installs the Python packages and builds th
 
 | command | what it does |
 |---|---|
-| `make setup` | installs the Python packages of `requirements.txt` with pip, into `python3` or the `PYTHON` given to make |
-| `make layout` | builds `build/gds/tia_core.gds` from `layout/tia_core.py` |
-| `make layout-picture` | draws `doc/tia_core_layout.png` from the built GDS |
+| `make setup` | makes the project's own Python environment in `.venv` from the first `python3` on the path and installs the packages of `requirements.txt` into it |
+| `make layout` | builds `build/gds/BLOCK.gds` from `layout/BLOCK.py` for every drawn block |
+| `make layout-picture` | draws `doc/BLOCK_layout.png` of every drawn block from its built GDS |
 | `make eye` | runs the whole receiver with the extracted core at tt on two PRBS-7 periods at 3 uA pp and writes `doc/eye_tt.png` |
 | `make recovery-eye` | runs the whole receiver at tt with 100 uA of steady light stepped in at 1 us and the pattern from 51 us, and prints the eye on the pattern (outside CI) |
 | `make model-sweep` | runs the model at every locked and crossed corner and sweeps the sensitivity levers, the inductor, RF and CF into `doc/model_sweep.rst` (outside CI) |
@@ -308,4 +354,4 @@ On a fresh machine every target first installs the Python packages and builds th
 
 While designing, one bench runs at one corner with `signoff sim signoff/borlume.toml BENCH --corner tt`.
 
-The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45 and the SKY130 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, and the receiver is not signed off while it does. Python 3.11 with numpy, scipy, python-control, matplotlib, pytest and klayout runs the layout script, the measurements and the tests. `requirements.txt` pins them, and `make setup` installs them. The signoff benches call `python3` from the path, so `PYTHON` must name that same interpreter. Magic and netgen, which signoff runs for DRC, LVS and extraction, are part of this machine's tools.
+The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45 and the SKY130 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, and the receiver is not signed off while it does. Python 3.11 or later with numpy, scipy, python-control, matplotlib, pytest and klayout runs the layout scripts, the measurements and the tests. `requirements.txt` pins them, and `make setup` installs them into the project's own environment (`.venv`, or the folder that `VENV` names), because a distribution's own `python3` refuses pip installs. Every make recipe runs with that environment first on the path, so the signoff benches, which call `python3`, find the packages. On a Debian system that environment needs the `python3-venv` package, which `.ci/run` installs where it is missing. Plots that are committed (`make eye`, `make plots`, `make psrr-plot`, `make ambient-plot`, `make layout-picture`) name the commit that made them, and these targets refuse a tree with uncommitted changes. Magic and netgen, which signoff runs for DRC, LVS and extraction, are part of this machine's tools.
