@@ -66,6 +66,13 @@ High-pass corner at ff_cold
 Power-down leakage into the bias
    Level-shift legs tied to the offset loop's bias diode, tried to raise the transconductor's gates at ss_hot, fed about 0.4 uA into that diode at power-down, and the tail mirror multiplied it to 7.8 uA at tt. The legs returned to VSS until they were removed (section Offset loop).
 
+Drain headroom
+   The operating point of the schematic in the dark, taken at the locked and the crossed corners, put the stage-1 pair 3 mV short of saturation at ff_hot and 147 mV short at ff with high passives, 1.98 V and 125 C. The tails of the output diodes and of the section's feedback pair sat 124 and 81 mV below their saturation voltage at ss with low passives, and the stage-2 tail 22 mV below it. The pair's threshold falls to 0.2 V at ff_hot, so its drain room is set by the stage-1 output level, which follows the resistor corner and which the 0.5 um tail mirror raised further by letting the tail run from 0.37 mA at ss_cold to 0.66 mA at ff_hot. Stage 2 needs that same level for its gate drive and its tail. The narrow output diodes and feedback pair needed about 0.95 V of gate drive below the output level.
+
+   The stage-1 mirror is now 1 um long, which holds the tail at 0.46 to 0.61 mA, and the stage-1 loads are 1.22 kohm in place of 1.62 kohm. The stage-2 pair is 88 um wide with 45 fF of neutralization, and the stage-2 mirror units are four 96 um devices at 0.35 um, whose saturation voltage is 0.05 to 0.09 V. A 0.15 um stage-2 pair would have lowered its gate drive further, but it cost 55 MHz of chain bandwidth at ff_hot and 0.7 dB of gain. The output diodes and the feedback pair are 0.5 um long, whose threshold is about 90 mV below that of the 0.15 um devices, and run at three eighths of a unit. The output resistors are 3.3 kohm in place of 3.7 kohm, which lifts the output level just enough for their tails, because the offset loop's pair, whose gates sit at the output level and whose drains sit on the stage-1 outputs, has no margin at ff_hot with 2.8 kohm. The PMOS load diode is 0.5 um long and 300 um wide, because at 0.35 um its low threshold left it 43 mV above saturation at ff_hot. Every limiter device now keeps at least 56 mV at every locked and crossed corner.
+
+   A first resize ran the output diodes and the feedback pair at an eighth of a unit, which kept their conductance with a gate drive 0.2 V lower. Their tails then took little of the output and stage-2 swing, the swing grew by about 40 %, and the eye closed to 0.65 UI at ss_cold and 0.83 UI at tt.
+
 Offset loop
 -----------
 
@@ -230,15 +237,6 @@ Start-up and recovery
 
 Planted fault too weak
    The planted fault that shrinks the MIM to a hundredth of its area was caught by the sensitivity row before this change. With 2 Mohm against 12.3 pF the same slip moved the model's sensitivity only to 2.04 to 2.99 uA pp, inside the row's 3 uA. The fault now shrinks the MIM to a thousandth (2.48 um sides), which puts the corner at 7 to 15 MHz, and the model reads 3.43 to 4.72 uA pp at four corners (2.56 at ss_hot).
-
-Drain headroom
-   The operating point of the schematic in the dark, taken at the locked and the crossed corners, put the stage-1 pair 3 mV short of saturation at ff_hot and 147 mV short at ff with high passives, 1.98 V and 125 C. The tails of the output diodes and of the section's feedback pair sat 124 and 81 mV below their saturation voltage at ss with low passives, and the stage-2 tail 22 mV below it. The pair's threshold falls to 0.2 V at ff_hot, so its drain room is set by the stage-1 output level, which follows the resistor corner and which the 0.5 um tail mirror raised further by letting the tail run from 0.37 mA at ss_cold to 0.66 mA at ff_hot. Stage 2 needs that same level for its gate drive and its tail. The narrow output diodes and feedback pair needed about 0.95 V of gate drive below the output level.
-
-   The stage-1 mirror is now 1 um long, which holds the tail at 0.46 to 0.61 mA, and the stage-1 loads are 1.22 kohm in place of 1.62 kohm. The stage-2 pair is 88 um wide with 45 fF of neutralization, and the stage-2 mirror units are four 96 um devices at 0.35 um, whose saturation voltage is 0.05 to 0.09 V. A 0.15 um stage-2 pair would have lowered its gate drive further, but it cost 55 MHz of chain bandwidth at ff_hot and 0.7 dB of gain. The output resistors are 2.8 kohm in place of 3.7 kohm, which raises the output level by about 0.1 V, and the output diodes and feedback pair are 0.3 um long, whose threshold is about 40 mV below that of the 0.15 um devices. The PMOS load diode is 0.5 um long and 300 um wide, because at 0.35 um its low threshold left it 43 mV above saturation at ff_hot. Every limiter device now keeps at least 54 mV at every locked and crossed corner.
-
-   A first resize ran the output diodes and the feedback pair at an eighth of a unit, which kept their conductance with a gate drive 0.2 V lower. Their tails then took little of the output and stage-2 swing, the swing grew by about 40 %, and the eye closed to 0.65 UI at ss_cold and 0.83 UI at tt. They run at half a unit again.
-
-   In the model bench at the locked corners (extracted core, the limiter as schematic, commit d6d1b0f against the resize), the limiter's gain moved from 27.1, 23.5, 28.2, 28.8 and 21.9 dB (tt, ss_hot, ss_cold, ff_cold, ff_hot) to 27.0, 24.7, 28.0, 28.0 and 23.5 dB, the chain bandwidth from 544, 379, 595, 574 and 467 MHz to 584, 402, 620, 604 and 466 MHz, and the sensitivity from 1.648, 1.648, 1.801, 1.545 and 1.989 uA pp to 1.638, 1.613, 1.873, 1.556 and 1.821 uA pp. The fitted pair of section poles moved from 805, 521, 687, 1217 and 937 MHz with Q of 0.82 to 1.20 to 709, 466, 611, 1084 and 810 MHz with Q of 0.95 to 1.46.
 
 Drawn core
 ----------

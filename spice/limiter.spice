@@ -60,18 +60,18 @@ xm4b outp xn tail4 vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 ad=13.92 as=13.92
 * the resistors set the common mode. The diodes carry their own tail, so they add conductance to the
 * difference signal, about as much as the resistors at tt, without moving the level that the offset
 * loop senses. At the 0.42 um minimum width the chain's .noise returns nan at ff_hot.
-xr4a vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=23.2 $ 2.8 kohm, output level 0.18 to 0.24 V above that of xp and xn, which leaves the diode and feedback tails their headroom
-xr4b vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=23.2 $ 2.8 kohm, matches xr4a
-xmtd taild ib2 vss vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.35 m=2 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ half a unit
-xmda outn outn taild vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.3 um, whose lower threshold leaves the tail its headroom, narrow for output gain against xm4a
-xmdb outp outp taild vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches xmda
+xr4a vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=27.7 $ 3.3 kohm, output level 0.08 to 0.12 V above that of xp and xn, low enough for the offset loop's pair and high enough for the diode and feedback tails
+xr4b vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=27.7 $ 3.3 kohm, matches xr4a
+xmtd taild ib2 vss vss sky130_fd_pr__nfet_01v8_lvt w=144 l=0.35 ad=41.76 as=41.76 pd=288.58 ps=288.58 $ three eighths of a unit
+xmda outn outn taild vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 0.5 um, whose lower threshold leaves the tail its headroom, sized for output gain against xm4a
+xmdb outp outp taild vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ matches xmda
 xc4a outp vss sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6 $ 370 fF, second pole with the diodes
 xc4b outn vss sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6 $ matches xc4a
 
 * section feedback
-xmtf tailf ib2 vss vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.35 m=2 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ half a unit
-xmfa xp outp tailf vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ sets q, narrow for a low gm, 0.3 um for the lower threshold
-xmfb xn outn tailf vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches xmfa
+xmtf tailf ib2 vss vss sky130_fd_pr__nfet_01v8_lvt w=144 l=0.35 ad=41.76 as=41.76 pd=288.58 ps=288.58 $ three eighths of a unit
+xmfa xp outp tailf vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ sets q, sized for a low gm, 0.5 um for the lower threshold
+xmfb xn outn tailf vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ matches xmfa
 xmsa xp ib1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ one stage 1 unit, returns most of the feedback current
 xmsb xn ib1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ matches xmsa
 
