@@ -73,6 +73,8 @@ Drain headroom
 
    A first resize ran the output diodes and the feedback pair at an eighth of a unit, which kept their conductance with a gate drive 0.2 V lower. Their tails then took little of the output and stage-2 swing, the swing grew by about 40 %, and the eye closed to 0.65 UI at ss_cold and 0.83 UI at tt.
 
+   In the model bench at the locked corners (extracted core and blocks, the limiter as schematic, commit 3231f2e against 2fe3925), the limiter's gain moved from 27.4, 24.4, 28.6, 28.8 and 21.8 dB (tt, ss_hot, ss_cold, ff_cold, ff_hot) to 27.8, 25.8, 29.0, 28.4 and 23.6 dB, the chain bandwidth from 527, 374, 583, 545 and 452 MHz to 571, 397, 604, 584 and 457 MHz, and the sensitivity from 1.593, 1.593, 1.736, 1.490 and 1.958 uA pp to 1.570, 1.544, 1.794, 1.499 and 1.780 uA pp. The fitted pair of section poles moved from 792, 519, 674, 1202 and 929 MHz with Q of 0.82 to 1.22 to 682, 448, 587, 1051 and 782 MHz with Q of 0.95 to 1.51.
+
 Offset loop
 -----------
 

@@ -44,9 +44,9 @@ xcn2 s1n xn sky130_fd_pr__cap_mim_m3_1 w=5.6 l=4 $ 45 fF, matches xcn1
 
 * section
 * stage 2 and the output stage form a second-order low-pass, whose pair of poles has a q of 0.95 to
-* 1.46 in the model's fit of the limiter. The feedback pair closes a loop from the outputs back onto xp
-* and xn, and that loop's gain sets most of f0, so f0 follows the mos corner: about 710 mhz at tt,
-* 470 mhz at ss_hot and 1.08 ghz at ff_cold. Stage 1 carries no band-limit caps, because a pole there on poly
+* 1.51 in the model's fit of the limiter. The feedback pair closes a loop from the outputs back onto xp
+* and xn, and that loop's gain sets most of f0, so f0 follows the mos corner: about 680 mhz at tt,
+* 450 mhz at ss_hot and 1.05 ghz at ff_cold. Stage 1 carries no band-limit caps, because a pole there on poly
 * and mim left the slow corners noisy and ff with high resistors slow.
 xcxa xp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, sets the first pole with xr2a
 xcxb xn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ matches xcxa
