@@ -225,7 +225,7 @@ The chosen loop at each corner, from the same runs (run ``build/osl/fin3``), is 
      - 397, 355, 602
      - 242, 321, 490
 
-At commit 77440fa, where every receiver bench simulates the canceller extracted as well (run ``build/osl/head``), the same testbenches meet every row they hold at the five locked corners. The offset reads -7.7 and +7.2 mV at 3 sigma over 50 samples (-6.9 and +6.0 mV over 10), the loop margin is at least 88.8 degrees, the start-up row 0.76 us and the recovery row 4.92 mV. The canceller's loop keeps 47.7 degrees at 2 uA at ss_hot, and the corner that the data sees at ff_cold is 239 kHz at 2 uA and 186 kHz at 100 uA. The chain keeps 379 MHz at ss_hot, the noise is 108.6 nA at ss_hot, the eye is at least 242.7 mV and 0.944 UI (239.3 mV and 0.949 UI on 100 uA of steady light), and the model gives at most 1.994 uA pp (3.11 on 100 uA) with a bandwidth error of at most 2.83 %.
+At commit fc1dca5, where every receiver bench simulates the canceller extracted as well (run ``build/osl/head``), the same testbenches meet every row they hold at the five locked corners. The offset reads -7.7 and +7.2 mV at 3 sigma over 50 samples (-6.9 and +6.0 mV over 10), the loop margin is at least 88.8 degrees, the start-up row 0.76 us and the recovery row 4.92 mV. The canceller's loop keeps 47.7 degrees at 2 uA at ss_hot, and the corner that the data sees at ff_cold is 239 kHz at 2 uA and 186 kHz at 100 uA. The chain keeps 379 MHz at ss_hot, the noise is 108.6 nA at ss_hot, the eye is at least 242.7 mV and 0.944 UI (239.3 mV and 0.949 UI on 100 uA of steady light), and the model gives at most 1.994 uA pp (3.11 on 100 uA) with a bandwidth error of at most 2.83 %.
 
 Start-up and recovery
    The ready time after the release of PWDN, which no row judges, rose from 2.28 to 2.59 us at ss_cold and from 3.72 to 3.94 us at ff_hot with the slower loop. The start-up row reads 0.81 us at worst and the recovery row 5.17 mV.
