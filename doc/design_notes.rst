@@ -227,11 +227,13 @@ The chosen loop at each corner, from the same runs (run ``build/osl/fin3``), is 
 
 At commit fc1dca5, where every receiver bench simulates the canceller extracted as well (run ``build/osl/head``), the same testbenches meet every row they hold at the five locked corners. The offset reads -7.7 and +7.2 mV at 3 sigma over 50 samples (-6.9 and +6.0 mV over 10), the loop margin is at least 88.8 degrees, the start-up row 0.76 us and the recovery row 4.92 mV. The canceller's loop keeps 47.7 degrees at 2 uA at ss_hot, and the corner that the data sees at ff_cold is 239 kHz at 2 uA and 186 kHz at 100 uA. The chain keeps 379 MHz at ss_hot, the noise is 108.6 nA at ss_hot, the eye is at least 242.7 mV and 0.944 UI (239.3 mV and 0.949 UI on 100 uA of steady light), and the model gives at most 1.994 uA pp (3.11 on 100 uA) with a bandwidth error of at most 2.83 %.
 
+``make headroom`` at commit 553436e, on the schematic, gives the same margins, and over the six crossed corners as well every device of the block keeps at least 124 mV (the returns at ss_hot). The pair keeps 242 mV at ff_hot and the tail 167 mV at ss_hot.
+
 Start-up and recovery
    The ready time after the release of PWDN, which no row judges, rose from 2.28 to 2.59 us at ss_cold and from 3.72 to 3.94 us at ff_hot with the slower loop. The start-up row reads 0.81 us at worst and the recovery row 5.17 mV.
 
 Planted fault too weak
-   The planted fault that shrinks the MIM to a hundredth of its area was caught by the sensitivity row before this change. With 2 Mohm against 12.3 pF the same slip moved the model's sensitivity only to 2.04 to 2.99 uA pp, inside the row's 3 uA. The fault now shrinks the MIM to a thousandth (2.48 um sides), which puts the corner at 7 to 15 MHz, and the model reads 3.43 to 4.72 uA pp at four corners (2.56 at ss_hot).
+   The planted fault that shrinks the MIM to a hundredth of its area was caught by the sensitivity row before this change. With 2 Mohm against 12.3 pF the same slip moved the model's sensitivity only to 2.04 to 2.99 uA pp, inside the row's 3 uA. With the MIM at a thousandth of its area (2.48 um sides) the corner moves to 7 to 15 MHz on the schematic, and the model reads 3.43 to 4.72 uA pp at four corners (2.56 at ss_hot).
 
 Drawn core
 ----------
