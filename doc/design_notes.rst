@@ -490,6 +490,12 @@ Tap ring corners
 Estimated wire loads in LVS
    LVS refused the schematic while it still carried the estimated wire capacitors on fp, fn and the tail, because an ideal capacitor cannot be drawn. The block's netlist no longer has them. Together they were 25 fF against the 12.3 pF MIM.
 
+Start-up with the drawn block
+   With the extracted block in every receiver bench (commit 553436e, run ``build/osl/head2``), the start-up row reads 1.04 us at ss_hot against 0.76 us with the block's schematic, and the ready time after the release of PWDN, which no row judges, is 3.2 us at tt and 2.7 to 4.2 us at the other corners, against 1.0 us at tt and 0.7 to 4.4 us at the others with the schematic (run ``build/osl/head``). The extraction puts 77 fF from the MIM's bottom plate (fn) to VSS and almost none on fp. The common mode that the outputs carry into both strings at start-up then leaves a difference between fp and fn, which the loop removes only at its own rate. That is the likely cause, and it was not confirmed by a separate run. Two half MIMs with their plates alternated, fp on the top plate of one and fn on the other, would put equal parasitics on both nodes.
+
+Wiring on the stage-1 outputs
+   The extraction gives about 20 fF of wiring on each of s1p and s1n: 9 fF to the tail, mostly between the pair's drain and tail strips, 4 fF to VDD, 3 fF to feed, 2 fF between the two parallel buses and 2 fF to fp or fn where their drops cross the buses. Against the block's schematic the chain loses 1.5 to 2.8 % of bandwidth (374 MHz at ss_hot against 379, 526 MHz at tt against 539). The model's sensitivity falls with the band, to at most 1.958 uA pp (ff_hot) against 1.994, and the eye keeps at least 241.6 mV and 0.946 UI. The loop keeps at least 87.3 degrees, its corner at ff_cold is 227 kHz, and over the 10 samples that CI runs the offset reads -8.3 and +6.8 mV at 3 sigma.
+
 Extraction
    Magic extracts the drawn block (64 resistor strips, one 78.4 um MIM and 63 MOS fingers) in 42 s, and signoff's whole check of the block (DRC with both decks, LVS, extraction and the transconductance row at three corners) takes 28 to 35 s of wall time on the shared machine. The extraction adds 0.52 pF of wiring capacitance between fp and fn beside the MIM, which would lower the corner by about 4 %.
 
