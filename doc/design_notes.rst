@@ -234,11 +234,15 @@ The chosen loop at each corner, from the same runs (run ``build/osl/fin3``), is 
      - 397, 355, 602
      - 242, 321, 490
 
+At commit fc1dca5, where every receiver bench simulates the canceller extracted as well (run ``build/osl/head``), the same testbenches meet every row they hold at the five locked corners. The offset reads -7.7 and +7.2 mV at 3 sigma over 50 samples (-6.9 and +6.0 mV over 10), the loop margin is at least 88.8 degrees, the start-up row 0.76 us and the recovery row 4.92 mV. The canceller's loop keeps 47.7 degrees at 2 uA at ss_hot, and the corner that the data sees at ff_cold is 239 kHz at 2 uA and 186 kHz at 100 uA. The chain keeps 379 MHz at ss_hot, the noise is 108.6 nA at ss_hot, the eye is at least 242.7 mV and 0.944 UI (239.3 mV and 0.949 UI on 100 uA of steady light), and the model gives at most 1.994 uA pp (3.11 on 100 uA) with a bandwidth error of at most 2.83 %.
+
+``make headroom`` at commit 553436e, on the schematic, gives the same margins, and over the six crossed corners as well every device of the block keeps at least 124 mV (the returns at ss_hot). The pair keeps 242 mV at ff_hot and the tail 167 mV at ss_hot.
+
 Start-up and recovery
    The ready time after the release of PWDN, which no row judges, rose from 2.28 to 2.59 us at ss_cold and from 3.72 to 3.94 us at ff_hot with the slower loop. The start-up row reads 0.81 us at worst and the recovery row 5.17 mV.
 
 Planted fault too weak
-   The planted fault that shrinks the MIM to a hundredth of its area was caught by the sensitivity row before this change. With 2 Mohm against 12.3 pF the same slip moved the model's sensitivity only to 2.04 to 2.99 uA pp, inside the row's 3 uA. The fault now shrinks the MIM to a thousandth (2.48 um sides), which puts the corner at 7 to 15 MHz, and the model reads 3.43 to 4.72 uA pp at four corners (2.56 at ss_hot).
+   The planted fault that shrinks the MIM to a hundredth of its area was caught by the sensitivity row before this change. With 2 Mohm against 12.3 pF the same slip moved the model's sensitivity only to 2.04 to 2.99 uA pp, inside the row's 3 uA. With the MIM at a thousandth of its area (2.48 um sides) the corner moves to 7 to 15 MHz on the schematic, and the model reads 3.43 to 4.72 uA pp at four corners (2.56 at ss_hot).
 
 Drawn core
 ----------
@@ -494,6 +498,12 @@ Tap ring corners
 
 Estimated wire loads in LVS
    LVS refused the schematic while it still carried the estimated wire capacitors on fp, fn and the tail, because an ideal capacitor cannot be drawn. The block's netlist no longer has them. Together they were 25 fF against the 12.3 pF MIM.
+
+Start-up with the drawn block
+   With the extracted block in every receiver bench (commit 553436e, run ``build/osl/head2``), the start-up row reads 1.04 us at ss_hot against 0.76 us with the block's schematic, and the ready time after the release of PWDN, which no row judges, is 3.2 us at tt and 2.7 to 4.2 us at the other corners, against 1.0 us at tt and 0.7 to 4.4 us at the others with the schematic (run ``build/osl/head``). The extraction puts 77 fF from the MIM's bottom plate (fn) to VSS and almost none on fp. The common mode that the outputs carry into both strings at start-up then leaves a difference between fp and fn, which the loop removes only at its own rate. That is the likely cause, and it was not confirmed by a separate run. Two half MIMs with their plates alternated, fp on the top plate of one and fn on the other, would put equal parasitics on both nodes.
+
+Wiring on the stage-1 outputs
+   The extraction gives about 20 fF of wiring on each of s1p and s1n: 9 fF to the tail, mostly between the pair's drain and tail strips, 4 fF to VDD, 3 fF to feed, 2 fF between the two parallel buses and 2 fF to fp or fn where their drops cross the buses. Against the block's schematic the chain loses 1.5 to 2.8 % of bandwidth (374 MHz at ss_hot against 379, 526 MHz at tt against 539). The model's sensitivity falls with the band, to at most 1.958 uA pp (ff_hot) against 1.994, and the eye keeps at least 241.6 mV and 0.946 UI. The loop keeps at least 87.3 degrees, its corner at ff_cold is 227 kHz, and over the 10 samples that CI runs the offset reads -8.3 and +6.8 mV at 3 sigma.
 
 Extraction
    Magic extracts the drawn block (64 resistor strips, one 78.4 um MIM and 63 MOS fingers) in 42 s, and signoff's whole check of the block (DRC with both decks, LVS, extraction and the transconductance row at three corners) takes 28 to 35 s of wall time on the shared machine. The extraction adds 0.52 pF of wiring capacitance between fp and fn beside the MIM, which would lower the corner by about 4 %.
