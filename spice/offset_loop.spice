@@ -50,11 +50,11 @@ xmp feed feed vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.3 l=1 ad=1.54 as=1.54 pd=1
 * transconductor, fp steers current out of s1p
 * the gates sit at the output common mode. The drains keep at least 0.23 V above saturation
 * at ff_hot, so the pair needs no level shift.
-xm1 s1p fp tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.3 ad=8.7 as=8.7 pd=62.32 ps=62.32 $ 5.5 mV offset at 3 sigma, gm twice that of stage 1
-xm2 s1n fn tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.3 ad=8.7 as=8.7 pd=62.32 ps=62.32 $ matches xm1
+xm1 s1p fp tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.3 nf=8 ad=8.7 as=8.7 pd=62.32 ps=62.32 $ 5.5 mV offset at 3 sigma, gm twice that of stage 1
+xm2 s1n fn tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.3 nf=8 ad=8.7 as=8.7 pd=62.32 ps=62.32 $ matches xm1
 
 * returned standing current
-xmrp s1p feed vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=5.8 as=7.25 pd=41.16 ps=51.45 $ 400 ua, long for low gm, wide enough to stay saturated at ss_hot
-xmrn s1n feed vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ matches xmrp
+xmrp s1p feed vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=7.25 pd=41.16 ps=51.45 $ 400 ua, long for low gm, wide enough to stay saturated at ss_hot
+xmrn s1n feed vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ matches xmrp
 
 .ends offset_loop
