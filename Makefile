@@ -129,15 +129,22 @@ crossed: layout stimulus
 			--out build/crossed/$$bench | grep -v "^$$bench "; \
 	done
 
-# outside ci: drain headroom on the schematic at every locked and crossed corner; a margin under
-# 50 mV is printed as a result, while a failed run or a missing value stops the target
+# outside ci: drain headroom on the schematic at every locked and crossed corner, in the dark and
+# with steady light on the selected pixel; a margin under 50 mV is printed as a result, while a
+# failed run or a missing value stops the target
+HEADROOM_STEADY := 2u,20u,100u
 headroom: setup
 	rm -rf $(HEADROOM_RUN)
 	signoff sim signoff/borlume.toml headroom --corner $(ALL_CORNERS) --schematic --samples 0 \
 		--out $(HEADROOM_RUN)/locked -j 2 > $(HEADROOM_RUN).log 2>&1 || { tail -n 20 $(HEADROOM_RUN).log; exit 1; }
+	signoff sim signoff/borlume.toml headroom --corner $(ALL_CORNERS) --schematic --samples 0 --at steady=$(HEADROOM_STEADY) \
+		--out $(HEADROOM_RUN)/locked_lit -j 2 >> $(HEADROOM_RUN).log 2>&1 || { tail -n 20 $(HEADROOM_RUN).log; exit 1; }
 	signoff sim corners/crossed.toml headroom --corner $(CROSSED_CORNERS) --schematic --samples 0 \
 		--out $(HEADROOM_RUN)/crossed -j 2 >> $(HEADROOM_RUN).log 2>&1 || { tail -n 20 $(HEADROOM_RUN).log; exit 1; }
+	signoff sim corners/crossed.toml headroom --corner $(CROSSED_CORNERS) --schematic --samples 0 --at steady=$(HEADROOM_STEADY) \
+		--out $(HEADROOM_RUN)/crossed_lit -j 2 >> $(HEADROOM_RUN).log 2>&1 || { tail -n 20 $(HEADROOM_RUN).log; exit 1; }
 	$(PYTHON) -m borlume.headroom --run $(HEADROOM_RUN)/locked $(ALL_CORNERS) --run $(HEADROOM_RUN)/crossed $(CROSSED_CORNERS) \
+		--lit $(HEADROOM_RUN)/locked_lit $(ALL_CORNERS) $(HEADROOM_STEADY) --lit $(HEADROOM_RUN)/crossed_lit $(CROSSED_CORNERS) $(HEADROOM_STEADY) \
 		--out build/headroom.txt --label "schematic, make headroom at commit $$(git describe --always --dirty)"
 
 clean:

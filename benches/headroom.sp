@@ -1,9 +1,12 @@
-drain headroom of the signal path and its bias in the dark
+drain headroom of the signal path and its bias, dark or under steady light
 .include $ROOT/spice/borlume.spice
 .include $ROOT/benches/harness.spice
 
 vdd vdd 0 {vdd}
 xh pix0 pix1 pix2 pix3 sum tin tin outp outn outp outn 0 vdd 0 harness sel=0
+
+.param steady=0
+ilight pix0 0 dc {steady}
 
 .save v(vdd)
 

@@ -303,7 +303,7 @@ On a fresh machine every target first installs the Python packages and builds th
 | `make psrr-plot` | runs the psrr bench at every corner and draws `doc/psrr.png`, the photocurrent that 1 mV of VDD ripple equals from 1 MHz to 1 GHz (outside CI) |
 | `make ambient-plot` | runs the model at ss_hot and tt and draws `doc/sensitivity_ambient.png`, the sensitivity against 0 to 100 uA of steady light on the selected pixel (outside CI) |
 | `make crossed` | runs every testbench once at the six crossed corners of `corners/crossed.toml` (outside CI) |
-| `make headroom` | takes the operating point on the schematic at every locked and crossed corner and writes each signal-path and bias device's worst Vds - Vdsat to `build/headroom.txt` (outside CI) |
+| `make headroom` | takes the operating point on the schematic at every locked and crossed corner, in the dark and with 2, 20 and 100 uA of steady light on the selected pixel, and writes each signal-path and bias device's worst Vds - Vdsat over the points where it is meant to be on to `build/headroom.txt` (outside CI) |
 | `make check` | what CI runs: installs the Python packages, builds the layout, runs the Python tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 While designing, one bench runs at one corner with `signoff sim signoff/borlume.toml BENCH --corner tt`.
