@@ -30,6 +30,9 @@ Regulator loop gain
 Supply ripple through VPB
    With the Miller capacitor from the pass gate to VPB, the pass gate followed VDD through the mirror and the capacitor carried that ripple onto VPB. VPB moved 0.15 to 0.26 V/V at 100 MHz and lagged TIN by about 50 degrees, and through the off shunt and series switches it reached the input. The psrr bench read 5.04 nA/mV at ff_hot on the extracted core against the row's 4. The capacitor, now 0.5 pF, returns the pass gate to VDD, so the gate drive stays constant under ripple, and the sink is a diode at VPB, whose conductance sets the second pole. VPB moves 0.04 to 0.05 V/V, the regulator keeps at least 77 degrees at every corner in the dark and at 300 uA, and psrr reads 3.48 nA/mV at ff_hot and 3.42 at tt. Isolation rose by 0.6 to 3 dB with the quieter VPB.
 
+Regulator tail headroom
+   The regulator's tail (xntl), one 1.5 um replica finger with its gate on VREF, ran 36 mV inside Vdsat at ff_hot (Vds 142 mV against 178 mV, make headroom on the schematic at commit d6d1b0f) and kept only 31 to 38 mV at tt, ss_hot and ff_cold. Its gate is tied to VREF, so only its own current and the pair's gate drop set its drain. A half-width tail alone brought ff_hot to 16 mV, a pair twice as wide on top of it to 47 mV, and a shorter pair (0.25 or 0.35 um) gained nothing, because the LVT threshold rises at short lengths. A standard-threshold tail was dropped, because its current fell to 0.7 uA at ss_cold. The tail is now half a finger (0.75 um, 6 uA at tt) under a pair three times as wide (18 um in 12 fingers, still 0.5 um long), which leaves the tail at least 64 mV above Vdsat at every locked and crossed corner (ff_hot and ff_hot_slow_passives). The lower current costs the loop some gain, so VPB falls about 11 mV at ss_hot with 100 uA on each unselected pixel, against 9 mV before, and stands within 1.8 mV of VREF in the dark (schematic). The wider pair moved the regulator's pass device and every amplifier column about 10 um to the right, and the core is now 124 um wide.
+
 Limiter and offset loop
 -----------------------
 
@@ -94,6 +97,9 @@ Supply ripple through the trip point
    The released core let 1 mV of VDD ripple at 100 MHz equal 16.1 to 23.2 nA of photocurrent (psrr bench, extracted core), against the 4 nA that the supply-rejection row allows. The inverter trip point moves with VDD by 0.17 to 0.22 V/V, so TIN and the 0.4 pF of pixel, well and wiring behind it must follow, and the charge comes through RF. A capacitor from VDD to TIN supplies that charge, but the capacitance needed is the input capacitance times k/(1 - k), where k is the trip point's supply slope, and k spreads by 12 % over the corners. With ideal capacitors on the schematic the best value per corner was 31 fF at ff_cold and tt, 42 fF at ss_hot and 46 to 47 fF at ff_hot and ss_cold. One MIM of any size left at least 4.17 nA/mV at some corner, and moving part of VREF's MIM to VDD traded tt against ff_hot without lowering the worst (4.18 nA/mV). A diode-loaded replica stage driving a coupling capacitor from an amplified copy of the trip point's ripple did not track either, because its own gain ran from 0.68 at ff_cold to 1.08 at ss_cold. A longer stage-1 PMOS lowered k but added gate capacitance to VDD with a spread of its own.
 
    The fix weakens the PMOS of stage 1 and of the VREF replica to 11 fingers against 16 NMOS fingers. TIN's supply slope is set mostly by stage 1 (stage 2 enters with the opposite sign through stage 1's gain), so this lowers k at TIN and narrows its spread. A 3.9 um by 4.14 um MIM from VDD to TIN, sized on the extracted core, then supplies the charge. The fingers and the MIM were chosen together on the extraction: each variant's best MIM length was fitted from three layouts, and the worst over the corners was 3.96 nA/mV with 12 PMOS fingers and a 4 finger load, 3.51 with 11 fingers, and 3.42 with 10 fingers and a 6 finger load. Extraction gives 3.53 nA/mV at tt, 3.49 at ff_hot, 3.45 at ff_cold, 2.72 at ss_cold and 0.30 at ss_hot, and the schematic gives at most 3.72. The weaker first stage and the MIM raise the input noise at ss_hot from 88.4 to 100.7 nA and lower the ff_hot bandwidth from 507 to 476 MHz. The lower trip point also leaves VPB, whose replica kept the one-to-one ratio, 13 to 36 mV above TIN, which is listed as open.
+
+Coupling MIM with the drawn canceller
+   Once the canceller was simulated extracted, its 11.4 fF of wiring on TIN moved the balance that the coupling MIM strikes, and the psrr row read 4.10 nA/mV at ss_cold and 3.43 at tt (psrr bench at commit 096a14f, extracted core and canceller). The wider VPB regulator then lengthened the TIN line along the channel by about 10 um, and ss_cold read 4.19. The MIM was refitted on the extraction: at 4.14 um long it gave 3.35 at tt and 4.19 at ss_cold, at 4.30 um 4.02 and 3.42. It is now 3.9 um by 4.23 um (33 fF), which gives 3.73 at tt, 0.13 at ss_hot, 3.75 at ss_cold, 3.58 at ff_cold and 3.36 at ff_hot.
 
 Low supply
 ----------

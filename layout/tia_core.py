@@ -178,12 +178,13 @@ def draw_regulator(cell, x0, y_n, y_p, n_bus, p_bus, vcore_top, vdd_bottom):
     # vpb regulator at the left end of the rows, sink and pair below, loads and pass device above
     # the two nets that cross between the rows do so on met1 risers in the gaps, under the tin line
     sink = mos(cell, x0, y_n, "n", True, 1.5, 0.15, 6, "top")
-    fb = mos(cell, x0 + 3.93, y_n, "n", True, 1.5, 0.5, 4, "top")
-    rf = mos(cell, x0 + 8.38, y_n, "n", True, 1.5, 0.5, 4, "top")
-    tail = mos(cell, x0 + 12.83, y_n, "n", True, 1.5, 0.15, 1, "top")
+    fb = mos(cell, x0 + 3.93, y_n, "n", True, 1.5, 0.5, 12, "top")
+    rf = mos(cell, x0 + 14.7, y_n, "n", True, 1.5, 0.5, 12, "top")
+    # the narrow tail is raised so that its gate bar lines up with the pair's
+    tail = mos(cell, x0 + 25.47, y_n + 0.75, "n", True, 0.75, 0.15, 1, "top")
     diode = mos(cell, x0, y_p, "p", True, 0.75, 1.0, 2, "bottom")
     mirror = mos(cell, x0 + 4.3, y_p, "p", True, 0.75, 1.0, 2, "bottom")
-    pass_device = mos(cell, x0 + 8.5, y_p, "p", True, 0.75, 0.35, 12, "bottom")
+    pass_device = mos(cell, x0 + 14.82, y_p, "p", True, 0.75, 0.35, 12, "bottom")
 
     def bus_vias(strips, bus):
         for sx1, sy1, sx2, sy2 in strips:
@@ -224,12 +225,12 @@ def draw_regulator(cell, x0, y_n, y_p, n_bus, p_bus, vcore_top, vdd_bottom):
     rect(cell, "li", diode["gates"][-1], cy - 0.085, mirror["gates"][0], cy + 0.085)
 
     # ga: pair drain to the mirror drain and on along the strap to the pass gate
-    riser(x0 + 7.75, drains(rf)[-1][2], drains(mirror)[0][0])
+    riser(x0 + 14.07, drains(rf)[-1][2], drains(mirror)[0][0])
     bus_vias(drains(rf), n_bus)
     bus_vias(drains(mirror), p_bus)
     rect(cell, "met2", drains(rf)[0][0], n_bus[0], drains(rf)[-1][2], n_bus[1])
     strap = pass_device["strap"]
-    rect(cell, "met1", x0 + 7.75, strap[1], strap[0] + 0.1, strap[3])
+    rect(cell, "met1", x0 + 14.07, strap[1], strap[0] + 0.1, strap[3])
 
     # vpb: the sink is a diode, its gate and the pair's first gate on a met2 line with the port,
     # and the line rises on met3 to the pass drains
@@ -237,21 +238,21 @@ def draw_regulator(cell, x0, y_n, y_p, n_bus, p_bus, vcore_top, vdd_bottom):
     for x1, y1, x2, y2 in drains(sink):
         rect(cell, "met1", x1, y1, x2, strap[1] + 0.1)
     line = (12.48, 12.89)
-    rect(cell, "met2", x0, line[0], x0 + 14.5, line[1])
+    rect(cell, "met2", x0, line[0], x0 + 22.1, line[1])
     for device in (sink, fb):
         via1(cell, device["strap"][0] + 1.0, (device["strap"][1] + device["strap"][3]) / 2, rows=1)
     rect(cell, "met2", drains(pass_device)[0][0], p_bus[0], drains(pass_device)[-1][2], p_bus[1])
     bus_vias(drains(pass_device), p_bus)
-    via_stack(cell, db.DBox(x0 + 12.7, line[0], x0 + 14.5, line[1]), "met2", "met3")
-    via_stack(cell, db.DBox(x0 + 12.7, p_bus[0], x0 + 14.5, p_bus[1]), "met2", "met3")
-    rect(cell, "met3", x0 + 12.7, line[0], x0 + 14.5, p_bus[1])
+    via_stack(cell, db.DBox(x0 + 20.4, line[0], x0 + 22.1, line[1]), "met2", "met3")
+    via_stack(cell, db.DBox(x0 + 20.4, p_bus[0], x0 + 22.1, p_bus[1]), "met2", "met3")
+    rect(cell, "met3", x0 + 20.4, line[0], x0 + 22.1, p_bus[1])
 
     # vref on the second input and the tail, joined by the strap
     rect(cell, "met1", rf["strap"][0], rf["strap"][1], tail["strap"][2], rf["strap"][3])
 
     right = max(tail["diff"][2], pass_device["diff"][2])
     return {"vpb": db.DBox(x0, line[0], x0 + 1.0, line[1]),
-            "ga": db.DBox(x0 + 9.0, n_bus[0], x0 + 10.0, n_bus[1]),
+            "ga": db.DBox(x0 + 15.6, n_bus[0], x0 + 16.6, n_bus[1]),
             "vref": tail["strap"], "right": right}
 
 
@@ -437,7 +438,7 @@ RF_WIDTH = 1.41
 RF_LENGTH = 34.0
 CF_SIZE = 1.0
 COUPLING_WIDTH = 3.9
-COUPLING_LENGTH = 4.14
+COUPLING_LENGTH = 4.23
 GATE_CAP_X = 46.0
 GATE_CAP_Y = -10.0
 GATE_CAP_WIDTH = 32.0

@@ -64,7 +64,7 @@ xpl3 out out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 nf=7 ad=0.87 as=0
 * tin must follow the trip point when vdd moves, and the charge for the pixel and input
 * capacitance would otherwise come through rf and read as photocurrent. This mim supplies it
 * from vdd, sized on the extracted core for the least supply response over the corners.
-xcv tin vdd sky130_fd_pr__cap_mim_m3_1 w=3.9 l=4.14 ; 32 fF, with its wiring
+xcv tin vdd sky130_fd_pr__cap_mim_m3_1 w=3.9 l=4.23 ; 33 fF, with its wiring
 
 * feedback
 xrf out fb vss sky130_fd_pr__res_high_po w=1.41 l=34 ; 8.1 kohm, bandwidth at ff with high resistors, 75.7 dbohm at ff_cold
@@ -84,12 +84,12 @@ xcpb vpb vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 2 pf, low impedance under th
 * is a diode at vpb, which carries the replica's current per finger in the dark.
 * the capacitor holds ga to vdd, so the pass device's gate drive and vpb stay quiet under
 * supply ripple, which a miller capacitor to vpb did not do (5 na/mv at ff_hot on psrr).
-xntl vtail vref vcore vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; one replica finger, 24 ua at tt
-xnfb da vpb vtail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74 ; long for gain
-xnrf ga vref vtail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74 ; matches xnfb
+xntl vtail vref vcore vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 ; half a replica finger, 6 ua at tt, keeps 50 mv over vdsat at ff_hot
+xnfb da vpb vtail vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.5 nf=12 ad=2.61 as=3.045 pd=21.48 ps=25.06 ; long for gain, wide so that its low vgs lifts the tail
+xnrf ga vref vtail vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.5 nf=12 ad=2.61 as=3.045 pd=21.48 ps=25.06 ; matches xnfb
 xpda da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=2 ad=0.2175 as=0.435 pd=2.08 ps=4.16 ; long for gain
 xpga ga da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=2 ad=0.2175 as=0.435 pd=2.08 ps=4.16 ; sets ga where the dark pass gate sits, vpb within 2 mv of vref
-xpps vpb ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 nf=12 ad=1.305 as=1.5225 pd=12.48 ps=14.56 ; 3 x 100 ua plus the sink at ss_hot, vpb falls 9 mv
+xpps vpb ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 nf=12 ad=1.305 as=1.5225 pd=12.48 ps=14.56 ; 3 x 100 ua plus the sink at ss_hot, vpb falls 11 mv
 xnsk vpb vpb vcore vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 nf=6 ad=1.305 as=1.74 pd=10.74 ps=14.32 ; 145 ua at tt, its conductance sets the output pole
 xcc ga vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=8 ; 0.5 pf, dominant pole at ga, 77 degrees at every corner and load
 

@@ -45,7 +45,7 @@ Every block is a hand-written SPICE subcircuit under `spice/`, and `spice/borlum
 
 ## Layout
 
-The device drawings (MOS with fingers, res_high_po strips with their heads, MIMs, taps and guard rings, vias, labels and the layer table) are in `layout/devices.py`, which every block's script imports. The TIA core is drawn by `layout/tia_core.py`, one klayout.db script that places and wires those devices by hand. `make layout` writes `build/gds/tia_core.gds`, which is never committed. The core measures 114 um by 84 um (9628 um2 of bounding box, as signoff reports it) and is shown in `doc/tia_core_layout.png`, made by `make layout-picture` from the built GDS.
+The device drawings (MOS with fingers, res_high_po strips with their heads, MIMs, taps and guard rings, vias, labels and the layer table) are in `layout/devices.py`, which every block's script imports. The TIA core is drawn by `layout/tia_core.py`, one klayout.db script that places and wires those devices by hand. `make layout` writes `build/gds/tia_core.gds`, which is never committed. The core measures 124 um by 84 um (10447 um2 of bounding box, as signoff reports it) and is shown in `doc/tia_core_layout.png`, made by `make layout-picture` from the built GDS.
 
 | part | placement | notes |
 |---|---|---|
@@ -54,7 +54,7 @@ The device drawings (MOS with fingers, res_high_po strips with their heads, MIMs
 | resistors | right | four bias chains of five 0.35 um by 25 um res_high_po strips, joined in li, and RF as one 1.41 um by 34 um strip, in one p+ guard ring. CF (1 um MIM) sits beside the ring at RF's FB end. |
 | capacitors | top, mirrored | VPB (32 um), VREF (22 um) and VCORE (30 um) MIMs on one VSS bottom plate, top plates facing the amplifier. |
 | regulator capacitor | under the amplifier, right of the switch array | a 32 um by 8 um MIM from the regulator's pass gate (top plate, on metal4 over the footer) to VDD (bottom plate, on metal3 from the switch array's VDD riser) |
-| supply coupling | top left, above the TIN port | a 3.9 um by 4.14 um MIM with its bottom plate on the amplifier's VDD bus and its top plate dropped on metal4 to the TIN port, between the VSS riser on metal4 and the VPB riser on metal3 |
+| supply coupling | top left, above the TIN port | a 3.9 um by 4.23 um MIM with its bottom plate on the amplifier's VDD bus and its top plate dropped on metal4 to the TIN port, between the VSS riser on metal4 and the VPB riser on metal3 |
 
 Signal routes between the parts are on metal3, and VSS ties on metal4. The four PIX routes from the switch pins to their bias chains run as metal2 tracks with grounded metal2 lines between them. The tracks differ in length, so each pixel's wiring capacitance in the extraction is 21.3 to 23.7 fF, beside 250 fF of photodiode. Inside the switch array every pixel's wiring is the same. The inner nets that the benches probe (n1, n2, vcore, vpb) are labelled in the top cell, as is every port.
 
@@ -98,7 +98,7 @@ Over 50 mismatch samples at tt with the drawn canceller the IMON error at 20 uA 
 
 ## Supply rejection and the band limit
 
-The inverter trip point moves with VDD, so TIN and the 0.4 pF of pixel, well and wiring behind it must follow any supply ripple, and the charge that moves them would otherwise come through RF and read as photocurrent. Two measures act at the input. Stage 1 and the VREF replica carry 11 PMOS fingers against 16 NMOS fingers, where the other inverters carry one to one, which lowers the trip point's supply slope at TIN and its spread over the corners. A 3.9 um by 4.14 um MIM from VDD to TIN then supplies the charge, sized on the extracted core. The `psrr` testbench takes the response of OUTP - OUTN to VDD over its response to photocurrent, both from AC runs in one deck, and prints the photocurrent that 1 mV of ripple equals at 100 MHz (`psr_na_per_mv`, the project row `psrr` holds it to 4 nA/mV at every corner) and at 1, 10 and 300 MHz, with the response of OUT and VREF to VDD. `make psrr-plot` draws it against frequency at every corner (`doc/psrr.png`).
+The inverter trip point moves with VDD, so TIN and the 0.4 pF of pixel, well and wiring behind it must follow any supply ripple, and the charge that moves them would otherwise come through RF and read as photocurrent. Two measures act at the input. Stage 1 and the VREF replica carry 11 PMOS fingers against 16 NMOS fingers, where the other inverters carry one to one, which lowers the trip point's supply slope at TIN and its spread over the corners. A 3.9 um by 4.23 um MIM from VDD to TIN then supplies the charge, sized on the extracted core and canceller. The `psrr` testbench takes the response of OUTP - OUTN to VDD over its response to photocurrent, both from AC runs in one deck, and prints the photocurrent that 1 mV of ripple equals at 100 MHz (`psr_na_per_mv`, the project row `psrr` holds it to 4 nA/mV at every corner) and at 1, 10 and 300 MHz, with the response of OUT and VREF to VDD. `make psrr-plot` draws it against frequency at every corner (`doc/psrr.png`).
 
 The sensitivity is set by the output noise over the whole band, not by the 1 to 500 MHz of the noise row. Stage 2 of the limiter and an NMOS output stage form a second-order low-pass section with Q of 0.72 to 0.89. A feedback pair from the outputs onto the stage-2 outputs closes a loop whose gain sets most of its frequency, so the frequency follows the MOS corner (about 650 MHz at tt, 400 MHz at ss_hot, 1.05 GHz at ff_cold). The section slows where the noise is highest and stays fast at ff with high resistors and capacitors, 1.98 V and 125 C, a crossed corner where the TIA is slowest. RF is 8.1 kohm, so that the chain keeps 350 MHz there. The limiter alone has 446 to 1061 MHz. The model prints its noise bandwidth beside its 3 dB bandwidth, and the transistor chain's whole-band noise beside its own. The design notes give the attempts and the model sweep (`doc/model_sweep.rst`) the levers.
 
@@ -108,7 +108,7 @@ The output is valid from VDD = 1.62 V. Below about 1.35 V at ss_cold, and about 
 
 Steady light on the selected pixel is drawn out of its PIX pin, and without help it would flow through RF and move OUT by 8.1 mV per uA. The steady-light canceller (`spice/dc_cancel.spice`) supplies it at TIN instead. An OTA with a source-degenerated PMOS pair compares OUT with VREF and integrates onto an 8.2 pF MIM returned to VDD, so the held voltage VDD - vint is the source's drive and the integrator starts at VDD, with the source off, when the supply ramps. A regulation amplifier forces VDD - vint, less a dead band, across a degeneration resistor Rs of 2.8 kohm in series with ten PMOS units, so the source's transconductance is close to 1/Rs once it carries current, and the loop's crossing moves by a factor of 1.1 to 1.4 from 2 to 100 uA at every corner but ff_hot, where it moves by 2.9. Rs and RF are both 1.41 um res_high_po, so their ratio, which sets the loop gain with the integrator, tracks the resistor corner. A one-tenth copy (one unit of Rs, one PMOS unit and its own regulation amplifier on the same integrator node) drives IMON, so the copy's output voltage does not enter its current. The integrator and both source gates are held at VDD while PWDN is high and until the block's bias current flows.
 
-The unselected pixels' steady light comes from VPB through their shunt switches. VPB is held by a regulator on VREF whose PMOS pass device sources it, and each shunt switch is 12 um in two fingers. A larger diode replica at stage 1's 16 to 11 ratio was weighed and dropped: at twice the VREF replica it draws 0.78 mA at tt and still falls 49 mV at ss_hot under 300 uA, and four times the replica (1.56 mA) falls 22 mV. The regulator draws about 0.17 mA at tt and falls about 9 mV. Its pass gate returns to VDD through a 0.5 pF MIM, so VPB moves only 0.04 to 0.05 V/V with supply ripple at 100 MHz. In the dark VPB stands within 1.5 mV of TIN.
+The unselected pixels' steady light comes from VPB through their shunt switches. VPB is held by a regulator on VREF whose PMOS pass device sources it, and each shunt switch is 12 um in two fingers. A larger diode replica at stage 1's 16 to 11 ratio was weighed and dropped: at twice the VREF replica it draws 0.78 mA at tt and still falls 49 mV at ss_hot under 300 uA, and four times the replica (1.56 mA) falls 22 mV. The regulator draws about 0.17 mA at tt and falls about 11 mV at ss_hot. Its pass gate returns to VDD through a 0.5 pF MIM, so VPB moves only 0.04 to 0.05 V/V with supply ripple at 100 MHz. In the dark VPB stands within 1.5 mV of TIN.
 
 IMON is a current output, to be read by an ADC input with a resistor to VSS. The testbenches load it with 20 kohm, which gives 0.2 V at 100 uA of steady light. With PWDN high IMON carries no current.
 
