@@ -556,7 +556,7 @@ The inductor joins SUM to TIN outside the chip. The receiver is specified with 1
 Layout
 ------
 
-The TIA core, with its switch array in one deep n-well, the pixel bias resistors, RF, CF and the decoupling MIMs, is drawn by ``layout/tia_core.py`` and measures 124 um by 84 um (10447 um2). It passes Magic's DRC and the kit's KLayout deck with no error and matches its schematic in netgen (``signoff/tia_core.toml``). The well diode of each switch is written at the wiring level, because Magic extracts no p-well to deep n-well junction. The steady-light canceller is drawn by ``layout/dc_cancel.py`` and measures 140 um by 281 um (39389 um2). It holds 17 pF of MIM, placed over its resistors and amplifier rows, and 7.5 mm of resistor strip. It passes both DRC decks and matches its schematic (``signoff/dc_cancel.toml``). The select decoder, limiter, offset loop, bias and test injector are not drawn.
+The TIA core, with its switch array in one deep n-well, the pixel bias resistors, RF, CF and the decoupling MIMs, is drawn by ``layout/tia_core.py`` and measures 124 um by 84 um (10447 um2). It passes Magic's DRC and the kit's KLayout deck with no error and matches its schematic in netgen (``signoff/tia_core.toml``). The well diode of each switch is written at the wiring level, because Magic extracts no p-well to deep n-well junction. The steady-light canceller is drawn by ``layout/dc_cancel.py`` and measures 140 um by 297 um (41634 um2). It holds 17 pF of MIM, placed over its resistors and amplifier rows, and 7.5 mm of resistor strip. It passes both DRC decks and matches its schematic (``signoff/dc_cancel.toml``). The select decoder, limiter, offset loop, bias and test injector are not drawn.
 
 .. figure:: tia_core_layout.png
 

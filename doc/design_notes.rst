@@ -306,6 +306,13 @@ Monitor mismatch
 
    Reaching the target needs a smaller offset in the core, or a regulation amplifier and integrator whose matching can improve without lowering the loop's phase margin.
 
+Integrator and bias headroom
+   Taken where each device is meant to be on (make headroom, schematic, in the dark and at 2, 20 and 100 uA), the integrator and its bias were short. The cascode bias feed xpcb ran 161 mV inside Vdsat at ff_hot_low_supply, because its two 2/20 diodes put the cascode gate at 1.53 to 1.70 V, within 0.1 V of VDD at 1.62 V. The 4/8 tail xt ran 52 mV inside at ss_cold, where the pair's gate drop and the degeneration leave it 0.10 V, and the pair kept only 6 to 12 mV at ff_hot_low_supply, because the 2/20 mirror diodes with their source resistors hold d1 near 0.8 V while the pair's gate drop falls to 0.2 V there. The cascode xn2c kept 35 mV at 100 uA at ss_hot, where vint sits lowest.
+
+   The tail reference xpt, the cascode feed and the tail are now 64/2 in four fingers, which brings their Vdsat from 154 to 40 mV at ss_cold at the same 0.66 uA (tt). A 32/1 tail reached 74 mV but drew 17 % more current at ff_hot through its short channel, and the higher d1 took the pair back to 42 mV. The six mirror units, both cascode diodes and the cascode are 4/10, the same area as 2/20 at four times the width over length, which lowers d1 by about 95 mV and the cascode gate by 185 mV, and the source resistors now give about 2.5 times each unit's 1/gm at tt against 1.8 before. A pair 6 um long gave the tail 62 mV but was not kept, because its smaller area would add to the monitor mismatch. Every device of the integrator and its bias now has at least 51 mV (the tail, at ss_cold with 100 uA). With the canceller extracted and the core drawn as it now is, the steady-light loop keeps 48.0 degrees at 2 uA at ss_hot and 47.8 at ff_cold (47.7 and 47.7 before), IMON reads -1.18 % at 20 uA at tt and -2.14 % at ff_hot (-0.98 and -1.61 before), and the recovery row reads 5.9 mV at ff_hot (5.2 before), because the new mirrors move the integrator's systematic offset up by about 0.4 mV (imon, dc_loop and recovery benches at the locked corners).
+
+   The source units and both regulation amplifiers stay short, for the reason given under Integrator top in the dark. At 100 uA at ss_hot vs sits 0.63 V below VDD, so the source units keep Vds 291 mV against Vdsat 342 mV and the amplifiers' tails, sink units in strong inversion, 364 against 412 mV. At 2 uA vs sits highest, and the amplifiers' pairs keep 36 mV at ss_cold_fast_passives. At 2 uA at ff_hot the source needs so little gate drive that the gate stands within 0.19 V of VDD, 29 to 38 mV inside the Vdsat of the amplifiers' pull-ups. Wider source units would lower their Vdsat but add dark leakage and capacitance on TIN and move the gate still closer to VDD, and a lower-threshold amplifier pair would free its tail at the cost of its drain at 2 uA and of the monitor's matching.
+
 Test current under the steady-light loop
    The test-current bench read the injected current as the change of the DC current through RF. With dc_cancel present the loop supplies the injected 10 uA at DC, and RF carried 0.05 uA of it. The bench now reads the current in the inductor branch, through a 0 V source in the harness's inductor, where it enters the TIA whichever path then carries it, and gives 9.97 uA at tt.
 

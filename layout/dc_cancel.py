@@ -59,7 +59,7 @@ def dummy(well):
 
 
 def mirror_unit(name, drain, gate, source):
-    return nfet(name, 2, 20, drain, gate, source)
+    return nfet(name, 4, 10, drain, gate, source)
 
 
 AMP_N, AMP_P = regulation_amplifier("_m", "vs", "gate")
@@ -82,9 +82,9 @@ ROWS = [
     {"kind": "p", "groups": [("vdd", [
         pfet("xpb", 8, 2, "ibias", "ibias", "vdd", nf=2),
         pfet("xpf", 6.4, 2, "nb", "ibias", "vdd", nf=2),
-        pfet("xpt", 4, 8, "pt", "pt", "vdd"),
-        pfet("xpcb", 4, 8, "ncas", "pt", "vdd"),
-        pfet("xt", 4, 8, "tail", "pt", "vdd"),
+        pfet("xpt", 64, 2, "pt", "pt", "vdd", nf=4),
+        pfet("xpcb", 64, 2, "ncas", "pt", "vdd", nf=4),
+        pfet("xt", 64, 2, "tail", "pt", "vdd", nf=4),
         pfet("xpm", 4, 20, "pm", "pm", "vdd", lvt=False),
         pfet("xpo", 4, 20, "vint", "pm", "vdd", lvt=False),
         pfet("xpr", 0.42, 20, "ready_b", "vss", "vdd", lvt=False),
@@ -104,9 +104,9 @@ ROWS = [
         mirror_unit("xn1o", "pm", "d1", "e1o"), mirror_unit("xn2o", "n2c", "d2", "e2o"),
         mirror_unit("xn1b", "d1", "d1", "e1b"), mirror_unit("xn2b", "d2", "d2", "e2b")])]},
     {"kind": "n", "groups": [("vss", [
-        nfet("xnc2", 2, 20, "nc2", "nc2", "vss"),
-        nfet("xnc1", 2, 20, "ncas", "ncas", "nc2"),
-        nfet("xn2c", 2, 20, "vint", "ncas", "n2c"),
+        nfet("xnc2", 4, 10, "nc2", "nc2", "vss"),
+        nfet("xnc1", 4, 10, "ncas", "ncas", "nc2"),
+        nfet("xn2c", 4, 10, "vint", "ncas", "n2c"),
         nfet("xnt", 1, 20, "pt", "nb", "vss"),
         nfet("xnr", 2, 8, "ready_b", "nb", "vss"),
         nfet("xnn1", 0.42, 0.15, "run", "ready_b", "vss"),

@@ -7,10 +7,10 @@ xnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=1
 
 * integrator tail reference
 xnt pt nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.6 ua
-xpcb ncas pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xt, feeds the cascode bias
-xnc1 ncas ncas nc2 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two diodes, two gate drops
-xnc2 nc2 nc2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpt pt pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xt
+xpcb ncas pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ as xt, feeds the cascode bias
+xnc1 ncas ncas nc2 vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two diodes, two gate drops
+xnc2 nc2 nc2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpt pt pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ as xt
 
 * input filter
 * keeps the pair's gate capacitance and the data off out
@@ -20,7 +20,7 @@ xrfr vref vreff vss sky130_fd_pr__res_high_po w=0.35 l=100 $ matches xrfo
 * integrator transconductor
 * the split source resistor widens the linear range to about 0.35 V, so the integrator
 * slews only briefly after a step of light, and the one tail adds no offset
-xt tail pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.6 ua
+xt tail pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 0.66 ua at tt, wide and short for a low vdsat at ss_cold
 xrd1 tail s1 vss sky130_fd_pr__res_high_po w=0.35 l=540 $ 0.5 mohm
 xrd2 tail s2 vss sky130_fd_pr__res_high_po w=0.35 l=550 $ 2 % over xrd1, about +2.8 mV of offset, for less current in the dark
 xm1 d1 outf s1 s1 sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ large for offset, well on its source
@@ -29,19 +29,19 @@ xm2 d2 vreff s2 s2 sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58
 * mirrors, each side halved at the output
 * every unit has its own source resistor, about three times its 1/gm, which cuts the
 * mirrors' share of the integrator offset by more than half at little cost in phase
-xn1a d1 d1 e1a vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode unit
+xn1a d1 d1 e1a vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit, short for a low gate drop
 xr1a e1a vss vss sky130_fd_pr__res_high_po w=0.35 l=810 $ 0.75 mohm, 0.11 V at 0.15 ua
-xn1b d1 d1 e1b vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode unit
+xn1b d1 d1 e1b vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
 xr1b e1b vss vss sky130_fd_pr__res_high_po w=0.35 l=810
-xn2a d2 d2 e2a vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode unit
+xn2a d2 d2 e2a vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
 xr2a e2a vss vss sky130_fd_pr__res_high_po w=0.35 l=810
-xn2b d2 d2 e2b vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode unit
+xn2b d2 d2 e2b vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
 xr2b e2b vss vss sky130_fd_pr__res_high_po w=0.35 l=810
-xn1o pm d1 e1o vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit
+xn1o pm d1 e1o vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit
 xr1o e1o vss vss sky130_fd_pr__res_high_po w=0.35 l=810
-xn2o n2c d2 e2o vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, sinks as out rises
+xn2o n2c d2 e2o vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, sinks as out rises
 xr2o e2o vss vss sky130_fd_pr__res_high_po w=0.35 l=810
-xn2c vint ncas n2c vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, holds xn2o at the diode's drain voltage
+xn2c vint ncas n2c vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, holds xn2o at the diode's drain voltage
 xpm pm pm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ standard pmos, matches better
 xpo vint pm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xpm
 

@@ -62,14 +62,14 @@ The well diode of each switch is not part of the drawn core, because Magic extra
 
 `signoff/tia_core.toml` (kind analog, corners tt, ss_hot and ff_cold) checks the core with Magic's full DRC rules and the kit's KLayout deck, matches it with netgen, extracts it with capacitance only, and holds the core alone to 72 dBohm at 10 MHz with the photodiodes, the inductor, static select levels and the limiter's input pair as load (`benches/core_zt.sp`). In `signoff/borlume.toml` the core has its layout key, so every receiver bench simulates the extracted core with the other five blocks as schematics.
 
-The steady-light canceller is drawn by `layout/dc_cancel.py` and measures 140 um by 281 um (39389 um2 of bounding box), shown in `doc/dc_cancel_layout.png`. Every device sits in a row inside a tap ring of its own group, and each PMOS group has its own n-well. Source and drain strips rise on metal1 to metal2 tracks in the channel above their row, and gates fall to tracks in the channel below. A net that reaches more than one channel joins on a metal3 column along the left edge, and the MIMs, right of the columns, reach theirs on metal4. Every port and the probed nets vint, vs and gate are labelled in the top cell.
+The steady-light canceller is drawn by `layout/dc_cancel.py` and measures 140 um by 297 um (41634 um2 of bounding box), shown in `doc/dc_cancel_layout.png`. Every device sits in a row inside a tap ring of its own group, and each PMOS group has its own n-well. Source and drain strips rise on metal1 to metal2 tracks in the channel above their row, and gates fall to tracks in the channel below. A net that reaches more than one channel joins on a metal3 column along the left edge, and the MIMs, right of the columns, reach theirs on metal4. Every port and the probed nets vint, vs and gate are labelled in the top cell.
 
 | part | placement | notes |
 |---|---|---|
 | resistor field | top | every resistor of the block in one p+ guard ring, each folded into strips of equal length joined in li: the input filter (two 50 um strips each), xrd1 and xrd2 (ten strips of 54 and of 55 um), the six mirror resistors (fifteen 54 um strips each, the VSS end tied to the ring in li), all 0.35 um wide, and the eleven Rs units (two 1.41 um by 63 um strips each) with the copy's unit sixth of eleven |
 | integrator MIM | over the resistor field | 64 um by 64 um, bottom plate on VDD |
 | cascode and hold NMOS | under the field | the cascode xn2c, its bias diodes, the tail reference xnt and the hold's NMOS devices in one row |
-| integrator mirrors | next row down | the six 2/20 units in the order 1a, 2a, 1o, 2o, 1b, 2b, so each output unit sits between its mirror's diodes |
+| integrator mirrors | next row down | the six 4/10 units in the order 1a, 2a, 1o, 2o, 1b, 2b, so each output unit sits between its mirror's diodes |
 | OTA pair | under the mirrors | xm1 in two halves of two 10 um fingers, each in an n-well on s1, either side of xm2 (four fingers) in its n-well on s2. Every well has a dummy finger at each end with all its terminals on the well, which LVS drops. |
 | bias and hold PMOS | under the pair | the bias PMOS devices, the OTA tail, xpm, xpo and the hold's PMOS devices in one row |
 | regulation amplifiers | middle | the PMOS loads and output devices of each amplifier in a row of their own, both amplifiers' pairs and NMOS mirrors in one row below them |
