@@ -79,7 +79,7 @@ The steady-light canceller is drawn by `layout/dc_cancel.py` and measures 140 um
 
 The extracted netlist carries the kit's end resistance once for every strip, where the schematic carries it once for each resistor (590 ohm for a 0.35 um strip, 255 ohm for a 1.41 um strip). A folded resistor therefore reads up to about 1 % higher. The two sides of every matched pair and every Rs unit gain the same share, so the ratios hold.
 
-`signoff/dc_cancel.toml` (kind analog, corners tt, ss_hot and ff_cold) checks the canceller with Magic's full DRC rules and the kit's KLayout deck, matches it with netgen, extracts it with capacitance only, and holds the block alone to 1 % between ten times the IMON current and its source's current (`benches/dc_cancel_imon.sp`). The testbench sinks 10 uA from IBIAS as the bias block's unit does, holds TIN at 0.72 V through a 0 V source that reads the source's current, loads IMON with 20 kohm, and drives OUT at 0.72 V plus 8.1 kohm times the difference between 50 uA and that current, so the integrator settles with about 50 uA in the source. In the sign-off run at commit e960c7c (extracted block) the error is 0.043 % at tt, 0.042 % at ss_hot and 0.048 % at ff_cold, with 49.76, 49.69 and 49.80 uA in the source. The extraction holds 3240 fF of wiring capacitance, 11.4 fF of it on TIN, where the schematic has none. 8.3 fF of that is to vs, from the source units' own strips and risers over their n-well.
+`signoff/dc_cancel.toml` (kind analog, corners tt, ss_hot and ff_cold) checks the canceller with Magic's full DRC rules and the kit's KLayout deck, matches it with netgen, extracts it with capacitance only, and holds the block alone to 1 % between ten times the IMON current and its source's current (`benches/dc_cancel_imon.sp`). The testbench sinks 10 uA from IBIAS as the bias block's unit does, holds TIN at 0.72 V through a 0 V source that reads the source's current, loads IMON with 20 kohm, and drives OUT at 0.72 V plus 8.1 kohm times the difference between 50 uA and that current, so the integrator settles with about 50 uA in the source. In the sign-off run at commit 6f451ff (extracted block) the error is 0.043 % at tt, 0.042 % at ss_hot and 0.049 % at ff_cold, with 49.71, 49.67 and 49.73 uA in the source. The extraction holds 3395 fF of wiring capacitance, 11.4 fF of it on TIN, where the schematic has none. 8.3 fF of that is to vs, from the source units' own strips and risers over their n-well.
 
 `signoff/borlume.toml` does not yet give the canceller its layout key, so the receiver benches still simulate its schematic, which no longer carries estimated wire loads.
 
