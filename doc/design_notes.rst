@@ -306,6 +306,8 @@ Monitor mismatch
 
    Reaching the target needs a smaller offset in the core, or a regulation amplifier and integrator whose matching can improve without lowering the loop's phase margin.
 
+   The mirror units later went from 2/20 to 4/10 for headroom (Integrator and bias headroom). At the same area their source resistors give a larger share of the degeneration, and the IMON error at 20 uA fell to 4.09 % sigma over 50 samples at tt (-14.49 % and +10.05 % at 3 sigma about a mean of -2.22 %, imon bench at commit 6f451ff, extracted core and canceller). The row is still missed.
+
 Integrator and bias headroom
    Taken where each device is meant to be on (make headroom, schematic, in the dark and at 2, 20 and 100 uA), the integrator and its bias were short. The cascode bias feed xpcb ran 161 mV inside Vdsat at ff_hot_low_supply, because its two 2/20 diodes put the cascode gate at 1.53 to 1.70 V, within 0.1 V of VDD at 1.62 V. The 4/8 tail xt ran 52 mV inside at ss_cold, where the pair's gate drop and the degeneration leave it 0.10 V, and the pair kept only 6 to 12 mV at ff_hot_low_supply, because the 2/20 mirror diodes with their source resistors hold d1 near 0.8 V while the pair's gate drop falls to 0.2 V there. The cascode xn2c kept 35 mV at 100 uA at ss_hot, where vint sits lowest.
 

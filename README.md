@@ -94,7 +94,7 @@ A scratch copy of `signoff/borlume.toml` with that key was run at commit e960c7c
 | IMON error at 100 uA, % (imon) | -0.40 (-0.39) | -0.51 | -0.27 | -0.38 | -0.61 (-0.58) |
 | canceller loop margin at 2 uA, deg (dc_loop) | 48.6 | 47.7 (47.1) | 56.0 | 47.7 (47.3) | 76.3 (77.4) |
 
-Over 50 mismatch samples at tt with the drawn canceller the IMON error at 20 uA reads -14.93 % and +12.99 % at 3 sigma (sigma 4.65 %), against -14.81 % and +12.40 % (4.54 %) with its schematic, a difference within the spread that 50 samples leave. At 100 uA it reads -3.40 % and +2.60 %.
+Over 50 mismatch samples at tt with the drawn canceller the IMON error at 20 uA reads -14.93 % and +12.99 % at 3 sigma (sigma 4.65 %), against -14.81 % and +12.40 % (4.54 %) with its schematic, a difference within the spread that 50 samples leave. At 100 uA it reads -3.40 % and +2.60 %. With the integrator's mirror units at 4/10 (commit 6f451ff, imon bench, extracted core and canceller) the error at 20 uA reads -14.49 % and +10.05 % (sigma 4.09 %) about a mean of -2.22 %, and -3.22 % and +1.97 % at 100 uA.
 
 ## Supply rejection and the band limit
 
