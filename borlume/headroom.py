@@ -109,7 +109,7 @@ DEVICES = {
     **block("xdc.xac", "p", "monitor amplifier pull-up", ["xl2oa", "xl2ob"]),
 }
 
-# where each canceller device is judged; every other device is judged in the dark only
+# where each canceller device is judged, every other device counts in the dark only
 EVERY = "dark and lit"
 LIT = "lit"
 INTEGRATOR = "lit, dark unless railed"

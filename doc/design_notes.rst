@@ -99,7 +99,7 @@ Supply ripple through the trip point
    The fix weakens the PMOS of stage 1 and of the VREF replica to 11 fingers against 16 NMOS fingers. TIN's supply slope is set mostly by stage 1 (stage 2 enters with the opposite sign through stage 1's gain), so this lowers k at TIN and narrows its spread. A 3.9 um by 4.14 um MIM from VDD to TIN, sized on the extracted core, then supplies the charge. The fingers and the MIM were chosen together on the extraction: each variant's best MIM length was fitted from three layouts, and the worst over the corners was 3.96 nA/mV with 12 PMOS fingers and a 4 finger load, 3.51 with 11 fingers, and 3.42 with 10 fingers and a 6 finger load. Extraction gives 3.53 nA/mV at tt, 3.49 at ff_hot, 3.45 at ff_cold, 2.72 at ss_cold and 0.30 at ss_hot, and the schematic gives at most 3.72. The weaker first stage and the MIM raise the input noise at ss_hot from 88.4 to 100.7 nA and lower the ff_hot bandwidth from 507 to 476 MHz. The lower trip point also leaves VPB, whose replica kept the one-to-one ratio, 13 to 36 mV above TIN, which is listed as open.
 
 Coupling MIM with the drawn canceller
-   Once the canceller was simulated extracted, its 11.4 fF of wiring on TIN moved the balance that the coupling MIM strikes, and the psrr row read 4.10 nA/mV at ss_cold and 3.43 at tt (psrr bench at commit 096a14f, extracted core and canceller). The wider VPB regulator then lengthened the TIN line along the channel by about 10 um, and ss_cold read 4.19. The MIM was refitted on the extraction: at 4.14 um long it gave 3.35 at tt and 4.19 at ss_cold, at 4.30 um 4.02 and 3.42. It is now 3.9 um by 4.23 um (33 fF), which gives 3.73 at tt, 0.13 at ss_hot, 3.75 at ss_cold, 3.58 at ff_cold and 3.36 at ff_hot.
+   Once the canceller was simulated extracted, its 11.4 fF of wiring on TIN moved the balance that the coupling MIM strikes, and the psrr row read 4.10 nA/mV at ss_cold and 3.43 at tt (psrr bench at commit 096a14f, extracted core and canceller). The wider VPB regulator then lengthened the TIN line along the channel by about 10 um, and ss_cold read 4.19. The MIM was refitted on the extraction: at 4.14 um long it gave 3.35 at tt and 4.19 at ss_cold, at 4.30 um 4.02 and 3.42. It is now 3.9 um by 4.23 um (33 fF), which gives 3.73 at tt, 0.13 at ss_hot, 3.75 at ss_cold, 3.58 at ff_cold and 3.36 at ff_hot at commit 660e332, and 3.86, 0.13, 3.73, 3.77 and 3.37 once the canceller's integrator was resized (commit 6f451ff).
 
 Low supply
 ----------
@@ -311,7 +311,7 @@ Monitor mismatch
 Integrator and bias headroom
    Taken where each device is meant to be on (make headroom, schematic, in the dark and at 2, 20 and 100 uA), the integrator and its bias were short. The cascode bias feed xpcb ran 161 mV inside Vdsat at ff_hot_low_supply, because its two 2/20 diodes put the cascode gate at 1.53 to 1.70 V, within 0.1 V of VDD at 1.62 V. The 4/8 tail xt ran 52 mV inside at ss_cold, where the pair's gate drop and the degeneration leave it 0.10 V, and the pair kept only 6 to 12 mV at ff_hot_low_supply, because the 2/20 mirror diodes with their source resistors hold d1 near 0.8 V while the pair's gate drop falls to 0.2 V there. The cascode xn2c kept 35 mV at 100 uA at ss_hot, where vint sits lowest.
 
-   The tail reference xpt, the cascode feed and the tail are now 64/2 in four fingers, which brings their Vdsat from 154 to 40 mV at ss_cold at the same 0.66 uA (tt). A 32/1 tail reached 74 mV but drew 17 % more current at ff_hot through its short channel, and the higher d1 took the pair back to 42 mV. The six mirror units, both cascode diodes and the cascode are 4/10, the same area as 2/20 at four times the width over length, which lowers d1 by about 95 mV and the cascode gate by 185 mV, and the source resistors now give about 2.5 times each unit's 1/gm at tt against 1.8 before. A pair 6 um long gave the tail 62 mV but was not kept, because its smaller area would add to the monitor mismatch. Every device of the integrator and its bias now has at least 51 mV (the tail, at ss_cold with 100 uA). With the canceller extracted and the core drawn as it now is, the steady-light loop keeps 48.0 degrees at 2 uA at ss_hot and 47.8 at ff_cold (47.7 and 47.7 before), IMON reads -1.18 % at 20 uA at tt and -2.14 % at ff_hot (-0.98 and -1.61 before), and the recovery row reads 5.9 mV at ff_hot (5.2 before), because the new mirrors move the integrator's systematic offset up by about 0.4 mV (imon, dc_loop and recovery benches at the locked corners).
+   The tail reference xpt, the cascode feed and the tail are now 64/2 in four fingers, which brings their Vdsat from 154 to 40 mV at ss_cold at the same 0.66 uA (tt). A 32/1 tail reached 74 mV but drew 17 % more current at ff_hot through its short channel, and the higher d1 took the pair back to 42 mV. The six mirror units, both cascode diodes and the cascode are 4/10, the same area as 2/20 at four times the width over length, which lowers d1 by about 95 mV and the cascode gate by 185 mV, and the source resistors now give about 2.5 times each unit's 1/gm at tt against 1.8 before. A pair 6 um long gave the tail 62 mV but was not kept, because its smaller area would add to the monitor mismatch. Every device of the integrator and its bias now has at least 51 mV (the tail, at ss_cold with 100 uA). With the canceller extracted and the core drawn as it now is (commit 6f451ff against 096a14f), the steady-light loop keeps 48.0 degrees at 2 uA at ss_hot and 47.8 at ff_cold (47.7 and 47.7 before), IMON reads -1.18 % at 20 uA at tt and -2.14 % at ff_hot (-0.98 and -1.61 before), and the recovery row reads 5.9 mV at ff_hot (4.9 before), because the new mirrors move the integrator's systematic offset up by about 0.4 mV (imon, dc_loop and recovery benches at the locked corners).
 
    The source units and both regulation amplifiers stay short, for the reason given under Integrator top in the dark. At 100 uA at ss_hot vs sits 0.63 V below VDD, so the source units keep Vds 291 mV against Vdsat 342 mV and the amplifiers' tails, sink units in strong inversion, 364 against 412 mV. At 2 uA vs sits highest, and the amplifiers' pairs keep 36 mV at ss_cold_fast_passives. At 2 uA at ff_hot the source needs so little gate drive that the gate stands within 0.19 V of VDD, 29 to 38 mV inside the Vdsat of the amplifiers' pull-ups. Wider source units would lower their Vdsat but add dark leakage and capacitance on TIN and move the gate still closer to VDD, and a lower-threshold amplifier pair would free its tail at the cost of its drain at 2 uA and of the monitor's matching.
 
