@@ -31,7 +31,7 @@ Supply ripple through VPB
    With the Miller capacitor from the pass gate to VPB, the pass gate followed VDD through the mirror and the capacitor carried that ripple onto VPB. VPB moved 0.15 to 0.26 V/V at 100 MHz and lagged TIN by about 50 degrees, and through the off shunt and series switches it reached the input. The psrr bench read 5.04 nA/mV at ff_hot on the extracted core against the row's 4. The capacitor, now 0.5 pF, returns the pass gate to VDD, so the gate drive stays constant under ripple, and the sink is a diode at VPB, whose conductance sets the second pole. VPB moves 0.04 to 0.05 V/V, the regulator keeps at least 77 degrees at every corner in the dark and at 300 uA, and psrr reads 3.48 nA/mV at ff_hot and 3.42 at tt. Isolation rose by 0.6 to 3 dB with the quieter VPB.
 
 Regulator tail headroom
-   The regulator's tail (xntl), one 1.5 um replica finger with its gate on VREF, ran 36 mV inside Vdsat at ff_hot (Vds 142 mV against 178 mV, make headroom on the schematic at commit d6d1b0f) and kept only 31 to 38 mV at tt, ss_hot and ff_cold. Its gate is tied to VREF, so only its own current and the pair's gate drop set its drain. A half-width tail alone brought ff_hot to 16 mV, a pair twice as wide on top of it to 47 mV, and a shorter pair (0.25 or 0.35 um) gained nothing, because the LVT threshold rises at short lengths. A standard-threshold tail was dropped, because its current fell to 0.7 uA at ss_cold. The tail is now half a finger (0.75 um, 6 uA at tt) under a pair three times as wide (18 um in 12 fingers, still 0.5 um long), which leaves the tail at least 64 mV above Vdsat at every locked and crossed corner (ff_hot and ff_hot_slow_passives). The lower current costs the loop some gain, so VPB falls about 11 mV at ss_hot with 100 uA on each unselected pixel, against 9 mV before, and stands within 1.8 mV of VREF in the dark (schematic). The wider pair moved the regulator's pass device and every amplifier column about 10 um to the right, and the core is now 124 um wide.
+   The regulator's tail (xntl), one 1.5 um replica finger with its gate on VREF, ran 36 mV inside Vdsat at ff_hot (Vds 142 mV against 178 mV, make headroom on the schematic at commit d6d1b0f) and kept only 31 to 38 mV at tt, ss_hot and ff_cold. Its gate is tied to VREF, so only its own current and the pair's gate drop set its drain. A half-width tail alone brought ff_hot to 16 mV, a pair twice as wide on top of it to 47 mV, and a shorter pair (0.25 or 0.35 um) gained nothing, because the LVT threshold rises at short lengths. A standard-threshold tail was dropped, because its current fell to 0.7 uA at ss_cold. The tail is now half a finger (0.75 um, 6 uA at tt) under a pair three times as wide (18 um in 12 fingers, still 0.5 um long), which leaves the tail at least 64 mV above Vdsat at every locked and crossed corner (ff_hot and ff_hot_slow_passives). The lower current costs the loop some gain, so VPB falls about 11 mV at ss_hot with 100 uA on each unselected pixel, against 9 mV before, and stands within 1.8 mV of VREF in the dark (schematic). On the extracted core the worst unselected pixel stands 36.2 mV from TIN at ss_hot with 100 uA on each (32.3 mV before) and isolation falls from 44.8 to 44.4 dB (isolation bench, commit 660e332 against 096a14f). The wider pair moved the regulator's pass device and every amplifier column about 10 um to the right, and the core is now 124 um wide.
 
 Limiter and offset loop
 -----------------------
