@@ -45,7 +45,7 @@ Every block is a hand-written SPICE subcircuit under `spice/`, and `spice/borlum
 
 ## Layout
 
-The device drawings (MOS with fingers, res_high_po strips with their heads, MIMs, taps and guard rings, vias, labels and the layer table) are in `layout/devices.py`, which every block's script imports. The TIA core is drawn by `layout/tia_core.py`, one klayout.db script that places and wires those devices by hand. `make layout` writes `build/gds/tia_core.gds`, which is never committed. The core measures 114 um by 84 um (9628 um2 of bounding box, as signoff reports it) and is shown in `doc/tia_core_layout.png`, made by `make layout-picture` from the built GDS.
+The device drawings (MOS with fingers, res_high_po strips with their heads, MIMs, taps and guard rings, vias, labels and the layer table) are in `layout/devices.py`, which every block's script imports. The TIA core is drawn by `layout/tia_core.py`, one klayout.db script that places and wires those devices by hand. `make layout` writes `build/gds/tia_core.gds`, which is never committed. The core measures 124 um by 84 um (10447 um2 of bounding box, as signoff reports it) and is shown in `doc/tia_core_layout.png`, made by `make layout-picture` from the built GDS.
 
 | part | placement | notes |
 |---|---|---|
@@ -54,7 +54,7 @@ The device drawings (MOS with fingers, res_high_po strips with their heads, MIMs
 | resistors | right | four bias chains of five 0.35 um by 25 um res_high_po strips, joined in li, and RF as one 1.41 um by 34 um strip, in one p+ guard ring. CF (1 um MIM) sits beside the ring at RF's FB end. |
 | capacitors | top, mirrored | VPB (32 um), VREF (22 um) and VCORE (30 um) MIMs on one VSS bottom plate, top plates facing the amplifier. |
 | regulator capacitor | under the amplifier, right of the switch array | a 32 um by 8 um MIM from the regulator's pass gate (top plate, on metal4 over the footer) to VDD (bottom plate, on metal3 from the switch array's VDD riser) |
-| supply coupling | top left, above the TIN port | a 3.9 um by 4.14 um MIM with its bottom plate on the amplifier's VDD bus and its top plate dropped on metal4 to the TIN port, between the VSS riser on metal4 and the VPB riser on metal3 |
+| supply coupling | top left, above the TIN port | a 3.9 um by 4.23 um MIM with its bottom plate on the amplifier's VDD bus and its top plate dropped on metal4 to the TIN port, between the VSS riser on metal4 and the VPB riser on metal3 |
 
 Signal routes between the parts are on metal3, and VSS ties on metal4. The four PIX routes from the switch pins to their bias chains run as metal2 tracks with grounded metal2 lines between them. The tracks differ in length, so each pixel's wiring capacitance in the extraction is 21.3 to 23.7 fF, beside 250 fF of photodiode. Inside the switch array every pixel's wiring is the same. The inner nets that the benches probe (n1, n2, vcore, vpb) are labelled in the top cell, as is every port.
 
@@ -62,14 +62,14 @@ The well diode of each switch is not part of the drawn core, because Magic extra
 
 `signoff/tia_core.toml` (kind analog, corners tt, ss_hot and ff_cold) checks the core with Magic's full DRC rules and the kit's KLayout deck, matches it with netgen, extracts it with capacitance only, and holds the core alone to 72 dBohm at 10 MHz with the photodiodes, the inductor, static select levels and the limiter's input pair as load (`benches/core_zt.sp`). In `signoff/borlume.toml` the core has its layout key, so every receiver bench simulates the extracted core with the other five blocks as schematics.
 
-The steady-light canceller is drawn by `layout/dc_cancel.py` and measures 140 um by 281 um (39389 um2 of bounding box), shown in `doc/dc_cancel_layout.png`. Every device sits in a row inside a tap ring of its own group, and each PMOS group has its own n-well. Source and drain strips rise on metal1 to metal2 tracks in the channel above their row, and gates fall to tracks in the channel below. A net that reaches more than one channel joins on a metal3 column along the left edge, and the MIMs, right of the columns, reach theirs on metal4. Every port and the probed nets vint, vs and gate are labelled in the top cell.
+The steady-light canceller is drawn by `layout/dc_cancel.py` and measures 140 um by 297 um (41634 um2 of bounding box), shown in `doc/dc_cancel_layout.png`. Every device sits in a row inside a tap ring of its own group, and each PMOS group has its own n-well. Source and drain strips rise on metal1 to metal2 tracks in the channel above their row, and gates fall to tracks in the channel below. A net that reaches more than one channel joins on a metal3 column along the left edge, and the MIMs, right of the columns, reach theirs on metal4. Every port and the probed nets vint, vs and gate are labelled in the top cell.
 
 | part | placement | notes |
 |---|---|---|
 | resistor field | top | every resistor of the block in one p+ guard ring, each folded into strips of equal length joined in li: the input filter (two 50 um strips each), xrd1 and xrd2 (ten strips of 54 and of 55 um), the six mirror resistors (fifteen 54 um strips each, the VSS end tied to the ring in li), all 0.35 um wide, and the eleven Rs units (two 1.41 um by 63 um strips each) with the copy's unit sixth of eleven |
 | integrator MIM | over the resistor field | 64 um by 64 um, bottom plate on VDD |
 | cascode and hold NMOS | under the field | the cascode xn2c, its bias diodes, the tail reference xnt and the hold's NMOS devices in one row |
-| integrator mirrors | next row down | the six 2/20 units in the order 1a, 2a, 1o, 2o, 1b, 2b, so each output unit sits between its mirror's diodes |
+| integrator mirrors | next row down | the six 4/10 units in the order 1a, 2a, 1o, 2o, 1b, 2b, so each output unit sits between its mirror's diodes |
 | OTA pair | under the mirrors | xm1 in two halves of two 10 um fingers, each in an n-well on s1, either side of xm2 (four fingers) in its n-well on s2. Every well has a dummy finger at each end with all its terminals on the well, which LVS drops. |
 | bias and hold PMOS | under the pair | the bias PMOS devices, the OTA tail, xpm, xpo and the hold's PMOS devices in one row |
 | regulation amplifiers | middle | the PMOS loads and output devices of each amplifier in a row of their own, both amplifiers' pairs and NMOS mirrors in one row below them |
@@ -79,7 +79,7 @@ The steady-light canceller is drawn by `layout/dc_cancel.py` and measures 140 um
 
 The extracted netlist carries the kit's end resistance once for every strip, where the schematic carries it once for each resistor (590 ohm for a 0.35 um strip, 255 ohm for a 1.41 um strip). A folded resistor therefore reads up to about 1 % higher. The two sides of every matched pair and every Rs unit gain the same share, so the ratios hold.
 
-`signoff/dc_cancel.toml` (kind analog, corners tt, ss_hot and ff_cold) checks the canceller with Magic's full DRC rules and the kit's KLayout deck, matches it with netgen, extracts it with capacitance only, and holds the block alone to 1 % between ten times the IMON current and its source's current (`benches/dc_cancel_imon.sp`). The testbench sinks 10 uA from IBIAS as the bias block's unit does, holds TIN at 0.72 V through a 0 V source that reads the source's current, loads IMON with 20 kohm, and drives OUT at 0.72 V plus 8.1 kohm times the difference between 50 uA and that current, so the integrator settles with about 50 uA in the source. In the sign-off run at commit e960c7c (extracted block) the error is 0.043 % at tt, 0.042 % at ss_hot and 0.048 % at ff_cold, with 49.76, 49.69 and 49.80 uA in the source. The extraction holds 3240 fF of wiring capacitance, 11.4 fF of it on TIN, where the schematic has none. 8.3 fF of that is to vs, from the source units' own strips and risers over their n-well.
+`signoff/dc_cancel.toml` (kind analog, corners tt, ss_hot and ff_cold) checks the canceller with Magic's full DRC rules and the kit's KLayout deck, matches it with netgen, extracts it with capacitance only, and holds the block alone to 1 % between ten times the IMON current and its source's current (`benches/dc_cancel_imon.sp`). The testbench sinks 10 uA from IBIAS as the bias block's unit does, holds TIN at 0.72 V through a 0 V source that reads the source's current, loads IMON with 20 kohm, and drives OUT at 0.72 V plus 8.1 kohm times the difference between 50 uA and that current, so the integrator settles with about 50 uA in the source. In the sign-off run at commit 6f451ff (extracted block) the error is 0.043 % at tt, 0.042 % at ss_hot and 0.049 % at ff_cold, with 49.71, 49.67 and 49.73 uA in the source. The extraction holds 3395 fF of wiring capacitance, 11.4 fF of it on TIN, where the schematic has none. 8.3 fF of that is to vs, from the source units' own strips and risers over their n-well.
 
 `signoff/borlume.toml` does not yet give the canceller its layout key, so the receiver benches still simulate its schematic, which no longer carries estimated wire loads.
 
@@ -94,7 +94,7 @@ A scratch copy of `signoff/borlume.toml` with that key was run at commit e960c7c
 | IMON error at 100 uA, % (imon) | -0.40 (-0.39) | -0.51 | -0.27 | -0.38 | -0.61 (-0.58) |
 | canceller loop margin at 2 uA, deg (dc_loop) | 48.6 | 47.7 (47.1) | 56.0 | 47.7 (47.3) | 76.3 (77.4) |
 
-Over 50 mismatch samples at tt with the drawn canceller the IMON error at 20 uA reads -14.93 % and +12.99 % at 3 sigma (sigma 4.65 %), against -14.81 % and +12.40 % (4.54 %) with its schematic, a difference within the spread that 50 samples leave. At 100 uA it reads -3.40 % and +2.60 %.
+Over 50 mismatch samples at tt with the drawn canceller the IMON error at 20 uA reads -14.93 % and +12.99 % at 3 sigma (sigma 4.65 %), against -14.81 % and +12.40 % (4.54 %) with its schematic, a difference within the spread that 50 samples leave. At 100 uA it reads -3.40 % and +2.60 %. With the integrator's mirror units at 4/10 (commit 6f451ff, imon bench, extracted core and canceller) the error at 20 uA reads -14.49 % and +10.05 % (sigma 4.09 %) about a mean of -2.22 %, and -3.22 % and +1.97 % at 100 uA.
 
 The offset loop is drawn by `layout/offset_loop.py` and measures 86 um by 95 um (8207 um2 of bounding box), most of it the MIM, with both sense strings under it.
 
@@ -110,7 +110,7 @@ Every port is labelled on metal in the top cell, and so are fp and fn, which the
 
 ## Supply rejection and the band limit
 
-The inverter trip point moves with VDD, so TIN and the 0.4 pF of pixel, well and wiring behind it must follow any supply ripple, and the charge that moves them would otherwise come through RF and read as photocurrent. Two measures act at the input. Stage 1 and the VREF replica carry 11 PMOS fingers against 16 NMOS fingers, where the other inverters carry one to one, which lowers the trip point's supply slope at TIN and its spread over the corners. A 3.9 um by 4.14 um MIM from VDD to TIN then supplies the charge, sized on the extracted core. The `psrr` testbench takes the response of OUTP - OUTN to VDD over its response to photocurrent, both from AC runs in one deck, and prints the photocurrent that 1 mV of ripple equals at 100 MHz (`psr_na_per_mv`, the project row `psrr` holds it to 4 nA/mV at every corner) and at 1, 10 and 300 MHz, with the response of OUT and VREF to VDD. `make psrr-plot` draws it against frequency at every corner (`doc/psrr.png`).
+The inverter trip point moves with VDD, so TIN and the 0.4 pF of pixel, well and wiring behind it must follow any supply ripple, and the charge that moves them would otherwise come through RF and read as photocurrent. Two measures act at the input. Stage 1 and the VREF replica carry 11 PMOS fingers against 16 NMOS fingers, where the other inverters carry one to one, which lowers the trip point's supply slope at TIN and its spread over the corners. A 3.9 um by 4.23 um MIM from VDD to TIN then supplies the charge, sized on the extracted core and canceller. The `psrr` testbench takes the response of OUTP - OUTN to VDD over its response to photocurrent, both from AC runs in one deck, and prints the photocurrent that 1 mV of ripple equals at 100 MHz (`psr_na_per_mv`, the project row `psrr` holds it to 4 nA/mV at every corner) and at 1, 10 and 300 MHz, with the response of OUT and VREF to VDD. `make psrr-plot` draws it against frequency at every corner (`doc/psrr.png`).
 
 The sensitivity is set by the output noise over the whole band, not by the 1 to 500 MHz of the noise row. Stage 2 of the limiter and an NMOS output stage form a second-order low-pass section, whose pair of poles has a Q of 0.95 to 1.51 in the model's fit of the limiter. A feedback pair from the outputs onto the stage-2 outputs closes a loop whose gain sets most of its frequency, so the frequency follows the MOS corner (about 680 MHz at tt, 450 MHz at ss_hot, 1.05 GHz at ff_cold). The section slows where the noise is highest and stays fast at ff with high resistors and capacitors, 1.98 V and 125 C, a crossed corner where the TIA is slowest. RF is 8.1 kohm, so that the chain keeps 350 MHz there. The limiter alone has 447 to 1020 MHz (chain_ac, extracted core, at the commit of section Limiter headroom). The model prints its noise bandwidth beside its 3 dB bandwidth, and the transistor chain's whole-band noise beside its own. The design notes give the attempts and the model sweep (`doc/model_sweep.rst`) the levers.
 
@@ -153,7 +153,7 @@ After the resize the limiter gives 27.7, 25.8, 28.9, 28.4 and 23.6 dB at tt, ss_
 
 Steady light on the selected pixel is drawn out of its PIX pin, and without help it would flow through RF and move OUT by 8.1 mV per uA. The steady-light canceller (`spice/dc_cancel.spice`) supplies it at TIN instead. An OTA with a source-degenerated PMOS pair compares OUT with VREF and integrates onto an 8.2 pF MIM returned to VDD, so the held voltage VDD - vint is the source's drive and the integrator starts at VDD, with the source off, when the supply ramps. A regulation amplifier forces VDD - vint, less a dead band, across a degeneration resistor Rs of 2.8 kohm in series with ten PMOS units, so the source's transconductance is close to 1/Rs once it carries current, and the loop's crossing moves by a factor of 1.1 to 1.4 from 2 to 100 uA at every corner but ff_hot, where it moves by 2.9. Rs and RF are both 1.41 um res_high_po, so their ratio, which sets the loop gain with the integrator, tracks the resistor corner. A one-tenth copy (one unit of Rs, one PMOS unit and its own regulation amplifier on the same integrator node) drives IMON, so the copy's output voltage does not enter its current. The integrator and both source gates are held at VDD while PWDN is high and until the block's bias current flows.
 
-The unselected pixels' steady light comes from VPB through their shunt switches. VPB is held by a regulator on VREF whose PMOS pass device sources it, and each shunt switch is 12 um in two fingers. A larger diode replica at stage 1's 16 to 11 ratio was weighed and dropped: at twice the VREF replica it draws 0.78 mA at tt and still falls 49 mV at ss_hot under 300 uA, and four times the replica (1.56 mA) falls 22 mV. The regulator draws about 0.17 mA at tt and falls about 9 mV. Its pass gate returns to VDD through a 0.5 pF MIM, so VPB moves only 0.04 to 0.05 V/V with supply ripple at 100 MHz. In the dark VPB stands within 1.5 mV of TIN.
+The unselected pixels' steady light comes from VPB through their shunt switches. VPB is held by a regulator on VREF whose PMOS pass device sources it, and each shunt switch is 12 um in two fingers. A larger diode replica at stage 1's 16 to 11 ratio was weighed and dropped: at twice the VREF replica it draws 0.78 mA at tt and still falls 49 mV at ss_hot under 300 uA, and four times the replica (1.56 mA) falls 22 mV. The regulator draws about 0.17 mA at tt and falls about 11 mV at ss_hot. Its pass gate returns to VDD through a 0.5 pF MIM, so VPB moves only 0.04 to 0.05 V/V with supply ripple at 100 MHz. In the dark VPB stands within 1.5 mV of TIN.
 
 IMON is a current output, to be read by an ADC input with a resistor to VSS. The testbenches load it with 20 kohm, which gives 0.2 V at 100 uA of steady light. With PWDN high IMON carries no current.
 
@@ -348,7 +348,7 @@ On a fresh machine every target first installs the Python packages and builds th
 | `make psrr-plot` | runs the psrr bench at every corner and draws `doc/psrr.png`, the photocurrent that 1 mV of VDD ripple equals from 1 MHz to 1 GHz (outside CI) |
 | `make ambient-plot` | runs the model at ss_hot and tt and draws `doc/sensitivity_ambient.png`, the sensitivity against 0 to 100 uA of steady light on the selected pixel (outside CI) |
 | `make crossed` | runs every testbench once at the six crossed corners of `corners/crossed.toml` (outside CI) |
-| `make headroom` | takes the operating point on the schematic at every locked and crossed corner and writes each signal-path and bias device's worst Vds - Vdsat to `build/headroom.txt` (outside CI) |
+| `make headroom` | takes the operating point on the schematic at every locked and crossed corner, in the dark and with 2, 20 and 100 uA of steady light on the selected pixel, and writes each signal-path and bias device's worst Vds - Vdsat over the points where it is meant to be on to `build/headroom.txt` (outside CI) |
 | `make check` | what CI runs: installs the Python packages, builds the layout, runs the Python tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 While designing, one bench runs at one corner with `signoff sim signoff/borlume.toml BENCH --corner tt`.
