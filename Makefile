@@ -7,7 +7,7 @@ export VENV
 export PATH := $(VENV)/bin:$(PATH)
 export VIRTUAL_ENV := $(VENV)
 PYTHON := $(VENV)/bin/python3
-BLOCKS := tia_core dc_cancel offset_loop
+BLOCKS := tia_core dc_cancel offset_loop limiter
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STIMULUS := benches/prbs7_3u.spice
 EYE_RUN := build/signoff/borlume.sim.eye/spec/eye/tt

@@ -1,4 +1,4 @@
-.subckt limiter in ref s1p s1n outp outn ib1 ib2 vdd vss wires=1
+.subckt limiter in ref s1p s1n outp outn ib1 ib2 vdd vss
 
 * stage 1 bias, 50 ua in, 550 ua tail
 xmb1 ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ mirror unit, 1 um so that the tail current moves less with its drop
@@ -75,13 +75,4 @@ xmfb xn outn tailf vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725
 xmsa xp ib1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ one stage 1 unit, returns most of the feedback current
 xmsb xn ib1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ matches xmsa
 
-* wires
-cw_tail1 tail1 vss {wires*5f}
-cw_tail2 tail2 vss {wires*5f}
-cw_cm1 cm1 vss {wires*5f}
-cw_tail4 tail4 vss {wires*5f}
-cw_taild taild vss {wires*5f}
-cw_tailf tailf vss {wires*5f}
-cw_xp xp vss {wires*8f}
-cw_xn xn vss {wires*8f}
 .ends limiter
