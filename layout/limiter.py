@@ -8,10 +8,10 @@ from devices import HEAD, SD, cap_mim, cut_array, label, mos, rect, res_high_po,
 
 RING = 0.41
 RING_GAP = 0.5
+GROUP_GAP = 1.8
 TRACK = 0.5
 PITCH = 0.9
 COLUMN_PITCH = 1.0
-COLUMN_START = 0.8
 FIELD_RING = 0.17
 FIELD_GAP = 0.6
 MIM_GAP = 3.0
@@ -29,6 +29,10 @@ def pfet(w, l, drain, gate, source, nf=1):
     return device("p", w, l, nf, drain, gate, source)
 
 
+def mos_group(body, devices, flipped=False):
+    return {"body": body, "devices": devices, "flipped": flipped}
+
+
 # unit devices, every one lvt
 def stage1_unit(side):
     return pfet(29, 0.35, "s1n" if side == "a" else "s1p", "in" if side == "a" else "ref", "tail1", nf=2)
@@ -43,47 +47,41 @@ def tail1_unit():
 
 
 def ib2_unit(drain):
-    return nfet(96, 0.35, drain, "ib2", "vss", nf=8)
+    return nfet(96, 0.35, drain, "ib2", "vss", nf=4)
 
 
 PAIR_DUMMY = pfet(14.5, 0.35, "vdd", "vdd", "vdd")
 
-# rows, bottom to top; the field lists (strip width, length, top end, bottom end)
+# Rows bottom to top. A flipped group has its gates on top, so that its strips fall to the
+# channel below. Stage 1's outputs then meet the stage-2 gates and their loads in one channel,
+# and the tails meet their sources in another.
 ROWS = [
-    # mirror units, xmb2 in the middle of the stage-2 and output-stage tails
-    {"kind": "n", "groups": [("vss", [nfet(144, 0.35, "taild", "ib2", "vss", nf=12)]
-                                      + [ib2_unit("tail4")] * 2 + [ib2_unit("tail2")] * 4
-                                      + [ib2_unit("ib2")] * 4
-                                      + [ib2_unit("tail2")] * 4 + [ib2_unit("tail4")] * 2
-                                      + [nfet(144, 0.35, "tailf", "ib2", "vss", nf=12)])]},
-    # stage-2 pair interdigitated, the section's pairs mirrored either side, the load diodes at the left
-    {"kind": "n", "groups": [("vss", [nfet(100, 0.15, "cm1", "cm1", "vss", nf=8)] * 3 + [
-        nfet(2.5, 0.5, "outn", "outn", "taild"), nfet(2.5, 0.5, "xp", "outp", "tailf"),
-        nfet(48, 0.15, "outn", "xp", "tail4", nf=4)]
-        + [stage2_unit(side) for side in "abbaabba"]
-        + [nfet(48, 0.15, "outp", "xn", "tail4", nf=4),
-           nfet(2.5, 0.5, "xn", "outn", "tailf"), nfet(2.5, 0.5, "outp", "outp", "taild")])]},
-    # loads, each pair mirrored about the field's centre
-    {"field": "poly", "resistors": [
-        (1.41, 17.37, "supply", "ib2"),
-        (2.85, 27.7, "vdd", "outn"), (2.85, 23.2, "vdd", "xn"), (2.85, 9.45, "s1n", "cm1"),
-        (2.85, 9.45, "s1p", "cm1"), (2.85, 23.2, "vdd", "xp"), (2.85, 27.7, "vdd", "outp")]},
-    # stage-1 pair in common centroid with a dummy at each end; xmd2 in a well of its own on cm1
-    {"kind": "p", "groups": [
-        ("vdd", [PAIR_DUMMY] + [stage1_unit(side) for side in "abbaabba"] + [PAIR_DUMMY]),
-        ("cm1", [pfet(300, 0.5, "vss", "vss", "cm1", nf=20)])]},
-    # stage-1 tail units with the mirror diode among them, the returns at the ends
-    {"kind": "p", "groups": [("vdd", [pfet(240, 0.5, "supply", "ib1", "vdd", nf=12),
-                                      pfet(80, 1, "xp", "ib1", "vdd", nf=4)]
-                                      + [tail1_unit()] * 5 + [pfet(80, 1, "ib1", "ib1", "vdd", nf=4)]
-                                      + [tail1_unit()] * 6 + [pfet(80, 1, "xn", "ib1", "vdd", nf=4)])]},
+    [mos_group("vss", [nfet(100, 0.15, "cm1", "cm1", "vss", nf=4)] * 3
+               + [nfet(144, 0.35, "taild", "ib2", "vss", nf=6)]
+               + [ib2_unit("tail4")] * 2 + [ib2_unit("tail2")] * 4 + [ib2_unit("ib2")] * 4
+               + [ib2_unit("tail2")] * 4 + [ib2_unit("tail4")] * 2
+               + [nfet(144, 0.35, "tailf", "ib2", "vss", nf=6)])],
+    [mos_group("vss", [nfet(2.5, 0.5, "outn", "outn", "taild"), nfet(2.5, 0.5, "xp", "outp", "tailf"),
+                       nfet(48, 0.15, "outn", "xp", "tail4", nf=4)]
+               + [stage2_unit(side) for side in "abbaabba"]
+               + [nfet(48, 0.15, "outp", "xn", "tail4", nf=4),
+                  nfet(2.5, 0.5, "xn", "outn", "tailf"), nfet(2.5, 0.5, "outp", "outp", "taild")], flipped=True),
+     mos_group("vdd", [pfet(80, 1, "xp", "ib1", "vdd", nf=8), pfet(80, 1, "xn", "ib1", "vdd", nf=8)],
+               flipped=True)],
+    [mos_group("cm1", [pfet(300, 0.5, "vss", "vss", "cm1", nf=20)], flipped=True),
+     mos_group("vdd", [PAIR_DUMMY] + [stage1_unit(side) for side in "abbaabba"] + [PAIR_DUMMY], flipped=True),
+     {"field": [(2.85, 27.7, "vdd", "outn"), (2.85, 23.2, "vdd", "xn"), (2.85, 9.45, "cm1", "s1n"),
+                (2.85, 9.45, "cm1", "s1p"), (2.85, 23.2, "vdd", "xp"), (2.85, 27.7, "vdd", "outp"),
+                (1.41, 17.37, "supply", "ib2")]}],
+    [mos_group("vdd", [pfet(240, 0.5, "supply", "ib1", "vdd", nf=12)] + [tail1_unit()] * 5
+               + [pfet(80, 1, "ib1", "ib1", "vdd", nf=4)] + [tail1_unit()] * 6, flipped=True)],
 ]
 
-# (top plate, bottom plate, width, length), stacked right of the narrow rows in matched pairs
-MIMS = [("outp", "vss", 13.6, 13.6), ("outn", "vss", 13.6, 13.6),
-        ("xp", "vss", 5.0, 5.0), ("xn", "vss", 5.0, 5.0),
-        ("s1p", "xp", 5.6, 4.0), ("s1n", "xn", 5.6, 4.0)]
-MIM_ROWS = (1, 2, 3)
+# (top plate, bottom plate, width, length), stacked in matched pairs right of the columns
+MIMS = [("xp", "vss", 5.0, 5.0), ("xn", "vss", 5.0, 5.0),
+        ("s1p", "xp", 5.6, 4.0), ("s1n", "xn", 5.6, 4.0),
+        ("outp", "vss", 13.6, 13.6), ("outn", "vss", 13.6, 13.6)]
+MIM_ROWS = (1, 2)
 
 PORTS = ["in", "ref", "s1p", "s1n", "outp", "outn", "ib1", "ib2", "vdd", "vss"]
 PROBED = ["tail1"]
@@ -93,45 +91,94 @@ def device_width(dev):
     return dev["nf"] * (dev["l"] + SD) + SD
 
 
-def plan_row(row):
-    # x of every device and ring; terminals as (net, x) rising from strips, falling from gates
-    x = 0.0
-    groups, up, down = [], [], []
-    for body, devices in row["groups"]:
-        x1 = x
-        x += RING + RING_GAP
-        placed = []
-        for k, dev in enumerate(devices):
-            if k:
-                x += 0.6
-            placed.append((dev, x))
-            pitch = dev["l"] + SD
-            for i in range(dev["nf"] + 1):
-                up.append((dev["d"] if i % 2 else dev["s"], x + i * pitch + SD / 2))
-            down.append((dev["g"], x + device_width(dev) / 2))
-            x += device_width(dev)
-        x2 = x + RING_GAP + RING
-        up.append((body, x1 + 0.205))
-        groups.append((body, x1, x2, placed))
-        x = x2 + (1.8 if row["kind"] == "p" else 0.6)
-    height = max(dev["w"] / dev["nf"] for _, devices in row["groups"] for dev in devices)
-    return {"groups": groups, "up": up, "down": down, "height": height, "width": x}
+def group_width(group):
+    if "field" in group:
+        return sum(width + 0.6 for width, _, _, _ in group["field"]) - 0.6 + 2 * (FIELD_RING + FIELD_GAP)
+    devices = group["devices"]
+    return sum(device_width(dev) for dev in devices) + 0.6 * (len(devices) - 1) + 2 * (RING + RING_GAP)
 
 
-def plan_field(row):
+def draw_mos_group(cell, group, x1, y1):
+    # terminals as (net, x, direction, y where the riser starts, half width)
+    devices, flipped = group["devices"], group["flipped"]
+    kind = devices[0]["kind"]
+    height = max(dev["w"] / dev["nf"] for dev in devices)
+    y0 = y1 + 1.25
+    y2 = y0 + height + 1.25
+    x2 = x1 + group_width(group)
+    terminals = []
+    x = x1 + RING + RING_GAP
+    for dev in devices:
+        finger = round(dev["w"] / dev["nf"], 3)
+        drawn = mos(cell, x, y0, kind, True, finger, dev["l"], dev["nf"], "top" if flipped else "bottom")
+        for i, strip in enumerate(drawn["strips"]):
+            net = dev["d"] if i % 2 else dev["s"]
+            centre = (strip[0] + strip[2]) / 2
+            if flipped:
+                terminals.append((net, centre, "down", strip[1], 0.13))
+            else:
+                terminals.append((net, centre, "up", strip[3], 0.13))
+        strap, centre = drawn["strap"], x + device_width(dev) / 2
+        if flipped:
+            terminals.append((dev["g"], centre, "up", strap[3], 0.13))
+        else:
+            terminals.append((dev["g"], centre, "down", strap[1], 0.13))
+        x += device_width(dev) + 0.6
+
+    # ring, well, and one implant and lvt mark over the group, so that no gap between devices is narrower than the rule
+    tap_ring(cell, "p" if kind == "n" else "n", x1, y1, x2, y2, RING, 0.12, side_inset=0.58)
+    if kind == "p":
+        rect(cell, "nwell", x1 - 0.18, y1 - 0.18, x2 + 0.18, y2 + 0.18)
+    left, right = x1 + RING + RING_GAP, x2 - RING - RING_GAP
+    rect(cell, "nsdm" if kind == "n" else "psdm", left - 0.125, y0 - 0.125, right + 0.125, y0 + height + 0.125)
+    rect(cell, "lvtn", left - 0.3, y0 - 0.3, right + 0.3, y0 + height + 0.3)
+    rect(cell, "mcon", x1 + 0.12, y2 - 0.29, x1 + 0.29, y2 - 0.12)
+    rect(cell, "met1", x1 + 0.075, y2 - 0.35, x1 + 0.335, y2 - 0.06)
+    terminals.append((group["body"], x1 + 0.205, "up", y2 - 0.06, 0.13))
+    return terminals, y2
+
+
+def head_tap(cell, head):
+    # mcon and met1 on a resistor head
+    cx = head.center().x
+    half = max(head.width() / 2 - 0.03, 0.145)
+    cut_array(cell, "mcon", head.left + 0.03, head.bottom + 0.09, head.right - 0.03, head.top - 0.09)
+    return rect(cell, "met1", cx - half, head.bottom + 0.03, cx + half, head.top - 0.03)
+
+
+def draw_field(cell, group, x1, y1):
     # one strip a resistor, its top end rising to the channel above and its bottom end falling below
-    x = FIELD_RING + FIELD_GAP
-    strips, up, down = [], [], []
-    for width, length, top_end, bottom_end in row["resistors"]:
-        strips.append((x + width / 2, width, length))
-        up.append((top_end, x + width / 2))
-        down.append((bottom_end, x + width / 2))
+    resistors = group["field"]
+    body = y1 + FIELD_RING + FIELD_GAP + HEAD
+    tall = max(length for _, length, _, _ in resistors)
+    x2 = x1 + group_width(group)
+    y2 = body + tall + HEAD + FIELD_GAP + FIELD_RING
+    terminals = []
+    x = x1 + FIELD_RING + FIELD_GAP
+    for width, length, top_end, bottom_end in resistors:
+        centre = x + width / 2
+        bottom, top = res_high_po(cell, centre, body, width, length)
+        terminals.append((top_end, centre, "up", head_tap(cell, top).top, 0.145))
+        terminals.append((bottom_end, centre, "down", head_tap(cell, bottom).bottom, 0.145))
         x += width + 0.6
-    right = x - 0.6 + FIELD_GAP + FIELD_RING
-    up.append(("vss", FIELD_RING / 2))
-    tall = max(length for _, _, length in strips)
-    height = 2 * (FIELD_RING + FIELD_GAP + HEAD) + tall
-    return {"strips": strips, "up": up, "down": down, "height": height, "width": right, "tall": tall}
+    left, right = x1 + FIELD_RING + FIELD_GAP, x2 - FIELD_RING - FIELD_GAP
+    rect(cell, "npc", left - 0.095, body - HEAD - 0.095, right + 0.095, body + tall + HEAD + 0.095)
+    rect(cell, "rpm", left - 0.2, body - HEAD - 0.2, right + 0.2, body + tall + HEAD + 0.2)
+    tap_ring(cell, "p", x1, y1, x2, y2, FIELD_RING, 0.3, filled=True)
+    rect(cell, "mcon", x1, y2 - FIELD_RING, x1 + FIELD_RING, y2)
+    rect(cell, "met1", x1 - 0.06, y2 - 0.2, x1 + 0.23, y2 + 0.03)
+    terminals.append(("vss", x1 + FIELD_RING / 2, "up", y2 + 0.03, 0.13))
+    return terminals, y2
+
+
+def draw_row(cell, row, y):
+    terminals, top, x = [], y, 0.0
+    for group in row:
+        found, group_top = (draw_field if "field" in group else draw_mos_group)(cell, group, x, y)
+        terminals += found
+        top = max(top, group_top)
+        x += group_width(group) + GROUP_GAP
+    return terminals, top
 
 
 def lanes(terminals, columns):
@@ -157,148 +204,108 @@ def lanes(terminals, columns):
     return lane_of, spans, len(ends)
 
 
-def head_tap(cell, head):
-    # mcon and met1 on a resistor head
-    cx = head.center().x
-    half = max(head.width() / 2 - 0.03, 0.145)
-    cut_array(cell, "mcon", head.left + 0.03, head.bottom + 0.09, head.right - 0.03, head.top - 0.09)
-    return rect(cell, "met1", cx - half, head.bottom + 0.03, cx + half, head.top - 0.03)
-
-
-def draw_row(cell, row, plan, y0):
-    # devices and rings; returns the y of each terminal's end on its own layer
-    tap_kind = "p" if row["kind"] == "n" else "n"
-    height = plan["height"]
-    y1, y2 = y0 - 1.25, y0 + height + 0.91
-    up_from, down_from = [], []
-    for body, x1, x2, placed in plan["groups"]:
-        tap_ring(cell, tap_kind, x1, y1, x2, y2, RING, 0.12, side_inset=0.58)
-        if row["kind"] == "p":
-            rect(cell, "nwell", x1 - 0.18, y1 - 0.18, x2 + 0.18, y2 + 0.18)
-        rect(cell, "mcon", x1 + 0.12, y2 - 0.29, x1 + 0.29, y2 - 0.12)
-        rect(cell, "met1", x1 + 0.075, y2 - 0.35, x1 + 0.335, y2 - 0.06)
-        for dev, x in placed:
-            finger = round(dev["w"] / dev["nf"], 3)
-            drawn = mos(cell, x, y0, dev["kind"], True, finger, dev["l"], dev["nf"], "bottom")
-            for strip in drawn["strips"]:
-                up_from.append(strip[3])
-            down_from.append(drawn["strap"][1])
-        # one implant and one lvt mark over the group, so that no gap between devices is narrower than the rule
-        first, last = placed[0], placed[-1]
-        right = last[1] + device_width(last[0])
-        rect(cell, "nsdm" if row["kind"] == "n" else "psdm", first[1] - 0.125, y0 - 0.125,
-             right + 0.125, y0 + height + 0.125)
-        rect(cell, "lvtn", first[1] - 0.3, y0 - 0.3, right + 0.3, y0 + height + 0.3)
-        up_from.append(y2 - 0.06)
-    return y1, y2, up_from, down_from
-
-
-def draw_field(cell, row, plan, y):
-    body = y + FIELD_RING + FIELD_GAP + HEAD
-    x2 = plan["width"]
-    y2 = body + plan["tall"] + HEAD + FIELD_GAP + FIELD_RING
-    up_from, down_from = [], []
-    for (x, width, length) in plan["strips"]:
-        bottom, top_head = res_high_po(cell, x, body, width, length)
-        up_from.append(head_tap(cell, top_head).top)
-        down_from.append(head_tap(cell, bottom).bottom)
-    left = plan["strips"][0][0] - plan["strips"][0][1] / 2
-    right = plan["strips"][-1][0] + plan["strips"][-1][1] / 2
-    top = body + plan["tall"]
-    rect(cell, "npc", left - 0.095, body - HEAD - 0.095, right + 0.095, top + HEAD + 0.095)
-    rect(cell, "rpm", left - 0.2, body - HEAD - 0.2, right + 0.2, top + HEAD + 0.2)
-    tap_ring(cell, "p", 0.0, y, x2, y2, FIELD_RING, 0.3, filled=True)
-    rect(cell, "mcon", 0.0, y2 - FIELD_RING, FIELD_RING, y2)
-    rect(cell, "met1", -0.06, y2 - 0.2, 0.23, y2 + 0.03)
-    up_from.append(y2 + 0.03)
-    return y, y2, up_from, down_from
-
-
 def draw_limiter(layout):
-    # Source and drain strips rise on met1 to met2 tracks in the channel above their row and
-    # gates fall to tracks in the channel below, as do the resistors' bottom ends. A net on
-    # more than one track joins on a met3 column at the left, and the mims reach theirs on met4.
+    # Every terminal rises or falls on met1 to a met2 track in the channel beside its row. A net
+    # on more than one channel, or on a mim, joins on a met3 column right of the narrow rows, and
+    # the mims, right of the columns, reach theirs on met4.
     top = layout.create_cell("limiter")
-    plans = [plan_field(row) if "field" in row else plan_row(row) for row in ROWS]
 
-    # nets on more than one channel, or on a mim, get a column
+    # rows drawn once aside for their terminals and heights
+    scratch = db.Layout()
+    scratch.dbu = layout.dbu
+    trial = [draw_row(scratch.create_cell("row%d" % k), row, 0.0) for k, row in enumerate(ROWS)]
+
+    # channel k lies under row k
     channels = len(ROWS) + 1
     seen = {}
-    for k, plan in enumerate(plans):
-        for net, _ in plan["down"]:
-            seen.setdefault(net, set()).add((k, "down"))
-        for net, _ in plan["up"]:
-            seen.setdefault(net, set()).add((k + 1, "up"))
+    for k, (terminals, _) in enumerate(trial):
+        for net, _, direction, _, _ in terminals:
+            seen.setdefault(net, set()).add(k + 1 if direction == "up" else k)
     for top_net, bottom_net, _, _ in MIMS:
         for net in (top_net, bottom_net):
-            seen.setdefault(net, set()).add((-1, "mim"))
+            seen.setdefault(net, set()).add(-1)
+    start = max(sum(group_width(group) for group in ROWS[k]) + GROUP_GAP * (len(ROWS[k]) - 1)
+                for k in MIM_ROWS) + 1.5
     columns = {}
     for net in sorted(seen, key=lambda name: (min(seen[name]), name)):
         if len(seen[net]) > 1:
-            columns[net] = COLUMN_START + len(columns) * COLUMN_PITCH
+            columns[net] = start + len(columns) * COLUMN_PITCH
 
-    # tracks in each channel: rising terminals of the row below, then falling ones of the row above
+    # tracks in each channel: rising terminals of the row below, then falling ones of the row
+    # above. A net that both rows reach gets a track on each side, with both spanning the two
+    # sets of terminals, and a met3 jumper at their left end unless a column joins them.
     below = [[] for _ in range(channels)]
     above = [[] for _ in range(channels)]
-    for k, plan in enumerate(plans):
-        above[k] = plan["down"]
-        below[k + 1] = plan["up"]
-    packed = [(lanes(below[c], columns), lanes(above[c], columns)) for c in range(channels)]
+    for k, (terminals, _) in enumerate(trial):
+        for net, x, direction, _, _ in terminals:
+            (below[k + 1] if direction == "up" else above[k]).append((net, x))
+    bands, jumpers = [], []
+    for c in range(channels):
+        shared = {net for net, _ in below[c]} & {net for net, _ in above[c]}
+        both = [(net, x) for net, x in below[c] + above[c] if net in shared]
+        bands.append([lanes(below[c] + [t for t in both if t not in below[c]], columns),
+                      lanes(above[c] + [t for t in both if t not in above[c]], columns)])
+        jumpers.append(sorted(net for net in shared if net not in columns))
 
     # rows and channels upwards
     y = 0.0
     tracks = {}
-    ends = []
+    placed = []
     for c in range(channels):
-        (low_lane, low_span, low_count), (high_lane, high_span, high_count) = packed[c]
-        for net, lane in low_lane.items():
-            tracks.setdefault(net, []).append((y + 0.75 + lane * PITCH, low_span[net], c, "up"))
-        for net, lane in high_lane.items():
-            tracks.setdefault(net, []).append((y + 0.75 + (low_count + lane) * PITCH, high_span[net], c, "down"))
-        y += 0.75 + (low_count + high_count) * PITCH + 0.5
+        offset = 0
+        for side, (lane_of, spans, count) in enumerate(bands[c]):
+            for net, lane in lane_of.items():
+                tracks[(net, c, side)] = (y + 0.75 + (offset + lane) * PITCH, spans[net])
+            offset += count
+        y += 0.75 + offset * PITCH + 0.5
         if c == len(ROWS):
             break
-        row, plan = ROWS[c], plans[c]
-        if "field" in row:
-            bottom, y_top, up_from, down_from = draw_field(top, row, plan, y)
-        else:
-            bottom, y_top, up_from, down_from = draw_row(top, row, plan, y + 1.25)
-        ends.append((bottom, y_top, up_from, down_from))
-        y = y_top + 0.2
+        terminals, y_top = draw_row(top, ROWS[c], y)
+        placed.append((y, y_top, terminals))
+        y = y_top + 0.8
 
     # risers onto the tracks
-    def track_y(net, channel, direction):
-        for ty, _, c, d in tracks[net]:
-            if c == channel and d == direction:
-                return ty
-        raise KeyError(net)
+    risers = []
+    for k, (_, _, terminals) in enumerate(placed):
+        for net, x, direction, start_y, half in terminals:
+            if direction == "up":
+                ty = tracks[(net, k + 1, 0)][0]
+                box = rect(top, "met1", x - half, start_y - 0.1, x + half, ty + 0.2)
+            else:
+                ty = tracks[(net, k, 1)][0]
+                box = rect(top, "met1", x - half, ty - 0.2, x + half, start_y + 0.1)
+            via1(top, x, ty, rows=1, narrow=True)
+            risers.append((net, box))
+    for i, (net, box) in enumerate(risers):
+        for other, other_box in risers[i + 1:]:
+            if net != other and box.enlarged(0.14, 0.14).overlaps(other_box):
+                raise ValueError("risers of %s and %s meet at %s" % (net, other, box))
 
-    for k, plan in enumerate(plans):
-        _, _, up_from, down_from = ends[k]
-        for (net, x), start in zip(plan["up"], up_from):
-            ty = track_y(net, k + 1, "up")
-            half = 0.145 if "field" in ROWS[k] and x > 0.2 else 0.13
-            rect(top, "met1", x - half, start - 0.1, x + half, ty)
-            via1(top, x, ty, rows=1, narrow=True)
-        for (net, x), start in zip(plan["down"], down_from):
-            ty = track_y(net, k, "down")
-            half = 0.145 if "field" in ROWS[k] else 0.13
-            rect(top, "met1", x - half, ty, x + half, start + 0.1)
-            via1(top, x, ty, rows=1, narrow=True)
+    # jumpers between the two tracks of a net in one channel
+    ends = []
+    for c, nets in enumerate(jumpers):
+        for net in nets:
+            (low_y, (low, high)), (high_y, _) = tracks[(net, c, 0)], tracks[(net, c, 1)]
+            taken = ends + list(columns.values())
+            low = next(x for x in [low + 0.5 * k for k in range(int((high - low) / 0.5) + 1)]
+                       if all(abs(other - x) > 1.0 for other in taken))
+            ends.append(low)
+            for ty in (low_y, high_y):
+                via_stack(top, db.DBox(low - 0.3, ty - 0.3, low + 0.3, ty + 0.3), "met2", "met3")
+            rect(top, "met3", low - 0.3, low_y - 0.3, low + 0.3, high_y + 0.3)
 
     # tracks and columns
     reach = {net: [] for net in columns}
-    for net, found in tracks.items():
-        for ty, (low, high), _, _ in found:
-            rect(top, "met2", low - 0.3, ty - TRACK / 2, high + 0.3, ty + TRACK / 2)
-            if net in columns:
-                x = columns[net]
-                via_stack(top, db.DBox(x - 0.3, ty - 0.3, x + 0.3, ty + 0.3), "met2", "met3")
-                reach[net].append(ty)
+    for (net, _, _), (ty, (low, high)) in tracks.items():
+        rect(top, "met2", low - 0.3, ty - TRACK / 2, high + 0.3, ty + TRACK / 2)
+        if net in columns:
+            x = columns[net]
+            via_stack(top, db.DBox(x - 0.3, ty - 0.3, x + 0.3, ty + 0.3), "met2", "met3")
+            reach[net].append(ty)
 
-    # capacitors in pairs right of the narrow rows, joined to their columns on met4
-    x = max(plans[k]["width"] for k in MIM_ROWS) + 2.4 + MIM_GAP
-    y = ends[MIM_ROWS[0]][0]
+    # capacitors in pairs right of the columns, joined to them on met4
+    x = start + len(columns) * COLUMN_PITCH + 2.4 + 0.5
+    y = placed[MIM_ROWS[0]][0]
     for top_net, bottom_net, width, length in MIMS:
         cap_mim(top, x, y, width, length)
         joints = [(top_net, y + length - 1.0, x + 1.0)]
@@ -311,17 +318,16 @@ def draw_limiter(layout):
             via_stack(top, db.DBox(column - 0.3, jy - 0.3, column + 0.3, jy + 0.3), "met3", "met4")
             reach[net].append(jy)
         y += length + MIM_GAP
-    assert y < ends[MIM_ROWS[-1]][1]
     for net, found in reach.items():
         x = columns[net]
-        rect(top, "met3", x - 0.25, min(found) - 0.3, x + 0.25, max(found) + 0.3)
+        rect(top, "met3", x - 0.3, min(found) - 0.3, x + 0.3, max(found) + 0.3)
 
     # ports and probed nets
     for net in PORTS + PROBED:
         if net in columns:
             label(top, "met3_label", net, columns[net], (min(reach[net]) + max(reach[net])) / 2)
         else:
-            ty, (low, high), _, _ = tracks[net][0]
+            ty, (low, high) = [value for (name, _, _), value in tracks.items() if name == net][0]
             label(top, "met2_label", net, (low + high) / 2, ty)
     return top
 
