@@ -77,11 +77,15 @@ ROWS = [
                + [pfet(80, 1, "ib1", "ib1", "vdd", nf=4)] + [tail1_unit()] * 6, flipped=True)],
 ]
 
-# (top plate, bottom plate, width, length), stacked in matched pairs right of the columns
-MIMS = [("xp", "vss", 5.0, 5.0), ("xn", "vss", 5.0, 5.0),
-        ("s1p", "xp", 5.6, 4.0), ("s1n", "xn", 5.6, 4.0),
-        ("outp", "vss", 13.6, 13.6), ("outn", "vss", 13.6, 13.6)]
-MIM_ROWS = (1, 2)
+# mims over the tail row, mirrored: (top plate, bottom plate, width, length, side of the bottom plate's tab)
+MIMS = [("outn", "vss", 13.6, 13.6, "left"), ("xn", "vss", 5.0, 5.0, "left"), ("s1n", "xn", 5.6, 4.0, "left"),
+        ("s1p", "xp", 5.6, 4.0, "right"), ("xp", "vss", 5.0, 5.0, "right"), ("outp", "vss", 13.6, 13.6, "right")]
+MIM_TAB = 1.5
+MIM_SPACE = 1.7
+
+# nets joined on the columns right of the signal rows; every other net on more than one track
+# gets a column of its own close to its terminals
+BIAS = ["vdd", "vss", "ib1", "ib2", "cm1", "tail1"]
 
 PORTS = ["in", "ref", "s1p", "s1n", "outp", "outn", "ib1", "ib2", "vdd", "vss"]
 PROBED = ["tail1"]
@@ -115,14 +119,14 @@ def draw_mos_group(cell, group, x1, y1):
             net = dev["d"] if i % 2 else dev["s"]
             centre = (strip[0] + strip[2]) / 2
             if flipped:
-                terminals.append((net, centre, "down", strip[1], 0.13))
+                terminals.append((net, centre, "down", strip[1], 0.13, "met1"))
             else:
-                terminals.append((net, centre, "up", strip[3], 0.13))
+                terminals.append((net, centre, "up", strip[3], 0.13, "met1"))
         strap, centre = drawn["strap"], x + device_width(dev) / 2
         if flipped:
-            terminals.append((dev["g"], centre, "up", strap[3], 0.13))
+            terminals.append((dev["g"], centre, "up", strap[3], 0.13, "met1"))
         else:
-            terminals.append((dev["g"], centre, "down", strap[1], 0.13))
+            terminals.append((dev["g"], centre, "down", strap[1], 0.13, "met1"))
         x += device_width(dev) + 0.6
 
     # ring, well, and one implant and lvt mark over the group, so that no gap between devices is narrower than the rule
@@ -134,7 +138,7 @@ def draw_mos_group(cell, group, x1, y1):
     rect(cell, "lvtn", left - 0.3, y0 - 0.3, right + 0.3, y0 + height + 0.3)
     rect(cell, "mcon", x1 + 0.12, y2 - 0.29, x1 + 0.29, y2 - 0.12)
     rect(cell, "met1", x1 + 0.075, y2 - 0.35, x1 + 0.335, y2 - 0.06)
-    terminals.append((group["body"], x1 + 0.205, "up", y2 - 0.06, 0.13))
+    terminals.append((group["body"], x1 + 0.205, "up", y2 - 0.06, 0.13, "met1"))
     return terminals, y2
 
 
@@ -158,8 +162,8 @@ def draw_field(cell, group, x1, y1):
     for width, length, top_end, bottom_end in resistors:
         centre = x + width / 2
         bottom, top = res_high_po(cell, centre, body, width, length)
-        terminals.append((top_end, centre, "up", head_tap(cell, top).top, 0.145))
-        terminals.append((bottom_end, centre, "down", head_tap(cell, bottom).bottom, 0.145))
+        terminals.append((top_end, centre, "up", head_tap(cell, top).top, 0.145, "met1"))
+        terminals.append((bottom_end, centre, "down", head_tap(cell, bottom).bottom, 0.145, "met1"))
         x += width + 0.6
     left, right = x1 + FIELD_RING + FIELD_GAP, x2 - FIELD_RING - FIELD_GAP
     rect(cell, "npc", left - 0.095, body - HEAD - 0.095, right + 0.095, body + tall + HEAD + 0.095)
@@ -167,22 +171,45 @@ def draw_field(cell, group, x1, y1):
     tap_ring(cell, "p", x1, y1, x2, y2, FIELD_RING, 0.3, filled=True)
     rect(cell, "mcon", x1, y2 - FIELD_RING, x1 + FIELD_RING, y2)
     rect(cell, "met1", x1 - 0.06, y2 - 0.2, x1 + 0.23, y2 + 0.03)
-    terminals.append(("vss", x1 + FIELD_RING / 2, "up", y2 + 0.03, 0.13))
+    terminals.append(("vss", x1 + FIELD_RING / 2, "up", y2 + 0.03, 0.13, "met1"))
     return terminals, y2
 
 
-def draw_row(cell, row, y):
+def draw_mims(cell, x, top):
+    # plates hung from one line near the row's top, the top plate rising on met4 and the bottom
+    # plate on met3 from its tab
+    terminals = []
+    for k, (top_net, bottom_net, width, length, side) in enumerate(MIMS):
+        if side == "left":
+            x += MIM_TAB
+        y = top - length
+        cap_mim(cell, x, y, width, length)
+        tab = x - MIM_TAB if side == "left" else x + width
+        rect(cell, "met3", tab, top - 1.2, tab + MIM_TAB, top + 0.14)
+        riser = tab + 0.3 if side == "left" else tab + MIM_TAB - 0.3
+        terminals.append((bottom_net, riser, "up", top + 0.14, 0.3, "met3"))
+        terminals.append((top_net, x + width / 2, "up", top, 0.3, "met4"))
+        x += width + (MIM_TAB if side == "right" else 0) + MIM_SPACE
+    return terminals
+
+
+def draw_row(cell, row, y, mims=False):
     terminals, top, x = [], y, 0.0
     for group in row:
         found, group_top = (draw_field if "field" in group else draw_mos_group)(cell, group, x, y)
         terminals += found
         top = max(top, group_top)
         x += group_width(group) + GROUP_GAP
+    if mims:
+        terminals += draw_mims(cell, 1.0, top - 1.5)
     return terminals, top
 
 
+SIGNAL = ["s1p", "s1n", "xp", "xn", "outp", "outn"]
+
+
 def lanes(terminals, columns):
-    # nets packed onto tracks, left to right, a net once per channel
+    # nets packed onto tracks, signal nets first so that they take the lanes next to the row
     spans = {}
     for net, x in terminals:
         low, high = spans.get(net, (x, x))
@@ -191,7 +218,7 @@ def lanes(terminals, columns):
         if net in columns:
             spans[net] = (min(spans[net][0], columns[net]), max(spans[net][1], columns[net]))
     ends, lane_of = [], {}
-    for net in sorted(spans, key=lambda name: spans[name][0]):
+    for net in sorted(spans, key=lambda name: (name not in SIGNAL, spans[name][0])):
         low, high = spans[net]
         for k, end in enumerate(ends):
             if end + 0.9 < low:
@@ -205,47 +232,58 @@ def lanes(terminals, columns):
 
 
 def draw_limiter(layout):
-    # Every terminal rises or falls on met1 to a met2 track in the channel beside its row. A net
-    # on more than one channel, or on a mim, joins on a met3 column right of the narrow rows, and
-    # the mims, right of the columns, reach theirs on met4.
+    # Every terminal rises or falls to a met2 track in the channel beside its row, on met1 or, from
+    # a mim, on met3 or met4. Bias nets on more than one track join on met3 columns right of the
+    # signal rows; any other net on more than one track gets a met3 column of its own, placed
+    # among its terminals, which keeps the signal nets short.
     top = layout.create_cell("limiter")
 
     # rows drawn once aside for their terminals and heights
     scratch = db.Layout()
     scratch.dbu = layout.dbu
-    trial = [draw_row(scratch.create_cell("row%d" % k), row, 0.0) for k, row in enumerate(ROWS)]
+    trial = [draw_row(scratch.create_cell("row%d" % k), row, 0.0, k == 0) for k, row in enumerate(ROWS)]
 
-    # channel k lies under row k
+    # channel k lies under row k; each channel has a band for the row below and one for the row above
     channels = len(ROWS) + 1
-    seen = {}
+    bands = {}
     for k, (terminals, _) in enumerate(trial):
-        for net, _, direction, _, _ in terminals:
-            seen.setdefault(net, set()).add(k + 1 if direction == "up" else k)
-    for top_net, bottom_net, _, _ in MIMS:
-        for net in (top_net, bottom_net):
-            seen.setdefault(net, set()).add(-1)
-    start = max(sum(group_width(group) for group in ROWS[k]) + GROUP_GAP * (len(ROWS[k]) - 1)
-                for k in MIM_ROWS) + 1.5
-    columns = {}
-    for net in sorted(seen, key=lambda name: (min(seen[name]), name)):
-        if len(seen[net]) > 1:
-            columns[net] = start + len(columns) * COLUMN_PITCH
+        for net, x, direction, _, _, _ in terminals:
+            key = (net, k + 1, 0) if direction == "up" else (net, k, 1)
+            bands.setdefault(key, []).append(x)
+    tracks_of = {}
+    for net, c, side in bands:
+        tracks_of.setdefault(net, []).append((c, side))
 
-    # tracks in each channel: rising terminals of the row below, then falling ones of the row
-    # above. A net that both rows reach gets a track on each side, with both spanning the two
-    # sets of terminals, and a met3 jumper at their left end unless a column joins them.
-    below = [[] for _ in range(channels)]
-    above = [[] for _ in range(channels)]
-    for k, (terminals, _) in enumerate(trial):
-        for net, x, direction, _, _ in terminals:
-            (below[k + 1] if direction == "up" else above[k]).append((net, x))
-    bands, jumpers = [], []
+    # columns
+    right = max(sum(group_width(group) for group in ROWS[k]) + GROUP_GAP * (len(ROWS[k]) - 1)
+                for k in (1, 2)) + 1.5
+    columns = {}
+    for net in BIAS:
+        if len(tracks_of.get(net, [])) > 1:
+            columns[net] = right + len(columns) * COLUMN_PITCH
+    taken = list(columns.values())
+    for terminals, _ in trial:
+        taken += [x for _, x, _, _, _, layer in terminals if layer != "met1"]
+    for net in sorted(tracks_of, key=lambda name: -len(tracks_of[name])):
+        if net in columns or len(tracks_of[net]) < 2:
+            continue
+        xs = [bands[key] for key in bands if key[0] == net]
+        low, high = max(min(found) for found in xs), min(max(found) for found in xs)
+        if low > high:
+            low, high = min(min(found) for found in xs), max(max(found) for found in xs)
+        middle = (low + high) / 2
+        candidates = sorted((low + 0.25 * k for k in range(int((high - low) / 0.25) + 1)),
+                            key=lambda x: abs(x - middle))
+        candidates += [high + 0.25 * k for k in range(1, 40)] + [low - 0.25 * k for k in range(1, 40)]
+        columns[net] = next(x for x in candidates if all(abs(x - other) > 1.2 for other in taken))
+        taken.append(columns[net])
+
+    # tracks packed into lanes, each spanning its terminals and its column
+    packed = {}
     for c in range(channels):
-        shared = {net for net, _ in below[c]} & {net for net, _ in above[c]}
-        both = [(net, x) for net, x in below[c] + above[c] if net in shared]
-        bands.append([lanes(below[c] + [t for t in both if t not in below[c]], columns),
-                      lanes(above[c] + [t for t in both if t not in above[c]], columns)])
-        jumpers.append(sorted(net for net in shared if net not in columns))
+        for side in (0, 1):
+            terminals = [(net, x) for (net, cc, ss), found in bands.items() if cc == c and ss == side for x in found]
+            packed[(c, side)] = lanes(terminals, columns)
 
     # rows and channels upwards
     y = 0.0
@@ -253,46 +291,39 @@ def draw_limiter(layout):
     placed = []
     for c in range(channels):
         offset = 0
-        for side, (lane_of, spans, count) in enumerate(bands[c]):
+        for side in (0, 1):
+            lane_of, spans, count = packed[(c, side)]
             for net, lane in lane_of.items():
+                lane = lane if side == 0 else count - 1 - lane
                 tracks[(net, c, side)] = (y + 0.75 + (offset + lane) * PITCH, spans[net])
             offset += count
         y += 0.75 + offset * PITCH + 0.5
         if c == len(ROWS):
             break
-        terminals, y_top = draw_row(top, ROWS[c], y)
+        terminals, y_top = draw_row(top, ROWS[c], y, c == 0)
         placed.append((y, y_top, terminals))
         y = y_top + 0.8
 
     # risers onto the tracks
     risers = []
     for k, (_, _, terminals) in enumerate(placed):
-        for net, x, direction, start_y, half in terminals:
+        for net, x, direction, start_y, half, layer in terminals:
             if direction == "up":
                 ty = tracks[(net, k + 1, 0)][0]
-                box = rect(top, "met1", x - half, start_y - 0.1, x + half, ty + 0.2)
+                box = rect(top, layer, x - half, start_y - 0.1, x + half, ty + 0.2)
             else:
                 ty = tracks[(net, k, 1)][0]
-                box = rect(top, "met1", x - half, ty - 0.2, x + half, start_y + 0.1)
-            via1(top, x, ty, rows=1, narrow=True)
-            risers.append((net, box))
-    for i, (net, box) in enumerate(risers):
-        for other, other_box in risers[i + 1:]:
-            if net != other and box.enlarged(0.14, 0.14).overlaps(other_box):
+                box = rect(top, layer, x - half, ty - 0.2, x + half, start_y + 0.1)
+            if layer == "met1":
+                via1(top, x, ty, rows=1, narrow=True)
+            else:
+                via_stack(top, db.DBox(x - 0.3, ty - 0.3, x + 0.3, ty + 0.3), "met2", layer)
+            risers.append((net, layer, box))
+    for i, (net, layer, box) in enumerate(risers):
+        for other, other_layer, other_box in risers[i + 1:]:
+            space = 0.14 if layer == "met1" else 0.3
+            if net != other and layer == other_layer and box.enlarged(space, space).overlaps(other_box):
                 raise ValueError("risers of %s and %s meet at %s" % (net, other, box))
-
-    # jumpers between the two tracks of a net in one channel
-    ends = []
-    for c, nets in enumerate(jumpers):
-        for net in nets:
-            (low_y, (low, high)), (high_y, _) = tracks[(net, c, 0)], tracks[(net, c, 1)]
-            taken = ends + list(columns.values())
-            low = next(x for x in [low + 0.5 * k for k in range(int((high - low) / 0.5) + 1)]
-                       if all(abs(other - x) > 1.0 for other in taken))
-            ends.append(low)
-            for ty in (low_y, high_y):
-                via_stack(top, db.DBox(low - 0.3, ty - 0.3, low + 0.3, ty + 0.3), "met2", "met3")
-            rect(top, "met3", low - 0.3, low_y - 0.3, low + 0.3, high_y + 0.3)
 
     # tracks and columns
     reach = {net: [] for net in columns}
@@ -302,22 +333,6 @@ def draw_limiter(layout):
             x = columns[net]
             via_stack(top, db.DBox(x - 0.3, ty - 0.3, x + 0.3, ty + 0.3), "met2", "met3")
             reach[net].append(ty)
-
-    # capacitors in pairs right of the columns, joined to them on met4
-    x = start + len(columns) * COLUMN_PITCH + 2.4 + 0.5
-    y = placed[MIM_ROWS[0]][0]
-    for top_net, bottom_net, width, length in MIMS:
-        cap_mim(top, x, y, width, length)
-        joints = [(top_net, y + length - 1.0, x + 1.0)]
-        rect(top, "met3", x - 2.4, y - 0.14, x, y + 1.2)
-        via_stack(top, db.DBox(x - 2.4, y, x - 1.4, y + 1.0), "met3", "met4")
-        joints.append((bottom_net, y + 0.5, x - 1.4))
-        for net, jy, end in joints:
-            column = columns[net]
-            rect(top, "met4", column - 0.3, jy - 0.5, end, jy + 0.5)
-            via_stack(top, db.DBox(column - 0.3, jy - 0.3, column + 0.3, jy + 0.3), "met3", "met4")
-            reach[net].append(jy)
-        y += length + MIM_GAP
     for net, found in reach.items():
         x = columns[net]
         rect(top, "met3", x - 0.3, min(found) - 0.3, x + 0.3, max(found) + 0.3)
