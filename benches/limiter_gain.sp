@@ -20,8 +20,23 @@ csensep outp 0 10f
 csensen outn 0 10f
 
 .control
-ac lin 1 10meg 10meg
-let gain_db = db(abs(v(outp) - v(outn)))
-echo "gain_db = $&gain_db"
+ac dec 50 1meg 20g
+let response = db(v(outp) - v(outn))
+
+* a failed measure keeps its old value, so every result starts at zero
+let gain = 0
+let bw = 0
+meas ac gain find response at=10meg
+let relative = response - gain
+meas ac bw when relative=-3 fall=1 from=10meg
+
+if gain > 0
+  let gain_db = gain
+  echo "gain_db = $&gain_db"
+end
+if bw > 0
+  let bw_mhz = bw/1e6
+  echo "bw_mhz = $&bw_mhz"
+end
 .endc
 .end
