@@ -61,13 +61,13 @@ ROWS = [
                + [ib2_unit("tail4")] * 2 + [ib2_unit("tail2")] * 4 + [ib2_unit("ib2")] * 4
                + [ib2_unit("tail2")] * 4 + [ib2_unit("tail4")] * 2
                + [nfet(144, 0.35, "tailf", "ib2", "vss", nf=6)])],
-    [mos_group("vss", [nfet(2.5, 0.5, "outn", "outn", "taild"), nfet(2.5, 0.5, "xp", "outp", "tailf"),
+    [mos_group("vdd", [pfet(80, 1, "xp", "ib1", "vdd", nf=8)], flipped=True),
+     mos_group("vss", [nfet(2.5, 0.5, "outn", "outn", "taild"), nfet(2.5, 0.5, "xp", "outp", "tailf"),
                        nfet(48, 0.15, "outn", "xp", "tail4", nf=4)]
                + [stage2_unit(side) for side in "abbaabba"]
                + [nfet(48, 0.15, "outp", "xn", "tail4", nf=4),
                   nfet(2.5, 0.5, "xn", "outn", "tailf"), nfet(2.5, 0.5, "outp", "outp", "taild")], flipped=True),
-     mos_group("vdd", [pfet(80, 1, "xp", "ib1", "vdd", nf=8), pfet(80, 1, "xn", "ib1", "vdd", nf=8)],
-               flipped=True)],
+     mos_group("vdd", [pfet(80, 1, "xn", "ib1", "vdd", nf=8)], flipped=True)],
     [mos_group("cm1", [pfet(300, 0.5, "vss", "vss", "cm1", nf=20)], flipped=True),
      mos_group("vdd", [PAIR_DUMMY] + [stage1_unit(side) for side in "abbaabba"] + [PAIR_DUMMY], flipped=True),
      {"field": [(2.85, 27.7, "vdd", "outn"), (2.85, 23.2, "vdd", "xn"), (2.85, 9.45, "cm1", "s1n"),
@@ -205,7 +205,13 @@ def draw_row(cell, row, y, mims=False):
     return terminals, top
 
 
-SIGNAL = ["s1p", "s1n", "xp", "xn", "outp", "outn"]
+# the positive side's nets, then the negative side's; a net couples harmlessly to its own side,
+# which moves with it, and with the Miller gain to the other
+SIGNAL = ["s1p", "xp", "outp", "outn", "xn", "s1n"]
+
+
+def opposite(net, other):
+    return net in SIGNAL and other in SIGNAL and (SIGNAL.index(net) < 3) != (SIGNAL.index(other) < 3)
 
 
 def lanes(terminals, columns):
@@ -218,7 +224,11 @@ def lanes(terminals, columns):
         if net in columns:
             spans[net] = (min(spans[net][0], columns[net]), max(spans[net][1], columns[net]))
     ends, lane_of = [], {}
-    for net in sorted(spans, key=lambda name: (name not in SIGNAL, spans[name][0])):
+    order = sorted(spans, key=lambda name: (SIGNAL.index(name) if name in SIGNAL else len(SIGNAL), spans[name][0]))
+    for k, net in enumerate(order):
+        # two empty lanes between the sides
+        if k and opposite(net, order[k - 1]):
+            ends += [float("inf")] * 2
         low, high = spans[net]
         for k, end in enumerate(ends):
             if end + 0.9 < low:
@@ -275,7 +285,8 @@ def draw_limiter(layout):
         candidates = sorted((low + 0.25 * k for k in range(int((high - low) / 0.25) + 1)),
                             key=lambda x: abs(x - middle))
         candidates += [high + 0.25 * k for k in range(1, 40)] + [low - 0.25 * k for k in range(1, 40)]
-        columns[net] = next(x for x in candidates if all(abs(x - other) > 1.2 for other in taken))
+        columns[net] = next(x for x in candidates if all(abs(x - other) > 1.2 for other in taken)
+                            and all(abs(x - columns[other]) > 4.0 for other in columns if opposite(net, other)))
         taken.append(columns[net])
 
     # tracks packed into lanes, each spanning its terminals and its column
