@@ -22,7 +22,7 @@ Every block is a hand-written SPICE subcircuit under `spice/`, and `spice/borlum
 |---|---|---|
 | TIA core | `spice/tia_core.spice`, drawn by `layout/tia_core.py` | series and shunt pixel switches in deep n-well, pixel bias resistors, three-stage inverter amplifier with a PMOS-light first stage, a MIM from VDD to TIN for supply rejection, RF and CF, VREF replica, VPB regulator, decoupling MIMs, power-down footer |
 | select decoder | `spice/sel_decoder.spice` | static 2:4 decoder with true and complement outputs |
-| limiter | `spice/limiter.spice` | LVT PMOS first stage, NMOS second stage, resistor loads, neutralization, an NMOS output stage that forms with stage 2 a second-order section limiting the band |
+| limiter | `spice/limiter.spice`, drawn by `layout/limiter.py` | LVT PMOS first stage, NMOS second stage, resistor loads, neutralization, an NMOS output stage that forms with stage 2 a second-order section limiting the band |
 | offset loop | `spice/offset_loop.spice`, drawn by `layout/offset_loop.py` | 2 Mohm sense resistors, one floating 12.3 pF MIM, LVT NMOS transconductor with its gates at the output common mode into the stage-1 outputs |
 | bias | `spice/bias.spice` | mirrors off IREF for the limiter, the offset loop, the steady-light canceller and the 10 uA injector tail |
 | steady-light canceller | `spice/dc_cancel.spice`, drawn by `layout/dc_cancel.py` | integrator OTA comparing OUT with VREF onto a MIM returned to VDD, a regulated PMOS source with resistor degeneration into TIN, a one-tenth copy to IMON, and a hold that keeps both sources off at power-down and until the bias current flows |
@@ -107,6 +107,41 @@ The offset loop is drawn by `layout/offset_loop.py` and measures 86 um by 95 um 
 | sense strings | under the MIM, in their own p+ ring | 64 strips of 0.35 um by 62.43 um, the two strings interleaved strip by strip. Each string is a serpentine joined on metal1 across the other string's heads, and its ends leave at the bottom, OSP and OSN at the left, fp and fn at the right. |
 
 Every port is labelled on metal in the top cell, and so are fp and fn, which the start-up and recovery testbenches probe. `signoff/offset_loop.toml` (kind analog, corners tt, ss_hot and ff_cold) checks the block in the same way as the core and holds it alone to a transconductance of at least 4.2 mS from the sense inputs into the stage-1 outputs, twice the limiter's stage-1 gm at ss_hot (`benches/offset_gm.sp`: 50 uA into IOS, the sense inputs at the output common mode and the stage-1 outputs held at their levels in the receiver's operating point, given per corner in the configuration). The extracted block gives 5.65 mS at tt, 4.64 mS at ss_hot and 6.68 mS at ff_cold. `signoff/borlume.toml` does not give the offset loop its layout key yet, so the receiver benches simulate its schematic, which carries the drawn fingers' junction areas and no estimated wire loads.
+
+The limiter is drawn by `layout/limiter.py` and measures 85 um by 157 um (13283 um2 of bounding box). Its devices are unit devices in rows, each group in a tap ring of its own and each PMOS group in its own n-well, with met2 tracks in the channels between the rows, as in the canceller. A flipped group has its gates on top, so that its strips fall to the channel below it. A net on more than one track joins on a met3 column, which stands among the net's own terminals for the signal nets and the tails, and right of the signal rows for the bias nets and the supplies. The positive side's signal tracks (s1p, xp, outp) lie together, two empty lanes from the negative side's.
+
+| part | placement | notes |
+|---|---|---|
+| tail row | bottom | xmd1 as three units of four 25 um fingers, xmtd, the stage-2 and output-stage tail units (four 24 um fingers each) with xmb2's four units in their middle, then xmtf |
+| MIMs | over the tail row | xc4b, xcxb, xcn2, xcn1, xcxa, xc4a, mirrored about the block's centre line with the bottom plates' tabs outward; every plate rises to the channel above the row, the top plates on met4 and the bottom plates on met3 |
+| stage-2 row | above the MIMs, flipped | xmsa in its own n-well, then xmda, xmfa, xm4a, the stage-2 pair as eight units of two 11 um fingers in the order ABBAABBA (A is xm2a), xm4b, xmfb, xmdb, and xmsb in its own n-well |
+| stage-1 row | middle, flipped | xmd2 (twenty 15 um fingers) in an n-well on cm1, the stage-1 pair as eight units of two 14.5 um fingers in the order ABBAABBA (A is xm1a) between two dummy fingers with every terminal on VDD, which LVS drops, and the resistor field with each load one strip, in the order xr4a, xr2a, xr1a, xr1b, xr2b, xr4b, then xrg |
+| bias row | top, flipped | xsw (twelve 20 um fingers), then the eleven stage-1 tail units of four 20 um fingers with xmb1 sixth among them |
+
+Every port is labelled on metal in the top cell, and so is tail1, which chain_ac probes. `signoff/limiter.toml` (kind analog, corners tt, ss_hot and ff_cold) checks the limiter in the same way as the core and holds it alone to a differential gain of at least 24 dB at 10 MHz (`benches/limiter_gain.sp`). The testbench drives both inputs in antiphase from the level of OUT and VREF in the model's operating point (0.726, 0.703 and 0.736 V, given per corner in the configuration), sinks 50 uA from ib1 and sources 50 uA into ib2 as the bias block does, loads the outputs with the harness's slicer and 10 fF a side for the offset loop's sense inputs, and leaves the stage-1 outputs to the limiter with the offset loop absent. It also prints the limiter's 3 dB bandwidth, which no row holds.
+
+| figure (limiter_gain) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| gain at 10 MHz, dB, extracted | 28.71 | 26.80 | 29.42 |
+| gain at 10 MHz, dB, schematic | 28.71 | 26.81 | 29.41 |
+| bandwidth, MHz, extracted | 689 | 444 | 1005 |
+| bandwidth, MHz, schematic | 790 | 497 | 1164 |
+
+The figures come from `signoff sim` at commit ed57707 (runs `build/limd/gain_ext_final` and `build/limd/gain_sch_final`). The extraction holds 1714 fF of wiring capacitance, where the schematic now has none.
+
+| net | s1p | s1n | xp | xn | outp | outn | tail1 |
+|---|---|---|---|---|---|---|---|
+| wiring, fF | 49.8 | 54.7 | 66.3 | 70.5 | 55.0 | 58.9 | 207.8 |
+
+About 16 fF on each output and 6 fF on xp and xn are counted twice, because Magic extracts a fringe between every MIM's plates that the MIM model already carries (design notes, MIM fringe in the extraction). `signoff/borlume.toml` does not give the limiter its layout key yet. A scratch copy of it with that key was run at commit ed57707 beside the unchanged configuration at the same commit (chain_ac, extracted core, canceller and offset loop). The chain keeps the bw row's 350 MHz at every corner.
+
+| figure (chain_ac) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| chain bandwidth, MHz, drawn limiter | 553.2 | 376.6 | 562.1 | 648.7 | 461.6 |
+| chain bandwidth, MHz, limiter schematic | 575.1 | 400.8 | 611.0 | 578.5 | 456.2 |
+| limiter bandwidth in the chain, MHz, drawn limiter | 634 | 410 | 593 | 922 | 629 |
+| limiter bandwidth in the chain, MHz, limiter schematic | 712 | 453 | 668 | 1035 | 703 |
+| chain peaking, dB, drawn limiter (schematic) | 0 (0) | 0 (0) | 1.01 (0.19) | 0 (0) | 0 (0) |
 
 ## Supply rejection and the band limit
 
