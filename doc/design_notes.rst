@@ -512,7 +512,7 @@ Drawn limiter
 -------------
 
 Wiring on the section's nodes
-   The first layout (commit 7d8c183) drew five rows, every group's strips rising and its gates falling to the channels between them, with every net on more than one track joined on a met3 column at the left edge and the MIMs stacked right of the narrow rows on met4 joints. The extraction gave 91 and 109 fF of wiring on xp and xn, where the schematic had estimated 8 fF, and 67 to 70 fF on s1p and s1n. Most of it lay in long tracks out to the columns and between the columns of the two sides, which stood next to each other. With that block in chain_ac the chain reached 462 MHz at tt and 326 MHz at ss_hot, against 575 and 401 MHz with the schematic, below the 350 MHz that the bw row holds (scratch configuration with the limiter's layout key, runs ``build/limd/chain_drawn`` and ``build/limd/chain_schem``). Each group now faces the channel where its nets meet. The stage-2 and stage-1 rows are flipped, with their gates on top, so that the stage-1 outputs, the stage-2 gates and the stage-1 loads share one channel and the tails meet their sources in another. The MIMs sit over the tail row with their plates rising to the channel above it, each signal net has its own column among its terminals, and its tracks take the lanes next to their row. The extraction now gives 49.8 and 54.7 fF on s1p and s1n, 66.3 and 70.5 fF on xp and xn, and 55.0 and 58.9 fF on outp and outn (commit ed57707). On the schematic at tt, 70 fF added on each of xp and xn alone lowers the limiter's bandwidth from 790 to 685 MHz, 50 fF on s1p and s1n to 728 MHz and 60 fF on the outputs to 753 MHz (scratch deck, run ``build/limd/sens/out``), so the section's first pole is the node that matters.
+   The first layout (commit 7d8c183) drew five rows, every group's strips rising and its gates falling to the channels between them, with every net on more than one track joined on a met3 column at the left edge and the MIMs stacked right of the narrow rows on met4 joints. The extraction gave 91 and 109 fF of wiring on xp and xn, where the schematic had estimated 8 fF, and 67 to 70 fF on s1p and s1n. Most of it lay in long tracks out to the columns and between the columns of the two sides, which stood next to each other. With that block in chain_ac the chain reached 462 MHz at tt and 326 MHz at ss_hot, against 575 and 401 MHz with the schematic, below the 350 MHz that the bw row holds (scratch configuration with the limiter's layout key, runs ``build/limd/chain_drawn`` and ``build/limd/chain_schem``). Each group now faces the channel where its nets meet. The stage-2 and stage-1 rows are flipped, with their gates on top, so that the stage-1 outputs, the stage-2 gates and the stage-1 loads share one channel and the tails meet their sources in another. The MIMs sit over the tail row with their plates rising to the channel above it, each signal net has its own column among its terminals, and its tracks take the lanes next to their row. The extraction now gives 49.8 and 54.7 fF on s1p and s1n, 66.3 and 70.5 fF on xp and xn, and 55.0 and 58.9 fF on outp and outn (commit ed57707). On the schematic as it then was, at tt, 70 fF added on each of xp and xn alone lowers the limiter's bandwidth from 790 to 685 MHz, 50 fF on s1p and s1n to 728 MHz and 60 fF on the outputs to 753 MHz (scratch deck, run ``build/limd/sens/out``), so the section's first pole is the node that matters.
 
 Coupling between the two sides
    A layout that left an empty lane beside every signal track lowered the limiter's bandwidth at tt from 680 to 644 MHz (limiter_gain on the extracted block, runs ``build/limd/gain_ext`` and ``build/limd/gain_ext4``), although the wiring on xp and xn fell. It had put xp beside s1n and xn beside outp (6.5 and 5.1 fF), and those nets move against each other with a stage's gain, so their coupling counts many times over. The positive side's nets (s1p, xp, outp) now take adjacent lanes, then two empty lanes, then the negative side's, and a column is kept at least 4 um from every column of the other side. The bandwidth is then 689 MHz (run ``build/limd/gain_ext_final``).
@@ -528,6 +528,9 @@ MIM spacing
 
 MIM fringe in the extraction
    Magic's extraction of a lone 13.6 um MIM drawn by the shared cap_mim gives 16.2 fF between its plates beside the device itself, whose model already carries a perimeter term (0.19 fF/um at tt, 10.3 fF for that MIM). In the limiter this puts about 16 fF on each output, about 6 fF on xp and xn, and about 6 fF between s1 and x on each side. It is kept as a conservative excess.
+
+Junction areas of the schematic
+   The schematic gave every device the junctions of one unshared strip (0.29 um times W on each side), which is twice the drawn drain area wherever two fingers share a drain. It now carries the junction areas and perimeters of the drawn fingers, summed from the extraction. On the schematic alone that widens the chain from 575 to 605 MHz at tt and from 401 to 427 MHz at ss_hot (chain_ac, runs ``build/limd/chain5_schem`` and ``build/limd/chain5_schem_junctions``), and the drawn block's own extraction does not change.
 
 Estimated wire loads in LVS
    As in the offset loop, LVS refuses the estimated wire capacitors of the schematic, so the limiter's netlist no longer has them or the ``wires`` parameter. No netlist passed that parameter to the limiter.

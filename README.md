@@ -125,23 +125,26 @@ Every port is labelled on metal in the top cell, and so is tail1, which chain_ac
 | gain at 10 MHz, dB, extracted | 28.71 | 26.80 | 29.42 |
 | gain at 10 MHz, dB, schematic | 28.71 | 26.81 | 29.41 |
 | bandwidth, MHz, extracted | 689 | 444 | 1005 |
-| bandwidth, MHz, schematic | 790 | 497 | 1164 |
+| bandwidth, MHz, schematic | 877 | 555 | 1281 |
 
-The figures come from `signoff sim` at commit ed57707 (runs `build/limd/gain_ext_final` and `build/limd/gain_sch_final`). The extraction holds 1714 fF of wiring capacitance, where the schematic now has none.
+The extracted figures come from `signoff sim` at commit ed57707 (run `build/limd/gain_ext_final`) and the schematic's at commit aff3682 (run `build/limd/gain_sch_junctions`), where the schematic carries the junction areas and perimeters of the drawn fingers and no wiring, so the difference in bandwidth is the wiring's. The extraction holds 1714 fF of wiring capacitance.
 
 | net | s1p | s1n | xp | xn | outp | outn | tail1 |
 |---|---|---|---|---|---|---|---|
 | wiring, fF | 49.8 | 54.7 | 66.3 | 70.5 | 55.0 | 58.9 | 207.8 |
 
-About 16 fF on each output and 6 fF on xp and xn are counted twice, because Magic extracts a fringe between every MIM's plates that the MIM model already carries (design notes, MIM fringe in the extraction). `signoff/borlume.toml` does not give the limiter its layout key yet. A scratch copy of it with that key was run at commit ed57707 beside the unchanged configuration at the same commit (chain_ac, extracted core, canceller and offset loop). The chain keeps the bw row's 350 MHz at every corner.
+About 16 fF on each output and 6 fF on xp and xn are counted twice, because Magic extracts a fringe between every MIM's plates that the MIM model already carries (design notes, MIM fringe in the extraction). `signoff/borlume.toml` does not give the limiter its layout key yet. A scratch copy of it with that key (runs `build/limd/chain5_drawn` and `build/limd/model_drawn`, commit ed57707) was run beside the unchanged configuration (runs `build/limd/chain5_schem_junctions` and `build/limd/model_schem`, the limiter's schematic with the drawn fingers' junctions), both with the extracted core, canceller and offset loop. The layout's wiring narrows the chain by 8 to 14 % at tt and the slow corners, leaves it at ff_hot and widens it at ff_cold, which was not traced. The model's sensitivity improves with the narrower band. The chain keeps the bw row's 350 MHz at every corner, with 377 MHz at ss_hot.
 
-| figure (chain_ac) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+| figure (testbench) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| chain bandwidth, MHz, drawn limiter | 553.2 | 376.6 | 562.1 | 648.7 | 461.6 |
-| chain bandwidth, MHz, limiter schematic | 575.1 | 400.8 | 611.0 | 578.5 | 456.2 |
-| limiter bandwidth in the chain, MHz, drawn limiter | 634 | 410 | 593 | 922 | 629 |
-| limiter bandwidth in the chain, MHz, limiter schematic | 712 | 453 | 668 | 1035 | 703 |
-| chain peaking, dB, drawn limiter (schematic) | 0 (0) | 0 (0) | 1.01 (0.19) | 0 (0) | 0 (0) |
+| chain bandwidth, MHz, drawn limiter (chain_ac) | 553.2 | 376.6 | 562.1 | 648.7 | 461.6 |
+| chain bandwidth, MHz, limiter schematic (chain_ac) | 604.6 | 427.4 | 655.9 | 580.6 | 462.6 |
+| limiter bandwidth in the chain, MHz, drawn limiter (chain_ac) | 634 | 410 | 593 | 922 | 629 |
+| limiter bandwidth in the chain, MHz, limiter schematic (chain_ac) | 778 | 498 | 735 | 1123 | 756 |
+| sensitivity, uA pp, drawn limiter (model) | 1.487 | 1.475 | 1.704 | 1.443 | 1.679 |
+| sensitivity, uA pp, limiter schematic (model) | 1.683 | 1.668 | 1.966 | 1.574 | 1.867 |
+| chain peaking, dB, drawn limiter (chain_ac) | 0 | 0 | 1.01 | 0 | 0 |
+| chain peaking, dB, limiter schematic (chain_ac) | 0 | 0 | 0.08 | 0 | 0 |
 
 ## Supply rejection and the band limit
 
