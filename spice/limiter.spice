@@ -7,8 +7,8 @@ xmt1 tail1 ib1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 m=11 ad=11.6 as=17.4
 * stage 1 pair, in against ref
 * the n-well goes to vdd, not to tail1. The body effect then raises the tail node most at the
 * fast hot corner, where the pair would otherwise leave saturation.
-xm1a s1n in tail1 vdd sky130_fd_pr__pfet_01v8_lvt w=116 l=0.35 ad=16.82 as=33.64 pd=118.32 ps=236.64 $ wide for gm per current at ff_hot
-xm1b s1p ref tail1 vdd sky130_fd_pr__pfet_01v8_lvt w=116 l=0.35 ad=16.82 as=33.64 pd=118.32 ps=236.64 $ matches xm1a
+xm1a s1n in tail1 vdd sky130_fd_pr__pfet_01v8_lvt w=116 l=0.35 nf=8 ad=16.82 as=33.64 pd=118.32 ps=236.64 $ wide for gm per current at ff_hot
+xm1b s1p ref tail1 vdd sky130_fd_pr__pfet_01v8_lvt w=116 l=0.35 nf=8 ad=16.82 as=33.64 pd=118.32 ps=236.64 $ matches xm1a
 
 * stage 1 loads
 * the loads return through an nmos and a pmos diode in parallel. Their voltage falls with
