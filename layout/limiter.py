@@ -14,7 +14,6 @@ PITCH = 0.9
 COLUMN_PITCH = 1.0
 FIELD_RING = 0.17
 FIELD_GAP = 0.6
-MIM_GAP = 3.0
 
 
 def device(kind, w, l, nf, drain, gate, source):
@@ -56,11 +55,13 @@ PAIR_DUMMY = pfet(14.5, 0.35, "vdd", "vdd", "vdd")
 # channel below. Stage 1's outputs then meet the stage-2 gates and their loads in one channel,
 # and the tails meet their sources in another.
 ROWS = [
+    # tails, with the mims over them
     [mos_group("vss", [nfet(100, 0.15, "cm1", "cm1", "vss", nf=4)] * 3
                + [nfet(144, 0.35, "taild", "ib2", "vss", nf=6)]
                + [ib2_unit("tail4")] * 2 + [ib2_unit("tail2")] * 4 + [ib2_unit("ib2")] * 4
                + [ib2_unit("tail2")] * 4 + [ib2_unit("tail4")] * 2
                + [nfet(144, 0.35, "tailf", "ib2", "vss", nf=6)])],
+    # stage 2, the output stage and its section between the return sources
     [mos_group("vdd", [pfet(80, 1, "xp", "ib1", "vdd", nf=8)], flipped=True),
      mos_group("vss", [nfet(2.5, 0.5, "outn", "outn", "taild"), nfet(2.5, 0.5, "xp", "outp", "tailf"),
                        nfet(48, 0.15, "outn", "xp", "tail4", nf=4)]
@@ -68,11 +69,13 @@ ROWS = [
                + [nfet(48, 0.15, "outp", "xn", "tail4", nf=4),
                   nfet(2.5, 0.5, "xn", "outn", "tailf"), nfet(2.5, 0.5, "outp", "outp", "taild")], flipped=True),
      mos_group("vdd", [pfet(80, 1, "xn", "ib1", "vdd", nf=8)], flipped=True)],
+    # stage 1, its diode and every resistor, the loads mirrored about the field's centre
     [mos_group("cm1", [pfet(300, 0.5, "vss", "vss", "cm1", nf=20)], flipped=True),
      mos_group("vdd", [PAIR_DUMMY] + [stage1_unit(side) for side in "abbaabba"] + [PAIR_DUMMY], flipped=True),
      {"field": [(2.85, 27.7, "vdd", "outn"), (2.85, 23.2, "vdd", "xn"), (2.85, 9.45, "cm1", "s1n"),
                 (2.85, 9.45, "cm1", "s1p"), (2.85, 23.2, "vdd", "xp"), (2.85, 27.7, "vdd", "outp"),
                 (1.41, 17.37, "supply", "ib2")]}],
+    # bias
     [mos_group("vdd", [pfet(240, 0.5, "supply", "ib1", "vdd", nf=12)] + [tail1_unit()] * 5
                + [pfet(80, 1, "ib1", "ib1", "vdd", nf=4)] + [tail1_unit()] * 6, flipped=True)],
 ]
@@ -103,7 +106,7 @@ def group_width(group):
 
 
 def draw_mos_group(cell, group, x1, y1):
-    # terminals as (net, x, direction, y where the riser starts, half width)
+    # terminals as (net, x, direction, y where the riser starts, half width, layer)
     devices, flipped = group["devices"], group["flipped"]
     kind = devices[0]["kind"]
     height = max(dev["w"] / dev["nf"] for dev in devices)

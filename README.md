@@ -108,7 +108,7 @@ The offset loop is drawn by `layout/offset_loop.py` and measures 86 um by 95 um 
 
 Every port is labelled on metal in the top cell, and so are fp and fn, which the start-up and recovery testbenches probe. `signoff/offset_loop.toml` (kind analog, corners tt, ss_hot and ff_cold) checks the block in the same way as the core and holds it alone to a transconductance of at least 4.2 mS from the sense inputs into the stage-1 outputs, twice the limiter's stage-1 gm at ss_hot (`benches/offset_gm.sp`: 50 uA into IOS, the sense inputs at the output common mode and the stage-1 outputs held at their levels in the receiver's operating point, given per corner in the configuration). The extracted block gives 5.65 mS at tt, 4.64 mS at ss_hot and 6.68 mS at ff_cold. `signoff/borlume.toml` does not give the offset loop its layout key yet, so the receiver benches simulate its schematic, which carries the drawn fingers' junction areas and no estimated wire loads.
 
-The limiter is drawn by `layout/limiter.py` and measures 85 um by 157 um (13283 um2 of bounding box). Its devices are unit devices in rows, each group in a tap ring of its own and each PMOS group in its own n-well, with met2 tracks in the channels between the rows, as in the canceller. A flipped group has its gates on top, so that its strips fall to the channel below it. A net on more than one track joins on a met3 column, which stands among the net's own terminals for the signal nets and the tails, and right of the signal rows for the bias nets and the supplies. The positive side's signal tracks (s1p, xp, outp) lie together, two empty lanes from the negative side's.
+The limiter is drawn by `layout/limiter.py` and measures 85 um by 157 um (13283 um2 of bounding box). Its devices are unit devices in rows, each group in a tap ring of its own and each PMOS group in its own n-well, with met2 tracks in the channels between the rows, as in the canceller. A flipped group has its gates on top, so that its strips fall to the channel below it. A net on more than one track joins on a met3 column, which stands among the net's own terminals for the signal nets and the tails, and right of the signal rows for the supplies, ib1, ib2, cm1 and tail1. The positive side's signal tracks (s1p, xp, outp) lie together, two empty lanes from the negative side's.
 
 | part | placement | notes |
 |---|---|---|
