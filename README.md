@@ -146,6 +146,8 @@ About 16 fF on each output and 6 fF on xp and xn are counted twice, because Magi
 | chain peaking, dB, drawn limiter (chain_ac) | 0 | 0 | 1.01 | 0 | 0 |
 | chain peaking, dB, limiter schematic (chain_ac) | 0 | 0 | 0.08 | 0 | 0 |
 
+With the drawn limiter the eye testbench gives 556 and 487 mV of height and 0.991 and 0.982 UI of width at tt and ss_hot, and 541 and 446 mV on 100 uA of steady light (run `build/limd/eye_drawn`, same scratch configuration).
+
 ## Supply rejection and the band limit
 
 The inverter trip point moves with VDD, so TIN and the 0.4 pF of pixel, well and wiring behind it must follow any supply ripple, and the charge that moves them would otherwise come through RF and read as photocurrent. Two measures act at the input. Stage 1 and the VREF replica carry 11 PMOS fingers against 16 NMOS fingers, where the other inverters carry one to one, which lowers the trip point's supply slope at TIN and its spread over the corners. A 3.9 um by 4.14 um MIM from VDD to TIN then supplies the charge, sized on the extracted core. The `psrr` testbench takes the response of OUTP - OUTN to VDD over its response to photocurrent, both from AC runs in one deck, and prints the photocurrent that 1 mV of ripple equals at 100 MHz (`psr_na_per_mv`, the project row `psrr` holds it to 4 nA/mV at every corner) and at 1, 10 and 300 MHz, with the response of OUT and VREF to VDD. `make psrr-plot` draws it against frequency at every corner (`doc/psrr.png`).
