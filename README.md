@@ -60,7 +60,7 @@ Signal routes between the parts are on metal3, and VSS ties on metal4. The four 
 
 The well diode of each switch is not part of the drawn core, because Magic extracts no p-well to deep n-well junction. It is written once per pixel at the wiring level, in `spice/borlume.spice`, with the drawn well's area and perimeter. Magic still counts part of that junction (3.2 to 3.5 fF a pixel) as overlap capacitance to VDD, which is kept as a small conservative excess.
 
-`signoff/tia_core.toml` (kind analog, corners tt, ss_hot and ff_cold) checks the core with Magic's full DRC rules and the kit's KLayout deck, matches it with netgen, extracts it with capacitance only, and holds the core alone to 72 dBohm at 10 MHz with the photodiodes, the inductor, static select levels and the limiter's input pair as load (`benches/core_zt.sp`). In `signoff/borlume.toml` the core has its layout key, so every receiver bench simulates the extracted core with the other five blocks as schematics.
+`signoff/tia_core.toml` (kind analog, corners tt, ss_hot and ff_cold) checks the core with Magic's full DRC rules and the kit's KLayout deck, matches it with netgen, extracts it with capacitance only, and holds the core alone to 72 dBohm at 10 MHz with the photodiodes, the inductor, static select levels and the limiter's input pair as load (`benches/core_zt.sp`). In `signoff/borlume.toml` the core, the limiter, the offset loop and the canceller have their layout keys, so every receiver bench simulates those four blocks extracted, with the select decoder, bias and test injector as schematics.
 
 The steady-light canceller is drawn by `layout/dc_cancel.py` and measures 140 um by 297 um (41634 um2 of bounding box), shown in `doc/dc_cancel_layout.png`. Every device sits in a row inside a tap ring of its own group, and each PMOS group has its own n-well. Source and drain strips rise on metal1 to metal2 tracks in the channel above their row, and gates fall to tracks in the channel below. A net that reaches more than one channel joins on a metal3 column along the left edge, and the MIMs, right of the columns, reach theirs on metal4. Every port and the probed nets vint, vs and gate are labelled in the top cell.
 
@@ -81,9 +81,7 @@ The extracted netlist carries the kit's end resistance once for every strip, whe
 
 `signoff/dc_cancel.toml` (kind analog, corners tt, ss_hot and ff_cold) checks the canceller with Magic's full DRC rules and the kit's KLayout deck, matches it with netgen, extracts it with capacitance only, and holds the block alone to 1 % between ten times the IMON current and its source's current (`benches/dc_cancel_imon.sp`). The testbench sinks 10 uA from IBIAS as the bias block's unit does, holds TIN at 0.72 V through a 0 V source that reads the source's current, loads IMON with 20 kohm, and drives OUT at 0.72 V plus 8.1 kohm times the difference between 50 uA and that current, so the integrator settles with about 50 uA in the source. In the sign-off run at commit 6f451ff (extracted block) the error is 0.043 % at tt, 0.042 % at ss_hot and 0.049 % at ff_cold, with 49.71, 49.67 and 49.73 uA in the source. The extraction holds 3395 fF of wiring capacitance, 11.4 fF of it on TIN, where the schematic has none. 8.3 fF of that is to vs, from the source units' own strips and risers over their n-well.
 
-`signoff/borlume.toml` does not yet give the canceller its layout key, so the receiver benches still simulate its schematic, which no longer carries estimated wire loads.
-
-A scratch copy of `signoff/borlume.toml` with that key was run at commit e960c7c (extracted core and canceller, the other blocks as schematics) beside the unchanged configuration at the same commit. The table gives each figure with the drawn canceller and, in parentheses, with its schematic. The sensitivity rises by 0.2 to 0.7 % and the chain's bandwidth falls by 0.4 to 1.8 %, mostly from the 11.4 fF of wiring on TIN. Every row that these benches hold is still met, the stretch of 2 uA pp at ff_hot by 0.4 %.
+Before the canceller got its layout key in `signoff/borlume.toml`, a scratch copy of that configuration with the key was run at commit e960c7c (extracted core and canceller, the other blocks as schematics) beside the unchanged configuration at the same commit. The table gives each figure with the drawn canceller and, in parentheses, with its schematic. The sensitivity rises by 0.2 to 0.7 % and the chain's bandwidth falls by 0.4 to 1.8 %, mostly from the 11.4 fF of wiring on TIN. Every row that these benches hold is still met, the stretch of 2 uA pp at ff_hot by 0.4 %.
 
 | figure (bench) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -133,7 +131,7 @@ The extracted figures come from `signoff sim` at commit ed57707 (run `build/limd
 |---|---|---|---|---|---|---|---|
 | wiring, fF | 49.8 | 54.7 | 66.3 | 70.5 | 55.0 | 58.9 | 207.8 |
 
-About 16 fF on each output and 6 fF on xp and xn are counted twice, because Magic extracts a fringe between every MIM's plates that the MIM model already carries (design notes, MIM fringe in the extraction). `signoff/borlume.toml` does not give the limiter its layout key yet. A scratch copy of it with that key (runs `build/limd/chain5_drawn` and `build/limd/model_drawn`, commit ed57707) was run beside the unchanged configuration (runs `build/limd/chain5_schem_junctions` and `build/limd/model_schem`, the limiter's schematic with the drawn fingers' junctions), both with the extracted core, canceller and offset loop. The layout's wiring narrows the chain by 8 to 14 % at tt and the slow corners, leaves it at ff_hot and widens it at ff_cold, which was not traced. The model's sensitivity improves with the narrower band. The chain keeps the bw row's 350 MHz at every corner, with 377 MHz at ss_hot.
+About 16 fF on each output and 6 fF on xp and xn are counted twice, because Magic extracts a fringe between every MIM's plates that the MIM model already carries (design notes, MIM fringe in the extraction). Before the limiter got its layout key in `signoff/borlume.toml`, a scratch copy of it with that key (runs `build/limd/chain5_drawn` and `build/limd/model_drawn`, commit ed57707) was run beside the unchanged configuration (runs `build/limd/chain5_schem_junctions` and `build/limd/model_schem`, the limiter's schematic with the drawn fingers' junctions), both with the extracted core, canceller and offset loop. The layout's wiring narrows the chain by 8 to 14 % at tt and the slow corners, leaves it at ff_hot and widens it at ff_cold, which was not traced. The model's sensitivity improves with the narrower band. The chain keeps the bw row's 350 MHz at every corner, with 377 MHz at ss_hot.
 
 | figure (testbench) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
