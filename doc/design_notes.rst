@@ -493,6 +493,9 @@ Integrator and bias headroom
 
    The source units and both regulation amplifiers stay short, for the reason given under Integrator top in the dark. At 100 uA at ss_hot vs sits 0.63 V below VDD, so the source units keep Vds 291 mV against Vdsat 342 mV and the amplifiers' tails, sink units in strong inversion, 364 against 412 mV. At 2 uA vs sits highest, and the amplifiers' pairs keep 36 mV at ss_cold_fast_passives. At 2 uA at ff_hot the source needs so little gate drive that the gate stands within 0.19 V of VDD, 29 to 38 mV inside the Vdsat of the amplifiers' pull-ups. Wider source units would lower their Vdsat but add dark leakage and capacitance on TIN and move the gate still closer to VDD, and a lower-threshold amplifier pair would free its tail at the cost of its drain at 2 uA and of the monitor's matching.
 
+Regulation amplifier headroom
+   The regulation amplifiers' tails were given a bias leg of their own at 8/2 and their loads and output devices four times the width over length at the same area. Every amplifier device then kept at least 58 mV, but the canceller loop's margin at 2 uA fell to 45.7 degrees at ff_cold and the dark psrr rose to 3.91 nA/mV at ss_cold (signoff sim, extracted core, canceller and offset loop), and IMON's sigma at 20 uA rose from 4.30 to 4.38 %. The change was not taken. Source units 8 um wide in four fingers kept 76 mV over Vdsat at 100 uA at ss_hot, but their drain capacitance on TIN broke the dark psrr row (5.72 nA/mV at ss_cold), and 6 um kept only 41.5 mV.
+
 Test current under the steady-light loop
    The test-current bench read the injected current as the change of the DC current through RF. With dc_cancel present the loop supplies the injected 10 uA at DC, and RF carried 0.05 uA of it. The bench now reads the current in the inductor branch, through a 0 V source in the harness's inductor, where it enters the TIA whichever path then carries it, and gives 9.97 uA at tt.
 
