@@ -202,6 +202,11 @@ The plan was reviewed before any circuit was drawn, by reviewers who read only t
      - The 50 us recovery as a whole-receiver eye run costs about 6 CPU hours a corner.
      - A transient without data at a 20 ns maximum step prints OUT - VREF and the offset loop's state 50 us after the step. The eye after the step is a recorded make target outside CI, with the pattern in the last two periods of the run only.
      - Row ``recovery`` at every corner, ``recovery.offset_state_mv`` printed, and ``make recovery-eye``.
+   * - R40
+     - moderate
+     - The limiter's stage-1 pair sat at the edge of saturation at ff_hot and the section's tails ran in triode at the slow corners, so the section's frequency and Q rested on currents that the corner set, just before the limiter was drawn.
+     - ``make headroom`` prints Vds - Vdsat of every signal-path and bias device from the schematic's operating point at every locked and crossed corner, the canceller's devices also at 2, 20 and 100 uA of steady light where they are meant to be on. The limiter was resized before it was drawn, the offset loop lost its level-shift legs, and the core's VPB regulator tail and the canceller's integrator were resized. Every device keeps 50 mV except the canceller's ten source units at 100 uA at ss_hot, which stand in the pending list with three attempts.
+     - ``make headroom`` on the schematic, its table in the README.
    * - R41
      - moderate
      - With the distribution's own ``python3`` first on the path, ``make eye`` stops in ``make setup``, because pip may not install into a distribution's interpreter.
