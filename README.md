@@ -150,40 +150,25 @@ With the drawn limiter the eye testbench gives 556 and 487 mV of height and 0.99
 
 The inverter trip point moves with VDD, so TIN and the 0.4 pF of pixel, well and wiring behind it must follow any supply ripple, and the charge that moves them would otherwise come through RF and read as photocurrent. Two measures act at the input. Stage 1 and the VREF replica carry 11 PMOS fingers against 16 NMOS fingers, where the other inverters carry one to one, which lowers the trip point's supply slope at TIN and its spread over the corners. A 3.9 um by 4.23 um MIM from VDD to TIN then supplies the charge, sized on the extracted core and canceller. The `psrr` testbench takes the response of OUTP - OUTN to VDD over its response to photocurrent, both from AC runs in one deck, and prints the photocurrent that 1 mV of ripple equals at 100 MHz (`psr_na_per_mv`, the project row `psrr` holds it to 4 nA/mV at every corner) and at 1, 10 and 300 MHz, with the response of OUT and VREF to VDD. `make psrr-plot` draws it against frequency at every corner (`doc/psrr.png`).
 
-The sensitivity is set by the output noise over the whole band, not by the 1 to 500 MHz of the noise row. Stage 2 of the limiter and an NMOS output stage form a second-order low-pass section, whose pair of poles has a Q of 0.95 to 1.51 in the model's fit of the limiter. A feedback pair from the outputs onto the stage-2 outputs closes a loop whose gain sets most of its frequency, so the frequency follows the MOS corner (about 680 MHz at tt, 450 MHz at ss_hot, 1.05 GHz at ff_cold). The section slows where the noise is highest and stays fast at ff with high resistors and capacitors, 1.98 V and 125 C, a crossed corner where the TIA is slowest. RF is 8.1 kohm, so that the chain keeps 350 MHz there. The limiter alone has 447 to 1020 MHz (chain_ac, extracted core, at the commit of section Limiter headroom). The model prints its noise bandwidth beside its 3 dB bandwidth, and the transistor chain's whole-band noise beside its own. The design notes give the attempts and the model sweep (`doc/model_sweep.rst`) the levers.
+The sensitivity is set by the output noise over the whole band, not by the 1 to 500 MHz of the noise row. Stage 2 of the limiter and an NMOS output stage form a second-order low-pass section, whose pair of poles has a Q of 0.95 to 1.51 in the model's fit of the limiter. A feedback pair from the outputs onto the stage-2 outputs closes a loop whose gain sets most of its frequency, so the frequency follows the MOS corner (about 680 MHz at tt, 450 MHz at ss_hot, 1.05 GHz at ff_cold). The section slows where the noise is highest and stays fast at ff with high resistors and capacitors, 1.98 V and 125 C, a crossed corner where the TIA is slowest. RF is 8.1 kohm, so that the chain keeps 350 MHz there. The limiter alone has 447 to 1020 MHz (chain_ac, extracted core, at the commit of section Drain headroom). The model prints its noise bandwidth beside its 3 dB bandwidth, and the transistor chain's whole-band noise beside its own. The design notes give the attempts and the model sweep (`doc/model_sweep.rst`) the levers.
 
 The output is valid from VDD = 1.62 V. Below about 1.35 V at ss_cold, and about 1.15 V at tt, ss_hot and ff_cold, the TIA loop is unstable and OUT rings during the supply ramp (ff_hot stays stable down to 1.1 V). The project row `tia_phase_margin_low_supply` holds the loop margin at 1.5 V to 45 degrees for each pixel at every corner.
 
-### Limiter headroom
+### Drain headroom
 
-`make headroom` takes the operating point of the receiver in the dark on the schematic at the five locked and the six crossed corners, and writes each signal-path and bias device's worst Vds - Vdsat with its corner to `build/headroom.txt`. Switches, holds, the power-down footer and the canceller's sources, which run in triode or off on purpose, are listed apart. The limiter was resized so that each of its devices keeps at least 50 mV at every corner (design notes, Drain headroom). The margins below are from the schematic, `make headroom` at commit 2fe3925.
+`make headroom` takes the receiver's operating point on the schematic at the five locked and the six crossed corners, in the dark and, for the steady-light canceller, at 2, 20 and 100 uA of steady light, and writes each signal-path and bias device's worst Vds - Vdsat with its corner to `build/headroom.txt`. Each canceller device is judged where it is meant to be on (its sources and regulation amplifiers lit only, its integrator lit and in the dark where the integrator is not railed). Switches, holds and the power-down footer, which run in triode or off on purpose, are listed apart with their reasons. The limiter was resized before it was drawn, the offset loop lost its level-shift legs, and the core's VPB regulator tail and the canceller's integrator were resized, so that every device keeps 50 mV (design notes, Drain headroom, Offset loop, Integrator and bias headroom). The figures below are from the schematic, `make headroom` at commit ea7bb5f.
 
-| limiter device | role | worst margin, mV | corner |
+| block | devices | least margin, mV | device and corner |
 |---|---|---|---|
-| xmt1 | stage-1 tail | 63.1 | ss_cold |
-| xm1a, xm1b | stage-1 pair | 56.1 | ff, 1.98 V, 125 C, high passives |
-| xmd1, xmd2 | stage-1 load diodes | 109.5 | ff, 1.62 V, 125 C, low passives |
-| xmt2 | stage-2 tail | 61.1 | ff, 1.62 V, 125 C, low passives |
-| xm2a, xm2b | stage-2 pair | 516.4 | ss_hot |
-| xmt4 | output-stage tail | 184.8 | ss_hot |
-| xm4a, xm4b | output-stage pair | 475.0 | ff, 1.62 V, 125 C, low passives |
-| xmtd | output-diode tail | 88.3 | ss_hot |
-| xmda, xmdb | output diodes | 493.6 | ff, 1.62 V, 125 C, low passives |
-| xmtf | feedback tail | 86.7 | ss_hot |
-| xmfa, xmfb | feedback pair | 355.9 | ff, 1.98 V, 125 C, high passives |
-| xmsa, xmsb | return sources | 467.2 | ss, 1.62 V, -40 C, low passives |
-| xmb1, xmb2 | mirror diodes | 177.7 | ff, 1.62 V, 125 C, low passives |
+| TIA core | stages 1 to 3, VREF replica, VPB regulator | 64.4 | xntl (regulator tail), ff_hot |
+| limiter | every device | 56.0 | xm1a (stage-1 pair), ff with slow passives |
+| offset loop | every device | 70.8 | xm2 (pair), ff_hot |
+| bias | every device | 222.5 | xp_ref1 (PMOS diode), ff_hot at 1.62 V |
+| canceller | integrator, its bias and the dead-band sinks | 51.2 or more | |
+| canceller | source units xp1 to xp10 | -50.9, short | 100 uA at ss_hot (Vds 291 against Vdsat 342 mV) |
+| canceller | regulation and monitor amplifiers (xam, xac) | -47.9, short | tails xt at 100 uA at ss_hot; pairs xa1 36.2 mV at 2 uA with fast passives at ss_cold; pull-ups xl2oa and xl2ob -37.7 mV at 2 uA at ff_hot |
 
-The offset loop's pair, whose gates sit at the limiter's output level and whose drains sit on the stage-1 outputs, keeps 69.9 mV at ff_hot. The same run finds eight devices of other blocks under 50 mV, which the limiter's resize does not touch.
-
-| device | role | worst margin, mV | corner |
-|---|---|---|---|
-| tia_core xntl | VPB regulator tail | -35.6 | ff_hot |
-| dc_cancel xpcb | cascode bias feed | -161.4 | ff, 1.62 V, 125 C, low passives |
-| dc_cancel xt | integrator tail | -51.8 | ss_cold |
-| dc_cancel xm1, xm2 | integrator pair | 6.1 | ff, 1.62 V, 125 C, low passives |
-| dc_cancel xpo | integrator mirror | 38.5 | ff_hot |
-| dc_cancel xam.xa1, xac.xa1 | regulation amplifier pairs | 32.4 | ss, 1.62 V, -40 C, low passives |
+The eighteen short devices are all in the canceller's source and its two amplifiers, and stand in `signoff/pending` (dc_cancel_headroom) with three recorded attempts. The dead band of the sinks on vs, which keeps the source off in the dark, takes about 0.22 V of the source's headroom, and every row holds at each of these points.
 
 After the resize the limiter gives 27.7, 25.8, 28.9, 28.4 and 23.6 dB at tt, ss_hot, ss_cold, ff_cold and ff_hot, so the plan's 23 dB now holds at ff_hot, and the chain 570, 396, 604, 582 and 456 MHz (chain_ac, extracted core with the other blocks as drawn or written at commit 2fe3925). The model gives 1.570, 1.544, 1.794, 1.499 and 1.780 uA pp of sensitivity, and the eye is at least 297 mV high and 0.912 UI wide (ss_cold). Every row of the model, chain_ac, tia_ac, noise, offset, offset_loop, startup, power and eye testbenches holds at every locked corner. The psrr row reads 4.11 nA/mV at ss_cold against its 4 nA/mV, and 4.07 nA/mV with the limiter as it was at 3231f2e, so it misses with either limiter and the resize adds 0.04 nA/mV. The supply power at tt rises from 10.09 to 10.33 mW, and with PWDN high the receiver draws 58.2 uA at ff_hot against 55.2 uA (power testbench). The rise at ff_hot was not traced.
 
@@ -330,7 +315,7 @@ The plan's budgets and the other printed figures, from the same run and judged b
 | ready time, us (startup) | 0.95 | 0.87 | 2.28 | 0.98 | 3.72 | |
 | supply current with PWDN high, uA (power, make datasheet) | 0.42 | 2.06 | 0.31 | 0.47 | 54.9 | at most 10 at tt |
 
-The switch on-resistance reads 460 ohm at ss_hot on the extracted core, within the plan's 500 ohm. VPB is set by a regulator on VREF and stands within 1.5 mV of TIN in the dark (section Steady light). The offset loop's high-pass corner at ff_cold (317 kHz) was above the plan's 250 kHz in this run. The loop has since lost its level shift and been resized, and its corner at ff_cold is 240 kHz (Design notes, section Offset loop). The ready time, the time until OUTP - OUTN stays within 5 mV of its value at the end of the run after the ramp or the release of PWDN, is 3.72 us at ff_hot and 2.28 us at ss_cold, against 1.70 us at worst at 0e9207c. After the release the canceller's integrator leaves VDD slowly, and the offset loop follows the small residual, but this was not traced further. No row judges it, and the start-up row, which holds every bias node and the integrator node within 5 %, gives 0.85 us. With PWDN high the receiver draws 54.9 uA at ff_hot (54.3 uA at 0e9207c, so this work did not change it), within the plan's 10 uA at tt only (0.42 uA). An operating point on the schematic at ff_hot puts most of it in the limiter's stage-2 bias, whose triode PMOS (xsw) conducts 12.7 uA while its gate line floats, mirrored into the limiter's tails. In this run the limiter's stage-1 pair sat at the edge of saturation at ff_hot and the tails of the section's diode and feedback pairs ran in triode at the slow corners. The limiter has since been resized (section Limiter headroom), and the figures of this section predate that.
+The switch on-resistance reads 460 ohm at ss_hot on the extracted core, within the plan's 500 ohm. VPB is set by a regulator on VREF and stands within 1.5 mV of TIN in the dark (section Steady light). The offset loop's high-pass corner at ff_cold (317 kHz) was above the plan's 250 kHz in this run. The loop has since lost its level shift and been resized, and its corner at ff_cold is 240 kHz (Design notes, section Offset loop). The ready time, the time until OUTP - OUTN stays within 5 mV of its value at the end of the run after the ramp or the release of PWDN, is 3.72 us at ff_hot and 2.28 us at ss_cold, against 1.70 us at worst at 0e9207c. After the release the canceller's integrator leaves VDD slowly, and the offset loop follows the small residual, but this was not traced further. No row judges it, and the start-up row, which holds every bias node and the integrator node within 5 %, gives 0.85 us. With PWDN high the receiver draws 54.9 uA at ff_hot (54.3 uA at 0e9207c, so this work did not change it), within the plan's 10 uA at tt only (0.42 uA). An operating point on the schematic at ff_hot puts most of it in the limiter's stage-2 bias, whose triode PMOS (xsw) conducts 12.7 uA while its gate line floats, mirrored into the limiter's tails. In this run the limiter's stage-1 pair sat at the edge of saturation at ff_hot and the tails of the section's diode and feedback pairs ran in triode at the slow corners. The limiter has since been resized (section Drain headroom), and the figures of this section predate that.
 
 ### Crossed corners
 
