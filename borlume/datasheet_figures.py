@@ -8,7 +8,7 @@ from pathlib import Path
 from borlume.datasheet import DatasheetError, list_table, write
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
-EXTRACTED = "core, limiter, offset loop and canceller extracted, other blocks schematic"
+EXTRACTED = "extracted core, other blocks schematic"
 MODEL = "model"
 
 # label, unit, bench, figure, folder suffix, worst pick, source

@@ -45,7 +45,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="plot the eye of a wrdata waveform")
     parser.add_argument("waveform")
     parser.add_argument("output")
-    parser.add_argument("--title", default="Core, limiter, offset loop and canceller extracted, tt, PRBS-7 at 500 Mb/s, 3 uA pp")
+    parser.add_argument("--title", default="Extracted core, other blocks schematic, tt, PRBS-7 at 500 Mb/s, 3 uA pp")
     parser.add_argument("--label", default="", help="the run that made the waveform")
     arguments = parser.parse_args(argv)
     try:

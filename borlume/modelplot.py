@@ -24,7 +24,7 @@ MAX_BYTES = 100_000
 SIZE = (8, 5)
 DPI = 100
 COLOURS = dict(tt="black", ss_hot="tab:red", ss_cold="tab:blue", ff_cold="tab:cyan", ff_hot="tab:orange")
-SOURCE = "core, limiter, offset loop and canceller extracted, other blocks schematic"
+SOURCE = "extracted core, other blocks schematic"
 
 
 class PlotError(RuntimeError):

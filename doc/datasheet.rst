@@ -223,7 +223,7 @@ The rows are those of the sign-off runs of ``signoff/borlume.toml`` (the whole r
 
 Minimum and maximum are taken over every corner, pixel, inductor value and sample that the row covers in the run. Typical is the value at tt, or the range of values at tt where the row covers several. For a row judged at 3 sigma, the two values at a corner are the mean less and plus three standard deviations. Worst at names the value with the least margin to its limit. A row that the run did not measure is marked as such.
 
-The source column is decided from the configuration. Every receiver testbench contains the whole receiver, so each of its rows holds the extracted TIA core, limiter, offset loop and steady-light canceller (Magic, capacitance only) with the select decoder, bias and test injector as schematics. signoff's own table calls such rows met on the schematic, because some block in the testbench is undrawn. A row whose figure comes from the model is marked model.
+The source column is decided from the configuration. Every receiver testbench contains the whole receiver, so each of its rows holds the extracted TIA core (Magic, capacitance only) with the limiter, offset loop, steady-light canceller, select decoder, bias and test injector as schematics. signoff's own table calls such rows met on the schematic, because some block in the testbench is undrawn. A row whose figure comes from the model is marked model.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -556,7 +556,7 @@ The inductor joins SUM to TIN outside the chip. The receiver is specified with 1
 Layout
 ------
 
-The TIA core, with its switch array in one deep n-well, the pixel bias resistors, RF, CF and the decoupling MIMs, is drawn by ``layout/tia_core.py`` and measures 124 um by 84 um (10447 um2). It passes Magic's DRC and the kit's KLayout deck with no error and matches its schematic in netgen (``signoff/tia_core.toml``). The well diode of each switch is written at the wiring level, because Magic extracts no p-well to deep n-well junction. The steady-light canceller is drawn by ``layout/dc_cancel.py`` and measures 140 um by 297 um (41634 um2). It holds 17 pF of MIM, placed over its resistors and amplifier rows, and 7.5 mm of resistor strip. It passes both DRC decks and matches its schematic (``signoff/dc_cancel.toml``). The offset loop is drawn by ``layout/offset_loop.py`` and measures 86 um by 95 um (8207 um2), its 12.3 pF MIM over the two 2 Mohm sense strings. It passes both DRC decks and matches its schematic (``signoff/offset_loop.toml``). The limiter is drawn by ``layout/limiter.py`` and measures 85 um by 157 um (13283 um2), its stage-1 pair in common centroid with dummies and its stage-2 pair interdigitated. It passes both DRC decks and matches its schematic (``signoff/limiter.toml``). The four drawn blocks take 73571 um2 of bounding box together. The select decoder, bias and test injector are not drawn, and the blocks are not yet placed together.
+The TIA core, with its switch array in one deep n-well, the pixel bias resistors, RF, CF and the decoupling MIMs, is drawn by ``layout/tia_core.py`` and measures 124 um by 84 um (10447 um2). It passes Magic's DRC and the kit's KLayout deck with no error and matches its schematic in netgen (``signoff/tia_core.toml``). The well diode of each switch is written at the wiring level, because Magic extracts no p-well to deep n-well junction. The steady-light canceller is drawn by ``layout/dc_cancel.py`` and measures 140 um by 297 um (41634 um2). It holds 17 pF of MIM, placed over its resistors and amplifier rows, and 7.5 mm of resistor strip. It passes both DRC decks and matches its schematic (``signoff/dc_cancel.toml``). The offset loop is drawn by ``layout/offset_loop.py`` and measures 86 um by 95 um (8207 um2), its 12.3 pF MIM over the two 2 Mohm sense strings. It passes both DRC decks and matches its schematic (``signoff/offset_loop.toml``). The limiter is drawn by ``layout/limiter.py`` and measures 85 um by 157 um (13283 um2), its stage-1 pair in common centroid with dummies and its stage-2 pair interdigitated. It passes both DRC decks and matches its schematic (``signoff/limiter.toml``). The four drawn blocks take 73571 um2 of bounding box together. The receiver's rows hold the core extracted and the other blocks as schematics, because the extracted limiter, offset loop and canceller made the sign-off run too long for CI. The select decoder, bias and test injector are not drawn, and the blocks are not yet placed together.
 
 .. figure:: tia_core_layout.png
 

@@ -12,7 +12,7 @@ BORLUME = ROOT / "signoff" / "borlume.toml"
 CORE = ROOT / "signoff" / "tia_core.toml"
 BORLUME_VALUES = CASES / "datasheet_borlume_values.csv"
 CORE_VALUES = CASES / "datasheet_core_values.csv"
-RECEIVER_SOURCE = "extracted core, offset_loop; sel_decoder, limiter, bias, test_injector, dc_cancel schematic"
+RECEIVER_SOURCE = "extracted core; sel_decoder, limiter, offset_loop, bias, test_injector, dc_cancel schematic"
 
 
 def table(config, values):

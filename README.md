@@ -60,7 +60,7 @@ Signal routes between the parts are on metal3, and VSS ties on metal4. The four 
 
 The well diode of each switch is not part of the drawn core, because Magic extracts no p-well to deep n-well junction. It is written once per pixel at the wiring level, in `spice/borlume.spice`, with the drawn well's area and perimeter. Magic still counts part of that junction (3.2 to 3.5 fF a pixel) as overlap capacitance to VDD, which is kept as a small conservative excess.
 
-`signoff/tia_core.toml` (kind analog, corners tt, ss_hot and ff_cold) checks the core with Magic's full DRC rules and the kit's KLayout deck, matches it with netgen, extracts it with capacitance only, and holds the core alone to 72 dBohm at 10 MHz with the photodiodes, the inductor, static select levels and the limiter's input pair as load (`benches/core_zt.sp`). In `signoff/borlume.toml` the core, the limiter, the offset loop and the canceller have their layout keys, so every receiver bench simulates those four blocks extracted, with the select decoder, bias and test injector as schematics.
+`signoff/tia_core.toml` (kind analog, corners tt, ss_hot and ff_cold) checks the core with Magic's full DRC rules and the kit's KLayout deck, matches it with netgen, extracts it with capacitance only, and holds the core alone to 72 dBohm at 10 MHz with the photodiodes, the inductor, static select levels and the limiter's input pair as load (`benches/core_zt.sp`). In `signoff/borlume.toml` the core alone has its layout key, so every receiver bench simulates the extracted core. The limiter, the offset loop and the canceller are drawn and sign off alone, but the receiver's testbenches still simulate their schematics, because with their extracted netlists CI took 170 CPU minutes (offset loop) and 312 CPU minutes (all three) against its 150 (section Results, and `receiver_drawn_blocks` in `signoff/pending`). The select decoder, bias and test injector are not drawn.
 
 The steady-light canceller is drawn by `layout/dc_cancel.py` and measures 140 um by 297 um (41634 um2 of bounding box), shown in `doc/dc_cancel_layout.png`. Every device sits in a row inside a tap ring of its own group, and each PMOS group has its own n-well. Source and drain strips rise on metal1 to metal2 tracks in the channel above their row, and gates fall to tracks in the channel below. A net that reaches more than one channel joins on a metal3 column along the left edge, and the MIMs, right of the columns, reach theirs on metal4. Every port and the probed nets vint, vs and gate are labelled in the top cell.
 
