@@ -242,80 +242,76 @@ In the sign-off run at commit e65c8ed (model, extracted core) the sensitivity wi
 
 ## Results
 
-Every figure below was made by `.ci/run` in a fresh clone at commit e65c8ed, with a copy of the shared documents beside it and an empty HOME. It took 12.9 minutes on 8 cores and 84 CPU minutes, passed 220 Python tests with one listed miss, and ended in SIGNOFF OPEN for `signoff/borlume.toml`, whose only failing items are the two rows that stand in `signoff/pending` (psrr_ambient and imon_accuracy_mismatch), and in SIGNOFF PASS for `signoff/tia_core.toml`. All three planted faults of the receiver and the layout fault of the core were caught. Every receiver bench holds the extracted TIA core (Magic, capacitance only) with the select decoder, limiter, offset loop, bias, steady-light canceller and test injector as schematics with estimated wire loads. signoff's own table calls these rows "met on the schematic" because some block in the bench is undrawn. The value is the worst over the corners, pixels, steady-light levels or samples that the row covers. The previous column is the same run at commit 0e9207c, before the steady-light work, where the row existed then. No schematic-core run was made of this design.
+Every figure below was made by `.ci/run` in a fresh clone at commit 9289238, where the offset loop was simulated extracted beside the core, with a copy of the shared documents beside it, an empty HOME and the distribution's `python3` first on the path (`PATH=/usr/bin:/bin:$PATH`). It took 26.7 minutes on 8 cores and 170 CPU minutes, passed 237 Python tests with one listed miss, and ended in SIGNOFF OPEN for `signoff/borlume.toml`, whose only failing items are the two rows that stand in `signoff/pending` (psrr_ambient and imon_accuracy_mismatch), and in SIGNOFF PASS for the four drawn blocks' own configurations. All three planted faults of the receiver and the layout fault of the core were caught. Every receiver bench of that run holds the extracted TIA core and offset loop (Magic, capacitance only) with the limiter, canceller, select decoder, bias and test injector as schematics. That run took more CPU time than CI may take, so the offset loop's layout key was then taken out again (`receiver_drawn_blocks` in `signoff/pending`), and the commits since simulate the core alone extracted, as the run at e65c8ed did. signoff's own table calls these rows "met on the schematic" because some block in the bench is undrawn. The value is the worst over the corners, pixels, steady-light levels or samples that the row covers. The column "four drawn" is `.ci/run` at commit 2e5b755, where the limiter and the canceller were extracted as well, which took 47.8 minutes on 8 cores and 312 CPU minutes and is therefore not what CI runs (`receiver_drawn_blocks` in `signoff/pending`). The previous column is `.ci/run` at commit e65c8ed, before the headroom work, with the core alone extracted.
 
-| row | limit | value | where | previous, at 0e9207c | unit | source |
-|---|---|---|---|---|---|---|
-| zt | at least 72 | 75.742 | ff_cold | 75.747 | dBohm | extracted core |
-| bw | at least 350 | 378.98 | ss_hot | 389.97 | MHz | extracted core |
-| noise | at most 170 | 106.81 | ss_hot | 102.75 | nA rms | extracted core |
-| offset | at least -20, at most 20 | -8.2712 | tt, 3sigma of 50 samples | -9.344 | mV | extracted core |
-| test_current | at least 9.2, at most 10.8 | 9.9136 | ss_cold | 9.8484 | uA | extracted core |
-| power | at most 15 | 10.108 | tt | 9.7725 | mW | extracted core |
-| sensitivity | at most 3 | 1.9888 | ff_hot | 1.9727 | uA pp | model |
-| isolation | at least 40 | 44.744 | ss_hot sel=3 | 43.533 | dB | extracted core |
-| test_leakage | at most 10 | 0.056496 | ff_hot | 0.0566 | nA | extracted core |
-| tia_phase_margin | at least 45 | 64.835 | ss_cold sel=3 | 63.104 | deg | extracted core |
-| offset_loop_phase_margin | at least 45 | 90.311 | ss_cold | 90.311 | deg | extracted core |
-| startup | at most 2 | 0.84797 | ss_hot | 0.8468 | us | extracted core |
-| eye_height_typical | at least 100 | 504.71 | tt | 503.83 | mV | extracted core |
-| eye_width_typical | at least 0.7 | 0.9915 | tt | 0.9841 | UI | extracted core |
-| eye_height | at least 50 | 242.75 | ff_hot | 246.12 | mV | extracted core |
-| eye_width | at least 0.6 | 0.9486 | ss_cold | 0.9477 | UI | extracted core |
-| eye_height_mismatch | at least 50 | 481.69 | tt sample 10 | 488.52 | mV | extracted core |
-| model_bandwidth | at most 10 | 2.226 | ss_hot | 1.67 | % | model |
-| bw_stretch (stretch) | at least 450 | 543.26 | tt | 565.37 | MHz | extracted core |
-| sensitivity_stretch (stretch) | at most 2 | 1.9888 | ff_hot | 1.9727 | uA pp | model |
-| test_current_each_pixel | at least 9.2, at most 10.8 | 9.9136 | ss_cold sel=0 | 9.8484 | uA | extracted core |
-| test_current_mismatch | at least 9.2, at most 10.8 | 9.79 | tt, 3sigma of 50 samples | 9.7292 | uA | extracted core |
-| tia_phase_margin_inductor | at least 45 | 64.562 | ss_cold lval=7n sel=3 | 62.809 | deg | extracted core |
-| psrr | at most 4 | 3.7285 | ss_cold | 3.6346 | nA/mV | extracted core |
-| psrr_ambient | at most 4 | 48.161, missed | ss_cold steady=100u | no row then | nA/mV | extracted core |
-| tia_phase_margin_low_supply | at least 45 | 55.796 | ss_cold sel=3 vdd=1.5 | 54.17 | deg | extracted core |
-| test_mode_toggle | at least 100 | 599.47 | ss_cold sel=0 | 599.67 | mV | extracted core |
-| eye_ambient | at least 50 | 239.59 | ff_hot steady=100u | no row then | mV | extracted core |
-| eye_ambient_width | at least 0.6 | 0.9559 | ss_cold steady=100u | no row then | UI | extracted core |
-| imon_accuracy | at least -10, at most 10 | -1.4213 | ff_hot steady=20u | no row then | % | extracted core |
-| imon_accuracy_mismatch | at least -10, at most 10 | -14.809, missed | tt steady=20u, 3sigma of 50 samples | no row then | % | extracted core |
-| dc_loop_phase_margin | at least 45 | 47.144 | ss_hot steady=2u | no row then | deg | extracted core |
-| isolation_ambient | at least 40 | 45.063 | ss_hot sel=3 | no row then | dB | extracted core |
-| unselected_pixel_level | at most 50 | 32.321 | ss_hot sel=0 | no row then | mV | extracted core |
-| sensitivity_ambient | at most 4 | 3.1299 | ff_hot | no row then | uA pp | model |
-| recovery | at most 10 | 5.1687 | ff_hot | no row then | mV | extracted core |
+| row | limit | value | where | previous, at e65c8ed | four drawn, at 2e5b755 | unit | source |
+|---|---|---|---|---|---|---|---|
+| zt | at least 72 | 75.74222 | ff_cold | 75.74245 | 75.74158 | dBohm | extracted core and offset loop |
+| bw | at least 350 | 427.815 | ss_hot | 378.978 | 375.79 | MHz | extracted core and offset loop |
+| noise | at most 170 | 106.967 | ss_hot | 106.813 | 108.699 | nA rms | extracted core and offset loop |
+| offset | at least -20, at most 20 | -7.680474 | tt, 3sigma of 50 samples | -8.271231 | -7.205349 | mV | extracted core and offset loop |
+| test_current | at least 9.2, at most 10.8 | 9.91356 | ss_cold | 9.91356 | 9.91356 | uA | extracted core and offset loop |
+| power | at most 15 | 10.3097 | tt | 10.1085 | 10.3155 | mW | extracted core and offset loop |
+| sensitivity | at most 3 | 1.95797 | ss_cold | 1.98882 | 1.70783 | uA pp | model |
+| isolation | at least 40 | 44.396 | ss_hot sel=3 | 44.7443 | 44.4255 | dB | extracted core and offset loop |
+| test_leakage | at most 10 | 0.0564866 | ff_hot | 0.0564956 | 0.0564865 | nA | extracted core and offset loop |
+| tia_phase_margin | at least 45 | 64.5475 | ss_cold sel=3 | 64.8353 | 63.1685 | deg | extracted core and offset loop |
+| offset_loop_phase_margin | at least 45 | 87.6978 | ss_cold | 90.3108 | 87.7002 | deg | extracted core and offset loop |
+| startup | at most 2 | 1.28822 | ss_cold | 0.847972 | 1.29192 | us | extracted core and offset loop |
+| eye_height_typical | at least 100 | 545.448 | tt | 504.714 | 556.115 | mV | extracted core and offset loop |
+| eye_width_typical | at least 0.7 | 0.9923 | tt | 0.9915 | 0.9908 | UI | extracted core and offset loop |
+| eye_height | at least 50 | 294.451 | ff_hot | 242.754 | 298.531 | mV | extracted core and offset loop |
+| eye_width | at least 0.6 | 0.9048 | ss_cold | 0.9486 | 0.9094 | UI | extracted core and offset loop |
+| eye_height_mismatch | at least 50 | 514.973 | tt sample 7 | 481.689 | 540.115 | mV | extracted core and offset loop |
+| model_bandwidth | at most 10 | 1.87637 | ss_hot | 2.22603 | 2.07666 | % | model |
+| test_current_each_pixel | at least 9.2, at most 10.8 | 9.91356 | ss_cold sel=0 | 9.91356 | 9.91356 | uA | extracted core and offset loop |
+| test_current_mismatch | at least 9.2, at most 10.8 | 9.753722 | tt, 3sigma of 50 samples | 9.789982 | 9.733869 | uA | extracted core and offset loop |
+| tia_phase_margin_inductor | at least 45 | 64.2731 | ss_cold lval=7n sel=3 | 64.5617 | 62.9171 | deg | extracted core and offset loop |
+| psrr | at most 4 | 3.6245 | tt | 3.728502 | 3.88594 | nA/mV | extracted core and offset loop |
+| psrr_ambient | at most 4 | 47.9111, missed | ss_cold steady=100u | 48.16133 | 51.764, missed | nA/mV | extracted core and offset loop |
+| tia_phase_margin_low_supply | at least 45 | 55.1423 | ss_cold sel=3 vdd=1.5 | 55.7956 | 53.9646 | deg | extracted core and offset loop |
+| test_mode_toggle | at least 100 | 641.289 | ss_cold sel=0 | 599.465 | 640.478 | mV | extracted core and offset loop |
+| eye_ambient | at least 50 | 289.153 | ff_hot steady=100u | 239.593 | 292.927 | mV | extracted core and offset loop |
+| eye_ambient_width | at least 0.6 | 0.9078 | ss_cold steady=100u | 0.9559 | 0.9122 | UI | extracted core and offset loop |
+| imon_accuracy | at least -10, at most 10 | -1.92614 | ff_hot steady=20u | -1.42132 | -2.13972 | % | extracted core and offset loop |
+| imon_accuracy_mismatch | at least -10, at most 10 | -13.76845, missed | tt steady=20u, 3sigma of 50 samples | -14.80947 | -16.21756, missed | % | extracted core and offset loop |
+| dc_loop_phase_margin | at least 45 | 47.1653 | ff_cold steady=2u | 47.1436 | 47.7826 | deg | extracted core and offset loop |
+| isolation_ambient | at least 40 | 44.8592 | ss_hot sel=3 | 45.0635 | 44.888 | dB | extracted core and offset loop |
+| unselected_pixel_level | at most 50 | 36.1619 | ss_hot sel=0 | 32.3214 | 36.1614 | mV | extracted core and offset loop |
+| sensitivity_ambient | at most 4 | 3.24192 | ss_cold | 3.12993 | 3.0145 | uA pp | model |
+| recovery | at most 10 | 6.29868 | ff_hot | 5.16869 | 5.92213 | mV | extracted core and offset loop |
 
-The listed miss is the model's check that its noise bandwidth exceeds its 3 dB bandwidth, which the test runs on the extracted and the schematic core at tt. The limiter's second-order section rolls off faster than one pole, so the two bandwidths lie within 1 % of each other (555.6 against 554.5 MHz with the extracted core in the sign-off run), and the test still fails on at least one of its two cores. The core alone (`signoff/tia_core.toml`, row core_zt, extracted) gives 77.44 dBohm at tt, 79.03 at ss_hot and 75.74 at ff_cold, and its bounding box is 9628 um2.
+The listed miss is the model's check that its noise bandwidth exceeds its 3 dB bandwidth, which the test runs on the extracted and the schematic core at tt. The limiter's second-order section rolls off faster than one pole, so the two bandwidths lie close together and the test fails on at least one of its two cores. The drawn blocks alone, from the same run: the core gives the core_zt row and 10447 um2, the limiter 13283 um2, the offset loop 8207 um2 and the canceller 41634 um2 (signoff's bounding boxes).
 
 The model and the transistor chain, from the same run, at each corner (the noise figures are input-referred, the 1 to 500 MHz noise and the whole-band noise referred through the 10 MHz transimpedance):
 
 | corner | sensitivity, uA pp | model bandwidth, MHz | transistor bandwidth, MHz | error, % | model noise bandwidth, MHz | transistor noise bandwidth, MHz | model noise, 1 to 500 MHz, nA | transistor noise, nA | model whole-band noise, uA rms | transistor whole-band noise, uA rms |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.648 | 554.5 | 544.0 | 1.94 | 555.6 | 543.2 | 71.4 | 71.0 | 0.0983 | 0.0954 |
-| ss_hot | 1.648 | 387.7 | 379.2 | 2.23 | 393.0 | 383.5 | 107.5 | 106.7 | 0.0949 | 0.0921 |
-| ss_cold | 1.801 | 606.3 | 594.8 | 1.93 | 604.2 | 577.9 | 79.4 | 78.6 | 0.1123 | 0.1079 |
-| ff_cold | 1.545 | 584.6 | 573.6 | 1.92 | 642.0 | 628.6 | 54.0 | 53.8 | 0.0899 | 0.0873 |
-| ff_hot | 1.989 | 464.0 | 466.9 | 0.62 | 500.6 | 497.9 | 82.7 | 82.7 | 0.1047 | 0.1031 |
+| tt | 1.677 | 617.1 | 608.5 | 1.42 | 583.7 | 575.7 | 71.6 | 71.2 | 0.1023 | 0.1000 |
+| ss_hot | 1.658 | 436.5 | 428.5 | 1.88 | 425.1 | 416.6 | 107.7 | 106.9 | 0.1010 | 0.0983 |
+| ss_cold | 1.958 | 663.8 | 658.2 | 0.85 | 688.7 | 668.9 | 79.3 | 78.5 | 0.1255 | 0.1215 |
+| ff_cold | 1.572 | 598.9 | 590.5 | 1.41 | 655.8 | 642.4 | 54.2 | 54.2 | 0.0923 | 0.0901 |
+| ff_hot | 1.864 | 466.0 | 468.4 | 0.53 | 496.5 | 493.0 | 81.9 | 82.0 | 0.1018 | 0.1006 |
 
-Against the released design the sensitivity fell from 2.06, 2.42, 2.23, 1.76 and 2.36 uA pp (tt, ss_hot, ss_cold, ff_cold, ff_hot) to the figures above, and the stretch of 2 uA pp is met at every corner, by 0.6 % at ff_hot. Against the run at 0e9207c, the steady-light canceller's drain at TIN (7 to 9 fF in the model's fit) and the wider shunt switches lowered the chain's bandwidth by 2 to 4 % and raised the sensitivity by 0.4 to 1.0 %.
 
-The plan's budgets and the other printed figures, from the same run and judged by no row, are below. In this run the limiter's gain at ff_hot and its own bandwidth missed the plan's budgets. Since the headroom resize only the bandwidth misses, and it stands in `signoff/pending`. The limiter's bandwidth now sits below the plan's 1.2 GHz on purpose, because stage 2 and its output stage form the section that limits the band. In this run the chain shows no peaking above 10 MHz at any corner, where the run at 0e9207c showed 2.1 dB at ss_cold and 1.6 dB at ff_hot. The cause of that change was not traced.
+The plan's budgets and the other printed figures, from the same run and judged by no row, are below. The supply current with PWDN high at every corner comes from `make datasheet` after that run. The limiter's own bandwidth sits below the plan's 1.2 GHz on purpose, because stage 2 and its output stage form the section that limits the band, and it stands in `signoff/pending`.
 
 | figure (bench) | tt | ss_hot | ss_cold | ff_cold | ff_hot | plan |
 |---|---|---|---|---|---|---|
-| chain transimpedance, dBohm (chain_ac) | 104.6 | 102.6 | 106.6 | 104.5 | 98.3 | at least 96 |
-| chain bandwidth, MHz (chain_ac) | 543 | 379 | 594 | 573 | 466 | |
-| chain bandwidth with the inductor shorted, MHz (chain_ac) | 532 | 376 | 593 | 552 | 457 | |
-| limiter gain, dB (chain_ac) | 27.1 | 23.6 | 28.3 | 28.8 | 21.9 | at least 23 |
-| limiter bandwidth, MHz (chain_ac) | 734 | 446 | 689 | 1061 | 752 | at least 1200 |
-| stage-1 tail headroom, mV (chain_ac) | 497 | 399 | 187 | 646 | 850 | at least 150 at ss_cold |
-| switch on-resistance, ohm (isolation) | 204 | 460 | 404 | 110 | 173 | at most 500 |
-| offset-loop DC gain (offset_loop) | 44.6 | 29.8 | 58.5 | 51.7 | 24.4 | at least 20 |
-| offset-loop high-pass corner, kHz (offset_loop) | 209 | 107 | 229 | 317 | 137 | 50 to 250 |
-| supply rejection at 1, 10, 100 and 300 MHz, nA/mV (psrr) | 0.04, 0.34, 3.25, 7.6 | 0.11, 0.52, 0.42, 4.6 | 0.28, 0.92, 3.73, 9.2 | 0.02, 0.21, 2.95, 7.2 | 0.12, 0.70, 3.56, 13.9 | |
-| OUT and VREF against VDD at 100 MHz, V/V (psrr) | 0.170, 0.175 | 0.196, 0.192 | 0.206, 0.194 | 0.160, 0.165 | 0.195, 0.190 | |
-| ready time, us (startup) | 0.95 | 0.87 | 2.28 | 0.98 | 3.72 | |
-| supply current with PWDN high, uA (power, make datasheet) | 0.42 | 2.06 | 0.31 | 0.47 | 54.9 | at most 10 at tt |
-
-The switch on-resistance reads 460 ohm at ss_hot on the extracted core, within the plan's 500 ohm. VPB is set by a regulator on VREF and stands within 1.5 mV of TIN in the dark (section Steady light). The offset loop's high-pass corner at ff_cold (317 kHz) was above the plan's 250 kHz in this run. The loop has since lost its level shift and been resized, and its corner at ff_cold is 240 kHz (Design notes, section Offset loop). The ready time, the time until OUTP - OUTN stays within 5 mV of its value at the end of the run after the ramp or the release of PWDN, is 3.72 us at ff_hot and 2.28 us at ss_cold, against 1.70 us at worst at 0e9207c. After the release the canceller's integrator leaves VDD slowly, and the offset loop follows the small residual, but this was not traced further. No row judges it, and the start-up row, which holds every bias node and the integrator node within 5 %, gives 0.85 us. With PWDN high the receiver draws 54.9 uA at ff_hot (54.3 uA at 0e9207c, so this work did not change it), within the plan's 10 uA at tt only (0.42 uA). An operating point on the schematic at ff_hot puts most of it in the limiter's stage-2 bias, whose triode PMOS (xsw) conducts 12.7 uA while its gate line floats, mirrored into the limiter's tails. In this run the limiter's stage-1 pair sat at the edge of saturation at ff_hot and the tails of the section's diode and feedback pairs ran in triode at the slow corners. The limiter has since been resized (section Drain headroom), and the figures of this section predate that.
+| chain transimpedance, dBohm (chain_ac) | 105.1 | 104.8 | 107.2 | 104.1 | 100.1 | at least 96 |
+| chain bandwidth, MHz (chain_ac) | 608 | 428 | 658 | 589 | 467 |  |
+| chain bandwidth with the inductor shorted, MHz (chain_ac) | 597 | 425 | 659 | 564 | 457 |  |
+| chain peaking above 10 MHz, dB (chain_ac) | 0.00 | 0.00 | 0.09 | 0.00 | 0.00 |  |
+| limiter gain, dB (chain_ac) | 27.7 | 25.8 | 28.9 | 28.4 | 23.6 | at least 23 |
+| limiter bandwidth, MHz (chain_ac) | 778 | 498 | 735 | 1123 | 756 | at least 1200 |
+| stage-1 tail headroom, mV (chain_ac) | 503 | 404 | 176 | 654 | 882 | at least 150 at ss_cold |
+| switch on-resistance, ohm (isolation) | 204 | 460 | 404 | 109 | 173 | at most 500 |
+| offset-loop DC gain (offset_loop) | 51.3 | 40.3 | 61.4 | 54.4 | 30.2 | at least 20 |
+| offset-loop high-pass corner, kHz (offset_loop) | 155 | 94 | 156 | 215 | 109 | 50 to 250 |
+| supply rejection at 1, 10, 100 and 300 MHz, nA/mV (psrr) | 0.28, 0.62, 3.62, 8.5 | 0.40, 0.68, 0.47, 5.6 | 0.69, 0.85, 3.42, 8.3 | 0.33, 0.31, 3.36, 8.0 | 0.40, 0.75, 3.34, 13.4 | |
+| OUT and VREF against VDD at 100 MHz, V/V (psrr) | 0.170, 0.175 | 0.196, 0.191 | 0.205, 0.194 | 0.160, 0.165 | 0.194, 0.190 | |
+| ready time, us (startup) | 3.28 | 3.85 | 3.75 | 2.88 | 3.27 |  |
+| supply current with PWDN high, uA (power, make datasheet) | 0.06 | 1.91 | 0.00 | 0.01 | 58.13 | at most 10 at tt |
 
 ### Crossed corners
 
