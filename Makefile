@@ -145,7 +145,7 @@ headroom: setup
 		--out $(HEADROOM_RUN)/crossed_lit -j 2 >> $(HEADROOM_RUN).log 2>&1 || { tail -n 20 $(HEADROOM_RUN).log; exit 1; }
 	$(PYTHON) -m borlume.headroom --run $(HEADROOM_RUN)/locked $(ALL_CORNERS) --run $(HEADROOM_RUN)/crossed $(CROSSED_CORNERS) \
 		--lit $(HEADROOM_RUN)/locked_lit $(ALL_CORNERS) $(HEADROOM_STEADY) --lit $(HEADROOM_RUN)/crossed_lit $(CROSSED_CORNERS) $(HEADROOM_STEADY) \
-		--out build/headroom.txt --label "schematic, make headroom at commit $$(git describe --always --dirty)"
+		--out build/headroom.txt --label "schematic, make headroom at commit $(COMMIT)"
 
 clean:
 	rm -rf build

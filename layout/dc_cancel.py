@@ -4,7 +4,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import (HEAD, SD, cap_mim, cut_array, label, mos, rect, res_high_po, tap_ring, via1,
+from devices import (HEAD, SD, cap_mim, head_tap, label, mos, mos_length, rect, res_high_po, tap_ring, via1,
                      via_stack)
 
 RING = 0.41
@@ -132,7 +132,7 @@ PROBED = ["vint", "vs", "gate"]
 
 
 def device_width(dev):
-    return dev["nf"] * (dev["l"] + SD) + SD
+    return mos_length(dev["nf"], dev["l"])
 
 
 def plan_row(row):
@@ -202,14 +202,6 @@ def lanes(terminals, columns):
         if net == "tin":
             ends.append(float("inf"))
     return lane_of, spans, len(ends)
-
-
-def head_tap(cell, head):
-    # mcon and met1 on a resistor head
-    cx = head.center().x
-    half = max(head.width() / 2 - 0.03, 0.145)
-    cut_array(cell, "mcon", head.left + 0.03, head.bottom + 0.09, head.right - 0.03, head.top - 0.09)
-    return rect(cell, "met1", cx - half, head.bottom + 0.03, cx + half, head.top - 0.03)
 
 
 def draw_row(cell, row, plan, y0):

@@ -151,12 +151,17 @@ def poly_contact(cell, x, y):
     rect(cell, "met1", x - 0.115, y - 0.145, x + 0.115, y + 0.145)
 
 
+def mos_length(nf, l):
+    # drawn diffusion length of nf fingers, end strips included
+    return nf * (l + SD) + SD
+
+
 def mos(cell, x0, y0, kind="n", lvt=False, w=1.5, l=0.15, nf=1, gate="top", gate_metal=True,
         implant=True, strip_metal=0.26):
     # vertical fingers left to right, diffusion strips alternate source and drain from the left
     # gate "top" or "bottom" joins the fingers on a contacted poly bar, None leaves them bare
     pitch = l + SD
-    length = nf * pitch + SD
+    length = mos_length(nf, l)
     rect(cell, "diff", x0, y0, x0 + length, y0 + w)
     if implant:
         rect(cell, "nsdm" if kind == "n" else "psdm", x0 - 0.125, y0 - 0.125, x0 + length + 0.125, y0 + w + 0.125)
@@ -269,6 +274,14 @@ def head_contact(cell, head):
     via_fill(cell, met1.left, met1.bottom, met1.right, met1.top, 0.055, 0.085)
     half = max(met1.width() / 2 + 0.055, 0.5)
     return rect(cell, "met2", head.center().x - half, head.bottom, head.center().x + half, head.top)
+
+
+def head_tap(cell, head):
+    # mcon and met1 on a resistor head
+    cx = head.center().x
+    half = max(head.width() / 2 - 0.03, 0.145)
+    cut_array(cell, "mcon", head.left + 0.03, head.bottom + 0.09, head.right - 0.03, head.top - 0.09)
+    return rect(cell, "met1", cx - half, head.bottom + 0.03, cx + half, head.top - 0.03)
 
 
 def cap_mim(cell, x, y, width, length):

@@ -4,7 +4,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import HEAD, SD, cap_mim, cut_array, label, mos, rect, res_high_po, tap_ring, via1, via_stack
+from devices import HEAD, cap_mim, head_tap, label, mos, mos_length, rect, res_high_po, tap_ring, via1, via_stack
 
 RING = 0.41
 RING_GAP = 0.5
@@ -95,7 +95,7 @@ PROBED = ["tail1"]
 
 
 def device_width(dev):
-    return dev["nf"] * (dev["l"] + SD) + SD
+    return mos_length(dev["nf"], dev["l"])
 
 
 def group_width(group):
@@ -143,14 +143,6 @@ def draw_mos_group(cell, group, x1, y1):
     rect(cell, "met1", x1 + 0.075, y2 - 0.35, x1 + 0.335, y2 - 0.06)
     terminals.append((group["body"], x1 + 0.205, "up", y2 - 0.06, 0.13, "met1"))
     return terminals, y2
-
-
-def head_tap(cell, head):
-    # mcon and met1 on a resistor head
-    cx = head.center().x
-    half = max(head.width() / 2 - 0.03, 0.145)
-    cut_array(cell, "mcon", head.left + 0.03, head.bottom + 0.09, head.right - 0.03, head.top - 0.09)
-    return rect(cell, "met1", cx - half, head.bottom + 0.03, cx + half, head.top - 0.03)
 
 
 def draw_field(cell, group, x1, y1):
