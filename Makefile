@@ -85,7 +85,8 @@ recovery-eye: layout
 datasheet:
 	signoff sim signoff/borlume.toml power --corner $(ALL_CORNERS) --out build/datasheet -j 2 || true
 	$(PYTHON) -m borlume.datasheet doc/datasheet_table.rst $(CONFIGS)
-	$(PYTHON) -m borlume.datasheet_figures doc/datasheet_figures.rst build/signoff/borlume/spec build/datasheet/spec
+	$(PYTHON) -m borlume.datasheet_figures doc/datasheet_figures.rst build/signoff/borlume/spec build/datasheet/spec \
+		--config signoff/borlume.toml
 
 # outside ci: the text output stays in build/model_sweep.txt
 # a missed row is a result here, so the runs' exit codes are not kept; the sweep fails on any

@@ -5,37 +5,33 @@ import re
 import sys
 from pathlib import Path
 
-from borlume.datasheet import DatasheetError, list_table, write
+from borlume.datasheet import DatasheetError, list_table, read_config, source_of, write
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
-EXTRACTED = "extracted core, other blocks schematic"
-MODEL = "model"
 
-# label, unit, bench, figure, folder suffix, worst pick, source
+# label, unit, bench, figure, folder suffix, worst pick
 FIGURES = [
-    ("Supply power", "mW", "power", "p_mw", "", max, EXTRACTED),
-    ("Supply current with PWDN high", "uA", "power", "i_pwdn_ua", "", max, EXTRACTED),
-    ("Ready time after the supply ramp and after PWDN release", "us", "startup", "t_ready_us", "", max, EXTRACTED),
-    ("Chain transimpedance at 10 MHz", "dBohm", "chain_ac", "zt_chain_dbohm", "", min, EXTRACTED),
-    ("Chain bandwidth", "MHz", "chain_ac", "bw_mhz", "", min, EXTRACTED),
-    ("Chain bandwidth with the inductor shorted", "MHz", "chain_ac", "bw_no_inductor_mhz", "", min, EXTRACTED),
-    ("TIA loop margin at 7 nH, worst pixel", "deg", "tia_loop", "pm_deg", "_lval_7n_sel_.", min, EXTRACTED),
-    ("TIA loop margin at 10 nH, worst pixel", "deg", "tia_loop", "pm_deg", "_sel_.", min, EXTRACTED),
-    ("TIA loop margin at 13 nH, worst pixel", "deg", "tia_loop", "pm_deg", "_lval_13n_sel_.", min, EXTRACTED),
-    ("Isolation with 100 uA on every unselected pixel, worst pixel", "dB", "isolation", "iso_ambient_db", "_sel_.",
-     min, EXTRACTED),
-    ("Worst unselected pixel against TIN with 100 uA on each", "mV", "isolation", "pixel_offset_mv", "_sel_.", max,
-     EXTRACTED),
-    ("Steady-light loop crossing at 2 uA", "kHz", "dc_loop", "fc_khz", "_steady_2u", min, EXTRACTED),
-    ("Steady-light loop crossing at 100 uA", "kHz", "dc_loop", "fc_khz", "_steady_100u", min, EXTRACTED),
-    ("Select settling time, dark pixel to 20 uA", "us", "recovery", "t_select_us", "", max, EXTRACTED),
-    ("IMON step with TDATA high in test mode", "uA", "test_current", "imon_test_ua", "", min, EXTRACTED),
-    ("Output swing, eye height at 3 uA pp", "mV", "eye", "eye_height_mv", "", min, EXTRACTED),
-    ("Sensitivity at a BER of 1e-12", "uA pp", "model", "sens_ua_pp", "", max, MODEL),
-    ("Model bandwidth", "MHz", "model", "model_bw_mhz", "", min, MODEL),
-    ("Model bandwidth with the inductor shorted", "MHz", "model", "model_bw_no_inductor_mhz", "", min, MODEL),
-    ("Model bandwidth error against the transistors", "%", "model", "bw_err_pct", "", max, MODEL),
-    ("Model input noise, 1 to 500 MHz", "nA rms", "model", "model_noise_na", "", max, MODEL),
+    ("Supply power", "mW", "power", "p_mw", "", max),
+    ("Supply current with PWDN high", "uA", "power", "i_pwdn_ua", "", max),
+    ("Ready time after the supply ramp and after PWDN release", "us", "startup", "t_ready_us", "", max),
+    ("Chain transimpedance at 10 MHz", "dBohm", "chain_ac", "zt_chain_dbohm", "", min),
+    ("Chain bandwidth", "MHz", "chain_ac", "bw_mhz", "", min),
+    ("Chain bandwidth with the inductor shorted", "MHz", "chain_ac", "bw_no_inductor_mhz", "", min),
+    ("TIA loop margin at 7 nH, worst pixel", "deg", "tia_loop", "pm_deg", "_lval_7n_sel_.", min),
+    ("TIA loop margin at 10 nH, worst pixel", "deg", "tia_loop", "pm_deg", "_sel_.", min),
+    ("TIA loop margin at 13 nH, worst pixel", "deg", "tia_loop", "pm_deg", "_lval_13n_sel_.", min),
+    ("Isolation with 100 uA on every unselected pixel, worst pixel", "dB", "isolation", "iso_ambient_db", "_sel_.", min),
+    ("Worst unselected pixel against TIN with 100 uA on each", "mV", "isolation", "pixel_offset_mv", "_sel_.", max),
+    ("Steady-light loop crossing at 2 uA", "kHz", "dc_loop", "fc_khz", "_steady_2u", min),
+    ("Steady-light loop crossing at 100 uA", "kHz", "dc_loop", "fc_khz", "_steady_100u", min),
+    ("Select settling time, dark pixel to 20 uA", "us", "recovery", "t_select_us", "", max),
+    ("IMON step with TDATA high in test mode", "uA", "test_current", "imon_test_ua", "", min),
+    ("Output swing, eye height at 3 uA pp", "mV", "eye", "eye_height_mv", "", min),
+    ("Sensitivity at a BER of 1e-12", "uA pp", "model", "sens_ua_pp", "", max),
+    ("Model bandwidth", "MHz", "model", "model_bw_mhz", "", min),
+    ("Model bandwidth with the inductor shorted", "MHz", "model", "model_bw_no_inductor_mhz", "", min),
+    ("Model bandwidth error against the transistors", "%", "model", "bw_err_pct", "", max),
+    ("Model input noise, 1 to 500 MHz", "nA rms", "model", "model_noise_na", "", max),
 ]
 LOGS = ("run.log", "post.log", "command.log")
 
@@ -73,14 +69,21 @@ def corner_values(specs, bench, name, suffix):
     raise DatasheetError(f"no run among {', '.join(map(str, specs))} holds {bench}.{name} at every corner")
 
 
-def figures_table(specs):
+def figures_table(specs, config_path, root=Path(".")):
+    """The table, with each figure's source taken from the configuration that the runs were made with."""
+    config = read_config(Path(config_path), Path(root))
+    benches = {bench.get("name") for bench in config.get("bench", [])}
     rows, runs = [], set()
-    for label, unit, bench, name, suffix, pick, source in FIGURES:
+    for label, unit, bench, name, suffix, pick in FIGURES:
+        if bench not in benches:
+            raise DatasheetError(f"{config_path}: no bench {bench}, so the source of {bench}.{name} is unknown")
         spec, values = corner_values(specs, bench, name, suffix)
         runs.add(str(spec))
-        rows.append([label] + [f"{pick(values[corner]):.4g}" for corner in CORNERS] + [unit, source])
+        rows.append([label] + [f"{pick(values[corner]):.4g}" for corner in CORNERS]
+                    + [unit, source_of(config, f"{bench}.{name}")])
     header = ["Figure"] + list(CORNERS) + ["Unit", "Source"]
-    comment = (".. Generated by python3 -m borlume.datasheet_figures from the run folders below. Do not edit by hand.\n"
+    comment = (f".. Generated by python3 -m borlume.datasheet_figures from {config_path} and the run folders below."
+               " Do not edit by hand.\n"
                + "".join(f"   {run}\n" for run in sorted(runs)))
     return comment + "\n" + list_table("Figures at each corner", rows, header)
 
@@ -89,8 +92,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m borlume.datasheet_figures", description=__doc__)
     parser.add_argument("output", help="RST file to write")
     parser.add_argument("specs", nargs="+", help="spec folders of runs, searched in this order")
+    parser.add_argument("--config", default="signoff/borlume.toml",
+                        help="sign-off configuration that the runs were made with, for the source column")
     args = parser.parse_args(argv)
-    return write(args.output, lambda: figures_table([Path(spec) for spec in args.specs]), "datasheet_figures")
+    return write(args.output, lambda: figures_table([Path(spec) for spec in args.specs], args.config), "datasheet_figures")
 
 
 if __name__ == "__main__":

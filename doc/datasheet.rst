@@ -3,7 +3,7 @@ Borlume datasheet
 
 Borlume is the analog front end of one channel of an imaging optical-wireless receiver on SKY130. Four photodiode pixels share one transimpedance amplifier through a 4:1 switch array of deep-n-well NMOS devices, and SEL1 and SEL0 choose the pixel. The TIA is a shunt-feedback amplifier with a three-stage inverter core, and an inductor outside the chip, in series with its input, peaks the input network. A two-stage limiter follows, and its offset-cancellation loop nulls the output at the data's mean. A steady-light canceller supplies the selected pixel's steady photocurrent at the TIA input and drives IMON with one tenth of it, so a controller can read each pixel's light level. Bias comes from mirrors off a 50 uA reference current. A 10 uA test injector lets a production tester drive the selected pixel's path without light.
 
-The receiver is designed for a bit error rate of 1e-12 at 500 Mb/s from 3 uA peak-to-peak photocurrent, at 1.62 to 1.98 V and -40 to 125 C. The TIA core, with its switches and resistors, and the steady-light canceller are drawn. The select decoder, limiter, offset loop, bias and test injector are schematics with estimated wire loads.
+The receiver is designed for a bit error rate of 1e-12 at 500 Mb/s from 3 uA peak-to-peak photocurrent, at 1.62 to 1.98 V and -40 to 125 C. The TIA core with its switches and resistors, the limiter, the offset loop and the steady-light canceller are drawn. The select decoder, bias and test injector are schematics, the last two with estimated wire loads.
 
 Block diagram
 -------------
@@ -145,9 +145,9 @@ Every figure in this datasheet is simulated under these conditions. The supply, 
 Supply rejection
 ----------------
 
-Ripple on VDD moves the inverter trip point, and the TIA input must follow it. Stage 1 and its VREF replica are PMOS-light, which lowers that slope at TIN, and a 32 fF MIM from VDD to TIN supplies the charge that the input capacitance needs, so that little of it comes through RF. The figure is the photocurrent that 1 mV of ripple equals at OUTP - OUTN, taken as the response to VDD over the response to photocurrent from AC runs of the whole receiver with the selected pixel dark (psrr testbench, extracted core).
+Ripple on VDD moves the inverter trip point, and the TIA input must follow it. Stage 1 and its VREF replica are PMOS-light, which lowers that slope at TIN, and a 32 fF MIM from VDD to TIN supplies the charge that the input capacitance needs, so that little of it comes through RF. The figure is the photocurrent that 1 mV of ripple equals at OUTP - OUTN, taken as the response to VDD over the response to photocurrent from AC runs of the whole receiver with the selected pixel dark (psrr testbench).
 
-.. list-table:: Photocurrent equal to 1 mV of VDD ripple, nA/mV, ``signoff sim signoff/borlume.toml psrr`` at every corner, extracted core, commit 10ea9b6
+.. list-table:: Photocurrent equal to 1 mV of VDD ripple, nA/mV, ``.ci/run`` at commit 9289238, extracted core and offset loop, other blocks schematic
    :header-rows: 1
 
    * - Frequency
@@ -157,35 +157,35 @@ Ripple on VDD moves the inverter trip point, and the TIA input must follow it. S
      - ff_cold
      - ff_hot
    * - 1 MHz
-     - 0.19
-     - 0.10
-     - 0.15
-     - 0.31
-     - 0.29
-   * - 10 MHz
-     - 0.39
-     - 0.10
-     - 0.50
-     - 0.47
-     - 0.43
-   * - 100 MHz
-     - 3.34
      - 0.28
-     - 3.23
-     - 3.35
-     - 3.63
+     - 0.40
+     - 0.69
+     - 0.33
+     - 0.40
+   * - 10 MHz
+     - 0.62
+     - 0.68
+     - 0.85
+     - 0.31
+     - 0.75
+   * - 100 MHz
+     - 3.62
+     - 0.47
+     - 3.42
+     - 3.36
+     - 3.34
    * - 300 MHz
-     - 8.1
-     - 4.4
-     - 7.4
-     - 8.1
-     - 13.8
+     - 8.5
+     - 5.6
+     - 8.3
+     - 8.0
+     - 13.4
 
-The row ``psrr`` holds the 100 MHz figure to 4 nA/mV at every corner. The balance between the MIM and the trip point's slope is set at the locked corners. Where the process and the resistor and capacitor corners cross, the 100 MHz figure reaches 2.3 to 8.8 nA/mV (``make crossed``).
+The row ``psrr`` holds the 100 MHz figure to 4 nA/mV at every corner. With all four drawn blocks extracted (``.ci/run`` at commit 2e5b755) the figure reaches 3.89 nA/mV at tt, within 3 % of that limit. The balance between the MIM and the trip point's slope is set at the locked corners. Where the process and the resistor and capacitor corners cross, the 100 MHz figure reaches 2.3 to 8.8 nA/mV (``make crossed`` at commit 10ea9b6, extracted core, not run again).
 
 .. figure:: psrr.png
 
-   Photocurrent equal to 1 mV of VDD ripple against its frequency at each corner, extracted core, from ``make psrr-plot``.
+   Photocurrent equal to 1 mV of VDD ripple against its frequency at each corner, from ``make psrr-plot`` at commit b8cec44 with the core, limiter, offset loop and canceller extracted. The plot's title names the extracted core alone, which is not what that run held.
 
 Power-up
 --------
@@ -223,7 +223,7 @@ The rows are those of the sign-off runs of ``signoff/borlume.toml`` (the whole r
 
 Minimum and maximum are taken over every corner, pixel, inductor value and sample that the row covers in the run. Typical is the value at tt, or the range of values at tt where the row covers several. For a row judged at 3 sigma, the two values at a corner are the mean less and plus three standard deviations. Worst at names the value with the least margin to its limit. A row that the run did not measure is marked as such.
 
-The source column is decided from the configuration. Every receiver testbench contains the whole receiver, so each of its rows holds the extracted TIA core (Magic, capacitance only) with the limiter, offset loop, steady-light canceller, select decoder, bias and test injector as schematics. signoff's own table calls such rows met on the schematic, because some block in the testbench is undrawn. A row whose figure comes from the model is marked model.
+The source column is decided from the configuration that the run was made with. Every receiver testbench contains the whole receiver, so each of its rows names the drawn blocks that the run held extracted (Magic, capacitance only) and the blocks that it held as schematics. signoff's own table calls such rows met on the schematic, because some block in the testbench is undrawn. A row whose figure comes from the model is marked model.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -544,7 +544,7 @@ The shot noise of 100 uA is 5.66 pA/rtHz, above the canceller's own noise at eve
 
 .. figure:: sensitivity_ambient.png
 
-   Sensitivity against the steady photocurrent on the selected pixel at ss_hot and tt, model, from ``make ambient-plot``.
+   Sensitivity against the steady photocurrent on the selected pixel at ss_hot and tt, model, from ``make ambient-plot`` at commit b8cec44, whose block simulations held the core, limiter, offset loop and canceller extracted. The plot's title names the extracted core alone, which is not what that run held.
 
 The series inductor
 -------------------
@@ -556,7 +556,7 @@ The inductor joins SUM to TIN outside the chip. The receiver is specified with 1
 Layout
 ------
 
-The TIA core, with its switch array in one deep n-well, the pixel bias resistors, RF, CF and the decoupling MIMs, is drawn by ``layout/tia_core.py`` and measures 124 um by 84 um (10447 um2). It passes Magic's DRC and the kit's KLayout deck with no error and matches its schematic in netgen (``signoff/tia_core.toml``). The well diode of each switch is written at the wiring level, because Magic extracts no p-well to deep n-well junction. The steady-light canceller is drawn by ``layout/dc_cancel.py`` and measures 140 um by 297 um (41634 um2). It holds 17 pF of MIM, placed over its resistors and amplifier rows, and 7.5 mm of resistor strip. It passes both DRC decks and matches its schematic (``signoff/dc_cancel.toml``). The offset loop is drawn by ``layout/offset_loop.py`` and measures 86 um by 95 um (8207 um2), its 12.3 pF MIM over the two 2 Mohm sense strings. It passes both DRC decks and matches its schematic (``signoff/offset_loop.toml``). The limiter is drawn by ``layout/limiter.py`` and measures 85 um by 157 um (13283 um2), its stage-1 pair in common centroid with dummies and its stage-2 pair interdigitated. It passes both DRC decks and matches its schematic (``signoff/limiter.toml``). The four drawn blocks take 73571 um2 of bounding box together. The receiver's rows hold the core extracted and the other blocks as schematics, because the extracted limiter, offset loop and canceller made the sign-off run too long for CI. The select decoder, bias and test injector are not drawn, and the blocks are not yet placed together.
+The TIA core, with its switch array in one deep n-well, the pixel bias resistors, RF, CF and the decoupling MIMs, is drawn by ``layout/tia_core.py`` and measures 124 um by 84 um (10447 um2). It passes Magic's DRC and the kit's KLayout deck with no error and matches its schematic in netgen (``signoff/tia_core.toml``). The well diode of each switch is written at the wiring level, because Magic extracts no p-well to deep n-well junction. A deck that holds the receiver's top level (``spice/borlume.spice``) must set ``rs=900`` on the four well diodes with ``altermod`` before each analysis, as every testbench does (``benches/well_diodes.control``), because ngspice divides the kit's series resistance by the unscaled area and without the fix every pixel carries a false current of a few microamps. The steady-light canceller is drawn by ``layout/dc_cancel.py`` and measures 140 um by 297 um (41634 um2). It holds 17 pF of MIM, placed over its resistors and amplifier rows, and 7.5 mm of resistor strip. It passes both DRC decks and matches its schematic (``signoff/dc_cancel.toml``). The offset loop is drawn by ``layout/offset_loop.py`` and measures 86 um by 95 um (8207 um2), its 12.3 pF MIM over the two 2 Mohm sense strings. It passes both DRC decks and matches its schematic (``signoff/offset_loop.toml``). The limiter is drawn by ``layout/limiter.py`` and measures 85 um by 157 um (13283 um2), its stage-1 pair in common centroid with dummies and its stage-2 pair interdigitated. It passes both DRC decks and matches its schematic (``signoff/limiter.toml``). The four drawn blocks take 73571 um2 of bounding box together. In CI the receiver's rows now hold the core extracted and the other blocks as schematics, because the extracted limiter, offset loop and canceller made the sign-off run too long for CI. With all four drawn blocks extracted (``.ci/run`` at commit 2e5b755) every row holds but psrr_ambient and imon_accuracy_mismatch, which stand in ``signoff/pending`` with every netlist, and at worst the chain's bandwidth is 375.8 MHz at ss_hot, the dark supply rejection 3.89 nA/mV at tt and the sensitivity 1.71 uA pp at ss_cold. The select decoder, bias and test injector are not drawn, and the blocks are not yet placed together.
 
 .. figure:: tia_core_layout.png
 

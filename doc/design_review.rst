@@ -217,3 +217,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who read only t
      - Two committed plots named their run by a commit marked "-dirty", which nobody can repeat.
      - Every committed plot names the commit that made it, and the plot targets refuse a tree with uncommitted changes. The plots were made again from a clean tree.
      - The plots' labels.
+   * - R43
+     - minor
+     - The figures at each corner named four extracted blocks where their run held two, and the supply-rejection table predated the canceller.
+     - The figures generator takes each source from the run's configuration. The datasheet names each table's run.
+     - ``tests/test_datasheet_figures.py``.

@@ -238,7 +238,7 @@ In the sign-off run at commit e65c8ed (model, extracted core) the sensitivity wi
 
 ## Datasheet
 
-`doc/datasheet.rst` is the receiver's reference manual: description, pins, operating conditions, the electrical table, figures at each corner, sensitivity and noise by source, the inductor's role and range, and the test-mode procedure with its limits. `make datasheet` generates its two tables (`doc/datasheet_table.rst` by `borlume/datasheet.py` from the sign-off runs' `spec/values.csv`, and `doc/datasheet_figures.rst` by `borlume/datasheet_figures.py` from the run folders). The generator takes each row's source from the configuration: rows whose testbench holds the drawn core are "extracted core" with the undrawn blocks named, `model.*` rows are "model".
+`doc/datasheet.rst` is the receiver's reference manual: description, pins, operating conditions, the electrical table, figures at each corner, sensitivity and noise by source, the inductor's role and range, and the test-mode procedure with its limits. `make datasheet` generates its two tables (`doc/datasheet_table.rst` by `borlume/datasheet.py` from the sign-off runs' `spec/values.csv`, and `doc/datasheet_figures.rst` by `borlume/datasheet_figures.py` from the run folders). Both generators take each row's source from the configuration that the run was made with: rows whose testbench holds a drawn block are "extracted" with the drawn and the schematic blocks named, `model.*` rows are "model".
 
 ## Results
 
